@@ -1,1 +1,3 @@
 """Arkpeak lane model."""
+
+from model.blocks import ModelError  # noqa: F401

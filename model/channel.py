@@ -338,3 +338,48 @@ def pulse_mismatch(time, voltage, reference_time, reference_voltage):
         raise ValueError("reference pulse response is zero")
     difference = np.interp(reference_time, time, voltage) - reference_voltage
     return float(np.max(np.abs(difference)) / peak)
+
+
+# Far end of the lane bench, per side: 50 ohm to a stiff rail and the receiver's pad
+FAR_END_RESISTANCE = 50.0
+FAR_END_CAPACITANCE = 150e-15
+
+
+def _loaded_chain(frequency, resistance, capacitance, mode, lad):
+    """ABCD chain from the near end and the far-end load admittance, on the half circuit."""
+    if mode not in ("odd", "even"):
+        raise ValueError(f"mode must be 'odd' or 'even', not {mode!r}")
+    if not resistance > 0 or not capacitance >= 0:
+        raise ValueError("the far end needs a positive resistance and a capacitance of at least 0")
+    lad = lad or ladder()
+    omega = 2 * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+
+    a = np.ones_like(omega, dtype=complex)
+    b = np.zeros_like(a)
+    c = np.zeros_like(a)
+    d = np.ones_like(a)
+    for k, node in enumerate(lad.shunts):
+        if k > 0:
+            z = _series_impedance(lad.series[k - 1], omega, mode)
+            b, d = a * z + b, c * z + d
+        y = _shunt_admittance(node, omega, mode)
+        a, c = a + b * y, c + d * y
+    return a, b, c, d, 1 / resistance + 1j * omega * capacitance
+
+
+def far_end_transfer(frequency, resistance=FAR_END_RESISTANCE, capacitance=FAR_END_CAPACITANCE,
+                     mode="odd", lad=None):
+    """V_far / V_pad of the ladder with the far end loaded, 1 / (A + B / Z_L).
+
+    The pad voltage already carries whatever drives and loads the near end, so the
+    transfer holds for any driver. The first shunt sits across the pad and drops out.
+    """
+    a, b, _, _, load = _loaded_chain(frequency, resistance, capacitance, mode, lad)
+    return 1 / (a + b * load)
+
+
+def input_admittance(frequency, resistance=FAR_END_RESISTANCE, capacitance=FAR_END_CAPACITANCE,
+                     mode="odd", lad=None):
+    """Admittance of one line into the ladder with the far end loaded, (C Z_L + D) / (A Z_L + B)."""
+    a, b, c, d, load = _loaded_chain(frequency, resistance, capacitance, mode, lad)
+    return (c + d * load) / (a + b * load)

@@ -1,0 +1,329 @@
+Lane model
+==========
+
+The lane model (``model/``) predicts the far-end eye of the lane for any tap codes from a
+handful of transistor pulse runs made at the same corner. Each run sends a few isolated ones
+through the whole transistor lane at one code set and records the pad and the far end. From
+the pad waveforms the model takes the pulse of one bit per code unit of each tap, for even
+and for odd bits because the CML muxes are half-rate, and carries it to the far end through
+the channel's own transfer. A far-end waveform for any codes and bits is then a sum of these
+pulses. Its eye is measured by the lane's own functions, so a model eye and a lane eye mean
+the same thing.
+
+The same package holds the duty-cycle plant, which gives the logic's duty-cycle loop the
+adjuster's duty and the detector's raw decision for any code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - contents
+   * - ``model/blocks.py``
+     - reader of the blocks data (``arkpeak-blocks-1``), ``ModelError``
+   * - ``model/channel.py``
+     - channel ladder, its S21, the transfer from pad to the loaded far end and the
+       admittance into the loaded channel
+   * - ``model/lane_model.py``
+     - ``LaneModel``: per-unit pulses, waveforms, PRBS and peak-distortion eyes, budget,
+       search; ``fom``
+   * - ``model/dcc.py``
+     - ``DutyPlant``
+
+Blocks data
+-----------
+
+``blocks.load`` takes a path or a dict and checks it in full before the model sees it. A
+missing key, a wrong format string, NaN or inf, a non-integer or out-of-range code, arrays of
+unequal length, a time axis ``t_s`` (when a run carries one) off the grid
+``start_s + k*dt_s``, fewer than 8 samples a UI, a pulse run whose codes do not sum to 63, and
+fewer than three linearly independent code sets all raise ``ModelError`` with the place of
+the fault. Extra keys are allowed. Optional top-level ``res_scale`` and ``cap_scale`` override
+the corner table of ``benches/spice.py``.
+
+Pad pulses
+----------
+
+Every run is taken onto a grid of whole samples a UI (16 at the usual 3.9 ps), aligned to
+the run's ``t0_s``. A sample of the pad is then the all-zero level, a drift, and the pulse of
+every one whose window holds it::
+
+   pad(t) = level(t) + drift(t) + sum over ones n of P[n mod 2](t - t0 - n*UI)
+
+The level is periodic in 2 UI, which holds the clk8 ripple. The drift is a quadratic in time
+of each run, because a run starts from its operating point and whatever the serialiser sends
+after power-up still settles through the channel's slow tail when the data is recorded. Each
+pulse has a window from 11 to 31 UI after its bit leaves d8. A bit reaches the pad about
+13.5 UI after it leaves d8, so the window holds the driver's whole current with the pre tap
+one UI early. Because the grid has whole samples a UI, each of the 16 sub-UI phases is its
+own small least squares problem, with 2 level values, 2 drift terms and 20 values of each
+parity's pulse as unknowns. All runs must start their bits at the same clk8 phase (``t0_s``
+a whole number of 2 UI apart).
+
+A run can be solved when every one's window lies inside the data, the windows of an even
+and an odd one do not overlap, and at least 4 UIs of both parities lie outside every window.
+The block runs (``benches/model_blocks.py``) send 48 bits with an even one at bit 18 and an
+odd one at bit 39 and record from 25 UI after t0 to the end of the lane's tail at 72 UI,
+which leaves 7 such UIs. The tests use the same pattern. A run that cannot be solved fails
+with a message that says so.
+
+The channel's input impedance moves from about 50 ohm at high frequency to 54 ohm at DC over
+some nanoseconds, so a pad pulse has a slow tail that its window cuts off. For a one-UI
+current into the pad, about 5 % of the pulse area comes more than 16 UI after the current
+(``model/channel.py``). The driver's current, on the other hand, is over within the window.
+The model therefore turns the windowed pad pulse into the current that it implies, cuts that
+current at the window, and rebuilds the pad pulse with the pad's admittance::
+
+   I(f) = V(f) * Y_pad(f),   V_full(f) = I_cut(f) / Y_pad(f)
+   Y_pad = 1/(50 ohm * res_scale) + jw * 150 fF * cap_scale + Y_in(f)
+
+Here Y_in is the admittance into the channel with its far end loaded, from the same ladder
+(``channel.input_admittance``). Inside the window the current is exact whatever Y_pad is, so
+the window needs to hold the current and nothing more. The reflections and the tail after it
+come from Y_pad. The fit is repeated three times with the rebuilt tails taken off the run,
+because the level and the drift would otherwise take them up. The driver's own output
+conductance and drain capacitance are not in Y_pad. In the linear-driver check below, a
+termination taken 15 % high or low moves the model's eye height by 0.45 mV and its width by
+0.005 UI, while leaving the tails off lowers the height after zeros from 117.3 to 111.9 mV.
+
+Per-unit pulses
+---------------
+
+Each run gives one pulse per parity for its own codes. The per-unit pulses of pre, main and
+post follow from the code sets by least squares::
+
+   P[run, q] = pre[run] * h_pre[q] + main[run] * h_main[q] + post[run] * h_post[q]
+
+Pre and post carry their inversion and their one-UI offset inside their own per-unit pulse,
+so no sign or shift is applied later. Every run sums to 63 units, so anything that does not
+scale with the codes (a clock kick, for example) is shared out in proportion to the codes.
+That is exact for every code set of 63 units and an extrapolation for smaller sums. The same
+solve gives the clk8 ripple of the all-zero level per unit.
+
+The mean of the all-zero level is not taken from the runs, because there it is mixed with
+the drift. A differential driver without offset sends all zeros at minus what it sends for
+all ones, so the level's mean is minus half the mean of a train of ones, which is half the
+summed far-end pulses of one even and one odd bit over 2 UI.
+
+Far end
+-------
+
+The pad voltage already carries the driver, the pad and every reflection of the channel, so
+the far end follows from the pad alone. For the differential (odd) half circuit of the
+ladder, with its ABCD chain from the pad::
+
+   T(f) = V_far / V_pad = 1 / (A + B * Y_L),   Y_L = 1/50 ohm + jw * 150 fF
+
+``channel.far_end_transfer`` gives T(f). The first shunt of the ladder sits across the pad
+and drops out. The far-end pulses are kept for 64 ns, because the skin branches leave a tail
+of about 1e-3 of the peak at 4 ns. The periodic level goes through T(f) one harmonic at a
+time.
+
+Superposition holds exactly for the channel. For the driver it holds as far as the tap
+currents add linearly in the 50 ohm terminations. Compression at large sums or near the
+tail's headroom limit, and the CMOS path's data-dependent kicks, are not linear, and they
+show as misfit between runs and as a difference from the lane.
+
+``far_end_mismatch_pct()`` gives, for each pulse run, the largest difference between the
+model's far end and the run's ngspice far end, from the first window of the run to its end,
+as a share of the run's far-end pulse peak. What the run sent before its bits still reaches
+the far end through the channel's tail, so a clk8 ripple and the model's far-end pulses of
+the 32 bits before bit 0, in any amounts, are fitted to the difference and taken off first.
+A run is too short to show an error that only builds up over many bits, such as a missing
+tail, so this figure is no substitute for the comparison with the lane.
+
+Waveforms and eyes
+------------------
+
+The far end for codes c over bits b is::
+
+   v(t) = sum over taps of c_tap * [ level_tap(t) + sum over ones n of h_tap[n mod 2](t - t0 - n*UI) ]
+
+Before ``bits[0]`` the model sends a history over and over, and after the last bit zeros. The
+history matters. After 16 lead-in bits (1 ns) the far end still carries 13 % of a step from
+the state before the data (``model/channel.py``), so in the linear-driver check below a run
+after all ones and a run after all zeros differ by 9.5 mV (8 %) in eye height. The default
+history is the first word of the bits, because the lane bench holds its d8 flops at that
+word until the data starts. The lane starts from its operating point, so its true history is
+that state followed by a few UIs of the first word.
+
+``eye(codes)`` measures the far end with ``align_bits``, ``eye_height_mv`` and
+``eye_width_ui`` of ``benches/measure.py``, with the lane's window: 272 PRBS7 bits, 16 lead-in
+and 256 compared, and a latency of at most 24 UI (``LEAD_IN_BITS``, ``COMPARED_BITS`` and
+``MAX_LATENCY_UI`` of ``benches/lane.py``). The height is the inner opening at the best of 128
+phases, negative when the eye is closed, and the width is the span at zero differential.
+
+Peak distortion
+---------------
+
+The peak-distortion eye is the worst case over every bit pattern. A bit n of parity q
+decided d UI after it leaves d8 sees bit n - j through the pulse of that bit's parity at
+d + j. With the all-zero level at the decision time, the worst one and the worst zero are::
+
+   one(d)  = level + p_q(d) + sum over j != 0 of min(0, p_(q-j)(d + j))
+   zero(d) = level + sum over j != 0 of max(0, p_(q-j)(d + j))
+
+taken for even and odd bits, the lowest one and the highest zero kept. The height is the
+largest one(d) - zero(d), and the width is the longest stretch of d over which the worst one
+stays above 0 V and the worst zero below it. The scan runs at 1/128 UI with linear
+interpolation between grid points. PRBS7 holds every pattern of seven bits but all zeros, so
+with a short pulse the PRBS eye and the peak-distortion eye agree. The channel's long tail
+makes the peak-distortion eye the lower of the two.
+
+For example, a main-only pulse with cursors 0.1, 1, 0.4 and -0.1 (x 10 mV a unit, straight
+between whole UIs) at main 63 has a peak-distortion height of 63 x (10 - 1 - 4 - 1) =
+252 mV at the main cursor. Sampling later loses 1.0 (x 10 mV x 63) a UI and closes at 0.4 UI,
+sampling earlier closes at 0.3 UI, so the width is 0.7 UI. The tests check these figures.
+
+Budget
+------
+
+``budget(codes)`` splits the PRBS eye into named terms. The terms in mV add up to
+``eye_height_mv`` and those in UI to ``eye_width_ui``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - meaning
+   * - ``main_cursor_mv``
+     - main cursor at the best peak-distortion decision time, mean of even and odd bits
+   * - ``precursor_isi_mv``
+     - minus the sum of the magnitudes of the cursors of later bits
+   * - ``postcursor_isi_mv``
+     - minus the sum of the magnitudes of the cursors of earlier bits, the channel's tail
+       included
+   * - ``even_odd_mv``
+     - loss because the worst one and the worst zero fall on different parities
+   * - ``prbs7_pattern_mv``
+     - PRBS eye minus peak-distortion eye: the worst patterns the 272 bits never send, and
+       the different phase grid
+   * - ``unit_interval_ui``
+     - 1 UI
+   * - ``isi_ui``
+     - width of the peak-distortion eye at its own vertical centre, minus 1 UI
+   * - ``offset_ui``
+     - width lost because the lane decides at 0 V and not at the eye's centre
+   * - ``prbs7_pattern_ui``
+     - PRBS eye width minus peak-distortion eye width
+
+Search
+------
+
+``search()`` returns the code set of 63 units with the largest PRBS eye height, ties going to
+the wider eye and then to the lower pre and post codes. There are 512 sets (pre 0 to 15, post
+0 to 31, main the rest), and no set above 63 units is ever measured. Each waveform is linear
+in the codes, so the per-unit waveforms over the lane's bits are built once. Every set first
+gets an upper bound of its height from the samples on the model grid (between two grid points
+an interpolated one lies at most at the larger end and a zero at least at the smaller end).
+Sets are then measured in order of their bound until no bound reaches the best height found,
+which returns what measuring all 512 would. A search of the linear-driver check's model
+takes 1.1 CPU seconds.
+
+``fom(eye_mv)`` is the partner's figure, 128 + floor(eye/2) clipped to 0..255. A closed eye
+of -10 mV reads 123 and a 60 mV eye reads 158.
+
+Duty plant
+----------
+
+``DutyPlant(adjuster, trip_pct, input_pct)`` models the duty-cycle loop's plant from the
+stepped-code run of the adjuster. The duty at the ck_mux and ck_det pairs is interpolated
+linearly between the stepped codes, which keeps it monotonic. The run must cover codes 0 to
+63, and a duty that does not rise from one stepped code to the next fails. Another input duty
+shifts the whole curve by the shift that the ``inputs`` entries show at their code,
+interpolated linearly between input duties, with no shift at the stepped run's own input. An
+input outside the entries fails.
+
+The raw decision is the one dcc_det gives, with the chopper swapping the comparator's inputs
+while chop is high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chop
+     - dcc_out
+   * - 0
+     - 1 when the ck_det duty is above the chop-low trip point
+   * - 1
+     - 1 when the ck_det duty is below the chop-high trip point
+
+So ``dcc_out XOR chop`` means "duty high" in either phase. ``trip_codes()`` gives the
+real-valued code at which each phase's decision changes, from the inverse of the ck_det curve.
+A trip point beyond the adjuster's range gives a code beyond 0 to 63, on the line through the
+two nearest stepped codes. For example, with ck_det at 38.5 % + 0.375 % a code and trip points
+of 49 and 51 %, the trip codes are 28.0 and 33.3, and their rounded mean (31) is the code that
+the loop loads.
+
+Checks
+------
+
+``tests/test_model_ngspice.py`` runs the channel netlist in ngspice behind a linear
+current-mode driver (ideal current sources of 190.5 uA a unit into the 50 ohm terminations
+and 150 fF pads, 15 ps edges, a bit at the pad 13 UI after it leaves d8, odd bits 1.5 ps
+late). The driver is a test fixture and stands in for no block of the lane. Three pulse runs
+in the block runs' pattern, each after 16 bits of start-up pattern, build the model. Two
+272-bit PRBS7 runs at pre 0, main 45, post 18, one after all zeros and one after all ones,
+are measured with the lane's functions. The figures below come from that test (ngspice
+transients at 1 ps, the schematic channel, no corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ngspice
+     - model
+   * - eye height after zeros (mV)
+     - 117.32
+     - 117.29
+   * - eye width after zeros (UI)
+     - 0.827
+     - 0.826
+   * - eye height after ones (mV)
+     - 126.77
+     - 126.79
+   * - eye width after ones (UI)
+     - 0.884
+     - 0.883
+   * - largest far-end difference over a PRBS run (mV)
+     -
+     - 0.30
+   * - far-end mismatch of the pulse runs (% of peak)
+     -
+     - 0.10 to 0.16
+
+The test allows 0.5 mV and 0.01 UI on the eye, 1 mV on the waveform and 0.5 % on the pulse
+runs. The model given the wrong history misses the run after ones by 9.5 mV, which the test
+also checks. The ngspice runs of the test take about 23 CPU seconds. Another test runs one
+bit through the channel netlist with the lane's far end and holds T(f) on the pad waveform to
+0.3 % of the far-end peak (0.08 % seen). It fails without the 150 fF and with a 1 ps shift.
+
+No model figure from transistor pulse runs is given here yet.
+
+Example
+-------
+
+::
+
+   from model import blocks, dcc, lane_model
+
+   data = blocks.load("tests/cases/blocks_tt.json")
+   model = lane_model.LaneModel(data)
+   codes = {"pre": 0, "main": 45, "post": 18}
+   model.eye(codes)                  # Eye(height_mv=..., width_ui=...)
+   model.peak_distortion(codes)
+   model.budget(codes)
+   model.search()                    # ({"pre": .., "main": .., "post": ..}, Eye(...))
+   model.far_end_mismatch_pct()      # one figure a pulse run
+   lane_model.fom(model.eye(codes).height_mv)
+
+   plant = dcc.DutyPlant(data.adjuster, data.trip_pct, input_pct=42.0)
+   plant.decision(32, chop=1)
+
+Limitations
+-----------
+
+* The driver is taken as linear in its codes. Nothing in the model sees compression, and a
+  code set far from the runs' code sets relies on it.
+* The mean of the all-zero level assumes a driver without offset.
+* Random jitter and noise are not modelled, so no error rate is estimated.
+* Bits after the last one are zeros, where the lane bench repeats its last word. Only the
+  last compared bits see the difference, through the pre-cursor.
