@@ -5,6 +5,7 @@ Arkpeak clock path: duty at every adjuster code, 50 % input
 .include ../circuits/tap_retimer.sp
 .include ../circuits/divider.sp
 .include ../circuits/bias.sp
+.include ../circuits/dcc_det.sp
 .param wire_c=0.15f
 .param duty=0.5
 .param period=125p
@@ -88,9 +89,16 @@ Cw_clk4b clk4b 0 {wire_c}
 Cw_clk2 clk2 0 {wire_c}
 Cw_clk2b clk2b 0 {wire_c}
 
-* duty detector stand-in, 4 fins a phase
-Nle 0 ck_det 0 0 nmos_lvt l=20n nfin=4
-Nleb 0 ck_detb 0 0 nmos_lvt l=20n nfin=4
+* duty detector, idle with chop and strobe low from the logic
+Rchop chop 0 200
+Rstrobe strobe 0 200
+Xdet ck_det ck_detb chop strobe dcc_out vdd_ld 0 dcc_det
+Cw_chop chop 0 {wire_c}
+Cw_strobe strobe 0 {wire_c}
+Cw_dcc_out dcc_out 0 {wire_c}
+* The averages start at mid-rail, as in the running loop, because they take some 50 ns to
+* get there from the operating point and load ck_det unevenly on the way.
+.ic v(xdet.fa)={vdd/2} v(xdet.fb)={vdd/2} v(xdet.inp)={vdd/2} v(xdet.inn)={vdd/2}
 
 .control
 let c = 0

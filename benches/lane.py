@@ -26,7 +26,7 @@ REGISTER_DEFAULTS = {"pre": 0, "main": 45, "post": 18, "dcc": 32}
 
 LEAF_BLOCKS = [
     "clk_rx", "clk_buffer", "divider", "mux_8to4", "mux_4to2", "tap_retimer",
-    "mux2_cml", "predriver", "fai", "driver", "tap_dac", "bias", "pad_esd", "decap",
+    "mux2_cml", "predriver", "fai", "driver", "tap_dac", "bias", "pad_esd", "decap", "dcc_det",
 ]
 
 LEVELS = [
@@ -171,7 +171,10 @@ def write_deck(corner, bits, codes, stiff_supply, out):
         "Xtx d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckp ckn",
         "+ " + " ".join(dcc),
         "+ " + " ".join(pre + main + post),
-        "+ div_rst vdd clk2 txp txn vdd 0 arkpeak_tx",
+        "+ div_rst vdd dcc_chop dcc_strobe dcc_out clk2 txp txn vdd 0 arkpeak_tx",
+        "Rdcc_chop dcc_chop 0 200",
+        "Rdcc_strobe dcc_strobe 0 200",
+        "Cdcc_out dcc_out 0 {wire_c}",
         "",
         "* channel and far end",
         "Xchannel txp txn rxp rxn 0 channel",

@@ -2,13 +2,15 @@
 .subckt arkpeak_tx d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckp ckn
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5
 + pre0 pre1 pre2 pre3 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 post4
-+ div_rst bias_en clk2 txp txn vdd vss size_pre=2 size_main=5 size_post=3
++ div_rst bias_en dcc_chop dcc_strobe dcc_out clk2 txp txn vdd vss
++ size_pre=2 size_main=5 size_post=3
 
 * clock path
 Xclk_rx ckp ckn dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 clk8 clk8b vdd vss clk_rx
 Xclk_buffer clk8 clk8b ck_mux ck_muxb ck_ret ck_retb ck_div ck_divb ck_det ck_detb vdd vss
 + clk_buffer
 Xdivider ck_div ck_divb div_rst clk4 clk4b clk2 clk2b vdd vss divider
+Xdcc_det ck_det ck_detb dcc_chop dcc_strobe dcc_out vdd vss dcc_det
 
 * CMOS serialiser 8:2
 Xmux_8to4 d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 clk2 clk2b d4_0 d4_1 d4_2 d4_3 vdd vss
