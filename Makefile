@@ -6,7 +6,9 @@ CONFIG := signoff/arkpeak.toml
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test lane signoff sim channel-plot clean
+.PHONY: setup test lane signoff sim channel-plot lint synth-check blocks-cases clean
+
+RTL := rtl/arkpeak_pkg.sv $(filter-out rtl/arkpeak_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
 setup: build/.setup
 
@@ -34,6 +36,23 @@ signoff: setup
 # channel loss plot for the docs
 channel-plot: setup
 	$(PYTHON) benches/channel_run.py --plot doc/channel_loss.png
+
+# Verilator lint of the whole RTL, no waivers beyond those commented in the source
+lint:
+	verilator --lint-only -Wall --top-module arkpeak_logic $(RTL)
+
+# generic Yosys synthesis; fails on an elaboration error, a logic loop or an inferred latch
+synth-check:
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top arkpeak_logic; synth -top arkpeak_logic; \
+	  check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$_DLATCH_* t:\$$_DLATCHSR_* \
+	  t:\$$sr t:\$$_SR_*"
+
+# transistor block runs behind the model, one corner at a time on three ngspice workers
+blocks-cases: setup
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/model_blocks.py --corner $$corner --out tests/cases/blocks_$$corner.json \
+	    || exit 1; \
+	done
 
 clean:
 	rm -rf build

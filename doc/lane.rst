@@ -53,3 +53,131 @@ Settings
 The hand-set taps came from a sweep of post codes on the behavioural lane with the real
 channel (post 0, 8, 12 and 18 gave far-end eyes of 19, 70, 96 and 134 mV there), and they
 stand until the logic trains the taps on the model.
+
+Pulse runs for the model
+------------------------
+
+The model is built at each corner from pulse runs of the whole transistor lane.
+``benches/model_blocks.py`` writes the lane deck of this page with a pulse pattern in place
+of PRBS7, once for each code set below, at duty-cycle code 32, and runs the three decks side
+by side, one ngspice process and folder each. Before them it makes the adjuster and detector
+parts of the blocks data with the nominal-device runs of ``benches/dcc_runs.py``, and it writes
+no file unless every part is complete. Inside signoff the script takes the corner's header
+and netlist as the lane bench does. Outside it, ``--corner`` picks a row of the corner table
+in ``benches/spice.py``, and ``make blocks-cases`` writes ``tests/cases/blocks_tt.json``,
+``blocks_ss.json`` and ``blocks_ff.json`` one corner after another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - pre
+     - main
+     - post
+   * - 0
+     - 0
+     - 63
+     - 0
+   * - 1
+     - 0
+     - 42
+     - 21
+   * - 2
+     - 15
+     - 48
+     - 0
+
+Each set sums to 63 units, the register limit, and the three have full rank, so the pulse of
+one unit of each tap can be solved from them.
+
+Pattern and data
+~~~~~~~~~~~~~~~~
+
+A run sends 48 bits, all zero except bit 18 (even) and bit 39 (odd). A bit reaches the pad
+about 13.5 UI after it leaves ``d8``, so with bit 0 leaving at t0 = 550 ps the even one
+arrives near UI 31.5 and the odd one near UI 52.5. The pad pulse falls within 1 % of its peak
+less than 10 UI after the peak at every corner, and at tt within 0.1 % after 13 UI, apart
+from a slow tail of about 0.1 % that belongs to the channel. The 21 bits between the ones
+leave a few UI of all-zero level between the pulses, and the 24 UI that the deck simulates
+after its last bit leave about 9 UI after the odd pulse has settled.
+
+The first 25 UI after t0 are not written. At the operating point the driver sits balanced at
+0 mV differential, and once the clock runs the serialiser's power-up contents reach the pad
+as about 10 UI of ones ahead of bit 0. The lead-in is steady from about UI 25. Each run
+therefore holds ``v(txp) - v(txn)`` and ``v(rxp) - v(rxn)`` in mV from t0 + 25 UI to the end
+of the transient (t0 + 72 UI), interpolated from the 2.5 ps steps onto a grid of UI/16
+(3.90625 ps) that is aligned to t0.
+
+The all-zero level is not flat. A 72-bit run of the lane deck at tt with every bit zero, made
+before the detector was placed, shows a ripple with a period of one UI (3.3 mV rms at 63
+units, where periods of 2, 4 and 8 UI add less than 0.15 mV) and a slow drift, which is the
+channel settling after the start-up step. In the pulse runs the drift is 0.08 to 0.20 mV a
+UI. It belongs to the start-up and not to the pulses, because the all-zero run matched the
+pattern run at the same codes to within 0.07 mV until the pulse arrived. For the
+printed figures the script fits a quadratic drift and a 2-UI ripple together to the samples
+outside the pulse windows (11 to 31 UI after each one leaves ``d8``), takes them off, and
+solves the three runs for the pulse of one unit of each tap.
+
+The script fails, and writes nothing, on a netlist that lacks a lane block, an ngspice run that
+exits non-zero or whose log reports an abort, a run that stops short, a missing vector, a clk2
+edge within 100 ps of a data change, a lead-in that moves by more than 0.5 % of the pulse peak
+over its first 4 UI, and a unit pulse still above 1 % of its peak within 2 UI of the end of
+its window.
+
+Results
+~~~~~~~
+
+The figures below come from the runs that wrote ``tests/cases/blocks_tt.json``,
+``blocks_ss.json`` and ``blocks_ff.json`` (``benches/model_blocks.py --corner C``, schematic).
+Peaks are in mV of pad difference for one unit of the tap's code, for the even and the odd
+one. Pre and post enter the driver inverted, so their peaks are negative.
+The settling figure is the largest of the six unit pulses, counted in UI from the peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - main per unit, even / odd (mV)
+     - 9.23 / 9.23
+     - 7.44 / 7.45
+     - 10.72 / 10.73
+   * - pre per unit, even / odd (mV)
+     - -9.14 / -9.14
+     - -7.41 / -7.41
+     - -10.35 / -10.36
+   * - post per unit, even / odd (mV)
+     - -9.74 / -9.77
+     - -8.38 / -8.42
+     - -10.92 / -10.97
+   * - within 1 % of the peak after (UI)
+     - 9.4
+     - 9.6
+     - 8.8
+   * - drift of the all-zero level, run 0 (mV a UI)
+     - 0.20
+     - 0.13
+     - 0.19
+   * - CPU seconds, three pulse runs
+     - 309
+     - 299
+     - 339
+   * - CPU seconds, adjuster and detector runs
+     - 56
+     - 65
+     - 54
+   * - Newton iterations a pulse run
+     - 9774 to 10069
+     - 9457 to 9459
+     - 10361 to 10470
+   * - time points a pulse run
+     - 2547 to 2580
+     - 2544
+     - 2569 to 2580
+
+Three code sets determine the three taps exactly, so these runs do not test superposition.
+At ss the unit pulse of main, which comes mostly from the 63-unit run, is 11 % below that of
+post, which points to compression of the driver at full swing there. No fourth code set has
+been run to check it.
