@@ -106,8 +106,16 @@ def code_bits(value, width):
     return ["vdd" if (value >> bit) & 1 else "0" for bit in range(width)]
 
 
-def data_sources(bits, vdd):
-    lanes = prbs.d8_lanes(bits)
+def rtl_lanes(words):
+    """d8 levels by port from the logic's words: d8_i of the lane takes bit i of d8_o."""
+    if not words:
+        raise LaneError("the logic recorded no d8 words")
+    if any(not 0 <= word <= 0xFF for word in words):
+        raise LaneError("a d8 word does not fit eight bits")
+    return np.array([[(word >> port) & 1 for word in words] for port in range(8)], dtype=np.uint8)
+
+
+def data_sources(lanes, vdd):
     lines = []
     for index, levels in enumerate(lanes):
         # change the flop inputs half a clk2 period away from the expected capture edge
@@ -120,8 +128,13 @@ def data_sources(bits, vdd):
     return lines
 
 
-def write_deck(corner, bits, codes, stiff_supply, out):
+def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
+    """The lane deck sending bits, on d8 as prbs.d8_lanes maps them unless lanes are given."""
     vdd = corner["vdd"]
+    if lanes is None:
+        lanes = prbs.d8_lanes(bits)
+    if len(lanes) != 8 or any(len(levels) * 8 != len(bits) for levels in lanes):
+        raise LaneError("the d8 lanes do not carry the bits")
     n_bits = len(bits)
     tstop = DATA_START + (n_bits + MAX_LATENCY_UI) * UI
     half = UI
@@ -164,7 +177,7 @@ def write_deck(corner, bits, codes, stiff_supply, out):
         "",
         "* data source",
     ]
-    lines += data_sources(bits, vdd)
+    lines += data_sources(lanes, vdd)
     lines += [
         "",
         "* lane",
@@ -267,6 +280,17 @@ def measure_lane(folder, bits, vdd, tstop):
     }
 
 
+def model_error_pct(model_height, lane_height):
+    """Model eye height against the lane's, as a share of the lane's."""
+    for name, value in (("model", model_height), ("lane", lane_height)):
+        if not np.isfinite(value):
+            raise LaneError(f"the {name} eye height is not a number")
+    if lane_height <= 0:
+        raise LaneError(f"the lane's eye is closed ({lane_height:.4g} mV), so no agreement "
+                        f"can be taken against it")
+    return abs(model_height - lane_height) / lane_height * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stiff-supply", action="store_true",
@@ -274,13 +298,16 @@ def main(argv=None):
     parser.add_argument("--bench-parts", type=Path,
                         help="folder with stand-ins for the channel and the data flop")
     parser.add_argument("--taps", type=int, nargs=3, metavar=("PRE", "MAIN", "POST"),
-                        help="tap codes in place of the register defaults")
+                        help="hand-set tap codes and bench PRBS7 in place of the logic and model")
     args = parser.parse_args(argv)
-    codes = dict(REGISTER_DEFAULTS)
-    if args.taps:
-        codes.update(zip(("pre", "main", "post"), args.taps))
     if args.bench_parts:
         BENCH_PARTS[:] = [args.bench_parts.resolve() / path.name for path in BENCH_PARTS]
+
+    # the model bench imports this module
+    from benches import logic_run, model_bench, model_blocks
+    from model import ModelError
+
+    figures = {}
     try:
         corner = corner_from_env()
         check_netlist(corner["SIGNOFF_NETLIST"], LEAF_BLOCKS)
@@ -289,20 +316,50 @@ def main(argv=None):
                 raise LaneError(f"{path} is missing")
         folder = Path(corner["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
+        reference = prbs.prbs7(LEAD_IN_BITS + COMPARED_BITS)
 
-        bits = prbs.prbs7(LEAD_IN_BITS + COMPARED_BITS)
+        if args.taps:
+            codes = dict(REGISTER_DEFAULTS)
+            codes.update(zip(("pre", "main", "post"), args.taps))
+            bits, lanes, trained = reference, None, None
+        else:
+            corner["name"] = corner["SIGNOFF_CORNER"]
+            trained = model_bench.train(corner, folder / "chain")
+            codes = dict(trained.codes, dcc=trained.result.dcc_code)
+            bits = np.asarray(trained.bits, dtype=np.uint8)
+            lanes = rtl_lanes(trained.result.d8_words[:len(bits) // 8])
+            figures.update({f"chain_{name}": value for name, value in trained.figures.items()})
+            figures["rtl_stream_errors"] = int(np.count_nonzero(bits != reference))
+
         deck = folder / "lane.cir"
-        tstop = write_deck(corner, bits, codes, args.stiff_supply, deck)
+        tstop = write_deck(corner, bits, codes, args.stiff_supply, deck, lanes)
         cpu = spice.run(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
-        figures = measure_lane(folder, bits, corner["vdd"], tstop)
-    except (LaneError, spice.SpiceError, measure.MeasureError, prbs.PrbsError) as error:
+
+        # the far end is held to the standard sequence, whatever the logic sent
+        figures.update(measure_lane(folder, reference, corner["vdd"], tstop))
+        if trained is not None:
+            model_eye = trained.model.eye({tap: codes[tap] for tap in ("pre", "main", "post")},
+                                          bits=bits)
+            figures["model_eye_height_mv"] = model_eye.height_mv
+            figures["model_eye_width_ui"] = model_eye.width_ui
+            figures["model_error_pct"] = model_error_pct(model_eye.height_mv,
+                                                         figures["eye_height_mv"])
+    except (LaneError, spice.SpiceError, measure.MeasureError, prbs.PrbsError,
+            model_bench.ChainError, model_blocks.BlocksError, logic_run.LogicRunError,
+            ModelError) as error:
         fail(str(error))
 
+    figures["code_pre"] = codes["pre"]
+    figures["code_main"] = codes["main"]
+    figures["code_post"] = codes["post"]
+    figures["dcc_code"] = codes["dcc"]
     figures["newton_iterations"] = iterations
     figures["time_points"] = timepoints
     figures["cpu_s"] = cpu
     figures["cpu_s_per_bit"] = cpu / len(bits)
+    if trained is not None:
+        figures["chain_cpu_s"] = trained.cpu_s
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

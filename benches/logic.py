@@ -79,11 +79,12 @@ class CornerModel:
 
 
 class Case:
-    def __init__(self, name, job, handler=None, judge=None):
+    def __init__(self, name, job, handler=None, judge=None, named_dcc=False):
         self.name = name
         self.job = job
         self.handler = handler or {}
         self.judge = judge
+        self.named_dcc = named_dcc
         self.passed = None
         self.detail = ""
 
@@ -251,7 +252,8 @@ def build_cases(models):
             plant = model.plant(input_pct, offset)
             job = logic_run.bring_up_job(None, train=False, words=0)
             cases.append(Case(f"dcc_{corner}_in{input_pct:g}_off{offset:+g}", job,
-                              {"plant": plant}, dcc_judge(plant, model.lsb)))
+                              {"plant": plant}, dcc_judge(plant, model.lsb),
+                              named_dcc=(input_pct, offset) in points))
 
     cases.append(Case("taps_write_84", {"kind": "taps_write", "writes": [
         {"pre": 15, "main": 63, "post": 6}, {"pre": 1, "main": 45, "post": 18},
@@ -384,6 +386,9 @@ def main(argv=None):
     reset = results["reset_unknown_outputs"]
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
+    # the duty-cycle cases at the offsets and inputs that the design review names
+    print(f"dcc_named_failures = {sum(not case.passed for case in cases if case.named_dcc)}")
+    print(f"dcc_named_cases = {sum(case.named_dcc for case in cases)}")
     if "unknown_outputs" in reset:
         print(f"unknown_outputs = {reset['unknown_outputs']}")
     if errors:

@@ -1,13 +1,13 @@
 Channel
 =======
 
-The channel is our own model of a host board trace behind the module's edge connector. It
+The channel is the project's own model of a host board trace behind the module's edge connector. It
 is a bench part that sits between the driver's pads and the 50 ohm far-end receiver, so it
 takes no ``res_scale``, ``cap_scale`` or ``wire_c``, and its elements have no temperature
 coefficients. Every corner sees exactly the same channel.
 
 It is a coupled differential ladder of lumped R, L, C and K elements. LTRA stalls in long
-transients and TXL and CPL give no valid ``.ac`` result, so we use none of them.
+transients and TXL and CPL give no valid ``.ac`` result, so none of them is used.
 
 Structure
 ---------
@@ -42,7 +42,7 @@ internal inductance from the self inductance and scales the lossless capacitance
 the Debye branches' share, so that at 8 GHz each mode sees its nominal impedance and the
 nominal section delay.
 
-We keep the trace short (240 ps) and lossy, because a real 14 dB trace would add more than
+The trace is kept short (240 ps) and lossy, because a real 14 dB trace would add more than
 a nanosecond to every lane transient. To first order, the delay spread caused by skin and
 dielectric loss depends on the total loss rather than the length, so the pulse response
 has the shape of a longer trace with the same loss, shifted in time. The price is a
@@ -153,7 +153,7 @@ differential source EMF split as +0.5 V and -0.5 V behind 50 ohm per side. The t
 runs to 3 ns with a 1 ps maximum step. The reference is the inverse FFT of the ngspice
 ``.ac`` Sdd21 from 0 to 100 GHz in 50 MHz steps, times the exact spectrum of the pulse.
 
-We require the largest difference over 0 to 3 ns to stay below 0.3 % of the pulse peak.
+The largest difference over 0 to 3 ns must stay below 0.3 % of the pulse peak.
 The two runs agree to 0.11 %. The difference falls as the square of the time step (0.43 %
 at 2 ps, 0.028 % at 0.5 ps), so it comes from trapezoidal integration and not from the
 FFT. The 0.3 % tolerance leaves a margin of about three, and it fails a 2 ps maximum step,
@@ -178,7 +178,7 @@ Accuracy of the ladder
 
 A lumped section overstates the attenuation of the line it stands for by about (wτ)²/8
 of that attenuation, where τ is the section delay, and placing the loss branches in every
-second section roughly doubles this. We compared the ladder with the same line split
+second section roughly doubles this. The ladder was compared with the same line split
 16 times finer (in ``model/channel.py``, not in ngspice).
 
 .. list-table::

@@ -28,8 +28,8 @@ outputs sit at ``clk4 = clk2 = 0``.
 
 The release has to pass both flops, so ``rst_sync`` always falls just after a ``ck`` rising
 edge (20 to 31 ps after it over the corners, in a 62 ps high phase). The stage 1 master opens
-at the next falling edge with its input ready. If we call the first ``ck`` rising edge after
-the release edge 1, the first ``clk4`` and ``clk2`` rising edges come on edge 3, so 2 to 3
+at the next falling edge with its input ready. Counting the first ``ck`` rising edge after
+the release as edge 1, the first ``clk4`` and ``clk2`` rising edges come on edge 3, so 2 to 3
 ``ck`` periods after the release. Because both stages leave reset together, ``clk4`` and
 ``clk2`` stay in step whichever edge takes the release.
 
@@ -223,8 +223,8 @@ figures assume that ``ck_mux`` and ``ck_ret`` cross together.
 d8 arrival window
 -----------------
 
-``d8`` must not change near the ``clk2`` rising edge that captures it in ``mux_8to4``. We
-found the window by putting a bench-only delay line (20 inverters, each loaded by R and
+``d8`` must not change near the ``clk2`` rising edge that captures it in ``mux_8to4``. The
+window was found by putting a bench-only delay line (20 inverters, each loaded by R and
 1 fF) in front of the flop clock, shifting the PWL bits by the same amount, and sweeping R.
 A word that arrives too late for its capture edge is taken on the next one, which shows up
 as a shift of the taps by 8 bits. The late limit is the latest arrival still captured on

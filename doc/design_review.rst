@@ -26,13 +26,18 @@ First review
      - high
      - Search each chop phase on its own to four reversals and load the rounded mean of the
        two trip codes.
-     - Not built yet (logic bench cases with offsets of 0, 0.4, 3 and 8 LSB).
+     - ``logic`` bench: detector offsets of 0, ±0.4, ±3 and ±8 LSB at 42, 50 and 58 % inputs
+       on each corner's model reach ``dcc_done`` within one LSB of 50 % (own row
+       ``logic_dcc_named``), and offsets beyond the adjuster's range end in FAULT_DCC.
+       ``dcc`` bench: the loop's code on each of four mismatch seeds, checked on the
+       transistors (rows ``duty_*``).
    * - 2
      - The clock-running check aliases: clk2g sampled by cfg_clk at exactly 20:1 lands on
        one phase, so CLOCK always times out with the clock running.
      - high
      - req/ack handshake across the domains, four round trips.
-     - Not built yet (logic bench at four clk2g phase offsets, clk2g held at 0 and 1).
+     - ``logic`` bench: READY at exactly 20:1 with clk2g at four phase offsets, and
+       FAULT_CLOCK with the driver off with clk2g held at 0 and at 1.
    * - 3
      - The FAI cannot carry the signal: 0.3 mA of gyrator tails caps the port current near
        0.15 mA while full swing needs 2 to 3 mA, so peaking exists only in ``.ac``.
@@ -56,7 +61,10 @@ First review
        0.78 % duty error.
      - medium
      - Two-pole averaging (2 ns and 2 ns), at most 0.1 mV at the strobe.
-     - Not built yet (detector run at ff with the strobe stepped over 8 phases).
+     - ``dcc_strobe`` bench at ff, own row ``dcc_strobe_trip_spread``: the trip point moves
+       by at most 0.049 % over eight strobe phases in both chop phases (limit 0.1 %). The
+       poles are 2.5 ns, because 2 ns left 139 uVpp at ff (design note "Detector ripple above
+       0.1 mV at ff").
    * - 6
      - A stabiliser wired as positive feedback latches the common mode at a rail, where a
        peak-to-peak ring ratio reads zero.
@@ -70,15 +78,19 @@ First review
      - medium
      - Registers refuse sums above 63; the model searches sums of 63.
      - ``driver_op`` bench, rows ``driver_output_low`` and ``driver_output_low_66`` (at
-       least 0.32 V at 63 and 66 units) at every corner, compression printed; the register
-       and model cases are not built yet.
+       least 0.32 V at 63 and 66 units) at every corner, compression printed; ``logic`` bench
+       case ``taps_write_84`` (refused, previous codes kept, ``taps_invalid`` set); model test
+       that the search never returns a set above 63 units (``tests/test_model_lane.py``).
    * - 8
      - Reset and mode changes in the clk2g domain leave flops unknown, lock the LFSR at zero
        or show a third mode.
      - medium
      - Asynchronous assert and clk2g release, one handshaken bundle, non-zero reseed, DCC code
        reset to 32.
-     - Not built yet (Icarus reset test, mode switches at 20 phases).
+     - ``logic`` bench: the Icarus reset test with clk2g stopped during reset (row
+       ``logic_reset``, no unknown output), mode switches among PRBS7, PRBS31 and core words
+       at 20 fixed-seed phases with the checker relocking each time, and the duty-cycle code
+       at 32 after reset.
    * - 9
      - A constant-gm bias holds gm·R, while the swing is I·R, which rises 6 to 27 % over
        temperature; at ss the main tap reaches 13.2 mA and the output low 0.31 V.
@@ -198,3 +210,131 @@ alone, by hand arithmetic and a few operating-point checks.
      - The whole clean-clone CI runs (25 to 39 CPU minutes for the benches built now,
        moving with the host's speed); the timed two-core run and the supply bench are on the
        pending list.
+
+Review of the changed plan
+--------------------------
+
+The plan was changed after the first lane (tap training against the partner's eye figure,
+the lane's chain through the RTL, the bit order, the crossed corners and the FAI's job) and
+read again in the same way. These findings carry their own numbers here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - Training ends ``train_done`` on a closed eye: with fom as the eye clipped to 0..255, a
+       start at pre 0, post 0 reads a closed eye (about -108 mV at ss) as 0, every proposal
+       reads the same, and training stops near 0 mV while 108 mV is available.
+     - high
+     - fom is offset binary in 2 mV steps (128 + eye/2), so a closed eye still improves as it
+       opens, and ``train_fail`` is set when the best figure is below ``train_floor``.
+     - ``logic`` bench: training from pre 0, post 0 and from the register defaults on each
+       corner's model reaches ``train_done`` with 0.988 (tt), 0.990 (ss) and 0.997 (ff) of
+       the exhaustive best (``signoff sim`` of the logic bench, model).
+   * - 19
+     - The figure is not tied to its proposal: a partner one proposal late leads training
+       astray, a slow partner trips a short time-out, and fom synchronised bit by bit can
+       tear.
+     - high
+     - ``train_req``/``train_ack`` toggles, only the ack crosses, fom is held by the partner
+       and sampled once the ack has arrived; training has its own 16-bit time-out.
+     - ``logic`` bench: a partner with fixed-seed random latency up to the time-out and a
+       partner that answers one proposal late give the same proposals as a prompt one, and a
+       silent partner ends in FAULT_TRAIN with the driver off.
+   * - 20
+     - The FAI's job had no row: without it the predriver still meets 12 GHz, so a FAI left
+       unbiased passes every row.
+     - medium
+     - Resize until the FAI carries the bandwidth row, print the bandwidth with and without
+       it, scale the pre and post muxes with their taps.
+     - Not built yet (wire study, on the pending list).
+   * - 21
+     - Crossed corners one axis at a time miss their combination, such as ss at 0 C, 0.665 V
+       and resistors at -15 %.
+     - medium
+     - Each block's shortest bench at ss and ff over all 16 combinations of temperature,
+       supply and passive spread, outside CI, recorded.
+     - Not built yet (crossed-corner run, on the pending list).
+   * - 22
+     - A PRBS7 compare cannot see a word sent bit-reversed: a generator that fills its word in
+       reverse and a serialiser that sends ``word[31]`` first still put a correct
+       x^7 + x^6 + 1 stream on the pad.
+     - medium
+     - Core words 0x00000001 and 0x80000000 are checked on the serial stream, and the lane's
+       ``d8`` mapping is taken from the RTL's port order.
+     - ``logic`` bench: both core words leave bit 0 first on the serial stream, and the serial
+       PRBS7 equals the standard sequence. ``lane`` bench: the ``d8`` words come from the
+       RTL's PRBS7 serialiser, port ``d8_o[i]`` on ``d8_i``, and the far end is compared with
+       the standard sequence (``rtl_stream_errors`` printed).
+
+Review of the training and duty-cycle changes
+---------------------------------------------
+
+Building the logic, the model and ``dcc_det`` changed the plan: tap training got two diagonal
+proposals (design note "Training stopped on a diagonal ridge at ss"), the duty-cycle loop's
+strobe timing and decision were written down, ``dcc_det`` got 2.5 ns poles and a 128-fin
+comparator, ``clk_rx`` got degenerated current sources (design note "Adjuster range lost to
+mismatch"), and the model's pulse runs were fixed. The changed plan was read by a reviewer
+with no part in it, from the specification and the changed plan alone, by hand arithmetic
+and a cycle-by-cycle model of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - The plan said the decision is the synchronised ``dcc_out`` one cycle after the strobe
+       rose. Through a two-flop synchroniser that is the comparison of the previous strobe,
+       and with the chop alternating every corner and input ends in FAULT_DCC.
+     - high
+     - The decision is taken on the third cfg_clk edge after the strobe rose, so it is
+       always the comparison of that strobe, and the chop phases run one after the other.
+       The RTL already did so; the plan's wording was wrong.
+     - ``logic`` bench: the detector stand-in resolves 1 ns after the strobe rises and
+       resets 1 ns after it falls, so a loop that read a stale or reset value would step the
+       wrong way. The 63 cases of row ``logic_dcc_named`` converge.
+   * - 24
+     - Each phase's trip code is known only to within a code, so the loaded code can be up to
+       one LSB from the target (0.62 % at ss), against a budget of half an LSB.
+     - low
+     - The budget is one LSB plus about 0.1 % of detector error. A phase's trip code is the
+       lower code of the pair it dithers between, so ties go to the lower code, because the
+       nominal detector reads 0.05 to 0.10 % high at every corner (trip points in the blocks
+       data, schematic). The upper code left four review cases at 1.09 to 1.15 LSB.
+     - ``logic`` bench, row ``logic_dcc_named`` (every case within one LSB of 50 % on the
+       model); ``dcc`` bench rows ``duty_*`` on the transistors with four seeds.
+   * - 25
+     - At ff a comparator offset of 1.5 codes and a clock needing code 61.8 put one phase's
+       trip at 63.3, so the loop faults although code 62 would give 50.07 %.
+     - low
+     - None. A phase that pushes against a rail still ends in FAULT_DCC, because taking the
+       rail as its trip code would load a code biased by half the unseen distance with no
+       flag.
+     - ``dcc`` bench at ff with four seeds: every trip code in both phases stays inside 0..63,
+       the largest 60.8 (seed 4, 42 % input, schematic).
+   * - 26
+     - The bench table gave the model bench 2 minutes a corner without its three lane runs,
+       and the lane and the model each build the model again.
+     - low
+     - The table gives the measured cost (model bench about 7 CPU minutes a corner, lane
+       about 15). Benches share no results, so each makes its own block runs.
+     - The CPU of every bench in the whole run (``doc/cpu.rst``); the timed two-core run is
+       on the pending list.
+   * - 27
+     - ``dcc_max_steps`` had no reset value in the plan; below about 40 it fails clocks that
+       could be corrected.
+     - low
+     - Reset 64, as the RTL has it.
+     - The ``model`` and ``lane`` benches bring the logic up from its reset registers at every
+       corner and reach ``dcc_done``.

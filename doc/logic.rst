@@ -247,9 +247,10 @@ Addresses are word addresses.
      - 0, 45, 18, 0
      - ro
 
-The reset values are chosen as follows. DCC ``settle`` is 8 cycles (80 ns) because the
-detector's two 2 ns poles settle to 0.1 % in 9.2 time constants, 18.5 ns, or 24 ns with the
-resistor and capacitor both 15 % high, and the rest is margin for the comparator. ``bias_settle``
+The reset values are chosen as follows. DCC ``settle`` is 12 cycles (120 ns) because the
+detector's two averaging poles, 2.5 ns each and loaded by each other, settle to 0.1 % of a
+code step in about 65 ns at tt and 85 ns at ss, where the resistors and capacitors are both
+15 % high, and the rest is margin for the comparator. ``bias_settle``
 is 32 cycles (320 ns), above the bias start-up row's limit of 200 ns. ``dcc_max_steps`` of 64
 covers the longest legal search of a phase, 32 codes to a rail and a few for the reversals.
 The fault code in STATUS is 0 (none), 1 (CLOCK), 2 (DCC) or 3 (TRAIN).
@@ -385,10 +386,15 @@ figure, ``fom``, which is offset binary in 2 mV steps (128 + eye height / 2, cli
 Training keeps the codes at 63 units, ``main = 63 - pre - post``, starting from the TAPS
 register's ``pre`` and ``post``. It first measures the starting codes, which become the best
 so far. It then proposes one change at a time, in the order post +1, post -1, pre +1, pre -1,
-each from the best codes, and skips a proposal that would take ``pre`` outside 0 to 15 or
-``post`` outside 0 to 31. A proposal is kept if its fom is at least one step above the best so
-far, and reverted otherwise. Four proposals in a row with nothing kept (a skipped proposal
-counts as one) end the training with ``train_done``, the best codes loaded and READY. If the
+then pre -1 with post +1 and pre +1 with post -1, each from the best codes, and skips a
+proposal that would take ``pre`` outside 0 to 15 or ``post`` outside 0 to 31. The two diagonal
+moves keep ``main`` and follow the eye's ridge over pre and post, which runs diagonally. With
+single-field moves alone, a start from pre 0, post 0 on the ss model data stopped at pre 6,
+post 18 with 110 mV, 0.93 of the best 118 mV, because every single-field neighbour there was
+lower or inside the same 2 mV step (design note "Training stopped on a diagonal ridge at ss"). A
+proposal is kept if its fom is at least one step above the best so far, and reverted
+otherwise. Six proposals in a row with nothing kept (a skipped proposal counts as one) end the
+training with ``train_done``, the best codes loaded and READY. If the
 best fom is then below ``train_floor``, ``train_fail`` is set as well. After
 ``train_max_steps`` measurements (the first included) the sequencer goes READY with the best
 codes and ``train_fail``.
@@ -406,7 +412,7 @@ time-out, for the partner to close it.
 Suppose training starts from the register defaults (pre 0, post 18) and the partner reads
 169 there. If post +1 reads 165 it is reverted, and if post -1 (post 17) then reads 172 it is
 kept. The next proposal is pre +1 from pre 0, post 17, and so on round the order, each
-proposal taken from the newest best, until four in a row fail to gain a step.
+proposal taken from the newest best, until six in a row fail to gain a step.
 
 Clock domains
 -------------

@@ -37,7 +37,7 @@ connects the fai to the predriver outputs. Main, post and pre use the same cells
 
 All tails are ``nmos_lvt`` devices on ``vbn``. The bias block holds I·R of its replica at
 0.4 vdd, so the currents follow vdd and ``res_scale`` and the swings stay roughly constant
-over the corners. They do not stay exactly constant, because our tails run at a lower drain
+over the corners. They do not stay exactly constant, because these tails run at a lower drain
 voltage than the replica does, and at ss they lose more current than at tt.
 
 Mux
@@ -52,16 +52,16 @@ input is selected while ``ck`` is high.
 The swing is set by the worst corner. At ss (0.665 V, 105 C) the stack leaves the tail only
 0.16 V, and it carries 1.15 mA instead of the 1.54 mA it has at tt. Even with perfect
 tracking the ss swing could only be 0.95 of the tt swing, because the bias follows vdd.
-We therefore sized the mux for at least 0.25 V a side at ss, which puts it at 0.31 V a side
+The mux is therefore sized for at least 0.25 V a side at ss, which puts it at 0.31 V a side
 at tt and 0.34 V at ff.
 
-The architecture asks for a tailless clock pair for headroom. We tried it in an
+The architecture asks for a tailless clock pair for headroom. It was tried in an
 operating-point run of the main slice with driver, tap DAC and bias (schematic): clock
 switches straight to vss, 48-fin data devices and the old 167 ohm loads. It gave 0.27 V a
 side at tt, 0.22 V at ss and 0.32 V at ff. Without a tail the current is set by the data
 device at nearly vdd of gate drive, which follows neither the bias nor the resistor corner,
-so it tracks worse than the squeezed tail does (ss over tt 0.80 against 0.86). We kept the
-tail and gave the mux more current and larger loads instead.
+so it tracks worse than the squeezed tail does (ss over tt 0.80 against 0.86). The tail
+stays, and the mux has more current and larger loads instead.
 
 Predriver
 ---------
@@ -85,7 +85,7 @@ capacitance and net conductance of an integrating node. The negative resistor is
 cross-coupled pair ``Nca``/``Ncb`` over the triode device ``Nr``. For differential signals
 it cancels part of the load conductance of ``xa`` and ``xb``. For common-mode signals the
 cross-coupled pair looks like a pair of degenerated diodes, which is the common-mode
-stabiliser. We tie the gate of ``Nr`` (Vb3 in the paper) to vdd, so its resistance tracks
+stabiliser. The gate of ``Nr`` (Vb3 in the paper) is tied to vdd, so its resistance tracks
 the ``nmos_lvt`` process and temperature with the rest of the stage. Both transconductors
 have split tails and a degeneration resistor so that they stay linear at full swing.
 
@@ -99,7 +99,7 @@ driver gates, and with it the driver's tail headroom. At ss the gate high level 
 
 The fai output tails must carry the peak port current at full swing, or the fai clips in
 transient and its peaking exists only in the ac run. Rather than raise the tails, which would
-pull the driver gates down further, we degenerate the output pair with 4 kohm per size unit.
+pull the driver gates down further, the output pair is degenerated with 4 kohm per size unit.
 This lowers the port current for a given swing, and the peak port current stays at 0.71 of
 the tails at ff, where the swing is largest.
 
@@ -123,7 +123,7 @@ The only sources are the supply, the CMOS data and clock inputs of the mux (thro
 
 The transient starts from a supply ramp (no operating point), and every stimulus comes after
 t0 = 150 ns, which covers the bias start-up at every corner. The start-up runs at steps of up to 50 ps, and a breakpoint every 2.5 ps from t0
-keeps the step near 1 ps where we measure. Kicks of 2 fF times 0.7 V are coupled into the
+keeps the step near 1 ps where the figures are taken. Kicks of 2 fF times 0.7 V are coupled into the
 predriver outputs, in difference at t0 + 2 and t0 + 4 ns and in common mode at t0 + 6 and
 t0 + 8 ns, one of each sign. The data then falls at t0 + 10 ns and rises at t0 + 11 ns. The ac
 run drives the even data inputs at the balanced point and takes the ratio of predriver output

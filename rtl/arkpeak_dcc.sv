@@ -1,8 +1,9 @@
 // Duty-cycle loop. Each chop phase is searched on its own, one code step per comparator
-// decision, until that phase has reversed direction four times; the mean of the codes at
-// the four reversals is its trip code. The rounded mean of the two trip codes is then loaded,
-// which cancels the comparator offset. The loop fails after dcc_max_steps decisions in one
-// phase or eight decisions in a row pushing against code 0 or 63.
+// decision, until that phase has reversed direction four times. It then dithers between two
+// codes, and the lower one, the highest code that reads duty low, is its trip code. The
+// rounded mean of the two trip codes is then loaded, which cancels the comparator offset. The
+// loop fails after dcc_max_steps decisions in one phase or eight decisions in a row pushing
+// against code 0 or 63.
 
 module arkpeak_dcc
   import arkpeak_pkg::*;
@@ -47,7 +48,10 @@ module arkpeak_dcc
   logic       dcc_out_sync, high, up, reversal, at_rail, phase_complete;
   logic [7:0] steps_d, sum_d;
   logic [3:0] pushes_d;
-  // the low three bits of the eight-code sum drop out in the rounding
+  // The four reversal codes of a phase sum to 4k + 2 for the pair k, k + 1, so the eight-code
+  // sum over 8 is the mean of the two lower codes rounded half up. Ties go to the lower code
+  // because the detector reads a little high at every corner (0.05 to 0.10 % on the
+  // transistors), which puts the target above the code that reads low.
   /* verilator lint_off UNUSEDSIGNAL */
   logic [8:0] total;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -68,7 +72,7 @@ module arkpeak_dcc
   assign pushes_d       = at_rail ? pushes_q + 4'd1 : 4'd0;
   assign sum_d          = reversal ? sum_q + {2'b00, code_q} : sum_q;
   assign phase_complete = reversal && (reversals_q == 3'd3);
-  assign total          = {1'b0, first_sum_q} + {1'b0, sum_d} + 9'd4;
+  assign total          = {1'b0, first_sum_q} + {1'b0, sum_d};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

@@ -17,7 +17,7 @@ package arkpeak_pkg;
   localparam logic [5:0]  TapsMainReset       = 6'd45;
   localparam logic [4:0]  TapsPostReset       = 5'd18;
   localparam logic [5:0]  DccCodeReset        = 6'd32;
-  localparam logic [7:0]  DccSettleReset      = 8'd8;
+  localparam logic [7:0]  DccSettleReset      = 8'd12;
   localparam logic [7:0]  BiasSettleReset     = 8'd32;
   localparam logic [7:0]  DccMaxStepsReset    = 8'd64;
   localparam logic [7:0]  TrainMaxStepsReset  = 8'd255;

@@ -1,10 +1,11 @@
 // Tap training against the link partner's eye figure, and the tap codes loaded in the DACs.
-// Codes stay at 63 units (main = 63 - pre - post). Each proposal changes post or pre by one,
-// in the order post +1, post -1, pre +1, pre -1, loads the codes and toggles train_req. The
-// partner puts its figure on fom and then toggles train_ack; only the ack is synchronised,
-// and fom is taken once the toggle has arrived. A proposal at least one fom step above the
-// best so far is kept, anything else is reverted, and four proposals in a row with nothing
-// kept end the training.
+// Codes stay at 63 units (main = 63 - pre - post). Each proposal moves post, pre or both by one,
+// in the order post +1, post -1, pre +1, pre -1, then pre -1 with post +1 and pre +1 with
+// post -1, loads the codes and toggles train_req. The diagonal pair keeps main, and follows the
+// eye's ridge where no single-field move gains a fom step. The partner puts its figure on fom
+// and then toggles train_ack; only the ack is synchronised, and fom is taken once the toggle has
+// arrived. A proposal at least one fom step above the best so far is kept, anything else is
+// reverted, and six proposals in a row with nothing kept end the training.
 
 module arkpeak_train
   import arkpeak_pkg::*;
@@ -47,13 +48,16 @@ module arkpeak_train
     TrNext    = 3'd6
   } train_state_e;
 
+  // post +1, post -1, pre +1, pre -1 and the two diagonal moves
+  localparam logic [2:0] Proposals = 3'd6;
+
   train_state_e state_q;
   logic [3:0]   pre_q, best_pre_q;
   logic [4:0]   post_q, best_post_q;
   logic [5:0]   main_q, best_main_q;
   logic [7:0]   fom_q, best_fom_q;
   logic         req_q, baseline_q;
-  logic [1:0]   direction_q;
+  logic [2:0]   direction_q;
   logic [2:0]   unkept_q;
   logic [7:0]   steps_q;
   logic [15:0]  timer_q;
@@ -84,21 +88,31 @@ module arkpeak_train
     next_post = best_post_q;
     in_range  = 1'b0;
     case (direction_q)
-      2'd0: begin
+      3'd0: begin
         in_range  = best_post_q != 5'd31;
         next_post = best_post_q + 5'd1;
       end
-      2'd1: begin
+      3'd1: begin
         in_range  = best_post_q != 5'd0;
         next_post = best_post_q - 5'd1;
       end
-      2'd2: begin
+      3'd2: begin
         in_range  = best_pre_q != 4'd15;
         next_pre  = best_pre_q + 4'd1;
       end
-      default: begin
+      3'd3: begin
         in_range  = best_pre_q != 4'd0;
         next_pre  = best_pre_q - 4'd1;
+      end
+      3'd4: begin
+        in_range  = best_pre_q != 4'd0 && best_post_q != 5'd31;
+        next_pre  = best_pre_q - 4'd1;
+        next_post = best_post_q + 5'd1;
+      end
+      default: begin
+        in_range  = best_pre_q != 4'd15 && best_post_q != 5'd0;
+        next_pre  = best_pre_q + 4'd1;
+        next_post = best_post_q - 5'd1;
       end
     endcase
   end
@@ -211,7 +225,7 @@ module arkpeak_train
               unkept_q <= unkept_d;
             end
 
-            if (!keep && unkept_d == 3'd4) begin
+            if (!keep && unkept_d == Proposals) begin
               state_q  <= TrIdle;
               done_q   <= 1'b1;
               fail_q   <= best_fom_q < floor_i;
@@ -227,7 +241,7 @@ module arkpeak_train
 
           // out-of-range proposals are skipped, and count as nothing kept
           TrNext: begin
-            direction_q <= direction_q + 2'd1;
+            direction_q <= direction_q == Proposals - 3'd1 ? 3'd0 : direction_q + 3'd1;
             if (in_range) begin
               state_q <= TrLoad;
               pre_q   <= next_pre;
@@ -235,7 +249,7 @@ module arkpeak_train
               main_q  <= 6'(TapUnits) - {2'b00, next_pre} - {1'b0, next_post};
             end else begin
               unkept_q <= unkept_d;
-              if (unkept_d == 3'd4) begin
+              if (unkept_d == Proposals) begin
                 state_q  <= TrIdle;
                 done_q   <= 1'b1;
                 fail_q   <= best_fom_q < floor_i;

@@ -17,7 +17,7 @@ CLK2G_MODES = {"run": 0, "low": 1, "high": 2}
 
 # register defaults, written again by every job that changes them
 BIAS_SETTLE = 32
-DCC_SETTLE = 8
+DCC_SETTLE = 12
 DCC_MAX_STEPS = 64
 TRAIN_MAX_STEPS = 255
 TRAIN_FLOOR = 158

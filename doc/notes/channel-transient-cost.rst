@@ -7,7 +7,7 @@ capacitor, the mutual one included. A 20 ns transient of the channel netlist alo
 1 ps maximum step had 2315 circuit equations and took about 12 s of analysis time. That is about
 4 % of a 300-bit lane at the expected CPU second a bit, for the channel alone.
 
-Cost follows the number of equations, so we cut the branches. The skin pairs went down
+Cost follows the number of equations, so the branches were cut. The skin pairs went down
 to four and the Debye poles to three, with weights fitted by least squares over the band
 instead of sampled from the ideal curve, which also kept the fit within 8 %. The loss
 branches now sit in every second section with twice the value, and the mutual

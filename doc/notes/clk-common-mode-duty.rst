@@ -12,7 +12,7 @@ ratio, so their outputs rose slowly and fell fast. In clk_buffer the loads are N
 whose capacitance is largest near vdd. A falling output must remove more charge than a
 rising one before it reaches vdd/2, so every branch driver made the high phase longer.
 
-We set the ratios for equal rise and fall at tt: 2:3 in the first clk_rx inverters, 3:4 in
+The ratios are set for equal rise and fall at tt: 2:3 in the first clk_rx inverters, 3:4 in
 the clk_buffer trunk and 8:6 in the mux and retimer drivers. The same bench now gives
 50.2 % at clk8 and 49.98 % at ck_mux at tt, 49.6 % at ss and 50.2 % at ff.
 

@@ -8,7 +8,7 @@ larger than the tail current, the offset exceeded the swing, and ck_mux no longe
 vdd/2 in the ``clk_rx_dcc_code`` bench at tt (schematic). A DCC loop that runs into a rail
 would lose its own clock.
 
-We placed a 20 fF capacitor on op and on, which with the 750 ohm loads makes a 17 ps pole.
+A 20 fF capacitor was placed on op and on, which with the 750 ohm loads makes a 17 ps pole.
 The clock there is close to a sine, so the duty moves smoothly with the offset. The DAC was
 scaled back so that the offset at code 0 stays under half the amplitude at op and on (41 to
 47 % over tt, ss and ff). The DAC reference is now mirrored

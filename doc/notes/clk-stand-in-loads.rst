@@ -27,8 +27,8 @@ tt, schematic):
      - 12.4 ps early
      - at most 2 ps
 
-We added a second inverting stage with its own cross-coupled keepers and grew the mux driver
-to 40 N and 32 P fins and the retimer driver to 4 N and 5 P fins, so that the two branches
+The tree now has a second inverting stage with its own cross-coupled keepers, the mux driver
+has 40 N and 32 P fins and the retimer driver 4 N and 5 P fins, so that the two branches
 keep about the same fanout. The same bench now gives 9.5 ps edges on ``ck_mux``, 0.31 ps
 between ``ck_mux`` and ``ck_muxb`` and 0.13 ps between the retimer and mux crossings at tt.
 Every clock bench now loads the tree with the real ``mux2_cml``, ``tap_retimer`` and

@@ -6,6 +6,6 @@ that weak inversion the pair steers fully within a few tens of millivolts. At fu
 integrating nodes moved by only 21 mV, yet 95 % of the tail went to one port, so the port
 current ratio read 0.94 in the ``predriver`` bench at tt (schematic).
 
-We split the output tail into one tail a side with a degeneration resistor between the
+The output tail was split into one tail a side with a degeneration resistor between the
 sources (2 kohm per size unit), the same as the input pair. The port current ratio is now
 0.63 at tt and 0.78 at ff (same bench, schematic, first-cut driver stand-in).

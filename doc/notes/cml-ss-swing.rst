@@ -7,7 +7,7 @@ reached only 0.294 V a side at ss against 0.33 V, and the mux 0.211 V against 0.
 carried 1.1 mA instead of about 1.5 mA. With only 0.21 V of input the off device of the
 predriver pair took 11 % of the tail.
 
-We gave the mux an 80-fin tail and 200 ohm loads, and the predriver pair 80 fins per size
+The mux got an 80-fin tail and 200 ohm loads, and the predriver pair 80 fins per size
 unit instead of 64. The larger swing at ff then pushed the fai port current to 0.87 of its
 tails in an operating-point check, so the fai output degeneration went from 2 to 4 kohm per
 size unit. In the bench at ss the predriver now swings 0.343 V a side from a 0.265 V mux,

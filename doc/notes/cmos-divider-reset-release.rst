@@ -8,17 +8,17 @@ first rose at 571 ps (``cmos_path`` bench, schematic). The bench data then chang
 140 ps from the flop clock edge instead of 250 ps.
 
 The data path does not care which phase the divider starts in, but any bench that places
-its data against clk2 does. Our first fix was a rule that div_rst is released while ck is
+its data against clk2 does. The first fix was a rule that div_rst is released while ck is
 high. Nothing enforced it, though. The sequencer releases div_rst on cfg_clk, which is
 exactly 80 ck periods, so its phase against ck is fixed for a given start. For about half
 of those phases every start releases in the low phase.
 
-We now retime the release inside the divider. Two flops clocked on ck rising (sync1 and
+The release is now retimed inside the divider. Two flops clocked on ck rising (sync1 and
 sync2) are set by div_rst and give the stages their reset, so the stages always leave reset
 just after a ck rising edge and the master has the whole low phase to settle. The assertion
 stays asynchronous. With sync1 on ck itself, the release still had to come well ahead of an
 edge to be taken on it (20 to 25 ps at tt, 25 to 30 ps at ss, from a sweep of the release in
-5 ps steps on the ``divider_reset`` bench, schematic). We clock sync1 four inverters late to
+5 ps steps on the ``divider_reset`` bench, schematic). The sync1 clock comes four inverters late to
 cancel that setup, and a release is now taken on the first ck rising edge after it except in
 the first few ps after an edge (up to about 4 ps at ss).
 

@@ -7,7 +7,7 @@ the PMOS source gate at about 0.33 V, left the input device with only 0.1 V acro
 amplifier gain collapsed and the bias currents came out 4 to 8 % low at tt (``driver_op``,
 schematic).
 
-We moved the reference to 0.6 vdd and the replica drop to 0.4 vdd. The common source now sits
+The reference moved to 0.6 vdd and the replica drop to 0.4 vdd. The common source now sits
 near 0.13 V and the input devices have about 0.27 V. The loop error at tt fell to about 1 mV.
 
 A second case of the same fault showed at ss. ``vbn_dac`` rises to 0.57 V there, which left the

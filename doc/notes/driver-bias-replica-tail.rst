@@ -7,7 +7,7 @@ drain sat near 0.15 V. An ``nmos_lvt`` of 2 fins cannot carry 50 uA at that drai
 its gate close to vdd, and the loop drove ``vbn`` to 0.68 V with the PMOS source left at 20 mV
 (``driver_op`` at tt, schematic).
 
-We removed the stacked device, so the replica tail now sits at the replica node, 0.4 vdd. The
+The stacked device is gone, so the replica tail now sits at the replica node, 0.4 vdd. The
 ``vbn`` line meets the contract of 50 uA in 2 fins at that drain voltage. A consumer tail that
 runs lower will carry less, and its designer should size the tail for the drain voltage it
 actually has.

@@ -13,7 +13,7 @@ and 180 fins and the old replica gave 0.126 V, but at 11.9 mA instead of 10.1 mA
 still held its cell in triode at 0.09 V, so the real cells, now with more drain voltage, drew
 more current and gave back part of the headroom.
 
-We moved every pair to 12 fins a unit (756, 372 and 180 fins) and the replica's copy of the
+Every pair moved to 12 fins a unit (756, 372 and 180 fins) and the replica's copy of the
 pair to 3 fins, so the replica cell still sees the drain voltage of the real cells. With the real predriver
 the main tail now sits at 0.145 V at ss and carries 9.51 mA, with 99.6 % of it on the on side.
 ``vbn_dac`` fell to 0.457 V at ss and settles within 2 % in 24 ns instead of 139 ns

@@ -12,6 +12,9 @@ pre 5, post 18 reads 110.6 mV, which is the same fom step as 110.2 mV, and every
 single-field neighbour is lower. The planned proposals change one field by one code and keep
 only a whole fom step of gain, so none of them can follow the ridge.
 
-The training follows the planned rule, so the case stays in as a listed miss. Proposals that
-move pre and post together (pre -1 with post +1 and the reverse), or a pass over post alone
-before pre, would follow this ridge, and either is a change of the plan.
+The fix is two diagonal proposals, pre -1 with post +1 and pre +1 with post -1, after the
+four single-field ones. They keep main, so they move along the ridge, and a round is now six
+proposals. The plan was changed and reviewed for it (Design review, review of the training and
+duty-cycle changes). On the same ss data an emulation of the six-proposal rule in Python
+reached pre 1, post 21 with 116.7 mV (0.989 of the best) from pre 0, post 0, and 0.989 to
+0.992 from both starts at every corner (model, blocks data made before the clk_rx change).

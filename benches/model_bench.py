@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the model built on them, and the logic trained on it."""
+
+import argparse
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import lane, logic_run, measure, model_blocks, prbs, spice  # noqa: E402
+from model import ModelError, dcc, lane_model  # noqa: E402
+
+# Icarus runs the training with the partner answering a few cfg_clk cycles late
+PARTNER_LATENCY_CYCLES = (4, 16)
+LOGIC_SEED = 1
+SENT_WORDS = (lane.LEAD_IN_BITS + lane.COMPARED_BITS) // 8
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+@dataclass
+class Trained:
+    model: object
+    result: object
+    codes: dict
+    bits: object
+    figures: dict
+    cpu_s: float
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def serial_bits(words):
+    """Serial bits of d8 words, d8[0] first within a word."""
+    if not words:
+        raise ChainError("the logic recorded no d8 words")
+    bits = []
+    for word in words:
+        if not 0 <= word <= 0xFF:
+            raise ChainError(f"d8 word {word!r} does not fit eight bits")
+        bits += [(word >> lane_bit) & 1 for lane_bit in range(8)]
+    return bits
+
+
+def dac_codes(result):
+    """Codes at the logic's DAC ports, which are what the driver sees."""
+    ports = result.taps_ports
+    try:
+        return {tap: int(ports[tap]) for tap in ("pre", "main", "post")}
+    except (KeyError, TypeError, ValueError):
+        raise ChainError(f"the logic gave no tap codes at its ports: {ports!r}") from None
+
+
+def train(corner, folder, workers=model_blocks.WORKERS):
+    """Block runs, the model, and the RTL bring-up with its loops closed on the model.
+
+    The logic's training and duty-cycle loop run on the model of this corner, and its PRBS7
+    serialiser gives the d8 words that the lane sends."""
+    folder = Path(folder)
+    start = child_cpu() + own_cpu()
+    command = "benches/model_bench.py"
+    data, block_figures, costs = model_blocks.blocks_data(corner, folder / "blocks", command,
+                                                          workers)
+    model = lane_model.LaneModel(data)
+    loaded = model.data
+    plant = dcc.DutyPlant(loaded.adjuster, loaded.trip_pct, input_pct=50.0)
+    eyes = {}
+
+    def partner(codes):
+        key = (codes["pre"], codes["main"], codes["post"])
+        if key not in eyes:
+            eyes[key] = model.eye(dict(codes))
+        return lane_model.fom(eyes[key].height_mv)
+
+    result = logic_run.bring_up(plant, partner, folder / "logic", train=True,
+                                words=SENT_WORDS, partner_latency_cycles=PARTNER_LATENCY_CYCLES,
+                                seed=LOGIC_SEED)
+    codes = dac_codes(result)
+    bits = serial_bits(result.d8_words[:SENT_WORDS])
+    if len(bits) != lane.LEAD_IN_BITS + lane.COMPARED_BITS:
+        raise ChainError(f"the logic gave {len(bits)} bits, the lane sends "
+                         f"{lane.LEAD_IN_BITS + lane.COMPARED_BITS}")
+
+    figures = {
+        "ready": int(result.state == "READY"),
+        "train_done": int(result.train_done),
+        "train_fail": int(result.train_fail),
+        "proposals": len(result.train_trace),
+        "dcc_done": int(result.dcc_done),
+        "dcc_code": result.dcc_code,
+        "duty_mux_pct": plant.duty_mux_pct(result.dcc_code),
+        "code_pre": codes["pre"],
+        "code_main": codes["main"],
+        "code_post": codes["post"],
+        "far_end_mismatch_pct": max(model.far_end_mismatch_pct()),
+        "pulse_cpu_s": sum(cost["cpu_s"] for cost in costs),
+        "duty_runs_cpu_s": block_figures["adjuster_cpu_s"] + block_figures["detector_cpu_s"],
+    }
+    return Trained(model, result, codes, bits, figures, child_cpu() + own_cpu() - start)
+
+
+def model_figures(trained):
+    """Eyes of the model at the trained codes, the best of the search, and the budget."""
+    model, codes = trained.model, trained.codes
+    figures = {}
+    if sum(codes.values()) == 0:
+        # the driver is off after a fault, and the model holds no eye for it
+        figures.update(eye_height_mv=-1.0, eye_width_ui=0.0)
+    else:
+        eye = model.eye(codes, bits=trained.bits)
+        worst = model.peak_distortion(codes)
+        figures.update(eye_height_mv=eye.height_mv, eye_width_ui=eye.width_ui,
+                       pd_eye_height_mv=worst.height_mv, pd_eye_width_ui=worst.width_ui)
+        for name, value in model.budget(codes).items():
+            figures[f"budget_{name}"] = value
+    best_codes, best = model.search()
+    figures.update(best_eye_height_mv=best.height_mv, best_eye_width_ui=best.width_ui,
+                   best_pre=best_codes["pre"], best_main=best_codes["main"],
+                   best_post=best_codes["post"],
+                   train_ratio=figures["eye_height_mv"] / best.height_mv)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
+                        help="corner outside signoff")
+    parser.add_argument("--folder", type=Path, help="run folder outside signoff")
+    args = parser.parse_args(argv)
+    try:
+        folder = args.folder or ROOT / "build" / "model_bench" / args.corner
+        corner = model_blocks.corner_setup(args.corner, folder)
+        if "SIGNOFF_DIR" in corner:
+            folder = Path(corner["SIGNOFF_DIR"])
+        trained = train(corner, folder)
+        figures = dict(trained.figures)
+        figures.update(model_figures(trained))
+    except (ChainError, model_blocks.BlocksError, lane.LaneError, logic_run.LogicRunError,
+            spice.SpiceError, measure.MeasureError, prbs.PrbsError, ModelError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 2
+    figures["cpu_s"] = child_cpu() + own_cpu()
+    for name, value in figures.items():
+        if isinstance(value, (int, float)):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
