@@ -13,7 +13,7 @@ RTL := rtl/arkpeak_pkg.sv $(filter-out rtl/arkpeak_pkg.sv,$(sort $(wildcard rtl/
 setup: build/.setup
 
 build/.setup: requirements.txt
-	@for tool in ngspice $(SIGNOFF); do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice iverilog $(SIGNOFF); do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 

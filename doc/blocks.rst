@@ -72,6 +72,8 @@ Ports
      - ``ckp ckn dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 clk8 clk8b vdd vss``
    * - clk_buffer
      - ``ckin ckinb ck_mux ck_muxb ck_ret ck_retb ck_div ck_divb ck_det ck_detb vdd vss``
+   * - dcc_det
+     - ``ck ckb chop strobe dcc_out vdd vss``
    * - divider
      - ``ck ckb div_rst clk4 clk4b clk2 clk2b vdd vss``
    * - mux_8to4
@@ -98,6 +100,14 @@ Ports
      - ``pad vdd vss``
    * - decap
      - ``vdd vss``
+   * - arkpeak_tx (lane top)
+     - ``d8_0 ... d8_7 ckp ckn dcc0 ... dcc5 pre0 ... pre3 main0 ... main5 post0 ... post4
+       div_rst bias_en dcc_chop dcc_strobe dcc_out clk2 txp txn vdd vss``, size parameters for
+       pre, main and post
+
+In the lane top ``dcc_det`` sits on ``ck_det`` and ``ck_detb`` of ``clk_buffer``, and its
+``chop``, ``strobe`` and ``dcc_out`` are the lane ports ``dcc_chop``, ``dcc_strobe`` and
+``dcc_out``, which go to the logic.
 
 ``vbn`` biases an ``nmos_lvt`` tail of ``nfin=2`` at 50 uA at tt, and ``vbn_dac`` a tap DAC
 unit cell at 190.5 uA. The bias loop holds each current times its stage's load resistor to a

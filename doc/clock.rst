@@ -6,81 +6,100 @@ vdd - 0.3 V. ``clk_rx`` turns it into the CMOS pair ``clk8`` and ``clk8b`` and h
 edge adjuster of the duty-cycle corrector. ``clk_buffer`` then fans ``clk8`` out to the three
 tap muxes, the tap retimer, the divider and the duty-cycle detector. Both blocks are built
 from ``nmos_lvt`` and ``pmos_lvt`` only, and their ports are those of the block contract
-(Blocks and ports). Every figure on this page comes from the schematic, and each table
-names the bench that made it.
+(Blocks and ports). Every figure on this page comes from the schematic, and each names
+the bench and corner that made it.
 
 clk_rx
 ------
 
-The input pair (32 fins a side on a 280 uA tail) has 750 ohm loads with 20 fF on each
-output (``op``, ``on``). That places a 17 ps pole near 8 GHz on purpose. The clock at ``op``
-and ``on`` is close to a sine, so the crossing point moves smoothly with an offset current,
-and a full-scale code can never stop the clock.
+The input pair (32 fins a side) has 750 ohm loads with 17 fF on each output (``op``,
+``on``). Together with the gates of the mirror amplifiers this places a 17 ps pole near
+8 GHz on purpose. The clock at ``op`` and ``on`` is close to a sine, so the crossing point
+moves smoothly with an offset current, and a full-scale code can never stop the clock.
 
 The offset comes from a 6-bit current DAC (``dcc0`` to ``dcc5``). A set bit steers its
 current into ``op``, which lowers ``op`` and lengthens the ``clk8`` high time. A clear bit
 steers it into ``on``, and one fixed unit always sits on ``on``, so code 32 is balanced with
 32 units on each side. Each DAC source is a stack of four gates on one bias, because a single
-20 nm fin at a few uA sits near threshold, where its mismatch would swamp the LSB. The DAC
-reference is mirrored from the tail reference, so the offset tracks the swing over corners.
+20 nm fin at a few uA sits near threshold, where its mismatch would swamp the LSB. The
+steering switches carry two units per fin (bit 0 one unit on one fin), so every stack sees
+the same drain voltage and the weights follow the fin counts (design note "Adjuster duty
+stepped back at the MSB").
+
+Every current source in ``clk_rx`` sits on a source resistor that drops about 0.1 V, which
+cuts the effect of a threshold step on the mirrored current about fourfold. The tail
+reference (8 fins, fed by ``Rtail``) sets the input pair tail (80 fins) and the two
+amplifier tails (64 fins each), whose source resistors are scaled inversely to their fin
+counts. The DAC reference is a four-high stack of 16 units fed from vdd through ``Rdac``,
+in the same way as the tail reference, so the DAC tracks the tail over corners with no
+mirror between them. Each DAC unit has 51 kohm under its stack. ``Rdac`` sets the DAC 15 %
+above that of the first ``clk_rx``, for range at ff, where the slope is smallest. The
+operating point of ``clk_rx`` alone at tt (schematic, code 32, both inputs at vdd - 0.15 V)
+gives 269 uA in the input pair tail, 215 uA in each amplifier tail and 1.9 uA a DAC unit,
+with 0.096 to 0.101 V across the source resistors. The first ``clk_rx`` used bare mirrors
+here and a chain of 1-fin mirrors to the DAC reference, and lost its range to mismatch
+(design note "Adjuster range lost to mismatch").
 
 Two mirror amplifiers, one for each phase, turn ``op`` and ``on`` into single-ended signals.
-Each feeds an inverter, the two inverters are tied by weak cross-coupled keepers, and 3-fin
-output inverters drive ``clk8`` and ``clk8b`` into the buffer trunk.
+An amplifier's offset moves both edges of its phase on the slow ``op`` and ``on``, so the
+amplifiers are sized for matching: 32-fin input pairs, 16-fin PMOS mirror loads and a
+64-fin tail each. Each feeds an inverter (2 N and 3 P fins), the two inverters are tied by
+weak cross-coupled keepers, and 3-fin output inverters drive ``clk8`` and ``clk8b`` into
+the buffer trunk.
 
 The adjuster range, as the duty of the ``ck_mux`` pair taken at its crossing with a 50 %
-input (``clk_rx_dcc_code`` bench):
+input:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - ``clk_code`` bench, schematic
      - code 0
      - code 16
      - code 32
      - code 48
      - code 63
    * - tt
-     - 35.94 %
-     - 43.48 %
-     - 50.00 %
-     - 56.51 %
-     - 63.51 %
-   * - ss
-     - 28.87 %
-     - 40.47 %
-     - 50.01 %
-     - 59.54 %
-     - 70.24 %
-   * - ff
-     - 39.84 %
-     - 45.28 %
+     - 35.77 %
+     - 43.35 %
      - 49.99 %
-     - 54.70 %
-     - 59.74 %
+     - 56.63 %
+     - 63.69 %
+   * - ss
+     - 29.84 %
+     - 40.79 %
+     - 50.00 %
+     - 59.20 %
+     - 69.35 %
+   * - ff
+     - 39.31 %
+     - 45.00 %
+     - 49.99 %
+     - 54.96 %
+     - 60.26 %
 
-Between codes 16 and 48 this is 0.41 % per LSB at tt, 0.60 % at ss and 0.29 % at ff. A 42 %
-or 58 % input arrives at the ``ck_mux`` pair as follows at code 32 (``clk_rx_input_duty``
-bench):
+Between codes 16 and 48 this is 0.42 % per LSB at tt, 0.58 % at ss and 0.31 % at ff. A 42 %
+or 58 % input arrives at the ``ck_mux`` pair as follows at code 32:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - ``clk_input`` bench, schematic
      - 42 % input
      - 58 % input
    * - tt
-     - 41.70 %
-     - 58.30 %
+     - 41.72 %
+     - 58.27 %
    * - ss
-     - 41.16 %
-     - 58.85 %
+     - 41.24 %
+     - 58.76 %
    * - ff
-     - 41.91 %
+     - 41.90 %
      - 58.08 %
 
 ff leaves the least room. There the 42 % input needs about 8.1 % of correction, which is
-about code 58, and 1.7 % of range is left for mismatch.
+about code 57, and 2.2 % of range is left for mismatch. The ranges of the mismatch seeds
+are in the Duty-cycle detector and runs document.
 
 clk_buffer
 ----------
@@ -103,15 +122,15 @@ inversions leave ``ck_mux`` in phase with ``clk8``.
      - 54 (``tap_retimer``)
      - 4 and 5
    * - ``ck_div``, ``ck_divb``
-     - 8 (``divider``)
+     - 14 (``divider``, with its reset synchroniser)
      - 2 and 2
    * - ``ck_det``, ``ck_detb``
-     - 4 (duty-cycle detector)
+     - 4 (``dcc_det`` chopper pass gates)
      - 1 and 1
 
 The mux clock switches have their sources on the tail node, so their gate capacitance stays
 small until the gate is well above vdd/2. A rising ``ck_mux`` therefore reaches vdd/2 early,
-and we give the mux driver the wider NMOS so that ``ck_mux`` and ``ck_muxb`` pass vdd/2
+so the mux driver has the wider NMOS, which makes ``ck_mux`` and ``ck_muxb`` pass vdd/2
 together. The 20 to 80 % rise is then slower than the fall, but still well inside the limit.
 
 ``ck_ret`` must stay in step with ``ck_mux``, because the retimer outputs change shortly
@@ -134,85 +153,96 @@ These hold at tt with ``dcc`` at code 32:
 Results
 -------
 
-From the ``clk_buffer_tree`` bench at code 32 and 50 % input, mean over 8 cycles. Skews are
-the larger of the rising and falling edge.
+The ``clk_tree`` bench runs the tree at code 32 with a 50 % input and ``dcc_det`` on the
+``ck_det`` pair, and takes the mean over 8 cycles. Skews are the larger of the rising and
+falling edge.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - figure (``clk_tree`` bench, schematic)
      - tt
      - ss
      - ff
    * - slowest ``ck_mux`` edge
-     - 9.5 ps
+     - 9.4 ps
      - 13.7 ps
-     - 7.5 ps
+     - 7.4 ps
    * - slowest ``ck_ret`` edge
      - 7.7 ps
-     - 10.4 ps
+     - 10.3 ps
      - 6.6 ps
    * - slowest ``ck_div`` edge
-     - 4.6 ps
-     - 6.5 ps
-     - 3.7 ps
+     - 6.4 ps
+     - 8.8 ps
+     - 5.2 ps
    * - slowest ``ck_det`` edge
-     - 6.9 ps
-     - 9.3 ps
-     - 5.7 ps
+     - 8.0 ps
+     - 11.3 ps
+     - 6.2 ps
    * - ``ck_mux`` against ``ck_muxb`` at vdd/2
-     - 0.31 ps
-     - 0.41 ps
-     - 0.52 ps
+     - 0.15 ps
+     - 0.08 ps
+     - 0.42 ps
    * - ``ck_ret`` against ``ck_retb`` at vdd/2
-     - 0.47 ps
-     - 1.01 ps
-     - 0.29 ps
+     - 0.36 ps
+     - 0.78 ps
+     - 0.22 ps
    * - ``ck_ret`` crossing against ``ck_mux`` crossing
-     - 0.13 ps
-     - 0.30 ps
-     - 0.05 ps
+     - 0.12 ps
+     - 0.27 ps
+     - 0.04 ps
    * - duty of the ``ck_mux`` pair
+     - 49.99 %
      - 50.00 %
-     - 50.01 %
      - 49.99 %
    * - duty of the ``ck_ret`` pair
      - 49.94 %
-     - 49.95 %
      - 49.94 %
+     - 49.93 %
    * - duty of the ``ck_div`` and ``ck_det`` pairs
-     - 50.00 %
-     - 50.00 to 50.01 %
+     - 49.99 %
+     - 49.99 to 50.00 %
      - 49.99 %
    * - delay from the input crossing to ``ck_mux``
-     - 51.6 ps
-     - 68.4 ps
-     - 41.2 ps
+     - 48.6 ps
+     - 63.8 ps
+     - 39.2 ps
    * - delay to ``ck_ret``
-     - 51.6 ps
-     - 68.2 ps
-     - 41.3 ps
+     - 48.5 ps
+     - 63.5 ps
+     - 39.3 ps
    * - delay to ``ck_div``
-     - 48.8 ps
-     - 64.7 ps
-     - 38.8 ps
+     - 47.1 ps
+     - 61.8 ps
+     - 38.1 ps
+   * - delay to ``ck_det``
+     - 47.3 ps
+     - 62.2 ps
+     - 38.1 ps
    * - ``clk_rx`` current
-     - 0.54 mA
-     - 0.44 mA
-     - 0.70 mA
+     - 0.89 mA
+     - 0.72 mA
+     - 1.15 mA
    * - ``clk_buffer`` current
      - 0.35 mA
-     - 0.30 mA
+     - 0.31 mA
      - 0.42 mA
    * - both
-     - 0.89 mA
-     - 0.75 mA
-     - 1.12 mA
+     - 1.25 mA
+     - 1.02 mA
+     - 1.57 mA
 
-Every requirement holds at all three corners. The ``ck_ret`` pair sits 0.06 % below 50 %
-because the retimer latches hold fixed data in this bench, so its two clock lines see
-slightly different gate loads. Note that ``ck_div`` runs about 3 ps ahead of ``ck_ret``,
-which matters only to a bench that places data on both.
+Every requirement holds at tt, and so do the rows ``clock_mux_rise``, ``clock_mux_fall``
+and ``clock_retimer_skew`` at all three corners. The current is held to 1.5 mA at tt only.
+At ff the two blocks draw 1.57 mA, which is above that figure, because the mended
+``clk_rx`` draws 1.15 mA there against 0.70 mA before (design note "Adjuster range lost to
+mismatch").
+
+The ``ck_ret`` pair sits about 0.06 % below 50 % because the retimer latches hold fixed data in
+this bench, so its two clock lines see slightly different gate loads. Note that ``ck_div``
+runs about 1.5 ps ahead of ``ck_ret``, which matters only to a bench that places data on
+both.
 
 Testbenches
 -----------
@@ -221,9 +251,11 @@ All clock benches load the tree with its real next stages. The three ``mux2_cml`
 their data held at static CMOS levels through 1 kohm (one toggles its output every half
 period, two hold it), 20 fF on each output side, and ``vbn`` from a ``bias`` cell with
 ``bias_en`` high. The ``tap_retimer`` has static ``d2`` inputs, the ``divider`` leaves reset
-at 300 ps, and a 4-fin NMOS gate on each phase stands in for the detector until it is built.
-Every net between blocks carries ``wire_c``. The clock source is 50 ohm a side with 20 ps
-edges, and the measurements use 8 cycles from 1.5 ns.
+at 300 ps, and ``dcc_det`` sits on the ``ck_det`` pair with ``chop`` and ``strobe`` held low
+through 200 ohm. The detector's averages start at vdd/2, where the running loop keeps them,
+because from the operating point they take some 50 ns to get there and load ``ck_det``
+unevenly on the way. Every net between blocks carries ``wire_c``. The clock source is
+50 ohm a side with 20 ps edges, and the measurements use 8 cycles from 1.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -235,29 +267,32 @@ edges, and the measurements use 8 cycles from 1.5 ns.
    * - ``clk_tree``
      - ``benches/clk_buffer_tree.sp``
      - edges, skews, duty and delay of every pair, supply currents
-     - 36, 41, 52
+     - 118, 122, 115
    * - ``clk_code``
      - ``benches/clk_rx_dcc_code.sp``
      - duty at codes 0, 16, 32, 48 and 63
-     - 173, 228, 198
+     - 522, 617, 442
    * - ``clk_input``
      - ``benches/clk_rx_input_duty.sp``
      - 42 % and 58 % inputs at code 32
-     - 79, 81, 83
+     - 215, 265, 231
    * - ``clk_sweep``
      - ``benches/clk_rx_dcc_sweep.sp``
      - duty at every code
-     - 1799 at tt, stopped before code 48
+     - 1799 at tt on the first ``clk_rx``, stopped before code 48
 
-With the real loads a code of the sweep costs about 37 CPU s, so the whole sweep needs
-``minutes = 60`` in its ``[[bench]]`` entry. At tt it reached the default 30-minute limit
-after codes 0 to 47, which stepped by 0.38 to 0.54 % each and never back. ss and ff were
-not run.
+The CPU times are those of one ``signoff sim`` run of each bench at each corner, one
+thread, on the current circuits. A code now costs about 100 CPU s at tt (a fifth of
+``clk_code``), so the whole sweep would take close to two CPU hours at tt. On the first
+``clk_rx``, with the stand-in detector, it reached the default 30-minute limit at tt after
+codes 0 to 47, which stepped by 0.38 to 0.54 % each and never back. The sweep has not been
+run on the mended ``clk_rx``, and ss and ff were never run.
 
-A configuration that runs them lists the cells ``clk_rx``, ``clk_buffer``, ``mux2_cml``,
-``tap_retimer``, ``divider`` and ``bias``, with ``schematic = "circuits/{cell}.sp"`` and one
+``clk_tree`` is a bench of the sign-off configuration. A configuration that runs the others
+lists the cells ``clk_rx``, ``clk_buffer``, ``mux2_cml``, ``tap_retimer``, ``divider``,
+``bias`` and ``dcc_det``, with ``schematic = "circuits/{cell}.sp"`` and one
 ``[[bench]]`` entry for each deck. One bench at one corner then runs with:
 
 .. code-block:: text
 
-   signoff sim CONFIG clk_tree --corner tt
+   signoff sim CONFIG clk_code --corner tt

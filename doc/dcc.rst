@@ -82,7 +82,8 @@ ripple above 0.1 mV at ff"). Loaded by each other and by the comparator's gates,
 pole is about 11 ns at tt. After a step at the pins the difference of the averages is within
 1 % of its final value in 50 ns and within 0.1 % in 75 ns (static-input step at tt,
 schematic), and about a third slower at ss, where both passives are 15 % high. The logic's
-settle time of 80 ns leaves under 0.4 % of a one-code step there, some 25 uV. One percent of
+settle time after reset is 12 cfg_clk cycles, 120 ns, which covers the 0.1 % point at ss with
+margin. One percent of
 duty is about 14 mV between the averages at 0.7 V.
 
 The strobe kicks the averages by about 75 mV in common mode while it is high, because the
@@ -287,11 +288,9 @@ The design note "Adjuster range lost to mismatch" has the failing runs and the m
 What was not run
 ----------------
 
-* The lane with ``dcc_det`` in place and the mended ``clk_rx`` ran at tt only (0 errors in
-  256 bits, a far-end eye of 136.3 mV and 0.913 UI, 1.012 pJ/bit), not at ss or ff.
-* ``clk_tree`` ran at tt and ff with the real detector. The ``clk_code``, ``clk_input`` and
-  ``clk_sweep`` decks were not rerun after the ``clk_rx`` mend, so the adjuster figures of
-  the Clock path document predate it. The ranges above come from the dcc bench.
+* ``clk_sweep``, the full 64-code sweep of the Clock path document, was not rerun after the
+  ``clk_rx`` mend. ``clk_tree``, ``clk_code`` and ``clk_input`` were, at every corner, and
+  the Clock path document carries their figures.
 * The full 64-code sweep behind the choice of stepped codes ran on the first ``clk_rx`` only,
   at tt and ff.
 * ``dcc_strobe`` runs at ff alone, and with nominal devices.

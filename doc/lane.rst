@@ -9,6 +9,16 @@ through the package path (0.5 nH and 0.2 ohm) and driving the channel into the f
 ``circuits/arkpeak_tx.sp``. The deck is written for each corner from the header and cells
 that signoff hands over.
 
+The codes and the data come from the logic. Before its transistor run the bench makes the
+model's block runs at the same corner (section "Pulse runs for the model"), builds the model
+on them, and brings the RTL up in Icarus with its loops closed on that model: the duty-cycle
+loop on the model's adjuster and detector, the tap training against the model's PRBS7 eye as
+the partner's figure (``benches/model_bench.py``, the same chain as the model bench). The
+lane then runs with the tap codes at the logic's DAC ports and the duty-cycle code that the
+loop loaded, and sends the ``d8`` words that the RTL's PRBS7 serialiser produced from its
+reseed on. Port ``d8_o[i]`` of the logic drives ``d8_i`` of the lane, so the lane's ``d8``
+mapping is the RTL's port order.
+
 Sources stay at the lane's boundary. The 8 GHz clock enters through 50 ohm a side with 20 ps
 edges. The eight ``d8`` lanes come from bench flip-flops (``circuits/bench/data_flop.sp``,
 transistors) clocked by the lane's own ``clk2``, whose D inputs are PWL levels that change
@@ -18,18 +28,26 @@ through 200 ohm, and the code pins are tied to the rails.
 Bits and measurements
 ---------------------
 
-The bench sends 272 PRBS7 bits (x^7 + x^6 + 1, seeded with all ones), ``word[0]`` first, and
-compares the last 256 at the far end. ``benches/measure.py`` finds the latency and the
+The bench sends 272 bits, 34 words of the RTL's PRBS7 serialiser, ``word[0]`` first, and
+compares the last 256 at the far end with the standard x^7 + x^6 + 1 sequence seeded with all
+ones (``benches/prbs.py``), not with what the RTL sent, so a wrong bit order anywhere from the
+generator to the pad shows as errors. ``rtl_stream_errors`` counts the RTL's bits that differ
+from that sequence before any transistor runs. ``benches/measure.py`` finds the latency and the
 sampling phase by correlating the far-end difference with the sent bits, decides each bit by
 its sign, and takes the eye height (inner opening at the best phase) and width (the span of
 phases at which every compared bit is right). Energy is the mean power from the board supply
 and the far-end termination rail over the compared bits, over 16 Gb/s. The bench also
 prints the launch swing, the lowest pad voltage and the lowest main tail voltage over the
-compared bits, and the CPU seconds, Newton iterations and time points of the run.
+compared bits, and the CPU seconds, Newton iterations and time points of the run. It prints
+the codes it ran, the model's eye at the same codes over the same bits, and
+``model_error_pct``, the difference of the two eye heights over the lane's. The figures of the
+chain (training, duty-cycle loop, block runs) are printed with the prefix ``chain_``.
 
 The script fails with a message, and no figures, on a missing or garbled netlist, an ngspice
 run that exits non-zero or whose log reports an abort, a run that stops short, a missing
-vector, or a clk2 edge within 100 ps of a data change.
+vector, a clk2 edge within 100 ps of a data change, a block run or model that can't be made,
+or a logic run that can't be read. A logic that ends in a fault is not an error of the bench:
+the lane then runs with the codes at the DAC ports, which are zero, and fails its rows.
 
 Settings
 --------
@@ -46,13 +64,15 @@ Settings
    * - maximum time step
      - 2.5 ps (Lane time step)
    * - tap codes
-     - pre 0, main 45, post 18, hand-set register defaults
+     - trained by the logic on the model, from the TAPS register defaults (pre 0, main 45,
+       post 18)
    * - duty-cycle code
-     - 32
+     - loaded by the logic's loop on the model, 50 % input clock
 
-The hand-set taps came from a sweep of post codes on the behavioural lane with the real
-channel (post 0, 8, 12 and 18 gave far-end eyes of 19, 70, 96 and 134 mV there), and they
-stand until the logic trains the taps on the model.
+The register defaults came from a sweep of post codes on the behavioural lane with the real
+channel (post 0, 8, 12 and 18 gave far-end eyes of 19, 70, 96 and 134 mV there). For design
+work ``--taps PRE MAIN POST`` runs the lane with hand-set codes, duty-cycle code 32 and the
+bench's own PRBS7, without the logic and the model.
 
 Pulse runs for the model
 ------------------------

@@ -298,6 +298,22 @@ bit through the channel netlist with the lane's far end and holds T(f) on the pa
 
 No model figure from transistor pulse runs is given here yet.
 
+Model bench
+-----------
+
+The ``model`` bench (``benches/model_bench.py``, a signoff command bench with every lane block
+in its cell list) runs at every corner. It makes the block runs of that corner through the
+header and netlist that signoff hands over, builds the model and the duty plant on them, and
+brings the RTL up in Icarus with both loops closed on the model (``benches/logic_run.py``):
+the duty-cycle loop answers from the plant at a 50 % input, and the partner answers each
+training proposal with ``fom`` of the model's PRBS7 eye at the codes loaded, a few cfg_clk
+cycles late. Training starts from the TAPS register defaults. The bench then prints the
+model's eye at the codes on the logic's DAC ports (``eye_height_mv`` and ``eye_width_ui``,
+the locked rows ``model_eye_height_slow`` and ``model_eye_width_slow`` at ss), the
+peak-distortion eye, the budget terms (``budget_*``), the exhaustive best with its codes and
+``train_ratio``, the loaded duty-cycle code, ``far_end_mismatch_pct`` and the CPU of its
+runs. The lane bench runs the same chain before its transistor run (Lane bench).
+
 Example
 -------
 

@@ -8,20 +8,30 @@ pre-layout, at transistor level on the ASAP7 kit's low-threshold FinFETs (`nmos_
 `pmos_lvt`) for ngspice, at 0.7 V ±5 % from 0 to 105 °C.
 
 ```
- d8[7:0] 2 Gb/s        clk2                    clk8 (CMOS)
- ------> mux_8to4 ----> mux_4to2 ----> tap_retimer --+--> mux2_cml pre  --> predriver + fai --+
+ core word[31:0] ---> logic (SystemVerilog): registers, sequencer, PRBS7/31, 32:8 serialiser,
+ cfg bus, cfg_clk      duty-cycle loop, tap training against the partner's eye figure
+                          | d8[7:0] 2 Gb/s     | tap codes, dcc code, bias_en, div_rst    ^ dcc_out
+                          v                    v                                           |
+         mux_8to4 ----> mux_4to2 ----> tap_retimer --+--> mux2_cml pre  --> predriver + fai --+
          (clk2)         (clk4)         (clk8)        +--> mux2_cml main --> predriver + fai --+--> driver --> pad_esd --> channel --> 50 ohm
                                                      +--> mux2_cml post --> predriver + fai --+      ^ tap_dac x3, bias
- ckp/ckn 8 GHz --> clk_rx (duty adjuster) --> clk_buffer --> divider (clk4, clk2)
+ ckp/ckn 8 GHz --> clk_rx (duty adjuster) --> clk_buffer --> divider (clk4, clk2 = clk2g)
+                                                        +--> dcc_det (chopper, RC averages, StrongARM) --> dcc_out
  vdd --0.5 nH, 0.2 ohm-- decap -- lane supply
+
+ model (Python): per-unit pulses from transistor runs at each corner --> far-end eye, search,
+                 duty plant; plays the link partner and the detector for the logic in Icarus
 ```
 
 Every block of the data path is a hand-written subcircuit in `circuits/`, with the reason for
 each size beside the device. Ports, signal levels, clock edges and bit order are in
 [doc/blocks.rst](doc/blocks.rst). A word leaves `word[0]` (`d8[0]`) first. The lane bench is
 described in [doc/lane.rst](doc/lane.rst), the blocks in [doc/clock.rst](doc/clock.rst),
-[doc/cmos_path.rst](doc/cmos_path.rst), [doc/predriver.rst](doc/predriver.rst),
-[doc/driver.rst](doc/driver.rst) and [doc/channel.rst](doc/channel.rst), the design review in
+[doc/dcc.rst](doc/dcc.rst), [doc/cmos_path.rst](doc/cmos_path.rst),
+[doc/predriver.rst](doc/predriver.rst), [doc/driver.rst](doc/driver.rst) and
+[doc/channel.rst](doc/channel.rst), the logic in [doc/logic.rst](doc/logic.rst), the model in
+[doc/model.rst](doc/model.rst), the CPU of every bench in [doc/cpu.rst](doc/cpu.rst), the
+design review in
 [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in
 `doc/notes/`.
 
@@ -67,18 +77,21 @@ eye rows are met with these codes, not with codes found by the logic.
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`;
-ngspice, the ASAP7 kit under `$PDK_ROOT` and `signoff` must be on the machine):
+Two commands do all the set-up on a fresh machine (Python packages from `requirements.txt`,
+cocotb among them; ngspice, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and `signoff` must
+be on the machine):
 
 ```
-make lane     # the whole transistor lane at tt; prints errors, bits, eye, energy and CPU time
-make test     # unit tests of the measurements, the channel and the benches' post scripts
+make lane     # block runs, model and RTL training at tt, then the whole transistor lane
+make test     # unit tests of the measurements, the model, the logic's checks and the benches
 ```
 
-`make lane` exits non-zero while a lane row is unmet or not measured, and `model_agreement`
-is not measured until the model exists. `make sim BENCH=predriver CORNER=ss` runs one bench
-at one corner, and `make signoff` runs the
-whole sign-off as CI does.
+`make lane` prints errors, bits, eye, energy, the trained codes, the model's agreement and the
+CPU time, and exits non-zero while a lane row is unmet. `make sim BENCH=predriver CORNER=ss`
+runs one bench at one corner, `make lint synth-check` lints the RTL with Verilator and reads
+it into Yosys, `make blocks-cases` remakes the model's transistor data in `tests/cases/` that
+the logic bench uses (about 20 CPU minutes), and `make signoff` runs the whole sign-off as CI
+does.
 
 ## Sign-off
 
@@ -87,16 +100,22 @@ every bench of `signoff/arkpeak.toml` at the typical, slow and fast corners and 
 figure to the specification's locked limits (`signoff/arkpeak.limits.toml`, a copy of the
 lock). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, `signoff/pending`, which also names every block, bench
-and fault of the specification that is not built yet. CI (`.ci/run`) runs `make test` and
-then the whole sign-off, and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+and fault of the specification that is not built yet. CI (`.ci/run`) runs `make test`, `make
+lint synth-check` and then the whole sign-off, and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+
+Two planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
+show that the rows catch a designer's slip: a post tap with its drains swapped in the driver
+must fail `model_eye_height_slow`, and a reversed duty-cycle step in the RTL must fail the
+logic bench's own row `logic_dcc_named`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | leaf blocks, the tap slice and lane top (`tap_slice.sp`, `arkpeak_tx.sp`), the channel (`channel/`) and the bench's data flop (`bench/`) |
-| `benches/` | ngspice decks and the Python scripts that run and measure them; `behavioural/` holds stand-ins used to close the lane before the transistor blocks |
-| `model/` | the channel's RLGC values and S21; the peak-distortion model is not built yet |
+| `benches/` | ngspice decks and the Python scripts that run and measure them, the logic bench and its runner (`logic_tb/` for cocotb); `behavioural/` holds stand-ins used to close the lane before the transistor blocks |
+| `rtl/` | the logic, synthesisable SystemVerilog, one module a file (top `arkpeak_logic`) |
+| `model/` | the channel's RLGC values and transfer, the lane model (pulses, eyes, search) and the duty plant |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with `cases/` for inputs the project writes |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes (the model's transistor data among them) and `faults/` for the planted faults |
 | `doc/` | block descriptions, the design review, design notes and plots |
