@@ -182,18 +182,8 @@ def _shunt_admittance(shunt, omega, mode):
     return y
 
 
-def s21(frequency, mode="odd", lad=None):
-    """Transmission of the ladder between 50 ohm terminations on each side.
-
-    The two lines are identical, so the odd mode gives Sdd21 and the even mode Scc21
-    exactly, each from its own half circuit.
-    """
-    if mode not in ("odd", "even"):
-        raise ValueError(f"mode must be 'odd' or 'even', not {mode!r}")
-    lad = lad or ladder()
-    omega = 2 * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-
-    # ABCD chain from the near end
+def _chain(omega, mode, lad):
+    """ABCD chain of the ladder's half circuit from the near end."""
     a = np.ones_like(omega, dtype=complex)
     b = np.zeros_like(a)
     c = np.zeros_like(a)
@@ -204,6 +194,20 @@ def s21(frequency, mode="odd", lad=None):
             b, d = a * z + b, c * z + d
         y = _shunt_admittance(node, omega, mode)
         a, c = a + b * y, c + d * y
+    return a, b, c, d
+
+
+def s21(frequency, mode="odd", lad=None):
+    """Transmission of the ladder between 50 ohm terminations on each side.
+
+    The two lines are identical, so the odd mode gives Sdd21 and the even mode Scc21
+    exactly, each from its own half circuit.
+    """
+    if mode not in ("odd", "even"):
+        raise ValueError(f"mode must be 'odd' or 'even', not {mode!r}")
+    lad = lad or ladder()
+    omega = 2 * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    a, b, c, d = _chain(omega, mode, lad)
 
     z0 = PORT_IMPEDANCE
     return 2 / (a + b / z0 + c * z0 + d)
@@ -353,17 +357,7 @@ def _loaded_chain(frequency, resistance, capacitance, mode, lad):
         raise ValueError("the far end needs a positive resistance and a capacitance of at least 0")
     lad = lad or ladder()
     omega = 2 * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-
-    a = np.ones_like(omega, dtype=complex)
-    b = np.zeros_like(a)
-    c = np.zeros_like(a)
-    d = np.ones_like(a)
-    for k, node in enumerate(lad.shunts):
-        if k > 0:
-            z = _series_impedance(lad.series[k - 1], omega, mode)
-            b, d = a * z + b, c * z + d
-        y = _shunt_admittance(node, omega, mode)
-        a, c = a + b * y, c + d * y
+    a, b, c, d = _chain(omega, mode, lad)
     return a, b, c, d, 1 / resistance + 1j * omega * capacitance
 
 
