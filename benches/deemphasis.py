@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -143,6 +144,8 @@ def main():
         print(f"db_post_{code} = {db[code]:.4f}")
     for name, value in step_figures(db).items():
         print(f"{name} = {value:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")
 
 
 if __name__ == "__main__":

@@ -199,8 +199,8 @@ that code) and the figures of the locked rows:
 A loop that ends in FAULT_DCC leaves its case out of the duty figures, its seed out of
 ``seeds`` and its input out of the range, so it always fails a row.
 
-The three corners were run with ``signoff sim`` on the schematic (nominal and seeds 1 to 4,
-42, 50 and 58 % inputs):
+The figures below come from the dcc bench in the clean-clone CI run of commit 99ca315 on the
+schematic (nominal and seeds 1 to 4, 42, 50 and 58 % inputs):
 
 .. list-table::
    :header-rows: 1
@@ -211,12 +211,12 @@ The three corners were run with ``signoff sim`` on the schematic (nominal and se
      - ff
    * - lowest corrected ``ck_mux`` duty
      - 49.28 %
-     - 49.03 %
-     - 49.59 %
+     - 48.96 %
+     - 49.32 %
    * - highest corrected ``ck_mux`` duty
-     - 50.59 %
-     - 51.18 %
-     - 50.83 %
+     - 50.53 %
+     - 50.44 %
+     - 50.39 %
    * - inputs corrected by every seed
      - 42 to 58 %
      - 42 to 58 %
@@ -230,27 +230,28 @@ The three corners were run with ``signoff sim`` on the schematic (nominal and se
      - 13.3, 51.1
      - 4.9, 60.8
    * - model against transistors at the loaded code, largest
-     - 0.10 %
-     - 0.12 %
-     - 0.26 %
+     - 0.14 %
+     - 0.15 %
+     - 0.22 %
    * - comparator offset of seeds 1 to 4
      - 1.90, -5.48, 1.03, -4.72 mV
      - 1.40, -5.97, 0.46, -5.62 mV
      - 2.02, -5.63, 1.08, -4.66 mV
    * - CPU seconds, three workers
-     - 438
-     - 704
-     - 540
+     - 603
+     - 766
+     - 621
 
 Every trip code stayed inside 0 to 63. The tightest case is seed 4 with a 42 % input at ff,
-whose chop-high trip code is 60.8, about 0.7 % of duty from the end of the range. The loop
-loads the upper code of the pair that it dithers between, so the corrected duty sits up to
-one LSB above the trip point (design note "Duty-cycle result more than one LSB from 50 %").
+whose chop-high trip code is 60.8, about 0.7 % of duty from the end of the range. When both
+phases dither between the same pair of codes the loop loads the lower one, so the corrected
+duty can sit up to one LSB below the trip point (design note "Duty-cycle result more than one
+LSB from 50 %").
 Seed 1 ends 0.2 to 1.0 % low at every input and corner, because its ``ck_det`` pair runs
 about 0.4 % above its ``ck_mux`` pair at tt and the loop corrects the pair that the detector
 sees.
 
-The bench costs 7 to 12 CPU minutes a corner, against a budget of about 5. Each seed needs
+The bench costs 10 to 13 CPU minutes a corner in the CI run, against a budget of about 5. Each seed needs
 the stepped run (5.3 ns of the loaded clock path at a 2 ps step), the check (3 ns) and two
 operating points, and a nanosecond of that path costs about 10 CPU seconds.
 

@@ -138,9 +138,10 @@ Second review
      - high
      - ``word[0]`` and ``d8[0]`` leave first (``doc/blocks.rst``), and the lane compares pad
        bits with the serial PRBS7 sequence.
-     - ``lane`` bench (the serial PRBS7 sequence compared at the far end) and
-       ``tests/test_prbs.py``; driving ``d8`` from the RTL serialiser is not built yet and is
-       on the pending list.
+     - ``lane`` bench: ``d8`` comes from the RTL's PRBS7 serialiser in its port order, and
+       the far end is compared with the standard serial sequence (0 errors in 256 bits at
+       every corner, CI run of commit 99ca315, schematic); ``logic`` bench cases on the serial
+       stream; ``tests/test_prbs.py``.
    * - 13
      - A predriver whose common mode latches near a rail can pass every predriver row,
        because bandwidth and edge time are relative to the stage's own swing.
@@ -186,8 +187,8 @@ alone, by hand arithmetic and a few operating-point checks.
        the DAC cells for a lower saturation voltage; record the lowest tail at code 63 at tt
        and at ss at 0 C and 105 C.
      - ``lane`` bench row ``lane_driver_tail`` (lowest main tail over the compared bits at
-       the lane's codes: 0.107, 0.101 and 0.117 V at tt, ss and ff, schematic). Code 63 and ss at 0 C
-       are not run yet and are on the pending list.
+       the trained codes: 0.110, 0.106 and 0.120 V at tt, ss and ff, schematic, CI run of
+       commit 99ca315). Code 63 and ss at 0 C are not run yet and are on the pending list.
    * - 16
      - Nothing enforces the divider's rule that ``div_rst`` is released while ck is high:
        the sequencer releases it on cfg_clk, locked at 80 ck periods, so about half of the

@@ -332,20 +332,26 @@ band, so each phase is searched on its own:
 2. After ``settle`` cycles the loop strobes the comparator and steps the code by one LSB
    against the decision.
 3. A step in the opposite direction to the one before is a reversal. After the fourth
-   reversal the phase's trip code is the mean of the four codes at which the reversals were
-   decided.
+   reversal the phase dithers between two codes k and k + 1, and its trip code is the lower
+   one, k, the highest code that reads duty low.
 4. Chop goes high and the same search runs from the code where the first phase ended.
-5. The code loaded is the rounded mean of the two trip codes, ``(S_low + S_high + 4) >> 3``
-   with S the sum of a phase's four reversal codes. It is written to DCC.code, ``dcc_done``
-   is set and the sequencer goes on.
+5. The code loaded is the mean of the two trip codes rounded half up,
+   ``(S_low + S_high) >> 3`` with S the sum of a phase's four reversal codes (4k + 2). It is
+   written to DCC.code, ``dcc_done`` is set and the sequencer goes on.
 
 For example, take a 42 % input, an adjuster of 0.4 % an LSB and a comparator offset of 0.7 %,
 so the trip points are 49.3 and 50.7 % and the duty is 50 % at code 52. The chop-low phase
-climbs from 32 and reverses at 51, 50, 51 and 50 (trip code 50.5). The chop-high phase starts
-at 50 and reverses at 54, 53, 54 and 53 (trip code 53.5). The loop loads
-``(202 + 214 + 4) >> 3 = 52``, where either phase alone would have stopped two codes away.
-Because each trip code is taken half-way between two codes, the result can land up to one
-code from the balanced code (see Results).
+climbs from 32 and reverses at 51, 50, 51 and 50 (trip code 50). The chop-high phase starts
+at 50 and reverses at 54, 53, 54 and 53 (trip code 53). The loop loads
+``(202 + 214) >> 3 = 52``, where either phase alone would have stopped two codes away.
+
+A trip code is only known to within a code, so the result can land up to one code from the
+balanced code. When both phases dither between the same pair, the target lies between them
+and nothing tells which is nearer. Ties go to the lower code because the detector reads a
+little high at every corner (its trip points sit 0.05 to 0.10 % above 50 % in both chop
+phases on the transistors), which puts the target just above the code that reads low. Taking
+the upper code, as the first RTL did, left four cases of the bench at 1.09 to 1.15 LSB from
+50 % (design note "Duty-cycle result more than one LSB from 50 %").
 
 The loop fails, with ``dcc_fail`` and FAULT_DCC, after ``dcc_max_steps`` decisions in one
 phase, or after eight decisions in a row that push against code 0 or 63. On a failure the
@@ -536,10 +542,12 @@ expects FAULT_DCC.
 Results
 ~~~~~~~
 
-The figures below come from ``signoff sim signoff/arkpeak.toml logic``, with the plant and the
-partner from the model on the blocks data of each corner (schematic block runs). Of 111
-cases 105 pass and 6 miss, so ``logic_bench`` (at most 0 failures) is not met. No output bit
-was unknown after reset, and the run took 52 to 76 CPU seconds on this machine.
+The figures below come from the logic bench in the clean-clone CI run of commit 99ca315,
+with the plant and the partner from the model on the blocks data of each corner (schematic
+block runs). Of 111 cases 110 pass and 1 misses, so ``logic_bench`` (at most 0 failures) is
+not met and stands on the pending list; the 63 cases at the design review's offsets (row
+``logic_dcc_named``) all pass. No output bit was unknown after reset, and the bench took
+83 CPU seconds.
 
 Every bring-up, clock fault, TAPS write, partner, pattern switch and serial case passed. The
 20 switches relocked 192 to 224 bits after the write. The duty-cycle cases end as follows.
@@ -556,32 +564,32 @@ Every bring-up, clock fault, TAPS write, partner, pattern switch and serial case
    * - tt
      - 23
      - 2 (the two beyond-range cases)
-     - 0.507 %
-     - 0.436 %
-     - 4
+     - 0.282 %
+     - 0.444 %
+     - 0
    * - ss
      - 23
      - 1 (50 % at +40 LSB)
-     - 0.508 %
-     - 0.650 %
-     - 0
+     - 0.622 %
+     - 0.619 %
+     - 1
    * - ff
      - 23
      - 6 (42 and 58 % at ±8 LSB, and both beyond-range cases)
-     - 0.357 %
-     - 0.317 %
-     - 1
+     - 0.043 %
+     - 0.332 %
+     - 0
 
-The misses are the 58 % input at tt with offsets of ±3 and ±8 LSB (code 13, 50.51 %) and
-the 58 % input at ff with no offset (code 7, 50.36 %), 1.16 and 1.13 LSB from 50 %. A trip
-code is only known to lie between two codes, so the loop takes it half-way, and a mean that
-falls half-way between two codes is rounded up. Together this can put the result up to one
-code from the code for 50 %, and the detector's own trip points, about 0.05 to 0.10 % above
-50 % in both chop phases, add to it (design note "Duty-cycle result more than one LSB from
-50 %"). The duty stays far inside the specification's 48 to 52 %.
+The miss is the 42 % input at ss with a comparator offset of 16 LSB, one of the two
+beyond-range cases, which at ss, where the adjuster reaches further, can still succeed. Its
+trip codes are 30.0 and 62.3 on the model, the loop loads code 46, and the duty there is
+49.378 %, 1.005 LSB from 50 %. The loop takes the mean of the two trip codes in code space,
+while the adjuster's step grows from 0.57 to 0.69 % over the 32 codes between them, so the
+code midpoint falls about 0.6 % short of the duty midpoint. Such an offset, 10 % of duty, is
+some forty times the detector's offset sigma (Duty-cycle detector and runs).
 
 Tap training from the register defaults and from pre 0, post 0 ended as follows (model eye
-heights at the far end).
+heights at the far end). Both starts reach the same codes at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -596,50 +604,50 @@ heights at the far end).
    * - tt
      - defaults
      - 1, 42, 20
-     - 140.8 mV
-     - 142.2 mV (3, 41, 19)
-     - 0.990
-     - 10
+     - 140.3 mV
+     - 142.0 mV (3, 41, 19)
+     - 0.988
+     - 14
    * - tt
      - pre 0, post 0
-     - 4, 41, 18
-     - 141.3 mV
-     - 142.2 mV
-     - 0.994
-     - 74
+     - 1, 42, 20
+     - 140.3 mV
+     - 142.0 mV
+     - 0.988
+     - 68
    * - ss
      - defaults
-     - 3, 40, 20
-     - 118.0 mV
+     - 1, 41, 21
+     - 116.8 mV
      - 118.0 mV (3, 40, 20)
-     - 1.000
+     - 0.990
      - 16
    * - ss
      - pre 0, post 0
-     - 6, 39, 18
-     - 110.2 mV
+     - 1, 41, 21
+     - 116.8 mV
      - 118.0 mV
-     - 0.934 (miss)
-     - 74
+     - 0.990
+     - 70
    * - ff
      - defaults
-     - 1, 43, 19
-     - 162.3 mV
-     - 163.6 mV (2, 42, 19)
-     - 0.992
-     - 8
+     - 2, 42, 19
+     - 162.4 mV
+     - 162.9 mV (3, 42, 18)
+     - 0.997
+     - 16
    * - ff
      - pre 0, post 0
-     - 4, 42, 17
-     - 161.3 mV
-     - 163.6 mV
-     - 0.986
+     - 2, 42, 19
+     - 162.4 mV
+     - 162.9 mV
+     - 0.997
      - 70
 
-At ss the training from pre 0, post 0 stops on a ridge of the eye that runs towards lower pre
-and higher post. Every single-field neighbour of pre 6, post 18 is lower or inside the same
-2 mV fom step, so no proposal of the fixed order gains a step (design note "Training stopped
-on a diagonal ridge at ss").
+With single-field proposals alone the training from pre 0, post 0 at ss stopped at pre 6,
+post 18 with 110.2 mV, 0.934 of the best, on a ridge of the eye that runs towards lower pre
+and higher post. The two diagonal proposals follow it (design note "Training stopped on a
+diagonal ridge at ss").
 
 .. figure:: training_trace_ss.png
 
@@ -649,7 +657,9 @@ on a diagonal ridge at ss").
 ``make lint`` runs Verilator's ``--lint-only -Wall`` over the RTL (one waiver, commented in
 ``arkpeak_dcc``), and ``make synth-check`` runs a generic Yosys synthesis and fails on an
 inferred latch or a logic loop. The planted fault ``tests/faults/dcc_step_reversed.patch``
-reverses the duty-cycle step and must fail ``logic_bench``.
+reverses the duty-cycle step and must fail the own row ``logic_dcc_named``, the 63 cases at the
+design review's offsets. It is aimed there because ``logic_bench`` already carries the miss
+above; in the CI run it failed 59 of them.
 
 Other benches drive the logic through ``benches/logic_run.py``: ``bring_up`` returns the state,
 fault, duty-cycle code, trained codes, training trace and the d8 words of PRBS7 from its

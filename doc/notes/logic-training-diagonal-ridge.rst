@@ -15,6 +15,6 @@ only a whole fom step of gain, so none of them can follow the ridge.
 The fix is two diagonal proposals, pre -1 with post +1 and pre +1 with post -1, after the
 four single-field ones. They keep main, so they move along the ridge, and a round is now six
 proposals. The plan was changed and reviewed for it (Design review, review of the training and
-duty-cycle changes). On the same ss data an emulation of the six-proposal rule in Python
-reached pre 1, post 21 with 116.7 mV (0.989 of the best) from pre 0, post 0, and 0.989 to
-0.992 from both starts at every corner (model, blocks data made before the clk_rx change).
+duty-cycle changes). On the blocks data of the mended ``clk_rx`` the logic bench in the CI run
+of commit 99ca315 trains from both starts to the same codes at each corner, with 0.988 (tt),
+0.990 (ss, pre 1, post 21, 116.8 mV) and 0.997 (ff) of the exhaustive best (model).

@@ -37,23 +37,38 @@ design review in
 
 ## Results
 
-Every figure below comes from the schematic (transistors with 0.15 fF wire loads, no layout),
-from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in a clean clone, bench
-and corner as named (the channel loss from `benches/channel_run.py`). The lane
-carries 272 PRBS7 bits (16 lead-in, 256 compared) at 16 Gb/s through the pads, the package
-path and the channel. A short run proves no low error rate: the error counts below are over
-256 bits and nothing more.
+Every figure below comes from the whole `signoff run signoff/arkpeak.toml` that `.ci/run`
+made in a clean clone of commit 99ca315 (23 min 23 s of wall time and 138 CPU minutes on 8
+cores, SIGNOFF OPEN), bench and corner as named, and the channel loss from
+`benches/channel_run.py`. Lane, dcc and predriver figures come from the schematic
+(transistors with 0.15 fF wire loads, no layout); model figures come from the model, built in
+the same bench from transistor pulse runs of that corner. The lane carries 272 bits of the
+RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through the pads, the package path
+and the channel, with the tap and duty-cycle codes that the RTL found in Icarus on the model
+of the same corner. A short run proves no low error rate: the error counts below are over 256
+bits and nothing more.
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | lane | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| far-end eye height (mVppd) | lane | 136.4 | 107.7 | 157.5 | at least 60 at ss |
-| far-end eye width (UI) | lane | 0.913 | 0.913 | 0.920 | at least 0.55 at ss |
-| energy, supply and far-end termination (pJ/bit) | lane | 0.997 | 0.740 | 1.326 | at most 2.0 at tt |
-| launch swing at the pad (mVppd) | lane | 633 | 533 | 725 | |
-| lowest pad voltage (V) | lane | 0.377 | 0.386 | 0.371 | at least 0.32 (own) |
-| lowest main tail voltage (V) | lane | 0.107 | 0.101 | 0.117 | at least 0.1 (own) |
-| CPU a sent bit (s) | lane | 0.66 to 1.37 | | | budget 1.0 at tt, printed, not gated |
+| tap codes trained by the logic (pre, main, post) | lane | 1, 42, 20 | 1, 41, 21 | 2, 42, 19 | sum 63 |
+| duty-cycle code loaded by the logic | lane | 32 | 32 | 32 | |
+| far-end eye height (mVppd) | lane | 142.5 | 116.4 | 166.0 | at least 60 at ss |
+| far-end eye width (UI) | lane | 0.899 | 0.898 | 0.909 | at least 0.55 at ss |
+| model eye height at the lane's codes and bits (mVppd) | lane | 140.3 | 116.8 | 162.4 | |
+| model against lane, eye height (%) | lane | 1.5 | 0.4 | 2.2 | at most 20 |
+| energy, supply and far-end termination (pJ/bit) | lane | 1.015 | 0.755 | 1.350 | at most 2.0 at tt |
+| launch swing at the pad (mVppd) | lane | 632 | 534 | 723 | |
+| lowest pad voltage (V) | lane | 0.377 | 0.384 | 0.369 | at least 0.32 (own) |
+| lowest main tail voltage (V) | lane | 0.110 | 0.106 | 0.120 | at least 0.1 (own) |
+| Newton iterations / time points of the lane transient | lane | 37500 / 9682 | 36448 / 9662 | 40869 / 10133 | printed, not gated |
+| model eye at the trained codes, height (mVppd) / width (UI) | model | 140.3 / 0.912 | 116.8 / 0.931 | 162.4 / 0.911 | at least 60 / 0.55 at ss |
+| best of the exhaustive search (mVppd), trained over best | model | 142.0, 0.988 | 118.0, 0.990 | 162.9, 0.997 | |
+| peak-distortion eye, height (mVppd) / width (UI) | model | 115.4 / 0.80 | 96.1 / 0.82 | 134.1 / 0.79 | |
+| corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.28 to 50.53 | 48.96 to 50.44 | 49.32 to 50.39 | 48 to 52 |
+| detector trip movement over 8 strobe phases (% duty) | dcc_strobe | | | 0.049 | at most 0.1 (own) |
+| logic bench failures / cases / unknown outputs after reset | logic | 1 / 111 / 0 | | | 0 failures, at least 6 cases, 0 unknown |
+| failures among the design review's duty-cycle cases | logic | 0 of 63 | | | 0 (own) |
 | predriver bandwidth (GHz) | predriver | 17.6 | 18.5 | 17.7 | at least 12 |
 | predriver peaking (dB) | predriver | 0 | 0 | 0 | at most 3 |
 | ring ratio, differential / common mode | predriver | 2.0e-5 / 3.9e-5 | 8.5e-6 / 2.0e-5 | 4.3e-5 / 8.6e-5 | at most 0.1 |
@@ -64,16 +79,18 @@ path and the channel. A short run proves no low error rate: the error counts bel
 | bias start-up after a supply ramp (ns) | bias_startup | 25.4 | 32.3 | 16.2 | at most 200 (own) |
 | channel loss at 8 GHz (dB) | `benches/channel_run.py` | 13.99 | | | 14 +- 0.5 |
 
-Rows marked "own" are the project's own, from the design review. The lane's CPU time is
-printed, not gated, because it moved with the host's speed on this machine: the same fixed 4 ns deck took 54 to 76 CPU seconds at different
-times. The lane prints its Newton iterations and time points as well, which do not move. The duty-cycle correction,
-the supply-path eye loss, the model, the logic and its flow are not built yet, and their rows
-are on the pending list. The typical far-end eye is in [doc/lane_eye_tt.png](doc/lane_eye_tt.png)
-and the channel loss in [doc/channel_loss.png](doc/channel_loss.png).
-
-The tap codes in the lane are register defaults chosen by hand (pre 0, main 45, post 18,
-duty-cycle code 32), because the logic that trains them on the model is not built yet. The
-eye rows are met with these codes, not with codes found by the logic.
+Rows marked "own" are the project's own, from the design review. The one logic-bench failure
+is a listed miss: a 16-LSB comparator offset (10 % of duty) on the ss model lands 1.005 LSB
+from 50 %, because the loop averages its two trip codes in code space and the adjuster's
+step grows toward the ends of its range (pending list). Both planted faults were caught in
+the same run. The lane's CPU a sent bit (1.49 to 1.69 s in this run, which shared 8 cores
+with every other bench) is printed, not gated, because it moves with the host's load; the
+Newton iterations and time points do not. The CPU of every bench is in
+[doc/cpu.rst](doc/cpu.rst). The supply-path eye loss, the flow, the wire study and the
+model's eye at 1e-12 are not built yet, and their rows are on the pending list. The typical
+far-end eye is in [doc/lane_eye_tt.png](doc/lane_eye_tt.png), the training trace at ss in
+[doc/training_trace_ss.png](doc/training_trace_ss.png) and the channel loss in
+[doc/channel_loss.png](doc/channel_loss.png).
 
 ## Getting started
 
