@@ -6,7 +6,7 @@ CONFIG := signoff/arkpeak.toml
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test lane signoff sim channel-plot lint synth-check blocks-cases clean
+.PHONY: setup test lane signoff sim channel-plot lint synth-check blocks-cases cpu-table clean
 
 RTL := rtl/arkpeak_pkg.sv $(filter-out rtl/arkpeak_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -53,6 +53,10 @@ blocks-cases: setup
 	  $(PYTHON) benches/model_blocks.py --corner $$corner --out tests/cases/blocks_$$corner.json \
 	    || exit 1; \
 	done
+
+# doc/cpu.rst from a finished whole run: make cpu-table RUN=build/signoff/arkpeak LABEL="..."
+cpu-table: setup
+	$(PYTHON) benches/cpu_table.py $(RUN) --label "$(LABEL)" $(if $(AGAIN),--time-again $(AGAIN))
 
 clean:
 	rm -rf build

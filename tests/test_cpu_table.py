@@ -50,3 +50,25 @@ def test_run_table_times_named_benches_again(tmp_path):
     with pytest.raises(cpu_table.CpuError):
         cpu_table.run_table(tmp_path)
     assert cpu_table.run_table(tmp_path, {"deemphasis"}) == {"deemphasis": {"tt": None}}
+
+
+def test_sim_ok_needs_the_figures_line():
+    good = "predriver ss: bandwidth_ghz=18.5, peaking_db=0\nrow x, missed\nNot a sign-off. ...\n"
+    assert cpu_table.sim_ok(good, "predriver", "ss")
+    assert not cpu_table.sim_ok(good, "predriver", "tt")
+    assert not cpu_table.sim_ok("predriver ss: bandwidth_ghz=18.5\n", "predriver", "ss")
+    assert not cpu_table.sim_ok("SIGNOFF ERROR: no such bench\n", "predriver", "ss")
+
+
+def test_check_seconds_from_the_report(tmp_path):
+    (tmp_path / "report.json").write_text(
+        '{"checks": {"spec": {"seconds": 1189.2}, "faults": {"seconds": 165.2}}}')
+    assert cpu_table.check_seconds(tmp_path) == {"spec": 1189.2, "faults": 165.2}
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"checks": {"spec": {"seconds": 1}}}'])
+def test_check_seconds_refuses_a_missing_or_garbled_report(tmp_path, text):
+    if text is not None:
+        (tmp_path / "report.json").write_text(text)
+    with pytest.raises(cpu_table.CpuError):
+        cpu_table.check_seconds(tmp_path)
