@@ -117,8 +117,10 @@ def model_figures(trained):
     model, codes = trained.model, trained.codes
     figures = {}
     if sum(codes.values()) == 0:
-        # the driver is off after a fault, and the model holds no eye for it
-        figures.update(eye_height_mv=-1.0, eye_width_ui=0.0)
+        # The driver is off after a fault. Its far end is flat, which no crossing can align
+        # to, so the eye is the peak-distortion one of zero codes: no height and no width.
+        worst = model.peak_distortion(codes)
+        figures.update(eye_height_mv=worst.height_mv, eye_width_ui=worst.width_ui)
     else:
         eye = model.eye(codes, bits=trained.bits)
         worst = model.peak_distortion(codes)

@@ -111,7 +111,7 @@ then bisected four times, and the row takes the largest spread that the eight br
 .. list-table::
    :header-rows: 1
 
-   * - figure (ff, schematic)
+   * - figure (dcc_strobe bench, ff, schematic)
      - chop low
      - chop high
    * - trip point, eight phases
@@ -125,7 +125,9 @@ then bisected four times, and the row takes the largest spread that the eight br
      - -0.0003 %
 
 The trip points are the middles of brackets 0.0245 % wide, so the spread that they show is
-no finer than that. The run took 450 CPU seconds with its static search. The row
+no finer than that. The run that made these figures took 450 CPU seconds with its static
+search, and the same bench took 309 in the CI run of commit 99ca315 (CPU of the benches),
+with the same spread of 0.049 %. The row
 ``dcc_strobe_trip_spread`` holds the spread below 0.1 % at ff. The ripple itself,
 behind the same driver with the strobe idle and a 52 % input, is 47 uVpp a side at tt and
 92 uVpp at ff.
