@@ -40,7 +40,8 @@ design review in
 Every figure below comes from the whole `signoff run signoff/arkpeak.toml` that `.ci/run`
 made in a clean clone of commit 99ca315 (23 min 23 s of wall time and 138 CPU minutes on 8
 cores, SIGNOFF OPEN), bench and corner as named, and the channel loss from
-`benches/channel_run.py`. Lane, dcc and predriver figures come from the schematic
+`benches/channel_run.py`. The same run in a clean clone of commit ce8a434 (20 min 53 s of
+wall time, 141 CPU minutes, SIGNOFF OPEN) gave every row figure the same. Lane, dcc and predriver figures come from the schematic
 (transistors with 0.15 fF wire loads, no layout); model figures come from the model, built in
 the same bench from transistor pulse runs of that corner. The lane carries 272 bits of the
 RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through the pads, the package path
