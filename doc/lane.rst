@@ -147,8 +147,9 @@ its window.
 Results
 ~~~~~~~
 
-The figures below come from the runs that wrote ``tests/cases/blocks_tt.json``,
-``blocks_ss.json`` and ``blocks_ff.json`` (``benches/model_blocks.py --corner C``, schematic).
+The figures below come from the runs that wrote the committed ``tests/cases/blocks_tt.json``,
+``blocks_ss.json`` and ``blocks_ff.json`` (``make blocks-cases`` after the ``clk_rx`` mend,
+``benches/model_blocks.py --corner C``, schematic).
 Peaks are in mV of pad difference for one unit of the tap's code, for the even and the odd
 one. Pre and post enter the driver inverted, so their peaks are negative.
 The settling figure is the largest of the six unit pulses, counted in UI from the peak.
@@ -181,13 +182,13 @@ The settling figure is the largest of the six unit pulses, counted in UI from th
      - 0.13
      - 0.19
    * - CPU seconds, three pulse runs
-     - 309
-     - 299
-     - 339
+     - 322
+     - 409
+     - 466
    * - CPU seconds, adjuster and detector runs
-     - 56
-     - 65
-     - 54
+     - 50
+     - 84
+     - 91
    * - Newton iterations a pulse run
      - 9774 to 10069
      - 9457 to 9459

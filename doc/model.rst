@@ -296,7 +296,9 @@ also checks. The ngspice runs of the test take about 23 CPU seconds. Another tes
 bit through the channel netlist with the lane's far end and holds T(f) on the pad waveform to
 0.3 % of the far-end peak (0.08 % seen). It fails without the 150 fF and with a 1 ps shift.
 
-No model figure from transistor pulse runs is given here yet.
+Model figures from the transistor pulse runs of each corner (the model bench, and the lane
+bench's agreement row) are in the results table of the README, from the clean-clone CI run of
+commit 99ca315.
 
 Model bench
 -----------
