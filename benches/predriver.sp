@@ -41,10 +41,10 @@ Rdob high_s dob 50
 xmux de deb do dob ck ckb inp inn vbn vdd 0 mux2_cml
 xpd inp inn gp gn vbn vdd 0 predriver size={size}
 xfai gp gn vbn vdd 0 fai size={size}
-Cinp inp 0 {wire_c}
-Cinn inn 0 {wire_c}
-Cgp gp 0 {wire_c}
-Cgn gn 0 {wire_c}
+Cinp inp 0 {wire_slice}
+Cinn inn 0 {wire_slice}
+Cgp gp 0 {wire_slice}
+Cgn gn 0 {wire_slice}
 Ckp kp gp {kick_c}
 Ckn kn gn {kick_c}
 

@@ -72,12 +72,12 @@ Cw_post_e post_e vss {wire_c}
 Cw_post_eb post_eb vss {wire_c}
 Cw_post_o post_o vss {wire_c}
 Cw_post_ob post_ob vss {wire_c}
-Cw_gpre_p gpre_p vss {wire_c}
-Cw_gpre_n gpre_n vss {wire_c}
-Cw_gmain_p gmain_p vss {wire_c}
-Cw_gmain_n gmain_n vss {wire_c}
-Cw_gpost_p gpost_p vss {wire_c}
-Cw_gpost_n gpost_n vss {wire_c}
+Cw_gpre_p gpre_p vss {wire_slice}
+Cw_gpre_n gpre_n vss {wire_slice}
+Cw_gmain_p gmain_p vss {wire_slice}
+Cw_gmain_n gmain_n vss {wire_slice}
+Cw_gpost_p gpost_p vss {wire_slice}
+Cw_gpost_n gpost_n vss {wire_slice}
 Cw_tail_main tail_main vss {wire_c}
 Cw_tail_pre tail_pre vss {wire_c}
 Cw_tail_post tail_post vss {wire_c}

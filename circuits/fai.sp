@@ -26,11 +26,11 @@ Rdeg2 s2a s2b {4k/size*res_scale}  $ peak port current 0.71 of the tails at ff
 N2ta s2a vbn vss vss nmos_lvt l=20n nfin={size}  $ sized to the peak port current, not to the whole load current
 N2tb s2b vbn vss vss nmos_lvt l=20n nfin={size}
 
-Cs1a s1a vss {wire_c}
-Cs1b s1b vss {wire_c}
-Cwxa xa vss {wire_c}
-Cwxb xb vss {wire_c}
-Ccc cc vss {wire_c}
-Cs2a s2a vss {wire_c}
-Cs2b s2b vss {wire_c}
+Cs1a s1a vss {wire_slice}
+Cs1b s1b vss {wire_slice}
+Cwxa xa vss {wire_slice}
+Cwxb xb vss {wire_slice}
+Ccc cc vss {wire_slice}
+Cs2a s2a vss {wire_slice}
+Cs2b s2b vss {wire_slice}
 .ends fai

@@ -18,7 +18,7 @@ Nckb so ckb tail vss nmos_lvt l=20n nfin=160
 
 Ntail tail vbn vss vss nmos_lvt l=20n nfin=80  $ 1.54 mA at tt, 1.15 mA at ss where it has only 0.16 V
 
-Cse se vss {wire_c}
-Cso so vss {wire_c}
-Ctail tail vss {wire_c}
+Cse se vss {wire_slice}
+Cso so vss {wire_slice}
+Ctail tail vss {wire_slice}
 .ends mux2_cml

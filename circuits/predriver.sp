@@ -9,5 +9,5 @@ Ninn outp inn tail vss nmos_lvt l=20n nfin={80*size}
 
 Ntail tail vbn vss vss nmos_lvt l=20n nfin={20*size}  $ 0.4 mA per size unit, 2 mA for main
 
-Ctail tail vss {wire_c}
+Ctail tail vss {wire_slice}
 .ends predriver

@@ -3,6 +3,6 @@
 Xmux de deb do dob ck ckb mp mn vbn vdd vss mux2_cml
 Xpre mp mn gp gn vbn vdd vss predriver size={size}
 Xfai gp gn vbn vdd vss fai size={size}
-Cmp mp vss {wire_c}
-Cmn mn vss {wire_c}
+Cmp mp vss {wire_slice}
+Cmn mn vss {wire_slice}
 .ends tap_slice
