@@ -45,8 +45,13 @@ CLOCK_DELAY = 20e-12
 SETUP_GUARD = 100e-12
 MAX_TAP_UNITS = 63
 
+# supply groups of the lane top, each metered by its own 0 V source from the lane node vdd
+SUPPLY_GROUPS = {"clock": "vdd_clk", "cmos": "vdd_cmos", "cml": "vdd_cml", "driver": "vdd_tx"}
+ENERGY_SUM_TOLERANCE = 1e-3  # pJ/bit
+
 WAVES = ["v(rxp)", "v(rxn)", "i(vsupply)", "v(vdd_board)", "i(vterm)", "v(vterm)", "v(clk2)",
-         "v(txp)", "v(txn)", "v(xtx.tail_main)"]
+         "v(txp)", "v(txn)", "v(xtx.tail_main)", "v(vdd)"]
+WAVES += [f"i(vsense_{group})" for group in SUPPLY_GROUPS]
 
 
 class LaneError(RuntimeError):
@@ -100,10 +105,11 @@ def check_netlist(path, blocks):
     return text
 
 
-def code_bits(value, width):
+def code_bits(value, width, high):
+    """Tie-offs of a code, LSB first: node high for a one, ground for a zero."""
     if not 0 <= value < (1 << width):
         raise LaneError(f"code {value} does not fit {width} bits")
-    return ["vdd" if (value >> bit) & 1 else "0" for bit in range(width)]
+    return [high if (value >> bit) & 1 else "0" for bit in range(width)]
 
 
 def rtl_lanes(words):
@@ -141,10 +147,13 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
     # the registers refuse a larger sum, which would leave the driver without headroom at ss
     if codes["pre"] + codes["main"] + codes["post"] > MAX_TAP_UNITS:
         raise LaneError(f"tap codes {codes} sum to more than {MAX_TAP_UNITS} units")
-    dcc = code_bits(codes["dcc"], 6)
-    pre = code_bits(codes["pre"], 4)
-    main = code_bits(codes["main"], 6)
-    post = code_bits(codes["post"], 5)
+    # code pins tie high to their group's supply, so every current drawn from vdd is metered
+    clock_supply = SUPPLY_GROUPS["clock"]
+    driver_supply = SUPPLY_GROUPS["driver"]
+    dcc = code_bits(codes["dcc"], 6, clock_supply)
+    pre = code_bits(codes["pre"], 4, driver_supply)
+    main = code_bits(codes["main"], 6, driver_supply)
+    post = code_bits(codes["post"], 5, driver_supply)
 
     lines = [
         "* Arkpeak lane, PRBS7 at 16 Gb/s",
@@ -162,8 +171,9 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
         lines.append("Rpkg vdd_board vdd 1m")
     else:
         lines += ["Lpkg vdd_board vdd_pkg 0.5n", "Rpkg vdd_pkg vdd 0.2"]
+    lines += ["Vlogic vdd_logic 0 {vdd}", "", "* supply group meters"]
+    lines += [f"Vsense_{group} vdd {port} 0" for group, port in SUPPLY_GROUPS.items()]
     lines += [
-        "Vlogic vdd_logic 0 {vdd}",
         "",
         "* 8 GHz clock, 50 ohm a side, 20 ps edges",
         f"Vckp ckp_src 0 PULSE({vdd} {vdd - 0.3} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
@@ -184,7 +194,8 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
         "Xtx d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckp ckn",
         "+ " + " ".join(dcc),
         "+ " + " ".join(pre + main + post),
-        "+ div_rst vdd dcc_chop dcc_strobe dcc_out clk2 txp txn vdd 0 arkpeak_tx",
+        f"+ div_rst {driver_supply} dcc_chop dcc_strobe dcc_out clk2 txp txn",
+        "+ " + " ".join(SUPPLY_GROUPS.values()) + " 0 arkpeak_tx",
         "Rdcc_chop dcc_chop 0 200",
         "Rdcc_strobe dcc_strobe 0 200",
         "Cdcc_out dcc_out 0 {wire_c}",
@@ -241,6 +252,41 @@ def far_end(waves, bits):
     return vdiff, alignment
 
 
+def energy_breakdown(waves, start, stop):
+    """Energy per bit over start to stop as (total, items by name, sum of the items less the total).
+
+    The total is drawn from the board supply and the far-end termination rail. The items are
+    the supply groups at the lane node vdd, the package path and the termination.
+    """
+    needed = ["time", "v(vdd)", "i(vsupply)", "v(vdd_board)", "v(vterm)", "i(vterm)"]
+    needed += [f"i(vsense_{group})" for group in SUPPLY_GROUPS]
+    absent = [name for name in needed if name not in waves]
+    if absent:
+        raise LaneError("no energy breakdown without " + ", ".join(absent))
+    t = measure._time(waves["time"])
+    waves = {name: measure._trace(waves[name], name, t.size) for name in needed[1:]}
+    vdd = waves["v(vdd)"]
+    board_current = -waves["i(vsupply)"]
+    supply = waves["v(vdd_board)"] * board_current
+    termination = -waves["v(vterm)"] * waves["i(vterm)"]
+
+    def energy(name, trace):
+        return measure.energy_pj_bit(t, {name: trace}, start, stop, BIT_RATE)
+
+    total = measure.energy_pj_bit(t, {"supply": supply, "termination": termination}, start,
+                                  stop, BIT_RATE)
+    items = {group: energy(group, vdd * waves[f"i(vsense_{group})"]) for group in SUPPLY_GROUPS}
+    items["package"] = energy("package", (waves["v(vdd_board)"] - vdd) * board_current)
+    items["termination"] = energy("termination", termination)
+    error = sum(items.values()) - total
+    if not abs(error) <= ENERGY_SUM_TOLERANCE:
+        listed = ", ".join(f"{name} {value:.4g}" for name, value in items.items())
+        raise LaneError(f"the energy items ({listed}) add up to {total + error:.4g} pJ/bit, "
+                        f"not the {total:.4g} pJ/bit drawn from the board and the termination "
+                        f"rail (tolerance {ENERGY_SUM_TOLERANCE:g} pJ/bit)")
+    return total, items, error
+
+
 def measure_lane(folder, bits, vdd, tstop):
     waves = read_waves(folder)
     t = waves["time"]
@@ -257,9 +303,7 @@ def measure_lane(folder, bits, vdd, tstop):
 
     start = DATA_START + alignment.latency + LEAD_IN_BITS * UI
     stop = start + COMPARED_BITS * UI
-    supply = -waves["v(vdd_board)"] * waves["i(vsupply)"]
-    termination = -waves["v(vterm)"] * waves["i(vterm)"]
-    energy = measure.energy_pj_bit(t, [supply, termination], start, stop, BIT_RATE)
+    energy, items, energy_error = energy_breakdown(waves, start, stop)
 
     # driver operating point at the pad
     low_p, high_p = measure.window_extremes(t, waves["v(txp)"], start, stop)
@@ -267,7 +311,7 @@ def measure_lane(folder, bits, vdd, tstop):
     launch_low, launch_high = measure.window_extremes(t, waves["v(txp)"] - waves["v(txn)"],
                                                       start, stop)
     tail_low, _ = measure.window_extremes(t, waves["v(xtx.tail_main)"], start, stop)
-    return {
+    figures = {
         "errors": errors,
         "bits": count,
         "eye_height_mv": height,
@@ -278,6 +322,9 @@ def measure_lane(folder, bits, vdd, tstop):
         "output_low_v": min(low_p, low_n),
         "tail_main_v": tail_low,
     }
+    figures.update({f"energy_{name}_pj_bit": value for name, value in items.items()})
+    figures["energy_sum_error_pj_bit"] = energy_error
+    return figures
 
 
 def model_error_pct(model_height, lane_height):

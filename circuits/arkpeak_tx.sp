@@ -2,43 +2,43 @@
 .subckt arkpeak_tx d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckp ckn
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5
 + pre0 pre1 pre2 pre3 main0 main1 main2 main3 main4 main5 post0 post1 post2 post3 post4
-+ div_rst bias_en dcc_chop dcc_strobe dcc_out clk2 txp txn vdd vss
++ div_rst bias_en dcc_chop dcc_strobe dcc_out clk2 txp txn vdd_clk vdd_cmos vdd_cml vdd_tx vss
 + size_pre=2 size_main=5 size_post=3
 
 * clock path
-Xclk_rx ckp ckn dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 clk8 clk8b vdd vss clk_rx
-Xclk_buffer clk8 clk8b ck_mux ck_muxb ck_ret ck_retb ck_div ck_divb ck_det ck_detb vdd vss
+Xclk_rx ckp ckn dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 clk8 clk8b vdd_clk vss clk_rx
+Xclk_buffer clk8 clk8b ck_mux ck_muxb ck_ret ck_retb ck_div ck_divb ck_det ck_detb vdd_clk vss
 + clk_buffer
-Xdivider ck_div ck_divb div_rst clk4 clk4b clk2 clk2b vdd vss divider
-Xdcc_det ck_det ck_detb dcc_chop dcc_strobe dcc_out vdd vss dcc_det
+Xdivider ck_div ck_divb div_rst clk4 clk4b clk2 clk2b vdd_clk vss divider
+Xdcc_det ck_det ck_detb dcc_chop dcc_strobe dcc_out vdd_clk vss dcc_det
 
 * CMOS serialiser 8:2
-Xmux_8to4 d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 clk2 clk2b d4_0 d4_1 d4_2 d4_3 vdd vss
+Xmux_8to4 d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 clk2 clk2b d4_0 d4_1 d4_2 d4_3 vdd_cmos vss
 + mux_8to4
-Xmux_4to2 d4_0 d4_1 d4_2 d4_3 clk4 clk4b d2_0 d2_1 vdd vss mux_4to2
+Xmux_4to2 d4_0 d4_1 d4_2 d4_3 clk4 clk4b d2_0 d2_1 vdd_cmos vss mux_4to2
 Xtap_retimer d2_0 d2_1 ck_ret ck_retb pre_e pre_eb pre_o pre_ob main_e main_eb main_o main_ob
-+ post_e post_eb post_o post_ob vdd vss tap_retimer
++ post_e post_eb post_o post_ob vdd_cmos vss tap_retimer
 
 * tap slices
-Xslice_pre pre_e pre_eb pre_o pre_ob ck_mux ck_muxb gpre_p gpre_n vbn vdd vss tap_slice
+Xslice_pre pre_e pre_eb pre_o pre_ob ck_mux ck_muxb gpre_p gpre_n vbn vdd_cml vss tap_slice
 + size={size_pre}
-Xslice_main main_e main_eb main_o main_ob ck_mux ck_muxb gmain_p gmain_n vbn vdd vss tap_slice
+Xslice_main main_e main_eb main_o main_ob ck_mux ck_muxb gmain_p gmain_n vbn vdd_cml vss tap_slice
 + size={size_main}
-Xslice_post post_e post_eb post_o post_ob ck_mux ck_muxb gpost_p gpost_n vbn vdd vss tap_slice
+Xslice_post post_e post_eb post_o post_ob ck_mux ck_muxb gpost_p gpost_n vbn vdd_cml vss tap_slice
 + size={size_post}
 
 * driver, tap DACs and bias
 Xdriver gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n tail_main tail_pre tail_post txp txn
-+ vdd vss driver
-Xdac_main main0 main1 main2 main3 main4 main5 tail_main vbn_dac vdd vss tap_dac
-Xdac_post post0 post1 post2 post3 post4 vss tail_post vbn_dac vdd vss tap_dac
-Xdac_pre pre0 pre1 pre2 pre3 vss vss tail_pre vbn_dac vdd vss tap_dac
-Xbias bias_en vbn vbn_dac vdd vss bias
++ vdd_tx vss driver
+Xdac_main main0 main1 main2 main3 main4 main5 tail_main vbn_dac vdd_tx vss tap_dac
+Xdac_post post0 post1 post2 post3 post4 vss tail_post vbn_dac vdd_tx vss tap_dac
+Xdac_pre pre0 pre1 pre2 pre3 vss vss tail_pre vbn_dac vdd_tx vss tap_dac
+Xbias bias_en vbn vbn_dac vdd_tx vss bias
 
-* pads and supply
-Xpad_p txp vdd vss pad_esd
-Xpad_n txn vdd vss pad_esd
-Xdecap vdd vss decap
+* pads and decap
+Xpad_p txp vdd_tx vss pad_esd
+Xpad_n txn vdd_tx vss pad_esd
+Xdecap vdd_tx vss decap
 
 * wire loads between blocks
 Cw_clk8 clk8 vss {wire_c}

@@ -17,7 +17,9 @@ Conventions
   loads do not spread with the corner.
 * IP resistors are ``{value*res_scale}`` and IP capacitors ``{value*cap_scale}``. The channel,
   package path, far end and the bench sources do not spread.
-* Supplies are the last two ports, ``vdd vss``. The corner supply is the global ``{vdd}``.
+* Supplies are the last ports. A leaf and the tap slice end in ``vdd vss``, and the lane top
+  in one ``vdd`` port for each block group followed by ``vss``. The corner supply is the
+  global ``{vdd}``.
 * A cell file holds its subcircuit only: no models, no ``.include``, no sources.
 
 Signal levels
@@ -102,12 +104,19 @@ Ports
      - ``vdd vss``
    * - arkpeak_tx (lane top)
      - ``d8_0 ... d8_7 ckp ckn dcc0 ... dcc5 pre0 ... pre3 main0 ... main5 post0 ... post4
-       div_rst bias_en dcc_chop dcc_strobe dcc_out clk2 txp txn vdd vss``, size parameters for
-       pre, main and post
+       div_rst bias_en dcc_chop dcc_strobe dcc_out clk2 txp txn vdd_clk vdd_cmos vdd_cml
+       vdd_tx vss``, size parameters for pre, main and post
 
 In the lane top ``dcc_det`` sits on ``ck_det`` and ``ck_detb`` of ``clk_buffer``, and its
 ``chop``, ``strobe`` and ``dcc_out`` are the lane ports ``dcc_chop``, ``dcc_strobe`` and
 ``dcc_out``, which go to the logic.
+
+The lane top's four supply ports are ``vdd_clk`` (clock path), ``vdd_cmos`` (CMOS serialiser
+and retimer), ``vdd_cml`` (the three tap slices) and ``vdd_tx`` (driver, tap DACs, bias, pads
+and decap). Every block sits on exactly one of them, and "Lane bench", section "Energy",
+lists the blocks of each. The lane bench feeds all four from one node through a 0 V meter
+each, so they are one supply electrically. A bench that needs no breakdown can tie them
+together.
 
 ``vbn`` biases an ``nmos_lvt`` tail of ``nfin=2`` at 50 uA at tt, and ``vbn_dac`` a tap DAC
 unit cell at 190.5 uA. The bias loop holds each current times its stage's load resistor to a

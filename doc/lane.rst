@@ -6,8 +6,10 @@ receiver and tree, the divider, the CMOS serialiser and tap retimer, the three t
 the driver with its tap DACs and bias, the pads and the decap, fed from the board supply
 through the package path (0.5 nH and 0.2 ohm) and driving the channel into the far end
 (50 ohm a side to a rail at the corner's vdd, 150 fF a side). The lane top is
-``circuits/arkpeak_tx.sp``. The deck is written for each corner from the header and cells
-that signoff hands over.
+``circuits/arkpeak_tx.sp``, with one supply port for each block group (section "Energy").
+The bench feeds the four ports from the lane node ``vdd`` at the end of the package path,
+each through its own 0 V source. The deck is written for each corner from the header and
+cells that signoff hands over.
 
 The codes and the data come from the logic. Before its transistor run the bench makes the
 model's block runs at the same corner (section "Pulse runs for the model"), builds the model
@@ -23,7 +25,8 @@ Sources stay at the lane's boundary. The 8 GHz clock enters through 50 ohm a sid
 edges. The eight ``d8`` lanes come from bench flip-flops (``circuits/bench/data_flop.sp``,
 transistors) clocked by the lane's own ``clk2``, whose D inputs are PWL levels that change
 half a clk2 period away from the capture edges. The divider reset is released at 210 ps
-through 200 ohm, and the code pins are tied to the rails.
+through 200 ohm. The code pins and ``bias_en`` are tied to ground or to the supply port of
+their block's group, so that no current leaves ``vdd`` past the meters.
 
 Bits and measurements
 ---------------------
@@ -36,7 +39,8 @@ from that sequence before any transistor runs. ``benches/measure.py`` finds the 
 sampling phase by correlating the far-end difference with the sent bits, decides each bit by
 its sign, and takes the eye height (inner opening at the best phase) and width (the span of
 phases at which every compared bit is right). Energy is the mean power from the board supply
-and the far-end termination rail over the compared bits, over 16 Gb/s. The bench also
+and the far-end termination rail over the compared bits, over 16 Gb/s, and is broken down as
+the section "Energy" describes. The bench also
 prints the launch swing, the lowest pad voltage and the lowest main tail voltage over the
 compared bits, and the CPU seconds, Newton iterations and time points of the run. It prints
 the codes it ran, the model's eye at the same codes over the same bits, and
@@ -45,9 +49,10 @@ chain (training, duty-cycle loop, block runs) are printed with the prefix ``chai
 
 The script fails with a message, and no figures, on a missing or garbled netlist, an ngspice
 run that exits non-zero or whose log reports an abort, a run that stops short, a missing
-vector, a clk2 edge within 100 ps of a data change, a block run or model that can't be made,
-or a logic run that can't be read. A logic that ends in a fault is not an error of the bench:
-the lane then runs with the codes at the DAC ports, which are zero, and fails its rows.
+vector, a clk2 edge within 100 ps of a data change, an energy breakdown that does not add
+up, a block run or model that can't be made, or a logic run that can't be read. A logic
+that ends in a fault is not an error of the bench: the lane then runs with the codes at the
+DAC ports, which are zero, and fails its rows.
 
 Settings
 --------
@@ -73,6 +78,101 @@ The register defaults came from a sweep of post codes on the behavioural lane wi
 channel (post 0, 8, 12 and 18 gave far-end eyes of 19, 70, 96 and 134 mV there). For design
 work ``--taps PRE MAIN POST`` runs the lane with hand-set codes, duty-cycle code 32 and the
 bench's own PRBS7, without the logic and the model.
+
+Energy
+------
+
+The lane top draws its current through four supply ports, one for each block group, and the
+bench meters each port with a 0 V source from the lane node ``vdd``. Every block sits in
+exactly one group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - port
+     - blocks
+     - figure
+   * - clock path
+     - ``vdd_clk``
+     - clk_rx with its duty-cycle adjuster, clk_buffer, divider, dcc_det
+     - ``energy_clock_pj_bit``
+   * - CMOS serialiser and retimer
+     - ``vdd_cmos``
+     - mux_8to4, mux_4to2, tap_retimer
+     - ``energy_cmos_pj_bit``
+   * - CML muxes and predrivers
+     - ``vdd_cml``
+     - the three tap slices, each a mux2_cml, a predriver and a fai
+     - ``energy_cml_pj_bit``
+   * - driver
+     - ``vdd_tx``
+     - driver with its on-die terminations, the three tap_dac, bias, both pad_esd, decap
+     - ``energy_driver_pj_bit``
+
+Two more items belong to the bench. The package path (``energy_package_pj_bit``) is the drop
+from ``vdd_board`` to ``vdd`` times the board current, and the far-end termination
+(``energy_termination_pj_bit``) is the power that the termination rail delivers. Each item is
+its mean power over the compared bits, over 16 Gb/s, so the six add up to ``energy_pj_bit``.
+The bench prints the sum of the items less the total as ``energy_sum_error_pj_bit`` and fails
+when it exceeds 0.001 pJ/bit (16 uW) either way. A block or tie-off on ``vdd`` past the meters,
+or a meter read with the wrong scale, shows there, and a meter read with the wrong sign fails
+as a negative power.
+
+A group's figure is what its blocks draw from their port, including the charge that they put
+into the inputs of the next group. The clock path therefore carries the clock loads of the
+serialiser, the retimer and the CML muxes, and those of the bench's eight data flops on
+``clk2``, which stand in for the logic's output flops. The bias is counted with the driver,
+while the tails that it sets in the tap slices are counted in the CML group. The driver's tail
+current comes partly from ``vdd_tx`` through the on-die terminations and partly from the
+far-end rail through the channel, which is why the termination item is nearly as large as the
+driver's.
+
+The stretch row ``energy_target`` holds ``energy_pj_bit`` to 0.9 pJ/bit at tt, the target of
+the predriver, FAI and mux resizing. It is printed and gates nothing. The specification's
+limit, 2.0 pJ/bit at tt, stays with ``energy_typical``.
+
+The figures below come from one ``signoff sim`` run of the lane bench at tt with 1x wire
+loads, on the blocks of commit f10b2d2, before the predriver, FAI and mux resizing, with the
+supply ports of this page (schematic). The logic trained pre 1, main 42, post 20 and loaded
+duty-cycle code 32. A current is the group's mean over the compared bits, at a mean ``vdd`` of
+0.6965 V (board current for the package path, rail current for the termination).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - pJ/bit
+     - mean current (mA)
+   * - clock path
+     - 0.0566
+     - 1.33
+   * - CMOS serialiser and retimer
+     - 0.0051
+     - 0.11
+   * - CML muxes and predrivers
+     - 0.4041
+     - 9.14
+   * - driver, DACs, bias, pads and decap
+     - 0.2850
+     - 6.66
+   * - package path
+     - 0.0037
+     - 17.25
+   * - far-end termination
+     - 0.2608
+     - 5.96
+   * - total, ``energy_pj_bit``
+     - 1.0153
+     -
+
+The items added up to the total within 1.2e-11 pJ/bit. The CML group is the largest item, at
+40 % of the total, and the driver with the termination takes 54 %. Reaching 0.9 pJ/bit means
+saving 0.115 pJ/bit, which is 2.6 mA at ``vdd``, or 29 % of the current in the tap slices.
+
+The run took 355 CPU seconds for the transistor lane (37560 Newton iterations, 9682 time
+points) and 346 for its chain, 703 CPU seconds in all with signoff (user and system time from
+``/usr/bin/time``).
 
 Pulse runs for the model
 ------------------------

@@ -57,10 +57,10 @@ def test_normal_lines_pass(line):
 
 
 def test_code_bits_lsb_first():
-    assert lane.code_bits(32, 6) == ["0", "0", "0", "0", "0", "vdd"]
-    assert lane.code_bits(18, 5) == ["0", "vdd", "0", "0", "vdd"]
+    assert lane.code_bits(32, 6, "vdd_clk") == ["0", "0", "0", "0", "0", "vdd_clk"]
+    assert lane.code_bits(18, 5, "vdd_tx") == ["0", "vdd_tx", "0", "0", "vdd_tx"]
     with pytest.raises(lane.LaneError):
-        lane.code_bits(16, 4)
+        lane.code_bits(16, 4, "vdd_tx")
 
 
 def test_tap_sum_over_63_refused(tmp_path):

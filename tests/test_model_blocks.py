@@ -125,7 +125,10 @@ def write_lane_txt(folder, stop, drop=None, garble=False):
         "i(vsupply)": np.full(t.size, -0.02), "v(vdd_board)": np.full(t.size, 0.7),
         "i(vterm)": np.full(t.size, -0.005), "v(vterm)": np.full(t.size, 0.7), "v(clk2)": clk2,
         "v(txp)": 0.5 + pad / 2, "v(txn)": 0.5 - pad / 2, "v(xtx.tail_main)": np.full(t.size, 0.2),
+        "v(vdd)": np.full(t.size, 0.696),
     }
+    for group in lane.SUPPLY_GROUPS:
+        columns[f"i(vsense_{group})"] = np.full(t.size, 0.005)
     if drop:
         del columns[drop]
     lines = ["time " + " ".join(columns)]

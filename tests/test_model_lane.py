@@ -187,13 +187,14 @@ def test_pad_tail_beyond_the_window(shapes):
 
 def test_mismatch_figure_scales(shapes):
     # Far-end pulses 10 % larger than the pad's on the same level: 0.1 / 1.1 of the peak,
-    # less the share that the start-up fit takes up
+    # less the share that the start-up fit takes up (3 to 6 % of it on these shapes)
     def far(codes, bits, tau):
         level = shapes.waveform(codes, np.zeros_like(bits), tau)
         return level + 1.1 * (shapes.waveform(codes, bits, tau) - level)
     data = synthetic.blocks_dict(shapes, far=far)
     figures = lane_model.LaneModel(data, bench=unity).far_end_mismatch_pct()
-    assert figures == pytest.approx([100 * 0.1 / 1.1] * 3, rel=0.06)
+    for figure in figures:
+        assert 0.9 * 100 * 0.1 / 1.1 < figure < 100 * 0.1 / 1.1
 
 
 def test_runs_that_cannot_be_solved(shapes):
