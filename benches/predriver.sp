@@ -24,7 +24,8 @@ vhigh high_s 0 dc {vdd} pwl(0 0 100p {vdd})
 vkp kp 0 dc 0 pwl(0 0 {t0+2n} 0 {t0+2.01n} {kick_v} {t0+4n} {kick_v} {t0+4.01n} 0 {t0+6n} 0 {t0+6.01n} {kick_v} {t0+8n} {kick_v} {t0+8.01n} 0)
 vkn kn 0 dc 0 pwl(0 0 {t0+2n} 0 {t0+2.01n} {-kick_v} {t0+4n} {-kick_v} {t0+4.01n} 0 {t0+6n} 0 {t0+6.01n} {kick_v} {t0+8n} {kick_v} {t0+8.01n} 0)
 
-* one tap slice with its DAC and a whole driver
+* One tap slice with its DAC and a whole driver. The fai sits outside the case, so that the
+* same case can run with and without it.
 .subckt pdcase de_s deb_s high_s kp kn vbn vbn_dac vdd gp gn
 + gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n tail_main tail_pre tail_post tail
 + c0 c1 c2 c3 c4 c5 size=5
@@ -37,10 +38,9 @@ Rckb ckb 0 50
 Rdo do 0 50
 Rdob high_s dob 50
 
-* slice
-xmux de deb do dob ck ckb inp inn vbn vdd 0 mux2_cml
+* slice without its fai
+xmux de deb do dob ck ckb inp inn vbn vdd 0 mux2_cml size={size}
 xpd inp inn gp gn vbn vdd 0 predriver size={size}
-xfai gp gn vbn vdd 0 fai size={size}
 Cinp inp 0 {wire_slice}
 Cinn inn 0 {wire_slice}
 Cgp gp 0 {wire_slice}
@@ -77,17 +77,44 @@ xpre_lo de_s deb_s high_s kp kn vbn vbn_dac vdd pre_lo_gp pre_lo_gn
 xpre_hi de_s deb_s high_s kp kn vbn vbn_dac vdd pre_hi_gp pre_hi_gn
 + 0 0 pre_hi_gp pre_hi_gn 0 0 0 pre_hi_tail 0 pre_hi_tail vdd vdd vdd vdd 0 0 pdcase size=2
 
+* their fais, as the tap slice places them
+xmain_lo_fai main_lo_gp main_lo_gn vbn vdd 0 fai size=5
+xmain_hi_fai main_hi_gp main_hi_gn vbn vdd 0 fai size=5
+xpost_lo_fai post_lo_gp post_lo_gn vbn vdd 0 fai size=3
+xpost_hi_fai post_hi_gp post_hi_gn vbn vdd 0 fai size=3
+xpre_lo_fai pre_lo_gp pre_lo_gn vbn vdd 0 fai size=2
+xpre_hi_fai pre_hi_gp pre_hi_gn vbn vdd 0 fai size=2
+
+* The same six without a fai. Their kick capacitors go to ground, which loads them as in
+* the cases above (the kick sources are ac grounds) without kicking them.
+xmain_lo_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd main_lo_bare_gp main_lo_bare_gn
++ main_lo_bare_gp main_lo_bare_gn 0 0 0 0 main_lo_bare_tail 0 0 main_lo_bare_tail 0 0 0 0 0 0 pdcase size=5
+xmain_hi_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd main_hi_bare_gp main_hi_bare_gn
++ main_hi_bare_gp main_hi_bare_gn 0 0 0 0 main_hi_bare_tail 0 0 main_hi_bare_tail vdd vdd vdd vdd vdd vdd pdcase size=5
+xpost_lo_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd post_lo_bare_gp post_lo_bare_gn
++ 0 0 0 0 post_lo_bare_gp post_lo_bare_gn 0 0 post_lo_bare_tail post_lo_bare_tail 0 0 0 0 0 0 pdcase size=3
+xpost_hi_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd post_hi_bare_gp post_hi_bare_gn
++ 0 0 0 0 post_hi_bare_gp post_hi_bare_gn 0 0 post_hi_bare_tail post_hi_bare_tail vdd vdd vdd vdd vdd 0 pdcase size=3
+xpre_lo_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd pre_lo_bare_gp pre_lo_bare_gn
++ 0 0 pre_lo_bare_gp pre_lo_bare_gn 0 0 0 pre_lo_bare_tail 0 pre_lo_bare_tail 0 0 0 0 0 0 pdcase size=2
+xpre_hi_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd pre_hi_bare_gp pre_hi_bare_gn
++ 0 0 pre_hi_bare_gp pre_hi_bare_gn 0 0 0 pre_hi_bare_tail 0 pre_hi_bare_tail vdd vdd vdd vdd 0 0 pdcase size=2
+
 .control
 set wr_singlescale
 set wr_vecnames
 option rshunt=1e12
 save none
 save vdd v(vbn) v(vbn_dac)
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_lo_bare main_hi_bare post_lo_bare post_hi_bare pre_lo_bare pre_hi_bare
+  save v({$k}_gp) v({$k}_gn) v(x{$k}.inp) v(x{$k}.inn) v({$k}_tail)
+  save @n.x{$k}.xpd.ntail[ids] @n.x{$k}.xmux.ntail[ids]
+  save @n.x{$k}.xdrv.nmainp[ids] @n.x{$k}.xdrv.nmainn[ids] @n.x{$k}.xdrv.npostp[ids]
+  save @n.x{$k}.xdrv.npostn[ids] @n.x{$k}.xdrv.nprep[ids] @n.x{$k}.xdrv.npren[ids]
+end
 foreach c main_lo main_hi post_lo post_hi pre_lo pre_hi
-  save v({$c}_gp) v({$c}_gn) v(x{$c}.inp) v(x{$c}.inn) v({$c}_tail)
-  save @n.x{$c}.xfai.n2p[ids] @n.x{$c}.xfai.n2n[ids] @n.x{$c}.xfai.n2ta[ids] @n.x{$c}.xfai.n2tb[ids]
-  save @n.x{$c}.xdrv.nmainp[ids] @n.x{$c}.xdrv.nmainn[ids] @n.x{$c}.xdrv.npostp[ids]
-  save @n.x{$c}.xdrv.npostn[ids] @n.x{$c}.xdrv.nprep[ids] @n.x{$c}.xdrv.npren[ids]
+  save @n.x{$c}_fai.n2p[ids] @n.x{$c}_fai.n2n[ids] @n.x{$c}_fai.n2ta[ids] @n.x{$c}_fai.n2tb[ids]
+  save @n.x{$c}_fai.n1ta[ids] @n.x{$c}_fai.n1tb[ids] @n.x{$c}_fai.nr[ids]
 end
 
 * t0 + 12 ns
@@ -95,31 +122,37 @@ tran 1p 162n 0 50p uic
 
 * One file a case, with the names that the post script expects. The post script picks
 * the pair of the tap under test.
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_lo_bare main_hi_bare post_lo_bare post_hi_bare pre_lo_bare pre_hi_bare
+  let gp = v({$k}_gp)
+  let gn = v({$k}_gn)
+  let inp = v(x{$k}.inp)
+  let inn = v(x{$k}.inn)
+  let tail_v = v({$k}_tail)
+  let predriver_tail = @n.x{$k}.xpd.ntail[ids]
+  let mux_tail = @n.x{$k}.xmux.ntail[ids]
+  let main_on = @n.x{$k}.xdrv.nmainp[ids]
+  let main_off = @n.x{$k}.xdrv.nmainn[ids]
+  let post_on = @n.x{$k}.xdrv.npostp[ids]
+  let post_off = @n.x{$k}.xdrv.npostn[ids]
+  let pre_on = @n.x{$k}.xdrv.nprep[ids]
+  let pre_off = @n.x{$k}.xdrv.npren[ids]
+  wrdata tran_x{$k}.dat gp gn inp inn tail_v predriver_tail mux_tail main_on main_off post_on post_off pre_on pre_off
+end
 foreach c main_lo main_hi post_lo post_hi pre_lo pre_hi
-  let gp = v({$c}_gp)
-  let gn = v({$c}_gn)
-  let inp = v(x{$c}.inp)
-  let inn = v(x{$c}.inn)
-  let fai_p = @n.x{$c}.xfai.n2p[ids]
-  let fai_n = @n.x{$c}.xfai.n2n[ids]
-  let fai_tail = @n.x{$c}.xfai.n2ta[ids] + @n.x{$c}.xfai.n2tb[ids]
-  let tail_v = v({$c}_tail)
-  let main_on = @n.x{$c}.xdrv.nmainp[ids]
-  let main_off = @n.x{$c}.xdrv.nmainn[ids]
-  let post_on = @n.x{$c}.xdrv.npostp[ids]
-  let post_off = @n.x{$c}.xdrv.npostn[ids]
-  let pre_on = @n.x{$c}.xdrv.nprep[ids]
-  let pre_off = @n.x{$c}.xdrv.npren[ids]
-  wrdata tran_x{$c}.dat gp gn inp inn fai_p fai_n fai_tail tail_v main_on main_off post_on post_off pre_on pre_off
+  let fai_p = @n.x{$c}_fai.n2p[ids]
+  let fai_n = @n.x{$c}_fai.n2n[ids]
+  let fai_tail = @n.x{$c}_fai.n2ta[ids] + @n.x{$c}_fai.n2tb[ids]
+  let fai_supply = fai_tail + @n.x{$c}_fai.n1ta[ids] + @n.x{$c}_fai.n1tb[ids] + @n.x{$c}_fai.nr[ids]
+  wrdata fai_x{$c}.dat fai_p fai_n fai_tail fai_supply
 end
 
 save all
 ac dec 20 100meg 1t
-foreach c main_lo main_hi post_lo post_hi pre_lo pre_hi
-  let h = (v({$c}_gp)-v({$c}_gn))/(v(x{$c}.inp)-v(x{$c}.inn))
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_lo_bare main_hi_bare post_lo_bare post_hi_bare pre_lo_bare pre_hi_bare
+  let h = (v({$k}_gp)-v({$k}_gn))/(v(x{$k}.inp)-v(x{$k}.inn))
   let hr = real(h)
   let hi = imag(h)
-  wrdata ac_x{$c}.dat hr hi
+  wrdata ac_x{$k}.dat hr hi
 end
 .endc
 .end

@@ -7,6 +7,8 @@ import sys
 import numpy as np
 
 CASES = ("xmain_lo", "xmain_hi", "xpost_lo", "xpost_hi", "xpre_lo", "xpre_hi")
+BARE = "_bare"
+HIGHEST_CODES = ("xmain_hi", "xpost_hi", "xpre_hi")
 
 # stimulus times of the predriver bench, after its start-up time T0
 T0 = 150e-9
@@ -21,6 +23,10 @@ LEVEL_SPAN = 0.2e-9
 # so its bandwidth is reported as 0 and its ring ratios as 1.
 COMMON_MODE_BELOW_VDD = (0.16, 0.30)
 SWING_PER_SIDE = (0.30, 0.45)
+
+# Without the fai shunt the swing is larger. A bare case outside these windows fails the run,
+# since a low bandwidth there would read as a pass of the row that asks for the fai.
+BARE_SWING_PER_SIDE = (0.30, 0.60)
 
 
 class MeasurementError(Exception):
@@ -180,9 +186,26 @@ def tap_of(case):
     return tap
 
 
-def measure_case(folder, case, vdd):
+def mean_current(t, current, start, stop):
+    """Mean of a device current over a quiet window, in mA."""
+    value = mean_between(t, current, start, stop) * 1e3
+    if value <= 0:
+        raise MeasurementError(f"current of {value:.3g} mA between {start:.3e} and {stop:.3e} s")
+    return value
+
+
+def tail_minimum(t, tail, start, stop):
+    """Lowest driver tail voltage between start and stop."""
+    mask = (t >= start) & (t <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasurementError("no samples in the edge window")
+    return float(np.min(tail[mask]))
+
+
+def slice_figures(folder, case):
+    """Levels, bandwidths and currents of one slice, with or without its fai."""
     tap = tap_of(case)
-    names = ("gp", "gn", "inp", "inn", "fai_p", "fai_n", "fai_tail", "tail_v", f"{tap}_on",
+    names = ("gp", "gn", "inp", "inn", "tail_v", "predriver_tail", "mux_tail", f"{tap}_on",
              f"{tap}_off")
     tran = read_table(os.path.join(folder, f"tran_{case}.dat"), names)
     ac = read_table(os.path.join(folder, f"ac_{case}.dat"), ("hr", "hi"))
@@ -190,11 +213,11 @@ def measure_case(folder, case, vdd):
     t = tran["x"]
     gp, gn = tran["gp"], tran["gn"]
     out = gp - gn
-    common = (gp + gn) / 2
     into = tran["inp"] - tran["inn"]
+    quiet = (DM_KICKS[0] - LEVEL_SPAN, DM_KICKS[0])
 
     result = {}
-    result["common_mode_v"] = mean_between(t, common, DM_KICKS[0] - LEVEL_SPAN, DM_KICKS[0])
+    result["common_mode_v"] = mean_between(t, (gp + gn) / 2, *quiet)
     swings = []
     for side, sign in ((gp, 1), (gn, -1)):
         high = mean_between(t, side, FALL_EDGE - LEVEL_SPAN, FALL_EDGE)
@@ -215,21 +238,44 @@ def measure_case(folder, case, vdd):
     result["edge_bandwidth_ghz"] = min(edge_bandwidths) / 1e9
     result["peaking_db"] = peaking
     result["edge_to_ac"] = result["edge_bandwidth_ghz"] / result["ac_bandwidth_ghz"]
-
-    result["dm_ring_ratio"] = max(ring_ratio(t, out, kick) for kick in DM_KICKS)
-    result["cm_ring_ratio"] = max(ring_ratio(t, common, kick) for kick in CM_KICKS)
-
-    result["fai_current_ratio"] = port_current_ratio(
-        t, tran["fai_p"], tran["fai_n"], tran["fai_tail"], FALL_EDGE, RISE_EDGE + SETTLE)
+    result["bandwidth_ghz"] = min(result["edge_bandwidth_ghz"], result["ac_bandwidth_ghz"])
 
     on = mean_between(t, tran[f"{tap}_on"], FALL_EDGE - LEVEL_SPAN, FALL_EDGE)
     off = mean_between(t, tran[f"{tap}_off"], FALL_EDGE - LEVEL_SPAN, FALL_EDGE)
     result["driver_tail_ma"] = (on + off) * 1e3
     result["driver_tail_v"] = mean_between(t, tran["tail_v"], FALL_EDGE - LEVEL_SPAN, FALL_EDGE)
+    result["tail_min_v"] = tail_minimum(t, tran["tail_v"], FALL_EDGE - LEVEL_SPAN,
+                                        RISE_EDGE + SETTLE)
     result["steering_pct"] = 100 * on / (on + off) if on + off > 1e-6 else None
+    result["predriver_ma"] = mean_current(t, tran["predriver_tail"], *quiet)
+    result["mux_ma"] = mean_current(t, tran["mux_tail"], *quiet)
+    return t, out, (gp + gn) / 2, result
 
-    result["bandwidth_ghz"] = min(result["edge_bandwidth_ghz"], result["ac_bandwidth_ghz"])
+
+def measure_case(folder, case, vdd):
+    t, out, common, result = slice_figures(folder, case)
+    fai = read_table(os.path.join(folder, f"fai_{case}.dat"),
+                     ("fai_p", "fai_n", "fai_tail", "fai_supply"))
+    if fai["x"].shape != t.shape or not np.allclose(fai["x"], t, rtol=0, atol=1e-18):
+        raise MeasurementError(f"fai_{case}.dat is not on the time points of tran_{case}.dat")
+
+    result["dm_ring_ratio"] = max(ring_ratio(t, out, kick) for kick in DM_KICKS)
+    result["cm_ring_ratio"] = max(ring_ratio(t, common, kick) for kick in CM_KICKS)
+    result["fai_current_ratio"] = port_current_ratio(
+        t, fai["fai_p"], fai["fai_n"], fai["fai_tail"], FALL_EDGE, RISE_EDGE + SETTLE)
+    result["fai_ma"] = mean_current(t, fai["fai_supply"], DM_KICKS[0] - LEVEL_SPAN, DM_KICKS[0])
     return gate_levels(result, vdd)
+
+
+def measure_bare(folder, case, vdd):
+    """The same slice without its fai. Its levels must be sane, because nothing gates it."""
+    _, _, _, result = slice_figures(folder, case + BARE)
+    depth = vdd - result["common_mode_v"]
+    if not (in_window(depth, COMMON_MODE_BELOW_VDD)
+            and in_window(result["swing_v"], BARE_SWING_PER_SIDE)):
+        raise MeasurementError(f"{case}{BARE}: common mode {depth:.3f} V below vdd and swing "
+                               f"{result['swing_v']:.3f} V, outside the windows of a bare slice")
+    return result
 
 
 def gate_levels(result, vdd):
@@ -243,15 +289,23 @@ def gate_levels(result, vdd):
     return result
 
 
-def summarize(results):
-    """Worst case over the runs: lowest bandwidth and swing, highest peaking and ratios."""
+def summarize(results, bare):
+    """Worst case over the runs: lowest bandwidth and swing, highest peaking and ratios, and
+    the supply currents of the slices at their highest codes."""
     values = list(results.values())
     steered = [r["steering_pct"] for r in values if r["steering_pct"] is not None]
     if not steered:
         raise MeasurementError("no case with tail current to judge the driver's steering")
+    if set(bare) != set(results):
+        raise MeasurementError("the cases with and without the fai differ")
+    missing = [case for case in HIGHEST_CODES if case not in results]
+    if missing:
+        raise MeasurementError(f"no run of {', '.join(missing)} for the supply currents")
     ratios = [r["edge_to_ac"] for r in values]
     return {
         "bandwidth_ghz": min(r["bandwidth_ghz"] for r in values),
+        "bandwidth_no_fai_ghz": min(r["bandwidth_ghz"] for r in bare.values()),
+        "fai_gain_min": min(results[c]["bandwidth_ghz"] / bare[c]["bandwidth_ghz"] for c in results),
         "peaking_db": max(r["peaking_db"] for r in values),
         "dm_ring_ratio": max(r["dm_ring_ratio"] for r in values),
         "cm_ring_ratio": max(r["cm_ring_ratio"] for r in values),
@@ -265,6 +319,9 @@ def summarize(results):
         "swing_v": min(r["swing_v"] for r in values),
         "mux_swing_v": min(r["mux_swing_v"] for r in values),
         "steering_pct": min(steered),
+        "tail_min_v": results["xmain_hi"]["tail_min_v"],
+        "current_ma": sum(results[c]["predriver_ma"] + results[c]["fai_ma"] for c in HIGHEST_CODES),
+        "mux_current_ma": sum(results[c]["mux_ma"] for c in HIGHEST_CODES),
     }
 
 
@@ -272,13 +329,17 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = {case: measure_case(folder, case, vdd) for case in CASES}
+    bare = {case: measure_bare(folder, case, vdd) for case in CASES}
     for case, result in results.items():
         label = case[1:]
         for key in ("ac_bandwidth_ghz", "edge_bandwidth_ghz", "peaking_db", "dm_ring_ratio",
                     "cm_ring_ratio", "fai_current_ratio", "common_mode_v", "swing_v",
-                    "mux_swing_v", "driver_tail_ma", "driver_tail_v"):
+                    "mux_swing_v", "driver_tail_ma", "driver_tail_v", "predriver_ma", "fai_ma"):
             print(f"{label}_{key} = {result[key]:.4g}")
-    for key, value in summarize(results).items():
+        print(f"{label}_bandwidth_ghz = {result['bandwidth_ghz']:.4g}")
+        print(f"{label}_bandwidth_no_fai_ghz = {bare[case]['bandwidth_ghz']:.4g}")
+        print(f"{label}_swing_no_fai_v = {bare[case]['swing_v']:.4g}")
+    for key, value in summarize(results, bare).items():
         print(f"{key} = {value:.4g}")
 
 

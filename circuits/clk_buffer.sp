@@ -36,10 +36,10 @@ Nk2bp s2 s2b vdd vdd pmos_lvt l=20n nfin=2       $ as Nk2an
 * small until the gate is well above vdd/2. A rising edge therefore reaches vdd/2 early, and
 * the mux driver gets the wider NMOS so that both phases pass vdd/2 at the same time.
 * The mux and retimer drivers keep about the same fanout, so their delays match.
-Nmxn ck_mux s2b vss vss nmos_lvt l=20n nfin=40   $ 480 fins of mux clock switches, edges under 15 ps at ss
-Nmxp ck_mux s2b vdd vdd pmos_lvt l=20n nfin=32   $ sets the vdd/2 crossing against Nmxn
-Nmbn ck_muxb s2 vss vss nmos_lvt l=20n nfin=40   $ as Nmxn
-Nmbp ck_muxb s2 vdd vdd pmos_lvt l=20n nfin=32   $ as Nmxp
+Nmxn ck_mux s2b vss vss nmos_lvt l=20n nfin=27   $ 320 fins of mux clock switches, edges under 15 ps at ss
+Nmxp ck_mux s2b vdd vdd pmos_lvt l=20n nfin=21   $ sets the vdd/2 crossing against Nmxn
+Nmbn ck_muxb s2 vss vss nmos_lvt l=20n nfin=27   $ as Nmxn
+Nmbp ck_muxb s2 vdd vdd pmos_lvt l=20n nfin=21   $ as Nmxp
 Nrtn ck_ret s2b vss vss nmos_lvt l=20n nfin=4    $ 54 fins of retimer latches, a tenth of Nmxn
 Nrtp ck_ret s2b vdd vdd pmos_lvt l=20n nfin=5    $ half N and half P load, so near the trunk ratio
 Nrbn ck_retb s2 vss vss nmos_lvt l=20n nfin=4    $ as Nrtn

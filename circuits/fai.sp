@@ -1,29 +1,29 @@
 * Mahmoudi-Salama floating active inductor, placed across the predriver outputs
 .subckt fai p n vbn vdd vss size=5
 
-* input transconductor, degenerated so that it stays linear over most of the port swing
+* input transconductor, degenerated so that it stays linear over the whole port swing
 N1p xa p s1a vss nmos_lvt l=20n nfin={4*size}  $ low density, keeps the source above the tail's headroom
 N1n xb n s1b vss nmos_lvt l=20n nfin={4*size}
-Rdeg1 s1a s1b {60k/size*res_scale}
-N1ta s1a vbn vss vss nmos_lvt l=20n nfin={size}  $ 25 uA a side per size unit
+Rdeg1 s1a s1b {32k/size*res_scale}
+N1ta s1a vbn vss vss nmos_lvt l=20n nfin={size}  $ 22 uA a side per size unit at tt
 N1tb s1b vbn vss vss nmos_lvt l=20n nfin={size}
 
 * integrating nodes (the C of L = C/(gm1*gm2))
-Rxa vdd xa {1k/size*res_scale}
-Rxb vdd xb {1k/size*res_scale}
-Cxa xa vss {6f*size*cap_scale}  $ puts the inductive zero near 25 GHz
+Rxa vdd xa {4k/size*res_scale}
+Rxb vdd xb {4k/size*res_scale}
+Cxa xa vss {6f*size*cap_scale}  $ with Rxa, puts the inductive zero near 6 GHz by hand estimate
 Cxb xb vss {6f*size*cap_scale}
 
 * negative resistor and common-mode stabiliser
-Nca xa xb cc vss nmos_lvt l=20n nfin={size}  $ cancels about a fifth of the load conductance
+Nca xa xb cc vss nmos_lvt l=20n nfin={size}
 Ncb xb xa cc vss nmos_lvt l=20n nfin={size}
 Nr cc vdd vss vss nmos_lvt l=20n nfin={size}  $ triode, gate at vdd as Vb3
 
 * output transconductor into the ports
-N2p p xb s2a vss nmos_lvt l=20n nfin={4*size}  $ moderate inversion for a usable linear range
+N2p p xb s2a vss nmos_lvt l=20n nfin={4*size}
 N2n n xa s2b vss nmos_lvt l=20n nfin={4*size}
-Rdeg2 s2a s2b {4k/size*res_scale}  $ peak port current 0.71 of the tails at ff
-N2ta s2a vbn vss vss nmos_lvt l=20n nfin={size}  $ sized to the peak port current, not to the whole load current
+Rdeg2 s2a s2b {8k/size*res_scale}
+N2ta s2a vbn vss vss nmos_lvt l=20n nfin={size}  $ one fin a unit, the peak port current reaches 0.67 of it at ff
 N2tb s2b vbn vss vss nmos_lvt l=20n nfin={size}
 
 Cs1a s1a vss {wire_slice}

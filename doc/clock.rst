@@ -116,8 +116,8 @@ inversions leave ``ck_mux`` in phase with ``clk8``.
      - load, fins a phase
      - driver, N and P fins
    * - ``ck_mux``, ``ck_muxb``
-     - 480 (three ``mux2_cml`` clock pairs)
-     - 40 and 32
+     - 320 (``mux2_cml`` clock pairs of 160, 96 and 64 for main, post and pre)
+     - 27 and 21
    * - ``ck_ret``, ``ck_retb``
      - 54 (``tap_retimer``)
      - 4 and 5

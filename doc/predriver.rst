@@ -4,56 +4,89 @@ Predriver and floating active inductor
 Each tap runs through a half-rate CML mux (``mux2_cml``) into a CML predriver
 (``predriver``) whose outputs drive the gates of one driver pair. A floating active inductor
 (``fai``) sits across the predriver outputs. The three cells are leaves, and the tap slice
-connects the fai to the predriver outputs. Main, post and pre use the same cells with a
-``size`` parameter.
+(``tap_slice``) connects them. Main, post and pre use the same cells with one integer
+``size`` parameter, which the slice passes to all three, so every fin count and capacitor
+scales with ``size`` and every resistor with its inverse.
+
+.. code-block:: text
+
+   predriver                              fai (p = outp, n = outn)
+
+   vdd --+------------+                   vdd --+--------------+
+         Rp           Rn                        Rxa            Rxb       Cxa, Cxb to vss
+         |            |                         |              |
+  outp --+            +-- outn                  xa --Nca  Ncb-- xb       cross pair on cc,
+         |            |                         |      cc      |         Nr (gate vdd) to vss
+       Ninn          Ninp                      N1p (gate p)   N1n (gate n)
+      (gate inn)    (gate inp)                  s1a --Rdeg1-- s1b        tails N1ta, N1tb
+         +----tail----+
+            Ntail (vbn)                   N2p: gate xb, drain p    N2n: gate xa, drain n
+                                          s2a --Rdeg2-- s2b        tails N2ta, N2tb
 
 .. list-table::
    :header-rows: 1
 
    * - tap
      - ``size``
-     - predriver current at tt
+     - mux tail at tt
+     - predriver tail at tt
      - load resistor
-     - fai output tails
+     - fai supply at tt (output tails)
      - driver pair (fins a side)
    * - main
      - 5
-     - 2.1 mA
-     - 200 ohm
-     - 2 x 0.11 mA
+     - 1.45 mA
+     - 1.40 mA
+     - 300 ohm
+     - 0.50 mA (0.22 mA)
      - 756
    * - post
      - 3
-     - 1.3 mA
-     - 333 ohm
-     - 2 x 0.07 mA
+     - 0.87 mA
+     - 0.84 mA
+     - 500 ohm
+     - 0.30 mA (0.13 mA)
      - 372
    * - pre
      - 2
-     - 0.85 mA
-     - 500 ohm
-     - 2 x 0.045 mA
+     - 0.58 mA
+     - 0.56 mA
+     - 750 ohm
+     - 0.20 mA (0.09 mA)
      - 180
 
-All tails are ``nmos_lvt`` devices on ``vbn``. The bias block holds I·R of its replica at
-0.4 vdd, so the currents follow vdd and ``res_scale`` and the swings stay roughly constant
-over the corners. They do not stay exactly constant, because these tails run at a lower drain
+The currents are from the ``predriver`` bench at tt (schematic, run ``r1_tt`` below). All
+tails are ``nmos_lvt`` devices on ``vbn``. The bias block holds I·R of its replica at 0.4
+vdd, so the currents follow vdd and ``res_scale`` and the swings stay roughly constant over
+the corners. They do not stay exactly constant, because these tails run at a lower drain
 voltage than the replica does, and at ss they lose more current than at tt.
+
+Together the three predrivers and their fais draw 3.80 mA at tt (the own row
+``predriver_current``, at most 5.2 mA, the draw of the first lane), and the three muxes
+2.91 mA, against 5.2 mA and 4.6 mA in the first lane.
 
 Mux
 ---
 
-The mux has one tail of 80 fins on ``vbn`` and 200 ohm loads. The clock pair sits on the
-tail and the even and odd data pairs sit on the clock pair. Clock and data come rail to rail
-from CMOS stages. The clock devices are triode switches. The data devices have their gate at
-vdd when on, so their source sits one gate-source voltage below vdd (0.43 V at ss). The even
+The mux has one tail of 16 fins per size unit on ``vbn`` and loads of 1.3 kohm per size unit
+(260 ohm for main). The clock pair (32 fins per unit) sits on the tail, and the even and odd
+data pairs (26 fins per unit) sit on the clock pair. Clock and data come rail to rail from
+CMOS stages. The clock devices are triode switches. The data devices have their gate at vdd
+when on, so their source sits one gate-source voltage below vdd (0.43 V at ss). The even
 input is selected while ``ck`` is high.
 
-The swing is set by the worst corner. At ss (0.665 V, 105 C) the stack leaves the tail only
-0.16 V, and it carries 1.15 mA instead of the 1.54 mA it has at tt. Even with perfect
-tracking the ss swing could only be 0.95 of the tt swing, because the bias follows vdd.
-The mux is therefore sized for at least 0.25 V a side at ss, which puts it at 0.31 V a side
-at tt and 0.34 V at ff.
+Main keeps the tail and the clock pair of the first lane (80 and 160 fins). Its data pairs
+went from 128 to 130 fins so that every count is a whole number of fins per unit, and its
+loads from 200 to 260 ohm. The larger swing (0.33 V a side at ss instead of 0.265 V) keeps
+the off device of the predriver pair under 1 % of the tail at ss, which returns about 13 mV
+of driver gate high level at ss to the fai (see the break-even below). Pre and post now
+scale with their taps, which saves 1.7 mA at tt against three equal muxes. Their clock pairs
+shrink with them, so the clock buffer drives 320 fins of mux clock switches instead of 480,
+and its mux branch has to follow (design note "Mux clock early after the muxes were
+scaled").
+
+At ss (0.665 V, 105 C) the stack leaves the tail about 0.16 V, and it carries 0.76 of its tt
+current. The mux swings 0.378 V a side at tt, 0.329 V at ss and 0.412 V at ff.
 
 The architecture asks for a tailless clock pair for headroom. It was tried in an
 operating-point run of the main slice with driver, tap DAC and bias (schematic): clock
@@ -61,16 +94,20 @@ switches straight to vss, 48-fin data devices and the old 167 ohm loads. It gave
 side at tt, 0.22 V at ss and 0.32 V at ff. Without a tail the current is set by the data
 device at nearly vdd of gate drive, which follows neither the bias nor the resistor corner,
 so it tracks worse than the squeezed tail does (ss over tt 0.80 against 0.86). The tail
-stays, and the mux has more current and larger loads instead.
+stays.
 
 Predriver
 ---------
 
-The predriver is a resistor-loaded pair on a tail of 20 fins per size unit. Its on device
-has its gate at vdd and its drain about 0.35 V lower, so it always works in triode. How much
-the off device conducts then depends on the mux swing and on the tail node, and this is what
-limits the swing at ss. The pair has 80 fins per size unit, which keeps the tail node high
-enough that the off side carries under 5 % of the tail at ss with 0.265 V of input.
+The predriver is a resistor-loaded pair (1.5 kohm per size unit) on a tail of 13 fins per
+size unit. Its on device has its gate at vdd and its drain about 0.35 V lower, so it works in
+triode. How much the off device conducts depends on the mux swing and on the tail node. The
+pair has 52 fins per size unit, four per tail fin as in the first lane, which keeps the tail
+node high enough that the off side carries under 1 % of the tail at ss with 0.33 V of input.
+
+The load was chosen so that the predriver alone misses the bandwidth row at every corner and
+the fai brings it back. Without the fai the main case at code 63 reaches 10.8 GHz at tt,
+11.2 GHz at ss and 10.8 GHz at ff.
 
 Floating active inductor
 ------------------------
@@ -82,66 +119,198 @@ Sections 3.1 and 3.2). Two transconductors are connected back to back. The input
 ``xb``, and the output pair (``N2p``, ``N2n``) returns a current into the ports. Each side
 then looks like L = C/(gm1·gm2) in series with R = g/(gm1·gm2), where C and g are the
 capacitance and net conductance of an integrating node. The negative resistor is the
-cross-coupled pair ``Nca``/``Ncb`` over the triode device ``Nr``. For differential signals
-it cancels part of the load conductance of ``xa`` and ``xb``. For common-mode signals the
-cross-coupled pair looks like a pair of degenerated diodes, which is the common-mode
-stabiliser. The gate of ``Nr`` (Vb3 in the paper) is tied to vdd, so its resistance tracks
-the ``nmos_lvt`` process and temperature with the rest of the stage. Both transconductors
-have split tails and a degeneration resistor so that they stay linear at full swing.
+cross-coupled pair ``Nca``/``Ncb`` over the triode device ``Nr``, whose gate (Vb3 in the
+paper) is tied to vdd. For differential signals it cancels part of the load conductance of
+``xa`` and ``xb``. Both transconductors have split tails and a degeneration resistor between
+their sources so that they stay linear at full swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - per size unit
+     - sets
+   * - ``N1p``, ``N1n``, ``Rdeg1``
+     - 4 fins, 32 kohm
+     - gm1, linear over more than the port swing
+   * - ``N1ta``, ``N1tb``
+     - 1 fin each
+     - 22 uA a side at tt
+   * - ``Rxa``, ``Rxb``, ``Cxa``, ``Cxb``
+     - 4 kohm, 6 fF
+     - node gain and the inductive zero (about 6 GHz)
+   * - ``Nca``, ``Ncb``, ``Nr``
+     - 1 fin each
+     - negative resistor
+   * - ``N2p``, ``N2n``, ``Rdeg2``
+     - 4 fins, 8 kohm
+     - gm2
+   * - ``N2ta``, ``N2tb``
+     - 1 fin each
+     - peak port current, 0.67 of the tails at ff
 
 The predriver sees its load resistor in parallel with R + sL on each side. At low frequency
-the fai takes a share of the signal current. Above the zero at R/L (about 25 GHz, set by
-the 6 fF per size unit on each integrating node) the inductive branch opens and the full
-load resistor comes back. The fai is kept weak on purpose. Every microampere that it draws
-from the high output comes through the load resistor and lowers the high level of the
-driver gates, and with it the driver's tail headroom. At ss the gate high level is
-49 mV below vdd.
+the fai takes a share of the signal current, so the swing with the fai is 0.89 of the swing
+without it at tt. Above the zero the inductive branch opens and the full load resistor comes
+back. The output tails are one fin per unit, the least that a whole number of fins allows,
+and they set both the peak port current and the common-mode current that the fai draws
+through the load resistors.
 
-The fai output tails must carry the peak port current at full swing, or the fai clips in
-transient and its peaking exists only in the ac run. Rather than raise the tails, which would
-pull the driver gates down further, the output pair is degenerated with 4 kohm per size unit.
-This lowers the port current for a given swing, and the peak port current stays at 0.71 of
-the tails at ff, where the swing is largest.
+Because both transconductors have tails, a change of the port common mode moves neither the
+integrating nodes nor the port currents, and the common mode has no loop through the fai.
+The cross-coupled pair therefore has no common-mode pole to stabilise here. The common-mode
+ring ratio of the bench stays near 1e-5, and it stayed there with the pair moved from the
+integrating nodes onto the ports (see the open points).
 
-The fai buys a modest gain in bandwidth. In the ``predriver`` bench at tt, run once with the
-fai instance removed from the deck, the ac bandwidth of main at code 63 went from 26.3 GHz
-without the fai to 28.0 GHz with it, and that of pre at code 15 from 37.2 to 38.7 GHz, for
-0.39 dB less low-frequency gain.
+Break-even of the fai
+---------------------
+
+A floating inductor peaks only by first shunting the load at low frequency. Take the half
+circuit R || (Rs + sL) || C, with Rs and L the series resistance and inductance of the fai
+per side and C the gate load, and hold the DC swing V = I·(R||Rs). For alpha = Rs/R the
+largest bandwidth without peaking is k/((R||Rs)·C), and the fai carries the share
+f = 1/(1+alpha) of the signal current at DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - alpha
+     - k
+     - f
+     - predriver and fai output tails over a plain predriver of the same bandwidth
+     - bandwidth with the fai over the same predriver without it
+   * - 0.5
+     - 1.54
+     - 0.67
+     - 1.19
+     - 4.64
+   * - 1
+     - 1.44
+     - 0.50
+     - 1.13
+     - 2.89
+   * - 2
+     - 1.32
+     - 0.33
+     - 1.07
+     - 1.99
+   * - 3
+     - 1.26
+     - 0.25
+     - 1.04
+     - 1.68
+   * - 5
+     - 1.18
+     - 0.17
+     - 1.02
+     - 1.42
+   * - 10
+     - 1.11
+     - 0.09
+     - 1.01
+     - 1.22
+
+The fourth column is (1 + f/0.8)/k, with the output tails sized to the peak port current at
+0.8 (the own row ``predriver_fai_current``). It never falls below 1, even before the input
+transconductor is counted, so against a plain predriver sized to the same bandwidth the fai
+saves no current. The last column is what the bench calls the fai gain. It is large even for
+a weak fai, because taking the fai away also removes its shunt.
+
+The real circuit adds a cost that the linear model does not show. The driver gate high level
+sets the driver's tail headroom (own row ``lane_driver_tail``, at least 0.1 V), and every
+microampere that the fai draws from the high side comes through the load resistor. The
+differential DC current lowers the high level by V/(2·alpha), and the common-mode current of
+the output tails, sized for 0.8 at ff where the swing is largest, adds about 1.3 times as
+much at ss. The fai therefore costs about 2.3·V/(2·alpha) of gate high level at ss,
+whatever the load resistor is. The first lane spent 49 mV at ss, of which 16 mV came from
+the off side of the predriver pair at a 0.265 V mux swing. With the larger mux swing that
+part is 3 mV, and the 46 mV left for the fai allow alpha of about 9 at V = 0.35 V, for a
+gain near 1.24.
+
+The resized circuit lands there. In the main case at code 63 (bench ``predriver``, schematic,
+runs ``r1`` below) the swing with the fai is 0.89 to 0.90 of the swing without it (alpha
+8 to 9.5), the bandwidth rises by 1.28 at tt, 1.22 at ss and 1.31 at ff, and the gate high
+level is 53, 48.6 and 58.6 mV below vdd at tt, ss and ff, against 40.7, 49.0 and 43.6 mV in
+the first lane. The static main tail at code 63 is 0.145 V at ss as before, and 7 to 8 mV
+lower at tt and ff. The full-swing edge stays faster than the ac response predicts (edge over
+ac at least 1.23), so the fai loses no bandwidth to clipping, and its peak port current is
+0.67 of its output tails at ff.
+
+A plain predriver resized to the same bandwidth does better. An operating-point and ac run
+of the main slice at code 63 (schematic) with 1.2 kohm and 16 tail fins per unit and no fai
+gave 13.3 to 13.9 GHz over the corners for 1.75 mA at tt, against 1.90 mA for the predriver
+with its fai, and its gate high level stays within 3 mV of vdd. The fai thus carries the
+bandwidth row, as the architecture asks, at about 9 % more current and 46 mV less driver
+gate headroom at ss than a plain predriver of the same bandwidth. The saving against the
+first lane comes from sizing the predrivers to the row instead of to 17.6 GHz, and from
+scaling the pre and post muxes.
 
 Testbench
 ---------
 
-``benches/predriver.sp`` runs six cases in one deck: main, post and pre at their lowest and
-highest tap code. Each case is a slice (mux, predriver and fai with the tap slice's wire
-loads), its own ``tap_dac`` at the case's code and a whole ``driver``, loaded by 150 fF of
-pad and a far end of 50 ohm and 150 fF per side. The taps not under test have their gates and
-tails at vss. One ``bias`` with ``bias_en`` tied high feeds ``vbn`` and ``vbn_dac`` to all
-cases. ``benches/predriver_post.py`` turns the vectors into figures.
+``benches/predriver.sp`` runs twelve cases in one deck: main, post and pre at their lowest
+and highest tap code, each once with its fai and once without. Each case is a slice (mux,
+predriver and the tap slice's wire loads), its own ``tap_dac`` at the case's code and a whole
+``driver``, loaded by 150 fF of pad and a far end of 50 ohm and 150 fF per side. The fai of a
+case sits at the top level across its predriver outputs, so the twelve cases share one
+subcircuit. The taps not under test have their gates and tails at vss. One ``bias`` with
+``bias_en`` tied high feeds ``vbn`` and ``vbn_dac`` to all cases. ``benches/predriver_post.py``
+turns the vectors into figures.
 
 The only sources are the supply, the CMOS data and clock inputs of the mux (through 50 ohm,
 15 ps edges) and the kicks. The clock is held high, so the mux passes its even input.
 
 The transient starts from a supply ramp (no operating point), and every stimulus comes after
-t0 = 150 ns, which covers the bias start-up at every corner. The start-up runs at steps of up to 50 ps, and a breakpoint every 2.5 ps from t0
-keeps the step near 1 ps where the figures are taken. Kicks of 2 fF times 0.7 V are coupled into the
-predriver outputs, in difference at t0 + 2 and t0 + 4 ns and in common mode at t0 + 6 and
-t0 + 8 ns, one of each sign. The data then falls at t0 + 10 ns and rises at t0 + 11 ns. The ac
-run drives the even data inputs at the balanced point and takes the ratio of predriver output
-to predriver input, so the mux is part of the source impedance but not of the figure.
+t0 = 150 ns, which covers the bias start-up at every corner. The start-up runs at steps of up
+to 50 ps, and a breakpoint every 2.5 ps from t0 keeps the step near 1 ps where the figures are
+taken. Kicks of 2 fF times 0.7 V are coupled into the predriver outputs of the cases with a
+fai, in difference at t0 + 2 and t0 + 4 ns and in common mode at t0 + 6 and t0 + 8 ns, one of
+each sign. The kick capacitors of the cases without a fai go to ground, so both see the same
+load. The data then falls at t0 + 10 ns and rises at t0 + 11 ns. The ac run drives the even
+data inputs at the balanced point and takes the ratio of predriver output to predriver
+input, so the mux is part of the source impedance but not of the figure.
+
+A start-up of 60 ns instead of 150 ns (the bench at ss on a copy with t0 = 60 ns, schematic)
+saved 13 % of the CPU time, but the bias was still settling and the ring ratios rose from about 1e-5 to 1.7e-3, so t0 stays at 150 ns.
 
 The edge bandwidth is the ac bandwidth scaled by the ratio of two 10-90 % times: the one that
 the ac response predicts for the measured input edge, and the one seen at the output. A
 linear stage gives the ac figure back, and a fai that clips slows the edge and lowers the
-figure. ``bandwidth_ghz`` is the smaller of the two.
+figure. ``bandwidth_ghz`` is the smaller of the two, for the cases with and without the fai
+alike.
 
-A case whose pre-kick common mode is not 0.16 to 0.30 V below vdd, or whose settled swing is
-not 0.30 to 0.45 V a side, reports a bandwidth of 0 and ring ratios of 1.
+A case with a fai whose pre-kick common mode is not 0.16 to 0.30 V below vdd, or whose settled
+swing is not 0.30 to 0.45 V a side, reports a bandwidth of 0 and ring ratios of 1. Nothing
+gates a case without a fai, since a low bandwidth there would pass ``predriver_needs_fai``.
+The run fails instead when such a case has its common mode outside the same window or a swing
+outside 0.30 to 0.60 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``bandwidth_no_fai_ghz``
+     - lowest bandwidth of the six cases without a fai (own row ``predriver_needs_fai``, at
+       most 12 GHz, so a fai left unbiased fails ``predriver_bandwidth``)
+   * - ``fai_gain_min``
+     - smallest ratio of the bandwidth with the fai to that without it over the six pairs
+   * - ``tail_min_v``
+     - lowest main tail voltage of the driver from the fall edge to 0.8 ns after the rise
+       edge, main at code 63 with its fai
+   * - ``current_ma``
+     - predriver tails and every fai tail (``N1ta``, ``N1tb``, ``Nr``, ``N2ta``, ``N2tb``) of
+       main, post and pre at their highest codes, before the first kick
+   * - ``mux_current_ma``
+     - tails of the three muxes in the same cases
 
 Results
 -------
 
-Figures are from the schematic, bench ``predriver`` in the whole sign-off run at each corner,
-worst over the six cases, with the driver at 12 fins a unit (756, 372 and 180 fins a side).
+Figures are from the schematic, bench ``predriver`` run by ``signoff sim`` at each corner
+on the sizes above, with the tap slice wire loads at 1x (runs ``r1_tt``, ``r1_ss``,
+``r1_ff``) and at 2x (``-D wire=2x``, runs ``r1w2_tt``, ``r1w2_ss``, ``r1w2_ff``), worst over
+the six cases, with the driver at 12 fins a unit.
 
 .. list-table::
    :header-rows: 1
@@ -150,51 +319,131 @@ worst over the six cases, with the driver at 12 fins a unit (756, 372 and 180 fi
      - tt
      - ss
      - ff
-   * - bandwidth (GHz)
-     - 17.6
-     - 18.5
-     - 17.7
+     - tt 2x
+     - ss 2x
+     - ff 2x
+   * - bandwidth with the fai (GHz)
+     - 13.78
+     - 13.66
+     - 14.19
+     - 13.73
+     - 13.61
+     - 14.14
+   * - bandwidth without the fai (GHz)
+     - 10.77
+     - 11.20
+     - 10.83
+     - 10.74
+     - 11.16
+     - 10.80
+   * - smallest fai gain
+     - 1.185
+     - 1.139
+     - 1.209
+     - 1.186
+     - 1.141
+     - 1.209
    * - peaking (dB)
-     - 0
-     - 0
-     - 0
+     - 0.51
+     - 0.36
+     - 0.55
+     - 0.50
+     - 0.35
+     - 0.54
    * - dm ring ratio
-     - 2.0e-5
-     - 8.5e-6
-     - 4.3e-5
+     - 1.2e-5
+     - 7.3e-6
+     - 2.8e-5
+     - 1.3e-5
+     - 7.3e-6
+     - 2.8e-5
    * - cm ring ratio
-     - 3.9e-5
-     - 2.0e-5
-     - 8.6e-5
+     - 3.2e-5
+     - 1.7e-5
+     - 7.2e-5
+     - 3.2e-5
+     - 1.7e-5
+     - 7.2e-5
    * - edge over ac bandwidth
-     - 1.14 to 1.48
-     - 1.14 to 1.39
-     - 1.13 to 1.53
+     - 1.24 to 1.37
+     - 1.23 to 1.29
+     - 1.23 to 1.41
+     - 1.24 to 1.37
+     - 1.23 to 1.29
+     - 1.23 to 1.41
    * - fai port current over tail
-     - 0.60
-     - 0.47
-     - 0.71
+     - 0.62
+     - 0.52
+     - 0.67
+     - 0.62
+     - 0.52
+     - 0.67
    * - predriver swing a side (V)
-     - 0.393
-     - 0.343
-     - 0.417
+     - 0.378
+     - 0.348
+     - 0.399
+     - 0.378
+     - 0.348
+     - 0.399
+   * - mux swing a side (V)
+     - 0.378
+     - 0.329
+     - 0.412
+     - 0.378
+     - 0.329
+     - 0.412
    * - driver steering (%)
      - 99.98
-     - 99.59
-     - 100.0
+     - 99.64
+     - 99.99
+     - 99.98
+     - 99.64
+     - 99.99
+   * - lowest main tail in the edges (V)
+     - 0.094
+     - 0.088
+     - 0.107
+     - 0.094
+     - 0.088
+     - 0.107
+   * - predrivers and fais (mA)
+     - 3.80
+     - 3.01
+     - 4.79
+     - 3.80
+     - 3.01
+     - 4.79
+   * - muxes (mA)
+     - 2.91
+     - 2.20
+     - 3.73
+     - 2.91
+     - 2.20
+     - 3.73
 
-The bandwidth is the ac figure in every case. The main predriver, loaded by the 756-fin pair,
-sets it. With the earlier 480-fin driver the worst case was 27.9 GHz at tt.
+The bandwidth is the ac figure in every case, and main at code 63 sets it, loaded by the
+756-fin pair. The first lane's bench, run the same way before the resizing (runs ``base_tt``,
+``base_ss``, ``base_ff``), gave 17.64, 18.54 and 17.71 GHz and a lowest main tail in the edges
+of 0.089, 0.084 and 0.100 V. Each bench run took 241 to 321 CPU seconds at 1x and 273 to 291
+at 2x on this host, whose speed moved between runs, against 141 to 146 for the six cases of
+the first lane.
 
 Open points
 -----------
 
-* The edge comes out 13 to 53 % faster than the ac response predicts, so the test that the
-  two bandwidths agree within 10 % does not pass (``predriver_edge_ac_high`` is a listed
-  miss). The predriver limits: its output has finished switching while the mux edge is still
-  moving, and the ac run is taken at the balanced point, where the driver gates load the
-  predriver most. An edge slower than the ac response, which is what a clipping fai would
-  cause, was not seen, and the fai port current stays below 0.8 of its tails.
-* The mux swings 0.31 V a side at tt instead of 0.25 V, as a result of meeting 0.25 V at ss.
-* The bias now settles in about 30 ns at ss, so the 150 ns start-up wait of the bench could be
-  shortened to save CPU time.
+* The edge comes out 23 to 41 % faster than the ac response predicts, so the test that the
+  two bandwidths agree within 10 % does not pass (``predriver_edge_ac_high`` stays a listed
+  miss, at 1.29 to 1.41 against 1.39 to 1.53 before the resizing). The predriver limits: its
+  output has finished switching while the mux edge is still moving, and the ac run is taken at
+  the balanced point, where the driver gates load the predriver most. An edge slower than the
+  ac response, which is what a clipping fai would cause, was not seen.
+* The lane, the model and the committed pulse responses of the blocks data have not been
+  run on these sizes, so ``lane_driver_tail`` and the eye rows are not known for them. The
+  predriver bench shows the same static main tail at ss and a higher tail during the edges at
+  every corner. The predriver now has 13.6 GHz at its slowest case instead of 17.6 GHz, which
+  adds intersymbol interference at 16 Gb/s that only the lane and the model can weigh.
+* No planted fault aims at ``predriver_stable_common_mode`` yet. A stabiliser wired as
+  positive feedback cannot move ``cm_ring_ratio`` here, because the common mode has no loop
+  through the fai. With the cross-coupled pair moved from the integrating nodes onto the
+  ports, the bench on a patched copy gave a common-mode ring ratio of 2.9e-5 at tt and
+  1.5e-5 at ss (schematic), and only the bandwidth row failed, at tt alone (11.51 GHz).

@@ -114,17 +114,29 @@ def test_port_current_ratio():
     assert ratio == pytest.approx(0.4, rel=0.01)
 
 
-def case(bandwidth, ring, swing, steering):
+def case(bandwidth, ring, swing, steering, tail_min=0.1, predriver=1.0, fai=0.2, mux=0.5):
     return {"bandwidth_ghz": bandwidth, "peaking_db": ring, "dm_ring_ratio": ring,
             "cm_ring_ratio": ring, "ac_bandwidth_ghz": bandwidth, "edge_bandwidth_ghz": bandwidth,
             "edge_to_ac": bandwidth / 20, "fai_current_ratio": ring, "common_mode_v": swing,
-            "swing_v": swing, "mux_swing_v": swing, "steering_pct": steering}
+            "swing_v": swing, "mux_swing_v": swing, "steering_pct": steering,
+            "tail_min_v": tail_min, "predriver_ma": predriver, "fai_ma": fai, "mux_ma": mux}
+
+
+def slices(values):
+    """Six cases in the bench's order from a list of six case dicts."""
+    return dict(zip(post.CASES, values))
+
+
+def six(first, second):
+    return [first, second, first, first, first, first]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_takes_the_worst_case(order):
-    cases = [case(20.0, 0.01, 0.35, 99.0), case(15.0, 0.05, 0.33, 96.0)][::order]
-    summary = post.summarize(dict(enumerate(cases)))
+    pair = [case(20.0, 0.01, 0.35, 99.0), case(15.0, 0.05, 0.33, 96.0)][::order]
+    results = slices(six(*pair))
+    bare = slices(six(case(10.0, 0, 0.4, 99.0), case(10.0, 0, 0.4, 99.0)))
+    summary = post.summarize(results, bare)
     assert summary["bandwidth_ghz"] == 15.0
     assert summary["dm_ring_ratio"] == 0.05
     assert summary["swing_v"] == 0.33
@@ -132,9 +144,72 @@ def test_summary_takes_the_worst_case(order):
     assert summary["edge_to_ac_low"] == 0.75 and summary["edge_to_ac_high"] == 1.0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_bandwidth_without_fai_and_gain(order):
+    # main_hi has the lowest bandwidth with the fai, post_lo the lowest without it, and
+    # pre_hi the smallest gain (16 / 14.5); main_lo and pre_hi trade places in the other order.
+    with_fai = [20.0, 13.0, 18.0, 19.0, 21.0, 16.0]
+    without = [11.0, 10.0, 9.5, 12.0, 12.0, 14.5]
+    if order == -1:
+        with_fai[0], with_fai[5] = with_fai[5], with_fai[0]
+        without[0], without[5] = without[5], without[0]
+    results = slices([case(b, 0, 0.35, 99.0) for b in with_fai])
+    bare = slices([case(b, 0, 0.4, 99.0) for b in without])
+    summary = post.summarize(results, bare)
+    assert summary["bandwidth_no_fai_ghz"] == 9.5
+    assert summary["bandwidth_ghz"] == 13.0
+    assert summary["fai_gain_min"] == pytest.approx(16.0 / 14.5, rel=1e-12)
+
+
+def test_summary_currents_of_the_highest_codes():
+    values = [case(20.0, 0, 0.35, 99.0, predriver=10.0, fai=10.0, mux=10.0) for _ in range(6)]
+    results = slices(values)
+    results["xmain_hi"] = case(20.0, 0, 0.35, 99.0, tail_min=0.08, predriver=1.5, fai=0.4, mux=1.2)
+    results["xpost_hi"] = case(20.0, 0, 0.35, 99.0, predriver=0.9, fai=0.25, mux=0.7)
+    results["xpre_hi"] = case(20.0, 0, 0.35, 99.0, predriver=0.6, fai=0.15, mux=0.5)
+    bare = slices([case(10.0, 0, 0.4, 99.0) for _ in range(6)])
+    summary = post.summarize(results, bare)
+    assert summary["current_ma"] == pytest.approx(1.5 + 0.4 + 0.9 + 0.25 + 0.6 + 0.15)
+    assert summary["mux_current_ma"] == pytest.approx(1.2 + 0.7 + 0.5)
+    assert summary["tail_min_v"] == 0.08
+
+
 def test_summary_needs_a_case_with_tail_current():
     with pytest.raises(post.MeasurementError):
-        post.summarize({0: case(20.0, 0.01, 0.35, None)})
+        post.summarize({0: case(20.0, 0.01, 0.35, None)}, {0: case(10.0, 0, 0.4, None)})
+
+
+def test_summary_needs_the_bare_cases_and_the_highest_codes():
+    results = slices([case(20.0, 0, 0.35, 99.0) for _ in range(6)])
+    bare = slices([case(10.0, 0, 0.4, 99.0) for _ in range(6)])
+    del bare["xpost_lo"]
+    with pytest.raises(post.MeasurementError):
+        post.summarize(results, bare)
+    partial = {c: v for c, v in results.items() if c != "xpre_hi"}
+    partial_bare = {c: v for c, v in slices([case(10.0, 0, 0.4, 99.0)] * 6).items() if c != "xpre_hi"}
+    with pytest.raises(post.MeasurementError):
+        post.summarize(partial, partial_bare)
+
+
+def test_tail_minimum_inside_the_window_only():
+    t = np.arange(0, 4e-9, STEP)
+    tail = np.full(t.size, 0.2)
+    tail[(t > 1.2e-9) & (t < 1.3e-9)] = 0.07
+    tail[(t > 3.5e-9)] = 0.01
+    assert post.tail_minimum(t, tail, 1e-9, 3e-9) == 0.07
+    assert post.tail_minimum(t, tail, 1.5e-9, 3e-9) == 0.2
+    with pytest.raises(post.MeasurementError):
+        post.tail_minimum(t, tail, 5e-9, 6e-9)
+
+
+def test_mean_current_in_ma():
+    t = np.linspace(0, 1e-9, 101)
+    current = 1.2e-3 + 0.1e-3 * np.sin(2 * math.pi * t / 1e-9)
+    assert post.mean_current(t, current, 0, 1e-9) == pytest.approx(1.2, rel=1e-3)
+    with pytest.raises(post.MeasurementError):
+        post.mean_current(t, -current, 0, 1e-9)
+    with pytest.raises(post.MeasurementError):
+        post.mean_current(t, current, 2e-9, 3e-9)
 
 
 def test_read_table_errors(tmp_path):
@@ -174,3 +249,73 @@ def test_tap_of_case_names():
     assert post.tap_of("xpre_hi") == "pre"
     with pytest.raises(post.MeasurementError):
         post.tap_of("xclock_hi")
+
+
+def write_slice(folder, name, t, gp, gn, inp, inn, columns=None):
+    """A tran and an ac file as the bench writes them for one slice."""
+    names = ["gp", "gn", "inp", "inn", "tail_v", "predriver_tail", "mux_tail", "main_on",
+             "main_off", "post_on", "post_off", "pre_on", "pre_off"]
+    values = {"gp": gp, "gn": gn, "inp": inp, "inn": inn, "tail_v": np.full(t.size, 0.15),
+              "predriver_tail": np.full(t.size, 1.1e-3), "mux_tail": np.full(t.size, 1.5e-3),
+              "main_on": np.full(t.size, 11.9e-3), "main_off": np.full(t.size, 0.1e-3)}
+    if columns is not None:
+        names = columns
+    header = "time " + " ".join(f"v({n})" if n in ("gp", "gn") else n for n in names)
+    rows = np.column_stack([t] + [values.get(n, np.zeros(t.size)) for n in names])
+    np.savetxt(folder / f"tran_{name}.dat", rows, header=header, comments="")
+    f = np.logspace(8, 12, 200)
+    h = 1.2 / (1 + 1j * f / 10e9)
+    np.savetxt(folder / f"ac_{name}.dat", np.column_stack([f, h.real, h.imag]),
+               header="frequency hr hi", comments="")
+
+
+def bare_slice_waveforms(swing, depth, vdd=0.7):
+    t = np.arange(post.T0, post.T0 + 12e-9, 1e-12)
+    state = np.where((t >= post.FALL_EDGE) & (t < post.RISE_EDGE), -1.0, 1.0)
+    into = 0.3 * state
+    out = np.zeros_like(into)
+    alpha = 1e-12 / (16e-12 + 1e-12)
+    out[0] = into[0]
+    for i in range(1, t.size):
+        out[i] = out[i - 1] + alpha * (into[i] - out[i - 1])
+    scale = swing / 0.3
+    common = vdd - depth
+    gp = common + scale * out / 2
+    gn = common - scale * out / 2
+    return t, gp, gn, vdd - 0.15 + into / 2, vdd - 0.15 - into / 2
+
+
+def test_bare_slice_with_known_levels(tmp_path):
+    t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.42, depth=0.22)
+    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn)
+    result = post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
+    assert result["swing_v"] == pytest.approx(0.42, rel=0.01)
+    assert result["ac_bandwidth_ghz"] == pytest.approx(10.0, rel=0.02)
+    assert result["predriver_ma"] == pytest.approx(1.1)
+    assert result["mux_ma"] == pytest.approx(1.5)
+    assert result["tail_min_v"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("swing, depth", [(0.65, 0.22), (0.42, 0.05), (0.2, 0.22)])
+def test_bare_slice_off_its_levels_fails(tmp_path, swing, depth):
+    t, gp, gn, inp, inn = bare_slice_waveforms(swing=swing, depth=depth)
+    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn)
+    with pytest.raises(post.MeasurementError):
+        post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
+
+
+def test_bare_slice_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(post.MeasurementError):
+        post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
+    t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.42, depth=0.22)
+    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn,
+                columns=["gp", "gn", "inp", "inn", "tail_v", "main_on", "main_off"])
+    with pytest.raises(post.MeasurementError):
+        post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
+
+
+def test_case_without_its_fai_vectors_fails(tmp_path):
+    t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.36, depth=0.22)
+    write_slice(tmp_path, "xmain_hi", t, gp, gn, inp, inn)
+    with pytest.raises(post.MeasurementError):
+        post.measure_case(str(tmp_path), "xmain_hi", 0.7)
