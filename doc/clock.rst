@@ -155,7 +155,8 @@ Results
 
 The ``clk_tree`` bench runs the tree at code 32 with a 50 % input and ``dcc_det`` on the
 ``ck_det`` pair, and takes the mean over 8 cycles. Skews are the larger of the rising and
-falling edge.
+falling edge. The figures come from one ``signoff sim`` run of the bench at each corner on
+commit dd58b81, with the muxes scaled to their taps (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -165,33 +166,33 @@ falling edge.
      - ss
      - ff
    * - slowest ``ck_mux`` edge
-     - 9.4 ps
-     - 13.7 ps
-     - 7.4 ps
+     - 9.3 ps
+     - 13.3 ps
+     - 7.5 ps
    * - slowest ``ck_ret`` edge
-     - 7.7 ps
-     - 10.3 ps
-     - 6.6 ps
+     - 7.3 ps
+     - 9.9 ps
+     - 6.3 ps
    * - slowest ``ck_div`` edge
-     - 6.4 ps
-     - 8.8 ps
-     - 5.2 ps
+     - 6.1 ps
+     - 8.4 ps
+     - 5.0 ps
    * - slowest ``ck_det`` edge
-     - 8.0 ps
-     - 11.3 ps
-     - 6.2 ps
+     - 7.6 ps
+     - 10.9 ps
+     - 6.0 ps
    * - ``ck_mux`` against ``ck_muxb`` at vdd/2
-     - 0.15 ps
-     - 0.08 ps
-     - 0.42 ps
+     - 0.39 ps
+     - 0.28 ps
+     - 1.09 ps
    * - ``ck_ret`` against ``ck_retb`` at vdd/2
-     - 0.36 ps
-     - 0.78 ps
-     - 0.22 ps
+     - 0.42 ps
+     - 0.69 ps
+     - 0.35 ps
    * - ``ck_ret`` crossing against ``ck_mux`` crossing
-     - 0.12 ps
-     - 0.27 ps
-     - 0.04 ps
+     - 0.19 ps
+     - 0.22 ps
+     - 0.22 ps
    * - duty of the ``ck_mux`` pair
      - 49.99 %
      - 50.00 %
@@ -202,42 +203,41 @@ falling edge.
      - 49.93 %
    * - duty of the ``ck_div`` and ``ck_det`` pairs
      - 49.99 %
-     - 49.99 to 50.00 %
+     - 50.00 %
      - 49.99 %
    * - delay from the input crossing to ``ck_mux``
-     - 48.6 ps
-     - 63.8 ps
-     - 39.2 ps
+     - 46.9 ps
+     - 61.6 ps
+     - 37.8 ps
    * - delay to ``ck_ret``
-     - 48.5 ps
-     - 63.5 ps
-     - 39.3 ps
+     - 46.8 ps
+     - 61.4 ps
+     - 37.8 ps
    * - delay to ``ck_div``
-     - 47.1 ps
-     - 61.8 ps
-     - 38.1 ps
+     - 45.5 ps
+     - 59.7 ps
+     - 36.7 ps
    * - delay to ``ck_det``
-     - 47.3 ps
-     - 62.2 ps
-     - 38.1 ps
+     - 45.6 ps
+     - 60.1 ps
+     - 36.6 ps
    * - ``clk_rx`` current
      - 0.89 mA
      - 0.72 mA
      - 1.15 mA
    * - ``clk_buffer`` current
-     - 0.35 mA
-     - 0.31 mA
-     - 0.42 mA
+     - 0.27 mA
+     - 0.23 mA
+     - 0.33 mA
    * - both
-     - 1.25 mA
-     - 1.02 mA
-     - 1.57 mA
+     - 1.16 mA
+     - 0.95 mA
+     - 1.47 mA
 
 Every requirement holds at tt, and so do the rows ``clock_mux_rise``, ``clock_mux_fall``
 and ``clock_retimer_skew`` at all three corners. The current is held to 1.5 mA at tt only.
-At ff the two blocks draw 1.57 mA, which is above that figure, because the mended
-``clk_rx`` draws 1.15 mA there against 0.70 mA before (design note "Adjuster range lost to
-mismatch").
+At ff the two blocks draw 1.47 mA, most of it in the mended ``clk_rx`` (1.15 mA against
+0.70 mA before, design note "Adjuster range lost to mismatch").
 
 The ``ck_ret`` pair sits about 0.06 % below 50 % because the retimer latches hold fixed data in
 this bench, so its two clock lines see slightly different gate loads. Note that ``ck_div``
@@ -267,7 +267,7 @@ unevenly on the way. Every net between blocks carries ``wire_c``. The clock sour
    * - ``clk_tree``
      - ``benches/clk_buffer_tree.sp``
      - edges, skews, duty and delay of every pair, supply currents
-     - 118, 122, 115
+     - 84, 73, 64
    * - ``clk_code``
      - ``benches/clk_rx_dcc_code.sp``
      - duty at codes 0, 16, 32, 48 and 63
@@ -282,7 +282,8 @@ unevenly on the way. Every net between blocks carries ``wire_c``. The clock sour
      - 1799 at tt on the first ``clk_rx``, stopped before code 48
 
 The CPU times are those of one ``signoff sim`` run of each bench at each corner, one
-thread, on the current circuits. A code now costs about 100 CPU s at tt (a fifth of
+thread, for ``clk_tree`` on commit dd58b81 and for the others on the circuits before the
+muxes were scaled with their taps. A code now costs about 100 CPU s at tt (a fifth of
 ``clk_code``), so the whole sweep would take close to two CPU hours at tt. On the first
 ``clk_rx``, with the stand-in detector, it reached the default 30-minute limit at tt after
 codes 0 to 47, which stepped by 0.38 to 0.54 % each and never back. The sweep has not been
