@@ -27,8 +27,9 @@ class SpiceError(RuntimeError):
     pass
 
 
-def corner_settings(name, blocks):
-    """Corner from signoff's environment when it runs the bench, else from the table above."""
+def corner_settings(name, blocks, wire="1x"):
+    """Corner from signoff's environment when it runs the bench, else from the table above with
+    the tap slices' wire loads of circuits/wire/WIRE.sp (1x is the sign-off default)."""
     if os.environ.get("SIGNOFF_HEADER"):
         missing = [key for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
                    if not os.environ.get(key)]
@@ -49,6 +50,7 @@ def corner_settings(name, blocks):
         f".include {models}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']} res_scale={corner['res_scale']} cap_scale={corner['cap_scale']}",
+        f".include {ROOT / 'circuits' / 'wire' / (wire + '.sp')}",
     ]
     header += [f".include {ROOT / 'circuits' / (block + '.sp')}" for block in blocks]
     return {"name": name, "vdd": corner["vdd"], "header": header, "dir": None}

@@ -254,14 +254,20 @@ read again in the same way. These findings carry their own numbers here.
      - medium
      - Resize until the FAI carries the bandwidth row, print the bandwidth with and without
        it, scale the pre and post muxes with their taps.
-     - Not built yet (wire study, on the pending list).
+     - ``predriver`` bench: every case with and without its fai in one run, own row
+       ``predriver_needs_fai`` (at most 12 GHz without the fai: 10.77, 11.20, 10.83 GHz at tt,
+       ss, ff, against 13.78, 13.66, 14.19 with it) and ``predriver_current`` (3.80 mA at tt,
+       at most 5.2), ``fai_gain_min`` printed; ``lane`` bench energy by block group (CML
+       muxes and predrivers 0.278 pJ/bit at tt, 0.404 before); ``make margins``
+       (``doc/margins.rst``) at 1x and 2x wire loads. Findings 28 and 29 below.
    * - 21
      - Crossed corners one axis at a time miss their combination, such as ss at 0 C, 0.665 V
        and resistors at -15 %.
      - medium
      - Each block's shortest bench at ss and ff over all 16 combinations of temperature,
        supply and passive spread, outside CI, recorded.
-     - Not built yet (crossed-corner run, on the pending list).
+     - ``make crossed`` and its generated table, ``doc/corners.rst``; what failed there is
+       listed in ``signoff/pending``.
    * - 22
      - A PRBS7 compare cannot see a word sent bit-reversed: a generator that fills its word in
        reverse and a serialiser that sends ``word[31]`` first still put a correct
@@ -339,3 +345,84 @@ and a cycle-by-cycle model of the loop.
      - Reset 64, as the RTL has it.
      - The ``model`` and ``lane`` benches bring the logic up from its reset registers at every
        corner and reach ``dcc_done``.
+
+Review of the resized predriver and muxes
+-----------------------------------------
+
+The predrivers and their fais were resized so that the fai carries the bandwidth row, the pre
+and post muxes were scaled with their taps, the clock buffer's mux branch followed its lighter
+load, the lane top got one supply port a block group for the energy breakdown, the tap slices'
+wire loads got a parameter of their own, and the fai's planted fault changed (below). The
+changed plan was read by a reviewer with no part in it, from the specification and the
+changed plan alone, by hand arithmetic and small calculations. Of its four findings two are
+answered by runs that already existed, and two are recorded rather than mended.
+
+The plan's fai fault, a common-mode stabiliser wired as positive feedback aimed at
+``predriver_stable_common_mode``, cannot be built on this fai. Both transconductors have a tail
+on each side, so a change of the port common mode moves neither the integrating nodes nor the
+port currents, and no common-mode loop runs through the fai. With the cross-coupled pair moved
+onto the predriver outputs the common-mode ring ratio stayed at 2.9e-5 (tt) and 1.5e-5 (ss),
+and only the bandwidth row failed, at tt alone. The fault is now the fai's output pair with its
+gates uncrossed (``fai_output_pair_uncrossed``), which is no gyrator and fails
+``predriver_bandwidth`` at 8.11, 9.18 and 7.91 GHz at tt, ss and ff (``predriver`` bench on a
+patched copy, schematic). The stabiliser fault stays on the pending list with this reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - The driver tail is budgeted with one side carrying 12 mA. While the gates cross, both
+       sit half the predriver swing below their high level and each side carries 6 mA, so by
+       hand the main tail at code 63 and ss falls to between 0 and 0.09 V, and lower at ss,
+       0 C, 0.665 V with resistors at -15 %.
+     - high
+     - None to the sizes. The dip lasts through the crossing only: at code 63 the lowest tail
+       during the edges is 0.094, 0.088 and 0.107 V at tt, ss and ff, while the settled tail
+       stays at 0.145 V at ss (``predriver`` bench, ``tail_min_v``, schematic). The lane's own
+       row already takes the lowest tail over every compared bit, crossings included, at the
+       trained codes.
+     - ``lane`` bench, row ``lane_driver_tail``: 0.111, 0.107 and 0.121 V at tt, ss and ff
+       (``signoff sim`` runs of the lane on commit dd58b81, schematic). ``predriver`` bench
+       ``tail_min_v`` at every crossed corner (``doc/corners.rst``).
+   * - 29
+     - ``predriver_needs_fai`` and ``predriver_bandwidth`` need opposite resistor extremes.
+       Bandwidth without the fai goes as 1/R, so at ss with resistors at -15 % the predriver
+       alone passes 12 GHz, and holding both rows over the whole ±15 % needs a fai gain of at
+       least 1.35 against the 1.14 to 1.31 reached.
+     - high
+     - None. A fai gain of 1.35 needs alpha near 5 to 6, which costs 70 to 80 mV of driver
+       gate high level at ss (about 2.3·V/(2·alpha)) against the 46 mV left for the fai, so
+       ``lane_driver_tail`` would fail, unless the fai's DC current is fed from its own
+       sources, a change of the fai's bias scheme. The miss at the crossing is listed.
+       ``predriver_bandwidth`` itself holds there (16.9 GHz at ss, 0 C, 0.665 V, resistors
+       and capacitors at -15 %).
+     - ``make crossed``: ``predriver_needs_fai`` at 13.89 GHz at that crossing
+       (``doc/corners.rst``, listed in ``signoff/pending``). At the locked corners the row
+       holds (10.77, 11.20, 10.83 GHz), and the fault with the gates uncrossed fails
+       ``predriver_bandwidth`` at all three.
+   * - 30
+     - The supply bench's 16 lead-in bits (1 ns) leave about 45 % of the package resonance's
+       first droop (503 MHz, decay time 1.27 ns at Q 2) in the packaged run alone, which
+       biases ``supply_eye_loss`` toward failing; its two lanes cost nearer 17 CPU minutes a
+       corner than 11.
+     - low
+     - The supply bench takes at least 64 lead-in bits and runs the stiff and the packaged
+       lane as separate jobs side by side.
+     - The supply bench, not built yet (``supply_eye_loss`` on the pending list); the timed
+       two-core run.
+   * - 31
+     - The breakdown adds up only if the far-end item is the rail's delivered power: about
+       6 mA of the driver's current comes from the far-end rail, and 2.4 mW of the 4.2 mW it
+       delivers is spent in the driver and the DACs, past every meter.
+     - low
+     - The termination item is the rail's V·I, the driver current drawn through the far end
+       included, and the lane doc says so.
+     - ``lane`` bench: the groups, the package path's loss and the rail's power add up to
+       ``energy_pj_bit`` within 0.001 pJ/bit or the bench fails (``energy_sum_error_pj_bit``
+       2.6e-12 pJ/bit at tt, schematic).
