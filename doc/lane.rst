@@ -248,8 +248,8 @@ Results
 ~~~~~~~
 
 The figures below come from the runs that wrote the committed ``tests/cases/blocks_tt.json``,
-``blocks_ss.json`` and ``blocks_ff.json`` (``make blocks-cases`` after the ``clk_rx`` mend,
-``benches/model_blocks.py --corner C``, schematic).
+``blocks_ss.json`` and ``blocks_ff.json`` (``make blocks-cases`` on commit dd58b81, after the
+predriver, fai and mux resizing, ``benches/model_blocks.py --corner C``, schematic).
 Peaks are in mV of pad difference for one unit of the tap's code, for the even and the odd
 one. Pre and post enter the driver inverted, so their peaks are negative.
 The settling figure is the largest of the six unit pulses, counted in UI from the peak.
@@ -262,41 +262,41 @@ The settling figure is the largest of the six unit pulses, counted in UI from th
      - ss
      - ff
    * - main per unit, even / odd (mV)
-     - 9.23 / 9.23
-     - 7.44 / 7.45
-     - 10.72 / 10.73
+     - 9.22 / 9.22
+     - 7.66 / 7.67
+     - 10.65 / 10.66
    * - pre per unit, even / odd (mV)
-     - -9.14 / -9.14
-     - -7.41 / -7.41
-     - -10.35 / -10.36
+     - -9.15 / -9.15
+     - -7.67 / -7.75
+     - -10.42 / -10.44
    * - post per unit, even / odd (mV)
-     - -9.74 / -9.77
-     - -8.38 / -8.42
-     - -10.92 / -10.97
+     - -9.74 / -9.76
+     - -8.62 / -8.66
+     - -10.91 / -10.98
    * - within 1 % of the peak after (UI)
      - 9.4
-     - 9.6
+     - 9.8
      - 8.8
    * - drift of the all-zero level, run 0 (mV a UI)
-     - 0.20
-     - 0.13
+     - 0.19
+     - 0.14
      - 0.19
    * - CPU seconds, three pulse runs
-     - 322
+     - 324
      - 409
-     - 466
+     - 382
    * - CPU seconds, adjuster and detector runs
-     - 50
-     - 84
-     - 91
+     - 55
+     - 59
+     - 66
    * - Newton iterations a pulse run
-     - 9774 to 10069
-     - 9457 to 9459
-     - 10361 to 10470
+     - 9809 to 9939
+     - 9565 to 9571
+     - 10353 to 10669
    * - time points a pulse run
-     - 2547 to 2580
+     - 2549 to 2573
      - 2544
-     - 2569 to 2580
+     - 2566 to 2587
 
 Three code sets determine the three taps exactly, so these runs do not test superposition.
 At ss the unit pulse of main, which comes mostly from the 63-unit run, is 11 % below that of

@@ -437,13 +437,22 @@ Open points
   output has finished switching while the mux edge is still moving, and the ac run is taken at
   the balanced point, where the driver gates load the predriver most. An edge slower than the
   ac response, which is what a clipping fai would cause, was not seen.
-* The lane, the model and the committed pulse responses of the blocks data have not been
-  run on these sizes, so ``lane_driver_tail`` and the eye rows are not known for them. The
-  predriver bench shows the same static main tail at ss and a higher tail during the edges at
-  every corner. The predriver now has 13.6 GHz at its slowest case instead of 17.6 GHz, which
-  adds intersymbol interference at 16 Gb/s that only the lane and the model can weigh.
-* No planted fault aims at ``predriver_stable_common_mode`` yet. A stabiliser wired as
-  positive feedback cannot move ``cm_ring_ratio`` here, because the common mode has no loop
-  through the fai. With the cross-coupled pair moved from the integrating nodes onto the
-  ports, the bench on a patched copy gave a common-mode ring ratio of 2.9e-5 at tt and
-  1.5e-5 at ss (schematic), and only the bandwidth row failed, at tt alone (11.51 GHz).
+* No planted fault aims at ``predriver_stable_common_mode``. A stabiliser wired as positive
+  feedback cannot move ``cm_ring_ratio`` here, because the common mode has no loop through the
+  fai. With the cross-coupled pair moved from the integrating nodes onto the ports, the bench
+  on a patched copy gave a common-mode ring ratio of 2.9e-5 at tt and 1.5e-5 at ss
+  (schematic), and only the bandwidth row failed, at tt alone (11.51 GHz). The fai's planted
+  fault is its output pair with the gates uncrossed (``fai_output_pair_uncrossed``), which
+  fails ``predriver_bandwidth`` at 8.11, 9.18 and 7.91 GHz at tt, ss and ff (bench on a
+  patched copy, schematic).
+* Over the crossed corners the predriver alone passes 12 GHz where the resistors sit at
+  -15 % (13.89 GHz at ss, 0 C, 0.665 V with resistors and capacitors at -15 %), so
+  ``predriver_needs_fai`` misses there while ``predriver_bandwidth`` holds. Covering the
+  whole ±15 % would need a fai gain of 1.35 or more, which costs more gate high level than
+  the driver tail has (``doc/corners.rst``, design review finding 29).
+
+The lane carries the resized slices. In ``signoff sim`` runs of the lane bench on commit
+dd58b81 (schematic, 256 bits compared at each corner) it had no errors, an eye of 140.0,
+119.1 and 161.9 mVppd and 0.899, 0.881 and 0.912 UI at tt, ss and ff, its lowest main tail
+at 0.111, 0.107 and 0.121 V, and it spent 0.883 pJ/bit at tt, of which 0.278 in the CML
+muxes and predrivers (0.404 in the first lane).
