@@ -6,7 +6,7 @@ CONFIG := signoff/arkpeak.toml
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test lane signoff sim channel-plot lint synth-check blocks-cases cpu-table clean
+.PHONY: setup test lane signoff sim channel-plot lint synth-check blocks-cases cpu-table crossed margins figures clean
 
 RTL := rtl/arkpeak_pkg.sv $(filter-out rtl/arkpeak_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -57,6 +57,50 @@ blocks-cases: setup
 # doc/cpu.rst from a finished whole run: make cpu-table RUN=build/signoff/arkpeak LABEL="..."
 cpu-table: setup
 	$(PYTHON) benches/cpu_table.py $(RUN) --label "$(LABEL)" $(if $(AGAIN),--time-again $(AGAIN))
+
+# crossed corners, outside CI: each block's shortest bench at ss and ff over 0 and 105 C,
+# 0.665 and 0.735 V and both passive spreads, one signoff sim a combination, then
+# doc/corners.rst; make crossed BENCHES="driver_op bias_startup"
+CROSSED_CONFIG := benches/design.toml
+CROSSED_BENCHES := dcc_strobe predriver clk_tree divider_reset bias_startup cmos_path driver_op decap_q
+BENCHES ?= $(CROSSED_BENCHES)
+CROSSED_OUT ?= build/crossed
+CROSSED_JOBS ?= 3
+CROSSED_CORNERS := tt $(foreach p,ss ff,$(foreach t,0 105,$(foreach v,665 735,$(foreach r,85 115,\
+  $(foreach c,85 115,$(p)_t$(t)_v$(v)_r$(r)_c$(c))))))
+
+crossed: setup
+	@for bench in $(BENCHES); do mkdir -p $(CROSSED_OUT)/$$bench; \
+	  { git rev-parse HEAD; git status --porcelain --untracked-files=no; } > $(CROSSED_OUT)/$$bench/commit.txt; done
+	@for bench in $(BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CROSSED_JOBS) -n 2 sh -c '/usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_OUT)/$$0/$$1.time \
+	      $(SIGNOFF) sim $(CROSSED_CONFIG) $$0 --corner $$1 -j 1 --out $(CROSSED_OUT)/$$0/$$1 \
+	      > $(CROSSED_OUT)/$$0/$$1.log 2>&1; \
+	    status=$$?; echo "exit = $$status" > $(CROSSED_OUT)/$$0/$$1.exit; echo "$$0 $$1 exit $$status"'
+	$(PYTHON) benches/crossed_table.py $(CROSSED_OUT) --config $(CROSSED_CONFIG) --output doc/corners.rst
+
+# wire study, outside CI: the whole sign-off at 1x and 2x tap-slice wire loads side by side
+# (about 140 CPU minutes each), then doc/margins.rst
+MARGINS_OUT ?= build/margins
+
+margins: setup
+	@mkdir -p $(MARGINS_OUT)
+	@{ git rev-parse HEAD; git status --porcelain --untracked-files=no; } > $(MARGINS_OUT)/commit.txt
+	$(SIGNOFF) run $(CONFIG) -j 4 --out $(MARGINS_OUT)/1x > $(MARGINS_OUT)/1x.log 2>&1 & \
+	  $(SIGNOFF) run $(CONFIG) -D wire=2x -j 4 --out $(MARGINS_OUT)/2x > $(MARGINS_OUT)/2x.log 2>&1 & \
+	  wait
+	@tail -n 1 $(MARGINS_OUT)/1x.log $(MARGINS_OUT)/2x.log
+	$(PYTHON) benches/margins_table.py $(MARGINS_OUT)/1x $(MARGINS_OUT)/2x --output doc/margins.rst
+
+# figures that no row holds, from a finished whole run: the fai's gain and the lane's energy by
+# block group (make figures RUN=build/margins/1x for another run)
+FIGURES := predriver.bandwidth_ghz predriver.bandwidth_no_fai_ghz predriver.fai_gain_min \
+  predriver.current_ma predriver.mux_current_ma lane.energy_pj_bit lane.energy_clock_pj_bit \
+  lane.energy_cmos_pj_bit lane.energy_cml_pj_bit lane.energy_driver_pj_bit \
+  lane.energy_package_pj_bit lane.energy_termination_pj_bit lane.energy_sum_error_pj_bit
+
+figures:
+	$(PYTHON) benches/figures.py $(or $(RUN),build/signoff/arkpeak) $(FIGURES)
 
 clean:
 	rm -rf build

@@ -139,8 +139,8 @@ def rst(table, label, seconds=None):
     closing = f"The benches add up to {total / 60:.0f} CPU minutes."
     if seconds:
         closing += (f" In the run the spec check took {seconds['spec']:.0f} s of wall time and "
-                    f"the faults check, which reruns the rows of the two planted faults (the "
-                    f"model bench at ss and the logic bench), {seconds['faults']:.0f} s.")
+                    f"the faults check, which reruns the rows of the planted faults on patched "
+                    f"copies, {seconds['faults']:.0f} s.")
     lines += [""] + textwrap.wrap(closing, 92) + [""]
     return "\n".join(lines)
 
