@@ -14,6 +14,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches.crossed_table import CrossedError, format_value, list_table  # noqa: E402
+from benches.crossed_table import read_commit as read_commit_file  # noqa: E402
+
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 
 
@@ -135,10 +139,10 @@ def read_verdict_line(text, where):
 
 
 def read_commit(text, where):
-    lines = text.splitlines()
-    if not lines or not re.fullmatch(r"[0-9a-f]{40}", lines[0].strip()):
-        raise MarginsError(f"{where}: no commit")
-    return lines[0].strip(), len([line for line in lines[1:] if line.strip()])
+    try:
+        return read_commit_file(text, where)
+    except CrossedError as error:
+        raise MarginsError(str(error)) from None
 
 
 def read_run(folder):
@@ -196,18 +200,6 @@ def format_share(row, value):
     if share is None:
         return "limit 0"
     return f"{100 * share:+.1f} %"
-
-
-def format_value(value):
-    return "-" if value is None else f"{value:.4g}"
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        for index, cell in enumerate(row):
-            lines.append(f"   {'* -' if index == 0 else '  -'} {cell}")
-    return "\n".join(lines)
 
 
 def source(row):
