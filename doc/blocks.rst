@@ -13,8 +13,11 @@ Conventions
   start with ``N``. Bulk goes to ``vss`` (NMOS) or ``vdd`` (PMOS).
 * The reason for each size sits in a short comment beside the device.
 * Every internal net of a leaf carries ``C... net vss {wire_c}``. ``wire_c`` is a global
-  parameter (0.15 fF) that every bench defines, so that the wire study can double it. Wire
-  loads do not spread with the corner.
+  parameter (0.15 fF) that every bench defines. The nets of ``mux2_cml``, ``predriver``,
+  ``fai`` and the tap slice, and the predriver outputs at the driver gates, carry
+  ``{wire_slice}`` instead, which the sign-off configuration sets through
+  ``circuits/wire/1x.sp`` (0.15 fF) or, with ``-D wire=2x``, ``circuits/wire/2x.sp``
+  (0.3 fF) for the wire study. Wire loads do not spread with the corner.
 * IP resistors are ``{value*res_scale}`` and IP capacitors ``{value*cap_scale}``. The channel,
   package path, far end and the bench sources do not spread.
 * Supplies are the last ports. A leaf and the tap slice end in ``vdd vss``, and the lane top

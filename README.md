@@ -172,8 +172,8 @@ gain, the slice currents and the lane's energy by block group.
 
 | folder | contents |
 |---|---|
-| `circuits/` | leaf blocks, the tap slice and lane top (`tap_slice.sp`, `arkpeak_tx.sp`), the channel (`channel/`) and the bench's data flop (`bench/`) |
-| `benches/` | ngspice decks and the Python scripts that run and measure them, the logic bench and its runner (`logic_tb/` for cocotb); `behavioural/` holds stand-ins used to close the lane before the transistor blocks |
+| `circuits/` | leaf blocks, the tap slice and lane top (`tap_slice.sp`, `arkpeak_tx.sp`), the tap slices' wire loads at 1x and 2x (`wire/`), the channel (`channel/`) and the bench's data flop (`bench/`) |
+| `benches/` | ngspice decks and the Python scripts that run and measure them, the logic bench and its runner (`logic_tb/` for cocotb), the generators of the margins, crossed-corner and CPU tables, and `design.toml`, the configuration of the design benches and crossed corners that CI does not run; `behavioural/` holds stand-ins used to close the lane before the transistor blocks |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (top `arkpeak_logic`) |
 | `model/` | the channel's RLGC values and transfer, the lane model (pulses, eyes, search) and the duty plant |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
