@@ -444,6 +444,9 @@ def blocks_data(corner, folder, command, workers=WORKERS):
         "adjuster": adjuster,
         "detector": detector,
     }
+    for key in ("res_scale", "cap_scale"):
+        if corner.get(key) is not None:
+            data[key] = corner[key]
     return check_blocks(data), figures, [cost for _, cost in results]
 
 

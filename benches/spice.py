@@ -41,6 +41,9 @@ def corner_settings(name, blocks, wire="1x"):
             "header": [f".include {os.environ['SIGNOFF_HEADER']}",
                        f".include {os.environ['SIGNOFF_NETLIST']}"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
+            # a crossed corner has a name of its own, so its passive spread comes from here
+            "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]) if os.environ.get("SIGNOFF_RES_SCALE") else None,
+            "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]) if os.environ.get("SIGNOFF_CAP_SCALE") else None,
         }
     if name not in CORNERS:
         raise SpiceError(f"unknown corner {name!r}")
@@ -53,7 +56,8 @@ def corner_settings(name, blocks, wire="1x"):
         f".include {ROOT / 'circuits' / 'wire' / (wire + '.sp')}",
     ]
     header += [f".include {ROOT / 'circuits' / (block + '.sp')}" for block in blocks]
-    return {"name": name, "vdd": corner["vdd"], "header": header, "dir": None}
+    return {"name": name, "vdd": corner["vdd"], "header": header, "dir": None,
+            "res_scale": corner["res_scale"], "cap_scale": corner["cap_scale"]}
 
 
 def run(folder, deck):

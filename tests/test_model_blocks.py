@@ -359,3 +359,20 @@ def test_an_aborted_run_fails_the_set(monkeypatch, tmp_path):
     monkeypatch.setattr(model_blocks, "run_pulse", run_pulse)
     with pytest.raises(BlocksError, match="'post': 21.*timestep too small"):
         model_blocks.pulse_runs({"name": "tt", "vdd": 0.7}, tmp_path, workers=2)
+
+
+def test_corner_passive_spread_from_signoff_or_table(monkeypatch, tmp_path):
+    from benches import spice
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE"):
+        monkeypatch.delenv(key, raising=False)
+    ss = spice.corner_settings("ss", [])
+    assert (ss["res_scale"], ss["cap_scale"]) == (1.15, 1.15)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_t0_v665_r85_c115")
+    monkeypatch.setenv("SIGNOFF_RES_SCALE", "0.85")
+    monkeypatch.setenv("SIGNOFF_CAP_SCALE", "1.15")
+    crossed = spice.corner_settings("ss_t0_v665_r85_c115", [])
+    assert (crossed["res_scale"], crossed["cap_scale"]) == (0.85, 1.15)
