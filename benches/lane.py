@@ -71,8 +71,12 @@ def corner_from_env():
     corner = {name: os.environ[name] for name in names}
     try:
         corner["vdd"] = float(corner["SIGNOFF_VDD"])
+        # a crossed corner has a name of its own, so the model takes its passive spread here
+        for key in ("res_scale", "cap_scale"):
+            value = os.environ.get(f"SIGNOFF_{key.upper()}")
+            corner[key] = float(value) if value else None
     except ValueError:
-        raise LaneError(f"SIGNOFF_VDD is not a number: {corner['SIGNOFF_VDD']!r}")
+        raise LaneError("SIGNOFF_VDD, SIGNOFF_RES_SCALE or SIGNOFF_CAP_SCALE is not a number")
     return corner
 
 

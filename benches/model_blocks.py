@@ -127,7 +127,8 @@ def corner_setup(name, folder):
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(cells))
     return {"name": name, "vdd": settings["vdd"], "SIGNOFF_HEADER": str(header),
-            "SIGNOFF_NETLIST": str(netlist)}
+            "SIGNOFF_NETLIST": str(netlist), "res_scale": settings["res_scale"],
+            "cap_scale": settings["cap_scale"]}
 
 
 # Pulse runs

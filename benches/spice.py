@@ -41,7 +41,6 @@ def corner_settings(name, blocks, wire="1x"):
             "header": [f".include {os.environ['SIGNOFF_HEADER']}",
                        f".include {os.environ['SIGNOFF_NETLIST']}"],
             "dir": Path(os.environ["SIGNOFF_DIR"]),
-            # a crossed corner has a name of its own, so its passive spread comes from here
             "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]) if os.environ.get("SIGNOFF_RES_SCALE") else None,
             "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]) if os.environ.get("SIGNOFF_CAP_SCALE") else None,
         }
