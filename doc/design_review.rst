@@ -389,7 +389,10 @@ patched copy, schematic). The stabiliser fault stays on the pending list with th
        trained codes.
      - ``lane`` bench, row ``lane_driver_tail``: 0.111, 0.107 and 0.121 V at tt, ss and ff
        (``signoff sim`` runs of the lane on commit dd58b81, schematic). ``predriver`` bench
-       ``tail_min_v`` at every crossed corner (``doc/corners.rst``).
+       ``tail_min_v`` at every crossed corner (``doc/corners.rst``). The lane at ss, 0 C,
+       0.665 V with passives at -15 % (one ``signoff sim`` run through
+       ``benches/design.toml``, schematic) had no error in 256 bits and a 147.0 mVppd eye, but
+       its lowest main tail was 0.085 V, so the row misses at that crossing (listed).
    * - 29
      - ``predriver_needs_fai`` and ``predriver_bandwidth`` need opposite resistor extremes.
        Bandwidth without the fai goes as 1/R, so at ss with resistors at -15 % the predriver
