@@ -125,8 +125,11 @@ moved the model's agreement from 1.1 to 0.4 % and the lowest main tail from 0.12
 -28 %). [doc/corners.rst](doc/corners.rst) runs each block's shortest bench at the 32 crossed
 corners (outside CI). There the predriver misses 12 GHz by up to 4 % on ff devices with
 resistors 15 % high, its swing and fai current miss by 4 % and 2 % at single crossings, the
-bandwidth without the fai passes 12 GHz with resistors 15 % low, and two benches find no
-operating point at ss and 0 C; each is listed in `signoff/pending`.
+bandwidth without the fai passes 12 GHz with resistors 15 % low, the duty-cycle detector's
+trip moves by up to 0.21 % over the strobe phases, and two benches find no operating point at
+ss and 0 C. The lane itself, run once at ss, 0 C, 0.665 V with the passives 15 % low, had no
+error in 256 bits and a 147.0 mVppd eye, but its main tail fell to 0.085 V, under the own
+0.1 V row. Each of these is listed in `signoff/pending`.
 
 ## Getting started
 
