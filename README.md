@@ -42,7 +42,9 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 Every figure below comes from the whole `signoff run signoff/arkpeak.toml` of commit 2a09e79
 that the margins study made outside CI at 1x wire loads (`build/margins/1x`, SIGNOFF OPEN,
 spec 41 of 51 items with every failure pending, faults 3 of 3 caught), bench and corner as
-named, and the channel loss from `benches/channel_run.py`. Lane, dcc and predriver figures
+named, and the channel loss from `benches/channel_run.py`. The clean-clone CI run of commit
+9464faf (`.ci/run`, 27 min 4 s of wall time on 8 cores, SIGNOFF OPEN) gave every row figure
+the same. Lane, dcc and predriver figures
 come from the schematic (transistors with 0.15 fF wire loads, no layout); model figures come
 from the model, built in the same bench from transistor pulse runs of that corner. The lane
 carries 272 bits of the RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through
