@@ -9,7 +9,7 @@ xbias vdd vbn vbn_dac vdd 0 bias
 Cvbn vbn 0 {wire_c}
 Cvbn_dac vbn_dac 0 {wire_c}
 
-* A breakpoint every 2.5 ps from t0 keeps the step near 1 ps where we measure, while the
+* A breakpoint every 2.5 ps from t0 keeps the step near 1 ps where the figures are taken, while the
 * start-up runs at coarse steps. The source only drives its own resistor.
 vgrid grid 0 pwl(0 0 2.5p 0) td={t0} r=0
 Rgrid grid 0 1k
