@@ -174,6 +174,13 @@ The run took 355 CPU seconds for the transistor lane (37560 Newton iterations, 9
 points) and 346 for its chain, 703 CPU seconds in all with signoff (user and system time from
 ``/usr/bin/time``).
 
+After the resizing, the whole sign-off run of commit 2a09e79 at 1x wire loads
+(``build/margins/1x``, schematic, trained codes pre 0, main 44, post 19) gave 0.8829 pJ/bit at
+tt: clock path 0.0528, CMOS serialiser and retimer 0.0043, CML muxes and predrivers 0.2779,
+driver group 0.2853, package path 0.0025 and far-end termination 0.2600, with a sum error of
+3e-12 pJ/bit. The CML group fell by 0.126 pJ/bit and brought the total under the 0.9 pJ/bit
+target. The clean-clone CI run of commit 9464faf printed the same items.
+
 Pulse runs for the model
 ------------------------
 
