@@ -355,12 +355,50 @@ def training_plot(results, model, path):
     plt.close(figure)
 
 
+def dcc_plot(results, models, path, corner="ss", input_pct=42, offsets=(8, -8)):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    model = models[corner]
+    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    for offset in offsets:
+        raw = results[f"dcc_{corner}_in{input_pct:g}_off{offset:+g}"]
+        steps = raw["decisions"]
+        if not steps:
+            raise BenchError(f"the {corner} case at {input_pct} % and {offset:+g} LSB made no decision")
+        plant = model.plant(input_pct, offset)
+        duty = [plant.duty_mux_pct(code) for code, _, _ in steps]
+        line = axes.plot(range(len(duty)), duty, drawstyle="steps-post", linewidth=1,
+                         label=f"offset {offset:+g} LSB, code {raw['dcc_code']} loaded")
+        for chop, marker in ((0, "v"), (1, "^")):
+            index = [n for n, step in enumerate(steps) if step[1] == chop]
+            axes.plot(index, [duty[n] for n in index], marker, markersize=3,
+                      color=line[0].get_color(), linestyle="none")
+        axes.plot([len(duty)], [plant.duty_mux_pct(raw["dcc_code"])], "*", markersize=8,
+                  color=line[0].get_color())
+    axes.axhspan(48, 52, color="0.9", zorder=0, label="48 to 52 %")
+    axes.axhline(50, color="k", linestyle=":", linewidth=1)
+    axes.set_xlabel("detector decision (down: chop low, up: chop high, star: loaded)")
+    axes.set_ylabel("clk8 duty at the mux clock (%)")
+    axes.set_title(f"Duty-cycle loop at {corner}, {input_pct} % input: logic bench, "
+                   f"tests/cases/blocks_{corner}.json (model)", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=None,
                         help="run folder (default $SIGNOFF_DIR, else build/logic)")
     parser.add_argument("--plot", type=Path, default=None,
                         help="also plot the ss training traces to this PNG")
+    parser.add_argument("--plot-dcc", type=Path, default=None,
+                        help="also plot the duty-cycle loop at ss, 42 %% input, to this PNG")
     args = parser.parse_args(argv)
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
 
@@ -397,6 +435,12 @@ def main(argv=None):
     print(f"cpu_s = {cpu:.1f}")
     if args.plot:
         training_plot(results, models["ss"], args.plot)
+    if args.plot_dcc:
+        try:
+            dcc_plot(results, models, args.plot_dcc)
+        except (BenchError, KeyError) as error:
+            print(f"logic: no duty-cycle plot: {error}", file=sys.stderr)
+            return 2
     return 0
 
 

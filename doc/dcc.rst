@@ -37,9 +37,11 @@ With ``chop`` low, ``dcc_out`` is 1 when the duty at ``ck_det`` is above the det
 point. With ``chop`` high the averages are swapped, so ``dcc_out`` is 1 when the duty is
 below it. The logic uses ``dcc_out XOR chop``, which reads "duty high" in either phase. A
 comparator offset of x % of duty puts the two trip points at 50 - x and 50 + x, and the loop
-loads the rounded mean of the two trip codes, which cancels it. In the lane ``chop`` and
-``strobe`` come from the logic (``dcc_chop``, ``dcc_strobe``) and ``dcc_out`` goes back to
-it. The lane bench ties both inputs low through 200 ohm.
+loads the rounded mean of the two trip codes, which cancels it. Where the trip codes lie more
+than 10 codes apart, a fixed bend term moves the mean towards the duty midpoint (Logic,
+Duty-cycle loop). In the lane ``chop`` and ``strobe`` come from the logic (``dcc_chop``,
+``dcc_strobe``) and ``dcc_out`` goes back to it. The lane bench ties both inputs low through
+200 ohm.
 
 Sizes
 -----
@@ -297,6 +299,9 @@ What was not run
 * The full 64-code sweep behind the choice of stepped codes ran on the first ``clk_rx`` only,
   at tt and ff.
 * ``dcc_strobe`` runs at ff alone, and with nominal devices.
+* The dcc bench was not rerun after the bend term was added to the loop. The term cannot move
+  the code of a loop whose trip codes lie within 10 codes of each other, and the offsets of
+  seeds 1 to 4, at most 6 mV (0.43 % of duty), keep theirs within 3 codes at every corner.
 * The loop has not been closed around the transistor detector. It runs on the model, and the
   settle time against the detector's 11 ns pole comes from the step response above.
 * Four seeds a corner prove no yield. The crossed corners and the doubled wire loads were

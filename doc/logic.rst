@@ -190,7 +190,7 @@ Addresses are word addresses.
      -
      - ``settle`` (cfg_clk cycles)
      - 15:8
-     - 8
+     - 12
      - rw
    * - 3
      - TIMEOUT
@@ -335,15 +335,17 @@ band, so each phase is searched on its own:
    reversal the phase dithers between two codes k and k + 1, and its trip code is the lower
    one, k, the highest code that reads duty low.
 4. Chop goes high and the same search runs from the code where the first phase ended.
-5. The code loaded is the mean of the two trip codes rounded half up,
-   ``(S_low + S_high) >> 3`` with S the sum of a phase's four reversal codes (4k + 2). It is
-   written to DCC.code, ``dcc_done`` is set and the sequencer goes on.
+5. The code loaded is the mean of the two trip codes rounded half up, plus a bend term,
+   ``(S_low + S_high + 2 + bend) >> 3`` with S the sum of a phase's four reversal codes
+   (4k + 2) and the bend in eighths of a code. It is written to DCC.code, ``dcc_done`` is set
+   and the sequencer goes on.
 
 For example, take a 42 % input, an adjuster of 0.4 % an LSB and a comparator offset of 0.7 %,
 so the trip points are 49.3 and 50.7 % and the duty is 50 % at code 52. The chop-low phase
 climbs from 32 and reverses at 51, 50, 51 and 50 (trip code 50). The chop-high phase starts
 at 50 and reverses at 54, 53, 54 and 53 (trip code 53). The loop loads
-``(202 + 214) >> 3 = 52``, where either phase alone would have stopped two codes away.
+``(202 + 214 + 2) >> 3 = 52`` (the bend term is 0 here), where either phase alone would have
+stopped two codes away.
 
 A trip code is only known to within a code, so the result can land up to one code from the
 balanced code. When both phases dither between the same pair, the target lies between them
@@ -352,6 +354,16 @@ little high at every corner (its trip points sit 0.05 to 0.10 % above 50 % in bo
 phases on the transistors), which puts the target just above the code that reads low. Taking
 the upper code, as the first RTL did, left four cases of the bench at 1.09 to 1.15 LSB from
 50 % (design note "Duty-cycle result more than one LSB from 50 %").
+
+The adjuster's step grows away from code 32, to about 1.2 times the middle step at the ends of
+the range at every corner. When the trip codes lie far apart, the duty midpoint of the two
+therefore sits beyond their code mean, on the far side from 32. The bend term,
+``9 (kL + kH + 1 - 64) (kH - kL)^2 >>> 15`` eighths for trip codes kL and kH, follows a cubic
+fit of the adjuster's curve. With a comparator offset of 16 LSB at a 42 % input on the ss model
+the trip codes are 30 and 62, so ``S_low + S_high + 2`` is 374 eighths (code 46, 1.02 LSB
+from 50 %), and the bend term of 8 eighths makes it 382 (code 47, 0.05 LSB). The design note
+"Duty-cycle code midpoint short of the duty midpoint" has the fit and the attempts before it.
+With the trip codes up to 10 apart the term is too small to move the loaded code.
 
 The loop fails, with ``dcc_fail`` and FAULT_DCC, after ``dcc_max_steps`` decisions in one
 phase, or after eight decisions in a row that push against code 0 or 63. On a failure the
@@ -380,7 +392,7 @@ The strobe timing, in ``cfg_clk`` cycles from the edge that changes the code or 
 The comparator must resolve within 10 ns of the strobe's rising edge and hold its output until
 it has been sampled. What it does once the strobe has fallen is never used, so a comparator
 that resets on the falling strobe works as well as one with an output latch. With the reset
-settle a decision takes 11 cycles (110 ns).
+settle of 12 a decision takes 15 cycles (150 ns).
 
 Tap training
 ------------
@@ -542,12 +554,11 @@ expects FAULT_DCC.
 Results
 ~~~~~~~
 
-The figures below come from the logic bench in the clean-clone CI run of commit 99ca315,
-with the plant and the partner from the model on the blocks data of each corner (schematic
-block runs). Of 111 cases 110 pass and 1 misses, so ``logic_bench`` (at most 0 failures) is
-not met and stands on the pending list; the 63 cases at the design review's offsets (row
-``logic_dcc_named``) all pass. No output bit was unknown after reset, and the bench took
-83 CPU seconds.
+The figures below come from the logic bench run with the bend term in the loop (``signoff
+sim``), with the plant and the partner from the model on the blocks data of the resized
+slices at each corner (schematic block runs). All 111 cases pass, so ``logic_bench`` (at most
+0 failures) and ``logic_dcc_named`` (the 63 cases at the design review's offsets) are met. No
+output bit was unknown after reset, and the bench took 48 CPU seconds.
 
 Every bring-up, clock fault, TAPS write, partner, pattern switch and serial case passed. The
 20 switches relocked 192 to 224 bits after the write. The duty-cycle cases end as follows.
@@ -564,29 +575,28 @@ Every bring-up, clock fault, TAPS write, partner, pattern switch and serial case
    * - tt
      - 23
      - 2 (the two beyond-range cases)
-     - 0.282 %
-     - 0.444 %
+     - 0.247 %
+     - 0.442 %
      - 0
    * - ss
      - 23
      - 1 (50 % at +40 LSB)
-     - 0.622 %
-     - 0.619 %
-     - 1
+     - 0.083 %
+     - 0.614 %
+     - 0
    * - ff
      - 23
      - 6 (42 and 58 % at ±8 LSB, and both beyond-range cases)
-     - 0.043 %
+     - 0.038 %
      - 0.332 %
      - 0
 
-The miss is the 42 % input at ss with a comparator offset of 16 LSB, one of the two
-beyond-range cases, which at ss, where the adjuster reaches further, can still succeed. Its
-trip codes are 30.0 and 62.3 on the model, the loop loads code 46, and the duty there is
-49.378 %, 1.005 LSB from 50 %. The loop takes the mean of the two trip codes in code space,
-while the adjuster's step grows from 0.57 to 0.69 % over the 32 codes between them, so the
-code midpoint falls about 0.6 % short of the duty midpoint. Such an offset, 10 % of duty, is
-some forty times the detector's offset sigma (Duty-cycle detector and runs).
+The 42 % input at ss with a comparator offset of 16 LSB is one of the two beyond-range cases,
+which can still succeed at ss, where the adjuster reaches further. Its trip codes are 30.15 and
+62.42 on the model, and the loop loads code 47 at 49.968 %. Without the bend term it loaded
+code 46 at 1.023 LSB from 50 %, the only miss of the bench (design note "Duty-cycle code
+midpoint short of the duty midpoint"). Such an offset, 10 % of duty, is some forty times the
+detector's offset sigma (Duty-cycle detector and runs).
 
 Tap training from the register defaults and from pre 0, post 0 ended as follows (model eye
 heights at the far end). Both starts reach the same codes at every corner.
@@ -603,46 +613,46 @@ heights at the far end). Both starts reach the same codes at every corner.
      - proposals
    * - tt
      - defaults
-     - 1, 42, 20
-     - 140.3 mV
-     - 142.0 mV (3, 41, 19)
-     - 0.988
-     - 14
+     - 0, 44, 19
+     - 138.1 mV
+     - 142.5 mV (4, 41, 18)
+     - 0.970
+     - 6
    * - tt
      - pre 0, post 0
-     - 1, 42, 20
-     - 140.3 mV
-     - 142.0 mV
-     - 0.988
-     - 68
+     - 0, 44, 19
+     - 138.1 mV
+     - 142.5 mV
+     - 0.970
+     - 60
    * - ss
      - defaults
      - 1, 41, 21
-     - 116.8 mV
-     - 118.0 mV (3, 40, 20)
-     - 0.990
+     - 120.6 mV
+     - 122.7 mV (3, 40, 20)
+     - 0.983
      - 16
    * - ss
      - pre 0, post 0
      - 1, 41, 21
-     - 116.8 mV
-     - 118.0 mV
-     - 0.990
+     - 120.6 mV
+     - 122.7 mV
+     - 0.983
      - 70
    * - ff
      - defaults
-     - 2, 42, 19
-     - 162.4 mV
-     - 162.9 mV (3, 42, 18)
-     - 0.997
-     - 16
+     - 0, 44, 19
+     - 160.1 mV
+     - 163.5 mV (3, 42, 18)
+     - 0.979
+     - 6
    * - ff
      - pre 0, post 0
-     - 2, 42, 19
-     - 162.4 mV
-     - 162.9 mV
-     - 0.997
-     - 70
+     - 0, 44, 19
+     - 160.1 mV
+     - 163.5 mV
+     - 0.979
+     - 60
 
 With single-field proposals alone the training from pre 0, post 0 at ss stopped at pre 6,
 post 18 with 110.2 mV, 0.934 of the best, on a ridge of the eye that runs towards lower pre
@@ -658,8 +668,8 @@ diagonal ridge at ss").
 ``arkpeak_dcc``), and ``make synth-check`` runs a generic Yosys synthesis and fails on an
 inferred latch or a logic loop. The planted fault ``tests/faults/dcc_step_reversed.patch``
 reverses the duty-cycle step and must fail the own row ``logic_dcc_named``, the 63 cases at the
-design review's offsets. It is aimed there because ``logic_bench`` already carries the miss
-above; in the CI run it failed 59 of them.
+design review's offsets. On the RTL with the bend term it failed 59 of them (logic bench on a
+patched copy, model).
 
 Other benches drive the logic through ``benches/logic_run.py``: ``bring_up`` returns the state,
 fault, duty-cycle code, trained codes, training trace and the d8 words of PRBS7 from its

@@ -1,9 +1,8 @@
 // Duty-cycle loop. Each chop phase is searched on its own, one code step per comparator
-// decision, until that phase has reversed direction four times. It then dithers between two
-// codes, and the lower one, the highest code that reads duty low, is its trip code. The
-// rounded mean of the two trip codes is then loaded, which cancels the comparator offset. The
-// loop fails after dcc_max_steps decisions in one phase or eight decisions in a row pushing
-// against code 0 or 63.
+// decision, until it has reversed four times and dithers between two codes, the lower of which
+// is that phase's trip code. The code loaded is the mean of the two trip codes, which cancels
+// the comparator offset, moved by a fixed term for the bend of the adjuster's curve. The loop
+// fails after dcc_max_steps decisions in one phase or eight in a row against code 0 or 63.
 
 module arkpeak_dcc
   import arkpeak_pkg::*;
@@ -45,15 +44,17 @@ module arkpeak_dcc
   logic       have_dir_q, up_q;
   logic       done_q, fail_q, finish_q;
 
-  logic       dcc_out_sync, high, up, reversal, at_rail, phase_complete;
-  logic [7:0] steps_d, sum_d;
-  logic [3:0] pushes_d;
-  // The four reversal codes of a phase sum to 4k + 2 for the pair k, k + 1, so the eight-code
-  // sum over 8 is the mean of the two lower codes rounded half up. Ties go to the lower code
-  // because the detector reads a little high at every corner (0.05 to 0.10 % on the
-  // transistors), which puts the target above the code that reads low.
+  logic        dcc_out_sync, high, up, reversal, at_rail, phase_complete;
+  logic [7:0]  steps_d, sum_d;
+  logic [3:0]  pushes_d;
+  logic [8:0]  total;
+  logic [5:0]  spread;
+  logic [11:0] spread_squared;
+  logic signed [7:0]  centre;
+  logic signed [23:0] bend;
+  // target lies in 2 to 506 for any two sums, so bits 8:3 alone carry the code
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [8:0] total;
+  logic signed [10:0] target;
   /* verilator lint_on UNUSEDSIGNAL */
 
   arkpeak_sync u_dcc_out_sync (
@@ -73,6 +74,24 @@ module arkpeak_dcc
   assign sum_d          = reversal ? sum_q + {2'b00, code_q} : sum_q;
   assign phase_complete = reversal && (reversals_q == 3'd3);
   assign total          = {1'b0, first_sum_q} + {1'b0, sum_d};
+
+  // result
+  // A phase's four reversal codes sum to 4k + 2 for the pair k, k + 1, so total is
+  // 4 (kL + kH + 1) and target counts eighths of a code. The 2 added to it sends ties to the
+  // lower code, because the detector reads a little high at every corner (0.05 to 0.10 % on
+  // the transistors), which puts the balanced code just above the one that reads low.
+  //
+  // The adjuster's step grows away from code 32, to about 1.2 times the middle step 27 codes
+  // out at every corner, so the duty midpoint of two distant trip codes lies beyond their code
+  // mean, on the far side from 32. The bend term adds 9/32768 (kL + kH + 1 - 64) (kH - kL)^2
+  // eighths, a cubic fit of the adjuster's curve. With the trip codes up to 10 apart it is too
+  // small to move the loaded code.
+  assign spread         = sum_d[7:2] > first_sum_q[7:2] ? sum_d[7:2] - first_sum_q[7:2]
+                                                        : first_sum_q[7:2] - sum_d[7:2];
+  assign spread_squared = {6'd0, spread} * {6'd0, spread};
+  assign centre         = $signed({1'b0, total[8:2]}) - 8'sd64;
+  assign bend           = 24'(centre) * $signed({12'd0, spread_squared}) * 24'sd9;
+  assign target         = $signed({2'b00, total}) + 11'sd2 + 11'(bend >>> 15);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -159,7 +178,7 @@ module arkpeak_dcc
               chop_q   <= 1'b0;
               done_q   <= 1'b1;
               finish_q <= 1'b1;
-              code_q   <= total[8:3];
+              code_q   <= target[8:3];
             end else if (steps_d >= max_steps_i || pushes_d >= 4'd8) begin
               state_q <= DccIdle;
               chop_q  <= 1'b0;
@@ -193,6 +212,6 @@ module arkpeak_dcc
   assign fail_o         = fail_q;
   // written into DCC.code on the same edge that loads it, so the code never steps back
   assign result_valid_o = state_q == DccDecide && phase_complete && chop_q;
-  assign result_o       = total[8:3];
+  assign result_o       = target[8:3];
 
 endmodule

@@ -108,3 +108,28 @@ def test_dcc_loop_and_bad_plant(tmp_path):
     assert result.dcc_code == 20 and result.dcc_register == 20
     with pytest.raises(logic_run.LogicRunError, match="not 0 or 1"):
         logic_run.dcc_loop(Plant(bad=True), tmp_path / "bad")
+
+
+class TripPlant:
+    """Duty 40 % + 0.5 % a code, with the comparator's trip point given for each chop phase."""
+
+    def __init__(self, low, high):
+        self.trips = (low, high)
+
+    def decision(self, code, chop):
+        duty = 40.0 + 0.5 * code
+        return int(duty > self.trips[chop]) ^ chop
+
+
+@needs_icarus
+def test_dcc_loop_bends_distant_trip_codes(tmp_path):
+    # Trip codes 30 and 62 load 46 without the bend term and 47 with it. Trip codes 1 and 33,
+    # mirrored about code 32, load 17 without it and 16 with it.
+    plants = {0: TripPlant(55.2, 71.2), 1: TripPlant(40.7, 56.7)}
+    jobs = [logic_run.bring_up_job(index, train=False, words=0) for index in plants]
+    raws = logic_run.run_jobs(jobs, tmp_path, {index: {"plant": plant}
+                                               for index, plant in plants.items()})
+    results = [logic_run.result_of(raw) for raw in raws]
+    assert [result.state for result in results] == ["READY", "READY"]
+    assert [result.dcc_code for result in results] == [47, 16]
+    assert [result.dcc_register for result in results] == [47, 16]

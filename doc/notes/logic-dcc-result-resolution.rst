@@ -26,4 +26,5 @@ commit 99ca315, model. The first rule, on the same data, had left four of them a
 One case still misses, the 16-LSB offset at a 42 % input on the ss model (code 46,
 49.378 %, 1.005 LSB). Its trip codes lie 32 codes apart, and the mean taken in code space
 falls about 0.6 % short of the duty midpoint because the adjuster's step grows toward the ends
-of its range. It stays in as a listed miss.
+of its range. It was mended later by a bend term in the loop (design note "Duty-cycle code
+midpoint short of the duty midpoint").
