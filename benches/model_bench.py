@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, logic_run, measure, model_blocks, prbs, spice  # noqa: E402
-from model import ModelError, dcc, lane_model  # noqa: E402
+from benches import lane, logic_run, measure, model_blocks, noise, prbs, spice  # noqa: E402
+from model import ModelError, ber, dcc, lane_model  # noqa: E402
 
 # Icarus runs the training with the partner answering a few cfg_clk cycles late
 PARTNER_LATENCY_CYCLES = (4, 16)
@@ -136,6 +136,37 @@ def model_figures(trained):
     return figures
 
 
+def bathtub_text(corner_name, codes, noise_sigma_mv, rj_sigma_ps, eye):
+    """The bathtub of a BerEye with the settings that made it, for benches/plot_bathtub.py."""
+    lines = [
+        "# bathtub of the model at 1e-12, written by benches/model_bench.py",
+        f"# corner {corner_name}, codes {codes['pre']} {codes['main']} {codes['post']}, "
+        f"noise_sigma_mv {noise_sigma_mv:.6g}, rj_sigma_ps {rj_sigma_ps:.6g}, "
+        f"threshold_mv {eye.threshold_mv:.6g}, height_mv {eye.height_mv:.6g}, "
+        f"width_ui {eye.width_ui:.6g}",
+        "phase_ui ber",
+    ]
+    lines += [f"{phase:.6f} {value:.6e}" for phase, value in zip(eye.phase_ui, eye.ber)]
+    return "\n".join(lines) + "\n"
+
+
+def ber_figures(trained, corner, folder):
+    """Far-end noise and clock jitter from .noise runs at the trained codes, and the eye at
+    1e-12 that they give. The bathtub goes to folder/bathtub.txt."""
+    folder = Path(folder)
+    figures = noise.far_end_noise(corner, trained.codes, folder / "far")
+    figures.update(noise.clock_jitter(corner, folder / "clock"))
+    eye = ber.ber_eye(trained.model, trained.codes, figures["noise_sigma_mv"],
+                      figures["rj_sigma_ps"])
+    figures.update(ber_eye_height_mv=eye.height_mv, ber_eye_width_ui=eye.width_ui,
+                   ber_threshold_mv=eye.threshold_mv)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bathtub.txt").write_text(bathtub_text(
+        corner.get("name", "unnamed"), trained.codes, figures["noise_sigma_mv"],
+        figures["rj_sigma_ps"], eye))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
@@ -150,8 +181,10 @@ def main(argv=None):
         trained = train(corner, folder)
         figures = dict(trained.figures)
         figures.update(model_figures(trained))
+        figures.update(ber_figures(trained, corner, folder / "ber"))
     except (ChainError, model_blocks.BlocksError, lane.LaneError, logic_run.LogicRunError,
-            spice.SpiceError, measure.MeasureError, prbs.PrbsError, ModelError) as error:
+            spice.SpiceError, measure.MeasureError, prbs.PrbsError, ModelError,
+            noise.NoiseError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 2
     figures["cpu_s"] = child_cpu() + own_cpu()

@@ -26,6 +26,9 @@ adjuster's duty and the detector's raw decision for any code.
    * - ``model/lane_model.py``
      - ``LaneModel``: per-unit pulses, waveforms, PRBS and peak-distortion eyes, budget,
        search; ``fom``
+   * - ``model/ber.py``
+     - ``StatisticalEye`` and ``ber_eye``: the eye at a bit error ratio of 1e-12 with
+       Gaussian noise and jitter, and its bathtub
    * - ``model/dcc.py``
      - ``DutyPlant``
 
@@ -222,6 +225,152 @@ takes 1.1 CPU seconds.
 ``fom(eye_mv)`` is the partner's figure, 128 + floor(eye/2) clipped to 0..255. A closed eye
 of -10 mV reads 123 and a 60 mV eye reads 158.
 
+Eye at 1e-12
+------------
+
+``ber_eye(model, codes, noise_sigma_mv, rj_sigma_ps)`` estimates the far-end eye at a bit
+error ratio of 1e-12 from the model's far-end pulses at the given codes. It is a statistical
+eye. Every bit is taken as random and independent, so a bit decided at time t sits on the
+all-zero level at t, plus its own main cursor when it is a one, plus every other cursor
+times a random 0 or 1. The distribution of that sum is built by convolution, one cursor at a
+time, on a 0.01 mV grid. A cursor smaller than one bin (most of the channel's far tail)
+joins the noise with its own variance. Gaussian noise of ``noise_sigma_mv`` is convolved
+in, and random jitter of ``rj_sigma_ps`` enters as a Gaussian mixture over decision times.
+Even and odd bits keep their own pulses, as in the peak-distortion eye, and each makes half
+of the bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - height
+     - largest opening over decision times between the level that the ones stay above and
+       the level that the zeros stay below, each with an error probability of 1e-12
+   * - threshold
+     - middle of that opening
+   * - width
+     - span of decision times over which ones and zeros each err with a probability of at
+       most 1e-12 at the threshold
+   * - bathtub
+     - bit error ratio with equally likely ones and zeros at the threshold, against
+       decision time
+
+For a pulse without ISI that puts ones at +A and zeros at -A, the height is
+2 (A - 7.03 sigma_v), and a jitter of sigma_rj takes 2 x 7.03 sigma_rj off the width. Where
+only half of the ones reach the worst level (a single post-cursor, for example) the factor
+is 6.94 instead of 7.03. The bathtub averages ones and zeros, so near an edge where only one
+of them errs it sits at half their error probability and reaches 1e-12 a little outside
+the width. The height is taken without the jitter, which moves the levels at the best
+decision time only to second order. The scan runs at 1/128 UI, and both walls of the
+bathtub are scanned again at a quarter of the jitter's sigma. ``tests/test_model_ber.py``
+checks the cases above, a post-cursor of either sign, unequal parities in both orders, an
+inverted pulse, and garbled noise and pulses, which raise ``ModelError``.
+
+Without noise the 1e-12 eye lies above the peak-distortion eye, because the worst pattern
+of the channel's long tail needs far more than 40 bits in a row to line up. With the ss
+model at its trained codes the 1e-12 height without noise or jitter is 104.8 mV against a
+peak-distortion height of 100.0 mV (``tests/cases/blocks_ss.json``, model).
+
+Noise and jitter
+~~~~~~~~~~~~~~~~
+
+Both figures come from ngspice ``.noise`` runs of ``benches/noise.py`` at the corner, with
+Sparse 1.3 (``.options sparse``) because KLU breaks ``.noise``.
+
+The voltage noise comes from the three tap slices, the tap DACs at the trained codes, the
+bias, the driver, the pads and the decap, with the supply through the lane's package path,
+into the channel and the lane's far end (50 ohm and 150 fF a side). The slices sit at rest,
+their mux clocks held on the even input and a run of ones on their data, so the run gives
+the noise on a settled level, which is what the eye's centre sees. The far-end differential
+density is integrated from 1 MHz to 100 GHz through a first-order receiver pole at 12 GHz
+(0.75 times the bit rate). The figure holds the transmitter, the channel's resistors and
+the far-end termination. A second ``.noise`` with the far-end resistors silent gives the
+share of the rest (``noise_without_far_end_mv``).
+
+The random jitter comes from ``clk_rx`` at duty code 32 and ``clk_buffer`` into the three
+tap muxes, with both clock inputs at mid-swing through their 50 ohm sources. At that point
+the input pair and both mirror amplifiers of ``clk_rx`` are balanced, as they are at every
+crossing of the clock, and the bench fails when the amplifier outputs differ by more than
+1 mV. The noise of ``op`` - ``on`` and of ``sa`` - ``sb`` is integrated from 10 MHz to
+100 GHz, because a receiver's clock recovery tracks the wander below about the bit rate
+over 1667. Each is divided by the slope of the same difference at its zero crossings in a
+transient of the same deck with the lane's 8 GHz bench clock (20 ps edges), and the larger
+jitter of the two is taken. The amplifier outputs carry the input pair's noise as well as
+their own, while their transient gain at the crossing is lower than at the balanced point.
+
+What the jitter leaves out:
+
+* The CMOS stages of ``clk_rx`` and ``clk_buffer`` sit at a rail at the balanced operating
+  point, so the run does not see their own noise.
+* The bench clock is clean apart from the noise of its 50 ohm sources, which is in the
+  figure. A real reference clock and its PLL bring jitter of their own.
+* The predriver and driver are at rest in the voltage-noise run, so their noise during an
+  edge is counted only as voltage noise on the settled levels.
+
+The deterministic jitter is the ISI of the pulses and the even-odd difference of the
+half-rate muxes, which the statistical eye takes from the pulses themselves.
+
+Figures
+~~~~~~~
+
+Model figures from one model bench run a corner (``signoff sim signoff/arkpeak.toml model
+--corner C``), made on a working tree of commit 94f3d1b that held the eye at 1e-12 and other
+uncommitted work. The noise and jitter come from the schematic ``.noise`` runs of the same
+bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - trained codes (pre, main, post)
+     - 0, 44, 19
+     - 1, 41, 21
+     - 1, 42, 20
+   * - far-end noise (mV rms), without the far-end termination
+     - 0.306, 0.295
+     - 0.248, 0.232
+     - 0.328, 0.319
+   * - random jitter from ``op`` - ``on`` / ``sa`` - ``sb`` (ps rms)
+     - 0.067 / 0.090
+     - 0.098 / 0.161
+     - 0.050 / 0.069
+   * - eye at 1e-12, height (mVppd) / width (UI)
+     - 113.4 / 0.816
+     - 104.1 / 0.813
+     - 141.1 / 0.810
+   * - threshold at 1e-12 (mV)
+     - -0.38
+     - -0.37
+     - -0.16
+   * - PRBS7 eye, height (mVppd) / width (UI)
+     - 138.1 / 0.918
+     - 120.5 / 0.918
+     - 162.4 / 0.900
+   * - peak-distortion eye, height (mVppd) / width (UI)
+     - 107.1 / 0.794
+     - 100.0 / 0.805
+     - 134.8 / 0.788
+
+The stretch rows ``model_ber_eye_height`` (at least 60 mVppd) and ``model_ber_eye_width``
+(at least 0.55 UI) are printed and gate nothing. These figures are estimates. ngspice's
+devices are silent in transient, so no lane run sees noise, and no bit error ratio is
+measured anywhere. The lane compares 256 bits. The estimates hold only as far as the noise
+and jitter above hold. In these runs the two noise decks took 9.9 to 15.2 CPU seconds a
+corner (``noise_cpu_s`` and ``clock_noise_cpu_s``, mostly the clock transient), and the
+statistics took 5.6 to 9.9 CPU seconds at ss (timed apart on ``tests/cases/blocks_ss.json``,
+less jitter needing a finer scan of the walls). Both are inside the bench's ``cpu_s``
+(311 to 369 s).
+
+.. figure:: bathtub_ss.png
+
+   Bathtub of the model at ss and its trained codes at the threshold of the 1e-12 eye. Model
+   bench at ss (``signoff sim signoff/arkpeak.toml model --corner ss``), model, drawn by
+   ``make bathtub`` (``benches/plot_bathtub.py``).
+
 Duty plant
 ----------
 
@@ -314,7 +463,12 @@ model's eye at the codes on the logic's DAC ports (``eye_height_mv`` and ``eye_w
 the locked rows ``model_eye_height_slow`` and ``model_eye_width_slow`` at ss), the
 peak-distortion eye, the budget terms (``budget_*``), the exhaustive best with its codes and
 ``train_ratio``, the loaded duty-cycle code, ``far_end_mismatch_pct`` and the CPU of its
-runs. The lane bench runs the same chain before its transistor run (Lane bench).
+runs. It then makes the two ``.noise`` runs at the trained codes and prints the eye at 1e-12
+(``ber_eye_height_mv`` and ``ber_eye_width_ui``, the stretch rows ``model_ber_eye_height``
+and ``model_ber_eye_width``), ``ber_threshold_mv``, ``noise_sigma_mv``, ``rj_sigma_ps`` and
+the figures behind them (Eye at 1e-12). The bathtub goes to ``ber/bathtub.txt`` in the run
+folder, from which ``make bathtub RUN=...`` draws ``doc/bathtub_ss.png``. The lane bench runs
+the same chain before its transistor run (Lane bench).
 
 Example
 -------
@@ -342,6 +496,7 @@ Limitations
 * The driver is taken as linear in its codes. Nothing in the model sees compression, and a
   code set far from the runs' code sets relies on it.
 * The mean of the all-zero level assumes a driver without offset.
-* Random jitter and noise are not modelled, so no error rate is estimated.
+* Noise and random jitter enter only the eye at 1e-12, as Gaussian figures from ``.noise``
+  runs. The PRBS, peak-distortion and budget figures carry none.
 * Bits after the last one are zeros, where the lane bench repeats its last word. Only the
   last compared bits see the difference, through the pre-cursor.
