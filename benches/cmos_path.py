@@ -36,6 +36,9 @@ DELAY_STAGES = 20
 DELAY_CAP = 1e-15
 
 BLOCKS = ["divider", "mux_8to4", "mux_4to2", "tap_retimer"]
+# 26 fins a size unit in each mux2_cml data device, main at size 5, post 3, pre 2
+MUX_DATA_FINS = {"main": 130, "post": 78, "pre": 52}
+
 OUTPUTS = ["pre_e", "pre_eb", "pre_o", "pre_ob", "main_e", "main_eb", "main_o", "main_ob",
            "post_e", "post_eb", "post_o", "post_ob"]
 
@@ -157,8 +160,9 @@ def write_deck(corner, bits, delay_ohms, flop_delay, path, tstop):
     wired = ["clk4", "clk4b", "clk2", "clk2b", "clk_flop"] + [f"d8_{i}" for i in range(8)]
     wired += [f"d4_{i}" for i in range(4)] + ["d2_0", "d2_1"] + OUTPUTS
     lines += [f"C{net} {net} 0 {{wire_c}}" for net in wired]
-    lines += ["", "* mux2_cml input stand-ins, 8 fins of gate on each retimer output"]
-    lines += [f"Nload_{net} 0 {net} 0 0 nmos_lvt l=20n nfin=8" for net in OUTPUTS]
+    lines += ["", "* mux2_cml data inputs, one data device of the tap's mux on each retimer output"]
+    lines += [f"Nload_{net} 0 {net} 0 0 nmos_lvt l=20n nfin={MUX_DATA_FINS[net.split('_')[0]]}"
+              for net in OUTPUTS]
 
     vectors = probes()
     lines += [

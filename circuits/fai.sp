@@ -22,8 +22,8 @@ Nr cc vdd vss vss nmos_lvt l=20n nfin={size}  $ triode, gate at vdd as Vb3
 * output transconductor into the ports
 N2p p xb s2a vss nmos_lvt l=20n nfin={4*size}
 N2n n xa s2b vss nmos_lvt l=20n nfin={4*size}
-Rdeg2 s2a s2b {8k/size*res_scale}
-N2ta s2a vbn vss vss nmos_lvt l=20n nfin={size}  $ one fin a unit, the peak port current reaches 0.67 of it at ff
+Rdeg2 s2a s2b {9k/size*res_scale}  $ holds the peak port current under 0.8 of the tails at ff, 0 C, 0.735 V with resistors 15 % high (0.82 with 8k)
+N2ta s2a vbn vss vss nmos_lvt l=20n nfin={size}  $ one fin a unit, the peak port current reaches 0.64 of it at ff
 N2tb s2b vbn vss vss nmos_lvt l=20n nfin={size}
 
 Cs1a s1a vss {wire_slice}

@@ -55,15 +55,15 @@ scales with ``size`` and every resistor with its inverse.
      - 0.20 mA (0.09 mA)
      - 180
 
-The currents are from the ``predriver`` bench at tt (schematic, run ``r1_tt`` below). All
+The currents are from the ``predriver`` bench at tt (schematic, run ``r2_tt`` below). All
 tails are ``nmos_lvt`` devices on ``vbn``. The bias block holds I·R of its replica at 0.4
 vdd, so the currents follow vdd and ``res_scale`` and the swings stay roughly constant over
 the corners. They do not stay exactly constant, because these tails run at a lower drain
 voltage than the replica does, and at ss they lose more current than at tt.
 
-Together the three predrivers and their fais draw 3.80 mA at tt (the own row
+Together the three predrivers and their fais draw 3.79 mA at tt (the own row
 ``predriver_current``, at most 5.2 mA, the draw of the first lane), and the three muxes
-2.91 mA, against 5.2 mA and 4.6 mA in the first lane.
+2.90 mA, against 5.2 mA and 4.6 mA in the first lane.
 
 Mux
 ---
@@ -143,14 +143,14 @@ their sources so that they stay linear at full swing.
      - 1 fin each
      - negative resistor
    * - ``N2p``, ``N2n``, ``Rdeg2``
-     - 4 fins, 8 kohm
+     - 4 fins, 9 kohm
      - gm2
    * - ``N2ta``, ``N2tb``
      - 1 fin each
-     - peak port current, 0.67 of the tails at ff
+     - peak port current, 0.64 of the tails at ff
 
 The predriver sees its load resistor in parallel with R + sL on each side. At low frequency
-the fai takes a share of the signal current, so the swing with the fai is 0.89 of the swing
+the fai takes a share of the signal current, so the swing with the fai is 0.90 of the swing
 without it at tt. Above the zero the inductive branch opens and the full load resistor comes
 back. The output tails are one fin per unit, the least that a whole number of fins allows,
 and they set both the peak port current and the common-mode current that the fai draws
@@ -228,13 +228,19 @@ part is 3 mV, and the 46 mV left for the fai allow alpha of about 9 at V = 0.35 
 gain near 1.24.
 
 The resized circuit lands there. In the main case at code 63 (bench ``predriver``, schematic,
-runs ``r1`` below) the swing with the fai is 0.89 to 0.90 of the swing without it (alpha
-8 to 9.5), the bandwidth rises by 1.28 at tt, 1.22 at ss and 1.31 at ff, and the gate high
-level is 53, 48.6 and 58.6 mV below vdd at tt, ss and ff, against 40.7, 49.0 and 43.6 mV in
+runs ``r2`` below) the swing with the fai is 0.89 to 0.91 of the swing without it (alpha
+8 to 10), the bandwidth rises by 1.27 at tt, 1.21 at ss and 1.29 at ff, and the gate high
+level is 51.9, 47.9 and 57.4 mV below vdd at tt, ss and ff, against 40.7, 49.0 and 43.6 mV in
 the first lane. The static main tail at code 63 is 0.145 V at ss as before, and 7 to 8 mV
 lower at tt and ff. The full-swing edge stays faster than the ac response predicts (edge over
 ac at least 1.23), so the fai loses no bandwidth to clipping, and its peak port current is
-0.67 of its output tails at ff.
+0.64 of its output tails at ff.
+
+The output degeneration is 9 kohm a unit rather than the 8 kohm first chosen. With 8 kohm the
+port current reached 0.815 of the tails at ff, 0 C, 0.735 V with resistors 15 % high, over the
+0.8 of ``predriver_fai_current`` (design note "Predriver bandwidth under 12 GHz at ff with
+resistors 15 % high"). The change cost about 1 % of bandwidth at the locked corners and gave
+back about 1 mV of gate high level.
 
 A plain predriver resized to the same bandwidth does better. An operating-point and ac run
 of the main slice at code 63 (schematic) with 1.2 kohm and 16 tail fins per unit and no fai
@@ -308,9 +314,10 @@ Results
 -------
 
 Figures are from the schematic, bench ``predriver`` run by ``signoff sim`` at each corner
-on the sizes above, with the tap slice wire loads at 1x (runs ``r1_tt``, ``r1_ss``,
-``r1_ff``) and at 2x (``-D wire=2x``, runs ``r1w2_tt``, ``r1w2_ss``, ``r1w2_ff``), worst over
-the six cases, with the driver at 12 fins a unit.
+on the sizes above, with the tap slice wire loads at 1x (runs ``r2_tt``, ``r2_ss``,
+``r2_ff``) and at 2x (``-D wire=2x``, runs ``r2w2_tt``, ``r2w2_ss``, ``r2w2_ff``), worst over
+the six cases, with the driver at 12 fins a unit and the fai's output degeneration at
+9 kohm a unit.
 
 .. list-table::
    :header-rows: 1
@@ -323,12 +330,12 @@ the six cases, with the driver at 12 fins a unit.
      - ss 2x
      - ff 2x
    * - bandwidth with the fai (GHz)
-     - 13.78
-     - 13.66
-     - 14.19
-     - 13.73
-     - 13.61
-     - 14.14
+     - 13.62
+     - 13.56
+     - 14.00
+     - 13.57
+     - 13.50
+     - 13.95
    * - bandwidth without the fai (GHz)
      - 10.77
      - 11.20
@@ -337,54 +344,54 @@ the six cases, with the driver at 12 fins a unit.
      - 11.16
      - 10.80
    * - smallest fai gain
-     - 1.185
-     - 1.139
-     - 1.209
-     - 1.186
-     - 1.141
-     - 1.209
+     - 1.174
+     - 1.132
+     - 1.195
+     - 1.175
+     - 1.133
+     - 1.196
    * - peaking (dB)
+     - 0.47
+     - 0.34
      - 0.51
-     - 0.36
-     - 0.55
+     - 0.46
+     - 0.33
      - 0.50
-     - 0.35
-     - 0.54
    * - dm ring ratio
      - 1.2e-5
      - 7.3e-6
      - 2.8e-5
-     - 1.3e-5
+     - 1.4e-5
      - 7.3e-6
      - 2.8e-5
    * - cm ring ratio
      - 3.2e-5
      - 1.7e-5
      - 7.2e-5
-     - 3.2e-5
+     - 3.3e-5
      - 1.7e-5
      - 7.2e-5
    * - edge over ac bandwidth
-     - 1.24 to 1.37
+     - 1.23 to 1.37
      - 1.23 to 1.29
-     - 1.23 to 1.41
-     - 1.24 to 1.37
+     - 1.23 to 1.42
+     - 1.23 to 1.37
      - 1.23 to 1.29
-     - 1.23 to 1.41
+     - 1.23 to 1.42
    * - fai port current over tail
-     - 0.62
-     - 0.52
-     - 0.67
-     - 0.62
-     - 0.52
-     - 0.67
+     - 0.59
+     - 0.50
+     - 0.64
+     - 0.59
+     - 0.50
+     - 0.64
    * - predriver swing a side (V)
-     - 0.378
-     - 0.348
-     - 0.399
-     - 0.378
-     - 0.348
-     - 0.399
+     - 0.380
+     - 0.349
+     - 0.401
+     - 0.380
+     - 0.349
+     - 0.401
    * - mux swing a side (V)
      - 0.378
      - 0.329
@@ -394,10 +401,10 @@ the six cases, with the driver at 12 fins a unit.
      - 0.412
    * - driver steering (%)
      - 99.98
-     - 99.64
+     - 99.65
      - 99.99
      - 99.98
-     - 99.64
+     - 99.65
      - 99.99
    * - lowest main tail in the edges (V)
      - 0.094
@@ -407,52 +414,63 @@ the six cases, with the driver at 12 fins a unit.
      - 0.088
      - 0.107
    * - predrivers and fais (mA)
-     - 3.80
+     - 3.79
      - 3.01
      - 4.79
-     - 3.80
+     - 3.79
      - 3.01
      - 4.79
    * - muxes (mA)
-     - 2.91
+     - 2.90
      - 2.20
      - 3.73
-     - 2.91
+     - 2.90
      - 2.20
      - 3.73
 
 The bandwidth is the ac figure in every case, and main at code 63 sets it, loaded by the
 756-fin pair. The first lane's bench, run the same way before the resizing (runs ``base_tt``,
 ``base_ss``, ``base_ff``), gave 17.64, 18.54 and 17.71 GHz and a lowest main tail in the edges
-of 0.089, 0.084 and 0.100 V. Each bench run took 241 to 321 CPU seconds at 1x and 273 to 291
+of 0.089, 0.084 and 0.100 V. Each bench run took 207 to 239 CPU seconds at 1x and 218 to 263
 at 2x on this host, whose speed moved between runs, against 141 to 146 for the six cases of
 the first lane.
 
 Open points
 -----------
 
-* The edge comes out 23 to 41 % faster than the ac response predicts, so the test that the
+* The edge comes out 23 to 42 % faster than the ac response predicts, so the test that the
   two bandwidths agree within 10 % does not pass (``predriver_edge_ac_high`` stays a listed
-  miss, at 1.29 to 1.41 against 1.39 to 1.53 before the resizing). The predriver limits: its
-  output has finished switching while the mux edge is still moving, and the ac run is taken at
-  the balanced point, where the driver gates load the predriver most. An edge slower than the
-  ac response, which is what a clipping fai would cause, was not seen.
+  miss, at 1.29 to 1.42 against 1.39 to 1.53 before the resizing). The ac run is taken at the
+  balanced point, where the driver pair has gain and its differential gate capacitance is
+  about 50 fF a side, against about 34 fF averaged over a full swing (ff, 0 C, 0.735 V with
+  passives at +15 %). The mux edge itself is fast enough. An edge slower than the ac response,
+  which is what a clipping fai would cause, was not seen. Three attempts to close the row are
+  in the design note "Predriver edge faster than its ac response".
 * No planted fault aims at ``predriver_stable_common_mode``. A stabiliser wired as positive
   feedback cannot move ``cm_ring_ratio`` here, because the common mode has no loop through the
   fai. With the cross-coupled pair moved from the integrating nodes onto the ports, the bench
   on a patched copy gave a common-mode ring ratio of 2.9e-5 at tt and 1.5e-5 at ss
   (schematic), and only the bandwidth row failed, at tt alone (11.51 GHz). The fai's planted
   fault is its output pair with the gates uncrossed (``fai_output_pair_uncrossed``), which
-  fails ``predriver_bandwidth`` at 8.11, 9.18 and 7.91 GHz at tt, ss and ff (bench on a
-  patched copy, schematic).
+  fails ``predriver_bandwidth`` at 8.11, 9.18 and 7.91 GHz at tt, ss and ff with the output
+  degeneration at 8 kohm a unit, and at 8.25 GHz at tt with 9 kohm (bench on a patched copy,
+  schematic, run ``fault_tt``).
 * Over the crossed corners the predriver alone passes 12 GHz where the resistors sit at
-  -15 % (13.89 GHz at ss, 0 C, 0.665 V with resistors and capacitors at -15 %), so
-  ``predriver_needs_fai`` misses there while ``predriver_bandwidth`` holds. Covering the
-  whole ±15 % would need a fai gain of 1.35 or more, which costs more gate high level than
-  the driver tail has (``doc/corners.rst``, design review finding 29).
+  -15 % (up to 14.81 GHz at ss, 105 C, 0.665 V), so ``predriver_needs_fai`` misses there while
+  ``predriver_bandwidth`` holds. Without the fai the bandwidth spans 8.26 to 14.81 GHz over the
+  crossings, so holding both rows everywhere would need a fai gain of 1.79 at ff, 0 C, 0.735 V
+  with resistors at +15 %, where the fai reaches 1.37. That costs far more gate high level
+  than the driver tail has ("Crossed corners", design review finding 29, and the design note
+  "Predriver bandwidth under 12 GHz at ff with resistors 15 % high").
+* At that ff crossing ``predriver_bandwidth`` gives 11.35 GHz, and the same note shows why
+  raising it would use up ``predriver_needs_fai`` at the locked ss. At ss, 105 C, 0.665 V with
+  resistors at -15 % the predriver swings 0.317 V a side against 0.33 V, because the mux and
+  predriver tails lack drain voltage there (design note "Predriver swing short at ss with
+  resistors 15 % low"). Both stay listed misses.
 
 The lane carries the resized slices. In ``signoff sim`` runs of the lane bench on commit
-dd58b81 (schematic, 256 bits compared at each corner) it had no errors, an eye of 140.0,
-119.1 and 161.9 mVppd and 0.899, 0.881 and 0.912 UI at tt, ss and ff, its lowest main tail
-at 0.111, 0.107 and 0.121 V, and it spent 0.883 pJ/bit at tt, of which 0.278 in the CML
-muxes and predrivers (0.404 in the first lane).
+dd58b81, before the fai's output degeneration went to 9 kohm a unit (schematic, 256 bits
+compared at each corner) it had no errors, an eye of 140.0, 119.1 and 161.9 mVppd and 0.899,
+0.881 and 0.912 UI at tt, ss and ff, its lowest main tail at 0.111, 0.107 and 0.121 V, and it
+spent 0.883 pJ/bit at tt, of which 0.278 in the CML muxes and predrivers (0.404 in the first
+lane).

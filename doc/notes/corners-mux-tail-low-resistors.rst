@@ -18,3 +18,39 @@ This is not mended yet. The mend belongs in ``mux2_cml``: a tail wide enough to 
 current of the low-resistor corner at the drain voltage it has at ss, for example 24 fins a
 unit instead of 16, checked against the predriver bandwidth and the mux's own headroom at the
 same crossing.
+
+Attempts
+--------
+
+Three changes were run at ss, 105 C, 0.665 V with resistors 15 % low and capacitors 15 % high
+(schematic). None holds the row without losing another.
+
+1. Mux tail at 24 fins a unit (``predriver`` bench through ``benches/design.toml``, run
+   ``a1_ss105r85``). The mux swing rose from 0.276 to 0.319 V a side and steering to 98.07 %,
+   but the predriver swing only reached 0.324 V. Without its fai the predriver now swings
+   0.351 V, which is its whole tail (1.373 mA) into 255 ohm, so the rest is lost to the fai's
+   shunt, and the predriver tail itself is short of current. The wider mux tail also drew 16 %
+   more mux current there (2.89 against 2.50 mA for the three muxes) and, with 0.51 V a side of
+   mux swing at ff, 0 C, 0.735 V with passives at +15 %, lowered the bandwidth of main at code
+   63 from 11.55 to 10.59 GHz and raised the fai port current from 0.817 to 0.835 of its tails
+   (main at code 63 alone, cut from the same bench, scratch runs ``m24`` and ``var0``).
+2. Predriver tail at 14 fins a unit instead of 13, with the fai output degeneration at 9.5 or
+   10 kohm a unit (same cut of the bench, scratch runs ``g95`` and ``f10``). The tail gave
+   1.446 mA, 5 % more rather than 8 %, because it is short of drain voltage here as well, and
+   the swing reached 0.328 V. With the predriver load also lowered to 1.45 kohm a unit it
+   reached 0.322 V.
+3. Both tails wider, with the fai output degeneration at 9 kohm a unit (same cut, scratch run
+   ``e1``). The swing reached 0.338 V and the row held. At ff, 0 C, 0.735 V with passives at
+   +15 %, however, the bandwidth of main at code 63 fell to 10.54 GHz and the fai port current
+   rose to 0.831, so ``predriver_fai_current`` failed again there. The larger predriver swing
+   also lowers the point at which the driver gates cross, and the lowest main tail during the
+   edges fell from 0.083 to 0.078 V at this crossing and from 0.110 to 0.099 V at the ff one.
+   That tail is already under 0.1 V at these crossings (``driver_tail_crossing`` on the pending
+   list), so the trade was not taken.
+
+The swing spread follows the supply (the bias holds I·R at 0.4 vdd) and the headroom of the
+tails at ss. Holding 0.33 V at this crossing with the present bias means a larger swing at every
+other corner, which costs fai port current and driver tail headroom at ff. With the fai's
+output degeneration at 9 kohm a unit the swing at this crossing is 0.317 V a side with
+97.86 % steering (``predriver`` bench through ``benches/design.toml``, schematic, run
+``r2_ss_t105_v665_r85_c115``), and the row stays a listed miss here.
