@@ -6,7 +6,8 @@ CONFIG := signoff/arkpeak.toml
 CORNER ?= tt
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup test lane signoff sim channel-plot lint synth-check blocks-cases cpu-table crossed margins figures clean
+.PHONY: setup test lane signoff sim channel-plot bathtub lint synth-check blocks-cases cpu-table crossed \
+  margins figures two-core results flow routed-delays clean
 
 RTL := rtl/arkpeak_pkg.sv $(filter-out rtl/arkpeak_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
@@ -36,6 +37,14 @@ signoff: setup
 # channel loss plot for the docs
 channel-plot: setup
 	$(PYTHON) benches/channel_run.py --plot doc/channel_loss.png
+
+# bathtub of the model at ss from a finished model bench run:
+# make bathtub RUN=build/signoff/arkpeak/spec/model/ss LABEL="..."
+BATHTUB_RUN ?= build/signoff/arkpeak/spec/model/ss
+
+bathtub: setup
+	$(PYTHON) benches/plot_bathtub.py $(or $(RUN),$(BATHTUB_RUN)) doc/bathtub_ss.png \
+	  --label "$(or $(LABEL),$(or $(RUN),$(BATHTUB_RUN)))"
 
 # Verilator lint of the whole RTL, no waivers beyond those commented in the source
 lint:
@@ -102,5 +111,33 @@ FIGURES := predriver.bandwidth_ghz predriver.bandwidth_no_fai_ghz predriver.fai_
 figures:
 	$(PYTHON) benches/figures.py $(or $(RUN),build/signoff/arkpeak) $(FIGURES)
 
+# timed whole run on two cores, outside CI, with the CPU of every bench in doc/cpu.rst:
+# make two-core; deck benches print no CPU, so cpu_table times each of them again
+TWO_CORE_OUT ?= build/two_core
+TWO_CORE_CPUS ?= 0,1
+
+two-core: setup
+	@mkdir -p $(TWO_CORE_OUT)
+	@{ git rev-parse HEAD; git status --porcelain --untracked-files=no; } > $(TWO_CORE_OUT)/commit.txt
+	/usr/bin/time -f "wall_s = %e\ncpu_s = %U %S" -o $(TWO_CORE_OUT)/arkpeak.time \
+	  taskset -c $(TWO_CORE_CPUS) $(SIGNOFF) run $(CONFIG) -j 2 --out $(TWO_CORE_OUT)/arkpeak \
+	  > $(TWO_CORE_OUT)/arkpeak.log 2>&1 || true
+	@tail -n 1 $(TWO_CORE_OUT)/arkpeak.log; cat $(TWO_CORE_OUT)/arkpeak.time
+
+# the datasheet's table of rows from a finished whole run: make results RUN=build/two_core/arkpeak LABEL="..."
+RESULT_FIGURES := flow.area_um2 flow.cell_count flow.power_mw supply.ripple_mvpp supply.ripple_stiff_mvpp \
+  model.noise_sigma_mv model.rj_sigma_ps
+
+results: setup
+	$(PYTHON) benches/results_table.py $(RUN) --label "$(LABEL)" --figures $(FIGURES) $(RESULT_FIGURES)
+
 clean:
 	rm -rf build
+
+# the logic through the stock OpenROAD flow on asap7, outside signoff (build/flow)
+flow:
+	$(PYTHON) flow/flow.py
+
+# flow/routed_delays.json from the last make flow
+routed-delays:
+	$(PYTHON) flow/delays.py build/flow

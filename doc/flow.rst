@@ -1,0 +1,357 @@
+Logic flow
+==========
+
+The logic (``rtl/``, top ``arkpeak_logic``) is taken from RTL to a routed layout by the stock
+OpenROAD flow (ORFS) of the asap7 platform, without changes to the flow's own scripts.
+``flow/flow.py`` runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish`` in a
+work folder outside the source tree, then times the routed design with one library corner
+loaded at a time and prints the figures of the ``flow`` bench. Under ``signoff`` the work
+folder is the bench's ``$SIGNOFF_DIR``, and ``make flow`` uses ``build/flow``.
+
+Synthesis reads the SystemVerilog with Yosys' built-in ``read_slang``
+(``SYNTH_HDL_FRONTEND = slang``) in the file order of the ``lint`` and ``synth-check``
+targets, so no sv2v step is needed. Every cell is from the asap7 RVT library (the
+platform's default), with NLDM timing.
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - value
+     - reason
+   * - ``CORNER``
+     - ``WC``
+     - synthesis maps on the slow library, since the platform's default is the fast one
+   * - ``CORNERS``
+     - ``slow fast``
+     - placement, tree and routing repair both corners at once
+   * - ``SLOW_LIB_FILES``, ``FAST_LIB_FILES``
+     - ``$(WC_NLDM_LIB_FILES)``, ``$(BC_NLDM_LIB_FILES)``
+     - the platform's SS and FF lists
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40 %, 0.60
+     - see Run time
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 30 ps, 15 ps
+     - repair aims past zero, because the final timing uses extracted parasitics
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - timing repair waits for the port budgets of the built tree (below)
+   * - ``OR_SEED``
+     - 7
+     - fixed seed of the detailed router
+   * - ``NUM_CORES``
+     - 2
+     - CI runs the benches side by side
+
+Constraints
+-----------
+
+``flow/arkpeak.sdc`` is in ps and fF, the units of the asap7 libraries.
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - clock
+     - port
+     - period
+     - uncertainty (setup, hold)
+     - input transition
+   * - ``clk2g``
+     - ``clk2g_i``
+     - 500 ps
+     - 10 ps, 5 ps
+     - 20 ps
+   * - ``cfg_clk``
+     - ``cfg_clk_i``
+     - 10000 ps
+     - 50 ps, 10 ps
+     - 40 ps
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - ports
+     - clock
+     - delay (max, min)
+     - reference
+   * - ``d8_o``, ``word_clk_o``
+     - ``clk2g``
+     - output 50 ps, -15 ps
+     - edge at ``clk2g_i``
+   * - ``word_i``
+     - ``clk2g``
+     - input 1000 ps, 0 ps, setup three cycles later
+     - mean clock arrival at the registers
+   * - ``rst_ni``, ``cfg_valid_i``, ``cfg_write_i``, ``cfg_addr_i``, ``cfg_wdata_i``
+     - ``cfg_clk``
+     - input 2000 ps, 0 ps
+     - mean clock arrival at the registers
+   * - ``cfg_rdata_o``, ``bias_en_o``, ``div_rst_o``, ``dcc_code_o``, ``dcc_chop_o``,
+       ``dcc_strobe_o``, ``tap_pre_o``, ``tap_main_o``, ``tap_post_o``, ``ready_o``,
+       ``train_req_o``
+     - ``cfg_clk``
+     - output 2000 ps, 0 ps
+     - mean clock arrival at the registers
+   * - ``dcc_out_i``, ``train_ack_i``
+     - none
+     - max delay 500 ps to the first synchroniser flop
+     - datapath only
+   * - ``fom_i``
+     - none
+     - max delay 10000 ps
+     - datapath only
+
+Every input is driven by a ``BUFx2_ASAP7_75t_R`` and every output carries 3 fF.
+
+The ``d8`` outputs must land 15 to 450 ps after the ``clk2`` rising edge at the divider output,
+which drives ``clk2g_i`` (CMOS path, d8 arrival window). The output delays of 50 ps (max) and
+-15 ps (min) against a 500 ps period give that window, with setup and hold both checked. With
+the clock uncertainty the checked window narrows to 20 to 440 ps. The budget counts from the
+port, so the insertion delay of the ``clk2g`` tree counts in full. ``word_clk_o`` goes to the
+core as its word clock and is held to the same window, so the core sees its launch edge at a
+known time.
+
+The core launches ``word_i`` on ``word_clk_o`` rising (phase 0) and the word is taken in
+phase 2, three ``clk2g`` cycles later (Logic, Ports). The setup check is moved three cycles
+on and the hold check to the capture before it, because the core's next launch comes one
+cycle after the capture. The 1000 ps input delay leaves 500 ps for the path inside the logic.
+
+``dcc_out_i`` and ``train_ack_i`` are asynchronous and go straight into two-flop
+synchronisers. ``fom_i`` is held by the partner from before its ``train_ack`` toggle until
+the next request and is taken only after the toggle has passed the synchroniser, so one
+``cfg_clk`` period bounds it. These inputs carry a max delay with ``-ignore_clock_latency``,
+and their hold checks are false paths.
+
+The two clocks are unrelated. The crossings are the req/ack handshake with its
+``data_select`` bundle, the ack back to ``cfg_clk`` and the release of the ``clk2g`` reset
+from ``div_rst``. Every path between the clocks, in either direction, carries a datapath
+bound of 500 ps (one ``clk2g`` period) and no hold check. The bundle must settle before
+``req`` has passed the two ``clk2g`` synchroniser flops, which takes at least one period.
+``rst_ni`` to the ``clk2g`` reset synchroniser is a false path, since its two flops release
+the reset on ``clk2g``.
+
+Corners and derate
+------------------
+
+The flow repairs and the bench times the platform's libraries below. A corner's slack comes
+from an OpenSTA session of its own (``flow/sta.tcl``) that loads only that corner's
+libraries, the routed ``6_final.odb``, the flow's ``6_final.sdc`` and the ``6_final.spef``
+that OpenRCX extracted, with the clocks propagated. asap7 has one set of extraction rules,
+so every corner uses the same parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench corner
+     - library
+     - supply
+     - temperature
+     - lane corner beside it
+   * - slow
+     - SS
+     - 0.63 V
+     - 100 C
+     - ss, 0.665 V, 105 C
+   * - fast
+     - FF
+     - 0.77 V
+     - 0 C
+     - ff, 0.735 V, 0 C
+   * - typical
+     - TT
+     - 0.70 V
+     - 25 C
+     - tt, 0.70 V, 25 C
+
+The slow library sits 35 mV below the lane's ss supply and the fast one 35 mV above its ff
+supply, so both are a little harsher than the locked corners on their own side.
+
+A derate of 5 % is set in the SDC (``set_timing_derate -early 0.95`` and ``-late 1.05``), on
+cell and net delays of clock and data paths alike. Every step of the flow reads it, and so
+does the one-corner timing, which takes it from ``6_final.sdc``. ``derate_pct`` is the
+smallest of those margins as written in that file.
+
+Port budgets and the clock tree
+-------------------------------
+
+The cfg bus comes from the retimer's registers and the core word from the core's, each on its
+own tree of the same clock. Their budgets therefore count from the mean clock arrival at the
+logic's registers, as set by ``at_mean_arrival`` of the sign-off tool's SDC helper, which adds a
+``-reference_pin`` once the tree is built and a plain ``-clock`` before. The flow is told to
+skip its own repair after the tree (``SKIP_CTS_REPAIR_TIMING``), and ``flow/post_cts.tcl``
+reads the SDC again with the tree built, then runs the flow's ``repair_timing_helper`` and
+detailed placement.
+
+The first attempt counted every budget from the clock port. The 0 ps minimum input delay
+then met a ``cfg_clk`` tree of about 130 ps, and the repair after the tree found 271 hold
+violations, worst -146 ps. It stopped on ``ODB-1200`` while inserting a hold buffer in front
+of an asynchronous set pin, so the flow never reached routing. Counted from the tree, the
+repair of the run below starts from 126 endpoints at -24 ps (with the 15 ps hold margin) and
+closes them with 69 buffers.
+
+Results
+-------
+
+The figures below come from ``make flow`` (work folder ``build/flow``) at commit 884f7a1, whose
+RTL is that of 20f8963, as a routed layout timed with SPEF parasitics. Every row of the
+specification for the flow holds. Two earlier runs of the same settings, one by ``make flow``
+and one by ``signoff sim signoff/arkpeak.toml flow``, printed the same figures apart from
+``cpu_s``, since the flow runs with a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - ``setup_slack_slow_ns``
+     - 0.0362
+     - at least 0
+   * - ``hold_slack_slow_ns``
+     - 0.0337
+     - at least 0
+   * - ``setup_slack_fast_ns``
+     - 0.2739
+     - at least 0
+   * - ``hold_slack_fast_ns``
+     - 0.0133
+     - at least 0
+   * - ``route_violations``
+     - 0
+     - at most 0
+   * - ``derate_pct``
+     - 5.00
+     - at least 5
+   * - ``clock_period_ns``
+     - 0.5000
+     - at most 0.5
+   * - ``area_um2``
+     - 472
+     -
+   * - ``cell_count``
+     - 3751
+     -
+   * - ``power_mw`` (typical)
+     - 1.766
+     -
+   * - ``cpu_s``
+     - 1194
+     -
+
+The worst setup path at the slow corner runs from the serialiser's word phase (``phase_q``)
+through the ``load`` decode and the next-word select into the ``shift_q`` register. The
+detailed router needed five iterations (838, 92, 50, 1 and 0 violations). Of the 3751 cells,
+422 are flops and 423 are tie cells. The asap7 flop with an asynchronous reset
+(``DFFASRHQNx1``) has both a set and a reset pin, and the flow ties the unused one of each flop
+through a cell of its own.
+
+Run time
+--------
+
+The run above took 12 min 9 s of wall time and 1194 CPU seconds on two cores, with other jobs
+on the machine, and the two earlier runs took 10 min 20 s (1013 CPU seconds) and 11 min 33 s
+(1138). That is above the aim of about 8 minutes. The detailed router takes about 60 % of it (7
+min 24 s and 834 CPU seconds in the run above), most of it in its first two iterations, because
+about 800 violations are left after the first. Trial runs of the flow before its final settings
+(not kept) placed the die at 30 % utilisation with a density of 0.45 and at 50 % with 0.65.
+Against 9.5 CPU minutes of ``detailed_route`` at 40 % and 0.60, these took 8.7 and 12.8
+minutes, and the first lost 22 ps of setup slack at the slow corner, so 40 % and 0.60 were
+kept.
+
+d8 arrival
+----------
+
+``flow/routed_delays.json`` holds the arrival of every ``d8_o`` bit after the ``clk2g_i``
+edge at each corner, latest and earliest, with the 5 % derate, and the mean late clock
+latency to the eight ``d8`` flops. It was written by ``make routed-delays`` from the run above,
+and the lane bench reads it. The typical corner uses the platform's TT library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - earliest ``d8``
+     - latest ``d8``
+     - clock latency
+   * - slow
+     - 216.1 ps
+     - 276.6 ps
+     - 123.2 ps
+   * - fast
+     - 111.2 ps
+     - 135.9 ps
+     - 66.9 ps
+   * - typical
+     - 149.5 ps
+     - 186.4 ps
+     - 87.4 ps
+
+Every bit lands inside the constrained window of 15 to 450 ps, with 96 ps to spare on the
+early side at the fast corner and 173 ps on the late side at the slow corner. Against the
+window that the CMOS path takes (3 to 471 ps, schematic) the margins are 108 ps and 194 ps.
+
+Bench and files
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``flow/config.mk``
+     - ORFS design configuration
+   * - ``flow/arkpeak.sdc``
+     - constraints
+   * - ``flow/post_cts.tcl``
+     - timing repair after the tree, with the budgets read again
+   * - ``flow/sta.tcl``
+     - one-corner timing of the routed design
+   * - ``flow/flow.py``
+     - the ``flow`` bench: runs the flow and the timing, prints the figures
+   * - ``flow/flow_report.py``
+     - readers of the timing reports, the router's DRC report and the SDC
+   * - ``flow/delays.py``
+     - writes ``flow/routed_delays.json`` from a finished run
+   * - ``flow/routed_delays.json``
+     - generated: ``d8`` arrivals and clock latency at each corner, read by the lane
+
+::
+
+    make flow                       # build/flow
+    make routed-delays              # flow/routed_delays.json from build/flow
+    python3 flow/flow.py --work DIR --reuse   # time a finished run again
+
+The bench fails on a flow that stops, on a missing report or section, on a line it cannot
+read, on a DRC report whose count differs from the router's last logged count, and on any
+endpoint that ``check_setup`` finds unconstrained other than the first flop of a
+synchroniser. Each run records its commit and any changed RTL or flow file in
+``commit.txt`` of the work folder, which ``flow/delays.py`` copies into the JSON file. The figures are ``setup_slack_slow_ns``, ``hold_slack_slow_ns``,
+``setup_slack_fast_ns``, ``hold_slack_fast_ns`` (worst of setup, recovery and max delay, or
+of hold and removal), ``route_violations`` (entries in the detailed router's final DRC
+report), ``derate_pct``, ``clock_period_ns`` (``clk2g``), ``area_um2`` (standard cells,
+``report_design_area``), ``cell_count`` (without fill and tap cells), ``power_mw`` and
+``cpu_s``. Power is taken at the typical corner with an input activity of 0.5 transitions a
+clock period, propagated through the logic by OpenSTA, and both clocks running.
+
+The planted fault ``tests/faults/flow_route_left_open.patch`` sets
+``DETAILED_ROUTE_END_ITERATION = 1``, which ends the detailed router after iterations 0 and 1.
+The flow still finishes, with the violations of those iterations left in the layout. It was
+checked on a copy of commit 94f3d1b (the RTL before 20f8963) with the flow files added and
+the patch applied, by ``signoff sim signoff/arkpeak.toml flow``. The router logged 827 and
+then 65 violations, the bench printed ``route_violations = 65`` and row
+``flow_route_violations`` was missed, while the other flow rows held. That run took 8 min 48 s
+of wall time and 856 CPU seconds. Timed again by the final ``flow/flow.py --reuse``, the same
+folder gave 65 as well.
+
+Not covered
+-----------
+
+The only layout check is the detailed router's own DRC. The platform's KLayout DRC deck is
+not run, and there is no LVS, because the flow's ``make lvs`` fails as installed. The flow's
+antenna check after routing (``drt_antennas.log``) was empty in the run above, but the bench
+does not read it. No IR drop is signed off, the 5 C above the slow library's 100 C are not
+covered, and only RVT cells are used.

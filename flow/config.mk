@@ -1,0 +1,39 @@
+# ORFS design configuration of arkpeak_logic on asap7
+
+export FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+export PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
+
+export PLATFORM = asap7
+export DESIGN_NAME = arkpeak_logic
+export DESIGN_NICKNAME = arkpeak
+
+# package first, as the lint and synth-check targets read it
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/arkpeak_pkg.sv \
+  $(filter-out $(PROJECT_ROOT)/rtl/arkpeak_pkg.sv,$(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/arkpeak.sdc
+
+# synthesis maps on the slow library, the later steps time both corners
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# repair margins in ps
+export SETUP_SLACK_MARGIN = 30
+export HOLD_SLACK_MARGIN = 15
+
+export OR_SEED = 7
+export NUM_CORES = 2
+
+# Port budgets follow the clock tree, so timing repair waits until the SDC has been read again
+# with the tree built (post_cts.tcl). SDC_FILE is no longer set at that step.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export ARKPEAK_SDC := $(FLOW_DIR)/arkpeak.sdc
