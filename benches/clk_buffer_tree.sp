@@ -18,9 +18,13 @@ Rckp ckp_s ckp 50
 Rckn ckn_s ckn 50
 
 * one supply for each clock block, one for the loads
-Vrx vdd_rx 0 {vdd}
-Vbuf vdd_buf 0 {vdd}
-Vld vdd_ld 0 {vdd}
+* They rise from 0 V in 100 ps. At ss, 0 C, 0.665 V with resistors 15 % low ngspice finds no
+* operating point for the powered deck once the averages below are held by .ic, while the
+* unpowered deck solves by gmin stepping. The clock blocks hold no loop and settle well
+* before the window opens at 1.5 ns.
+Vrx vdd_rx 0 pwl(0 0 100p {vdd})
+Vbuf vdd_buf 0 pwl(0 0 100p {vdd})
+Vld vdd_ld 0 pwl(0 0 100p {vdd})
 
 * code 32 (dcc5 high)
 Xrx ckp ckn 0 0 0 0 0 vdd_rx clk8 clk8b vdd_rx 0 clk_rx
@@ -43,7 +47,11 @@ Rhi vdd_ld hi 1k
 Rlo lo 0 1k
 
 * mux tails from the replica bias
-Xbias hi vbn vbn_dac vdd_ld 0 bias
+* The bias keeps a steady supply of its own because its loops take some 30 ns to settle from a
+* ramp. Its operating point stands for the state after the bring-up wait.
+Vbias vdd_bias 0 {vdd}
+Rbias_en vdd_bias bias_en 1k
+Xbias bias_en vbn vbn_dac vdd_bias 0 bias
 Cw_vbn vbn 0 {wire_c}
 Cw_vbn_dac vbn_dac 0 {wire_c}
 

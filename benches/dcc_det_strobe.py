@@ -84,6 +84,22 @@ def spread_bound(brackets):
     return max(high for _, high in brackets) - min(low for low, _ in brackets)
 
 
+def next_duties(brackets):
+    """Pin duties for the next run: the middles of the two brackets that set the spread bound.
+
+    These are the bracket with the lowest lower end and the one with the highest upper end.
+    The middle of the whole span would not do. Once two phases decide apart there, their
+    brackets meet at that duty and the span keeps the same middle, so every later run would
+    repeat it.
+    """
+    lowest = min(brackets, key=lambda bracket: (bracket[0], bracket[1]))
+    highest = max(brackets, key=lambda bracket: (bracket[1], bracket[0]))
+    duties = [0.5 * (lowest[0] + lowest[1])]
+    if highest != lowest:
+        duties.append(0.5 * (highest[0] + highest[1]))
+    return duties
+
+
 def measure(corner_name, folder):
     cfg = dcc_runs.setup(corner_name, dcc_runs.DETECTOR_CELLS)
     if cfg["dir"] is not None:
@@ -121,10 +137,9 @@ def measure(corner_name, folder):
     for _ in range(BISECTIONS):
         cases = []
         for chop in (0, 1):
-            brackets = phase_brackets(tested[chop])
-            middle = 0.5 * (min(low for low, _ in brackets) + max(high for _, high in brackets))
             # the driver moves the duty a little between the source and the pins
-            cases.append((chop, middle + lag[chop], offsets[chop]))
+            for duty in next_duties(phase_brackets(tested[chop])):
+                cases.append((chop, duty + lag[chop], offsets[chop]))
         results, used, current = run_cases(cfg, folder, netlist, cases, vcm)
         cpu += used
         for (chop, duty, _), result in zip(cases, results):

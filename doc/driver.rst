@@ -43,6 +43,17 @@ Pairs of 7.6 fins a unit left the main tail at 0.080 V at ss with the real predr
 next size that a quarter-unit replica can copy exactly is 12 fins a unit, and it gives the
 main predriver 1.6 times the gate load (its bandwidth goes from 27.9 to 17.6 GHz at tt).
 
+The tail dips while the gates cross. Both gates are then half the swing under the high level
+(about 0.45 V at ss, 0 C, 0.665 V), and the pair cannot carry the whole tail current near
+0.1 V, so the DAC cells leave saturation through the crossing. At code 63 the lowest main tail
+during the edges is 0.094 V at tt, 0.088 V at ss and 0.069 V at ss, 0 C, 0.665 V with passives
+at -15 % (``predriver`` bench, ``tail_min_v``, schematic), under the 0.1 V budget. In a scratch
+copy of that bench's main case (schematic), a 1 pF capacitor on the main tail lifts it to
+0.124 V at tt and 0.109 V at ss but only to 0.077 V at the cold slow crossing, and of the
+changes tried only a 16-fin unit with 3 pF holds there, at a predriver bandwidth under 12 GHz.
+No tail capacitor is fitted. The trials and their costs are in the design note "Main driver
+tail under 0.1 V during the edges at code 63".
+
 Tap DAC
 -------
 

@@ -15,10 +15,141 @@ fully on. The cold slow corner needs the most gate-source voltage for that curre
 is lower at 0 C than at 105 C (0.073 against 0.088 V at 0.665 V with the locked passives),
 which is temperature inversion in the pair. Resistors 15 % low then raise the tail current from
 9.6 to 12.3 mA through the replica bias, which keeps the swing but lowers the tail between
-edges from 0.146 to 0.108 V and its lowest point by a further 4 mV. The small last step
-suggests that the DAC cells are already near triode and give up current.
+edges from 0.146 to 0.108 V and its lowest point by a further 4 mV.
 
-This is not mended yet. Whether the dip costs tail current, and so eye, is not measured by the
-predriver bench, and the lane has not been run at a crossed corner. The driver's pair and the
-DAC cells set the figure, so the choices are a wider main pair (more gate load on the resized
-predriver) or DAC cells with a lower saturation voltage.
+The DAC does not hold its current through the dip. At ss, 0 C, 0.665 V with passives at -15 %
+the pair's current falls from 12.3 to 8.4 mA at the lowest point, because the cells leave
+saturation. With the gates at their crossing level of about 0.45 V, the pair cannot carry
+12 mA at any tail voltage near 0.1 V. DAC cells of 24 fins a unit instead of 16 (with a 6-fin
+replica cell) keep more of the current there and so pull the tail lower, to 0.067 V, while
+the settled current rises from 12.3 to 12.5 mA. The dip is set by the pair and the crossing
+level, not by the DAC's saturation voltage.
+
+Attempts
+--------
+
+Every attempt below is a scratch copy of the ``predriver`` bench's ``main_hi`` case (mux,
+predriver and fai of size 5 into the driver, main DAC at code 63, the bias block, pad and far
+end, the same sources and edges), started at 80 ns instead of 150 ns, with the circuits of
+commit 94f3d1b, schematic with 1x wire. The copy reproduces the bench: 0.093, 0.088 and
+0.069 V at tt, ss and ss, 0 C, 0.665 V with passives at -15 % (``x`` below), against 0.094,
+0.088 and 0.069 V from the bench. Each run took 17 to 32 CPU seconds. The pad edge is the 20 to 80 % time of the pad difference on the falling
+data edge, and the common-mode bump is the largest rise of the pads' mean during the edges.
+
+.. list-table:: Main tail at code 63 (scratch copy of the ``predriver`` bench, ``main_hi``, schematic)
+   :header-rows: 1
+
+   * - change
+     - corner
+     - between edges (V)
+     - lowest (V)
+     - pad edge (ps)
+     - common-mode bump (mV)
+   * - none
+     - tt
+     - 0.177
+     - 0.093
+     - 14.7
+     - 33
+   * - none
+     - ss
+     - 0.145
+     - 0.088
+     - 17.1
+     - 27
+   * - none
+     - x
+     - 0.108
+     - 0.069
+     - 14.6
+     - 31
+   * - 1 pF on the main tail
+     - tt
+     - 0.177
+     - 0.124
+     - 15.0
+     - 55
+   * - 1 pF on the main tail
+     - ss
+     - 0.145
+     - 0.109
+     - 17.3
+     - 41
+   * - 1 pF on the main tail
+     - ff
+     - 0.204
+     - 0.137
+     - 13.1
+     - 60
+   * - 1 pF on the main tail
+     - x
+     - 0.108
+     - 0.077
+     - 14.4
+     - 38
+   * - 3 pF on the main tail
+     - tt
+     - 0.177
+     - 0.148
+     - 16.6
+     - 63
+   * - 3 pF on the main tail
+     - ss
+     - 0.145
+     - 0.126
+     - 18.5
+     - 47
+   * - 3 pF on the main tail
+     - x
+     - 0.108
+     - 0.089
+     - 14.9
+     - 44
+   * - 6 pF on the main tail
+     - x
+     - 0.108
+     - 0.095
+     - 15.3
+     - 46
+   * - 24 fins a DAC unit cell
+     - x
+     - 0.105
+     - 0.067
+     - 14.5
+     - 30
+   * - 16 fins a unit
+     - x
+     - 0.148
+     - 0.087
+     - 15.2
+     - 34
+   * - 16 fins a unit and 3 pF
+     - x
+     - 0.148
+     - 0.118
+     - 16.4
+     - 58
+
+1. A capacitor on the main tail holds the common source through the crossing, so the DAC stays
+   in saturation and the pair briefly carries less. It costs no DC current, but the pads'
+   common mode jumps by up to 63 mV and the edge slows. With 1 pF the figure holds at tt, ss
+   and ff (0.124, 0.109 and 0.137 V) for 2 % on the edge, but at ``x`` it reaches only
+   0.077 V, and 6 pF still leaves 0.095 V there.
+2. A pair of 16 fins a unit (1008 fins for main, the next size that the quarter-unit replica
+   copies exactly, with a 4-fin copy in the replica) lowers the gate-source voltage and lifts
+   the settled tail at ``x`` from 0.108 to 0.148 V, for 3 % more tail current (12.7 against
+   12.3 mA). The lowest point moves only from 0.069 to 0.087 V, because at the crossing the
+   cells leave saturation either way. The pair's gate capacitance grows 1.33 times, and the
+   ac bandwidth of the main case falls from 13.6 to 10.2 GHz at tt and ss (same copy,
+   ac of the gate difference over the mux output), under the 12 GHz of ``predriver_bandwidth``.
+3. Both together reach 0.118 V at ``x``, the only change tried that holds the budget there,
+   with the bandwidth loss of attempt 2 and an edge 12 % slower than without either change.
+
+The driver, the DAC and the bias are unchanged. The crossing level is set by the predriver's
+high level and swing, which the ``predriver_swing`` row (at least 0.33 V a side) and the
+resized predriver fix. A mend at ``x`` needs either a higher crossing level from the predriver
+or a larger main pair with a predriver resized for it. The 1 pF tail capacitor is the cheapest
+step for the locked corners, but it was not run in the lane, so its effect on the eye and on
+``lane_driver_tail`` is not known. The lane's own miss at ``x`` (0.085 V at its trained
+codes, ``crossed_lane_driver_tail``) comes from the same crossing, and the lane was not rerun
+for any of these attempts.
