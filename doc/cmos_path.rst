@@ -115,7 +115,36 @@ both chains can capture on the same edge.
 Each output and its complement come from two equal chains, one on ``d2`` and one on its
 inverse, so ``x`` and ``xb`` switch together. A two-stage buffer after each output latch
 moves the output edge towards the middle of the half period in which the mux does not look
-at it (design note "Retimer outputs moved right after the select window").
+at it (design note "Retimer outputs moved right after the select window"). The next latch in
+each chain takes the latch inverter, not the buffer.
+
+Each output drives one data device of its tap's ``mux2_cml``, 26 fins of ``nmos_lvt`` gate a
+size unit. The drive stage carries about 1 fin for every 8 fins of that load. The first
+stage sets the delay, and its size was chosen so that the three taps cross at nearly the
+same time and the worst margin over the corners (settling at ss, hold at ff) is as large as
+possible (design note "Retimer outputs late into the real mux load").
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap
+     - load (fins)
+     - first stage (fins)
+     - drive stage (fins)
+   * - pre
+     - 52
+     - 2
+     - 6
+   * - main
+     - 130
+     - 4
+     - 16
+   * - post
+     - 78
+     - 2
+     - 10
+
+Both stages are inverters with equal NMOS and PMOS fin counts.
 
 Clock edges
 -----------
@@ -170,14 +199,13 @@ captures each stage and the one that holds each tap output are listed below.
 Timing
 ------
 
-The figures below come from the ``cmos_path`` bench (schematic) at each corner, with the data
-flops clocked straight from ``clk2``. They were made before the divider's reset was retimed
-onto ``ck``, and the bench has not been rerun since. The retiming moves only the first
-``clk2`` edge after reset; the lane bench, run at every corner with the retimed divider,
-compares every bit correctly. Setup is the least time from the last change of a
-latch input to its closing edge, and hold the least time from that edge to the next change,
-over 256 compared bits. The hold of a latch that follows another latch of the opposite phase
-is the clock-to-output delay of the first one, as in any flip-flop.
+The figures below come from the ``cmos_path`` bench (schematic) at each corner, run through
+``benches/design.toml`` with 64 compared bits and the data flops clocked straight from
+``clk2`` (runs ``run2_tt``, ``run2_ss`` and ``run2_ff``). Every tap output carries the data
+device of its own tap. Setup is the least time from the last change of a latch input to its
+closing edge, and hold the least time from that edge to the next change. The hold of a latch
+that follows another latch of the opposite phase is the clock-to-output delay of the first
+one, as in any flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -193,32 +221,53 @@ is the clock-to-output delay of the first one, as in any flip-flop.
    * - mux_8to4 delay
      - 489 / 6
      - 485 / 8
-     - 491 / 4
+     - 492 / 4
    * - mux_4to2 capture (``d4``)
-     - 89 / 153
-     - 79 / 161
+     - 90 / 154
+     - 79 / 162
      - 96 / 149
    * - mux_4to2 delay
-     - 201 / 43
-     - 184 / 57
-     - 210 / 35
+     - 201 / 44
+     - 185 / 57
+     - 210 / 36
    * - tap_retimer capture (``d2``)
-     - 92 / 32
-     - 81 / 41
-     - 98 / 26
+     - 90 / 33
+     - 79 / 44
+     - 97 / 27
    * - tap_retimer chain, worst latch
-     - 115 / 8
-     - 112 / 10
-     - 117 / 6
-   * - tap outputs against the select window
-     - 37 / 19
-     - 28 / 25
-     - 41 / 15
+     - 114 / 8
+     - 110 / 10
+     - 116 / 6
 
-For the tap outputs, setup is the time from the pair reaching 90 % of its differential swing
-to the opening of its select window, and hold the time from the close of the window to the
-next zero crossing of the pair. The windows are taken from ``ck`` at the retimer, so the
-figures assume that ``ck_mux`` and ``ck_ret`` cross together.
+The tap outputs are timed against the select windows of the mux. Settling is the time from
+the pair reaching 90 % of its differential swing to the opening of its select window, and
+hold the time from the close of the window to the next zero crossing of the pair. Each
+figure is the worst of the even and odd pair of the tap, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap (settling / hold, ps)
+     - tt
+     - ss
+     - ff
+   * - pre
+     - 31.1 / 22.7
+     - 21.8 / 29.5
+     - 35.9 / 18.7
+   * - main
+     - 29.5 / 24.7
+     - 19.9 / 32.0
+     - 34.6 / 20.5
+   * - post
+     - 29.9 / 24.2
+     - 20.4 / 31.5
+     - 34.9 / 20.1
+
+Settling and hold add up to 51 to 55 ps. The rest of the 62.5 ps off half period is the
+edge itself, from the zero crossing to 90 %. The windows are taken from ``ck`` at the
+retimer, so the figures assume that ``ck_mux`` and ``ck_ret`` cross together. A skew
+between the two takes from the settling on one side and from the hold on the other.
 
 d8 arrival window
 -----------------
@@ -256,6 +305,10 @@ a run.
      - 471 ps / 486 ps
      - 5
 
+The sweep was repeated at tt with the resized retimer output buffers (run ``window_tt``, 32
+bits a run, six runs). The earliest arrival passed at 3.8 ps and failed at -9.8 ps, and the
+latest passed at 481.1 ps and failed at 499.7 ps, which agrees with the tt row.
+
 Over the three corners ``d8`` must therefore arrive between 3 ps and 471 ps after the
 ``clk2`` rising edge, and the logic flow should keep some margin inside that (for example
 15 ps to 450 ps). With the flops clocked straight from ``clk2`` the arrival is 11 to 15 ps at
@@ -269,7 +322,8 @@ divider output, so the insertion delay of the ``clk2g`` tree counts in full.
 Supply current
 --------------
 
-Average current over the compared bits in the ``cmos_path`` bench (schematic):
+Average current over the compared bits in the ``cmos_path`` bench (schematic, runs
+``run2_tt``, ``run2_ss`` and ``run2_ff``):
 
 .. list-table::
    :header-rows: 1
@@ -280,24 +334,29 @@ Average current over the compared bits in the ``cmos_path`` bench (schematic):
      - ff
      - budget at tt
    * - divider
-     - 0.039 mA
-     - 0.035 mA
-     - 0.047 mA
+     - 0.054 mA
+     - 0.048 mA
+     - 0.064 mA
      - 0.7 mA
    * - mux_8to4 and mux_4to2
-     - 0.013 mA
+     - 0.011 mA
+     - 0.010 mA
      - 0.012 mA
-     - 0.015 mA
      - 0.8 mA
    * - tap_retimer
-     - 0.051 mA
-     - 0.046 mA
-     - 0.059 mA
+     - 0.131 mA
+     - 0.113 mA
+     - 0.161 mA
      - 0.7 mA
+
+The retimer current is set mostly by its outputs. At tt it drew 0.051 mA into the 8-fin
+stand-in loads, 0.104 mA into the real loads through the first 2-fin drive stages, and
+0.131 mA with the resized buffers. That is 0.092 mW, or 5.7 fJ a bit at 16 Gb/s.
 
 The clock inputs are loads on ``clk_buffer`` and are not included. ``ck`` and ``ckb`` of
 ``tap_retimer`` each carry 54 fins of gate, of the divider 14 fins, and ``clk2`` and ``clk2b``
-each carry 32 fins in ``mux_8to4``.
+each carry 32 fins in ``mux_8to4``. The output buffers hang off the latch inverters and
+add nothing to the clock load.
 
 Bench
 -----
@@ -306,8 +365,9 @@ Bench
 place the 8 GHz clock comes from two complementary 50 ohm PULSE sources with 20 ps edges,
 each through two inverters of the bench. This stand-in delays ``ck`` by 12 ps at tt (15 ps
 at ss, 10 ps at ff). Eight bench flops (``data_flop``, a transistor master-slave flop) retime
-PRBS7 PWL bits onto ``clk2``. Every tap output is loaded by 8 fins of ``nmos_lvt`` gate as a
-stand-in for the ``mux2_cml`` inputs, and every net between blocks carries ``wire_c``.
+PRBS7 PWL bits onto ``clk2``. Every tap output is loaded by one ``nmos_lvt`` device of the size
+of its tap's ``mux2_cml`` data device (130 fins for main, 78 for post and 52 for pre), with
+source and drain grounded, and every net between blocks carries ``wire_c``.
 
 The bench sends 40 lead-in bits, compares the next 256 bits on all six tap streams at both
 ends and the middle of every select window, and prints the mismatches and the bits compared.
