@@ -120,9 +120,12 @@ def write_deck(corner, bits, delay_ohms, flop_delay, path, tstop):
     lines = ["* CMOS path: data flops, divider, mux_8to4, mux_4to2, tap_retimer"]
     lines += corner["header"]
     lines += [f".include {ROOT / 'circuits' / 'bench' / 'data_flop.sp'}", ".param wire_c=0.15f", ""]
+    # The supplies rise from 0 V, as bias_startup's do, because at ss and 0 C no operating
+    # point was found with them at vdd from the start.
+    ramp = "PWL(0 0 100p {vdd})"
     lines += ["* supplies, one a block",
-              "Vdiv vdd_div 0 {vdd}", "Vmux vdd_mux 0 {vdd}", "Vret vdd_ret 0 {vdd}",
-              "Vbench vdd_bench 0 {vdd}", ""]
+              f"Vdiv vdd_div 0 {ramp}", f"Vmux vdd_mux 0 {ramp}", f"Vret vdd_ret 0 {ramp}",
+              f"Vbench vdd_bench 0 {ramp}", ""]
     lines += clock_standin(vdd) + [""]
     lines += ["* divider reset, released early",
               f"Vrst rst_src 0 PWL(0 {vdd} {RESET_RELEASE - 10e-12:.4g} {vdd} {RESET_RELEASE + 10e-12:.4g} 0)",

@@ -2,7 +2,9 @@
 """Whole transistor lane at one corner: PRBS7 through pads, package and channel."""
 
 import argparse
+import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -37,6 +39,7 @@ BENCH_PARTS = [
     ROOT / "circuits" / "channel" / "channel.sp",
     ROOT / "circuits" / "bench" / "data_flop.sp",
 ]
+CLOCK_LOAD = ROOT / "circuits" / "bench" / "clock_load.sp"
 
 # bench timing
 RESET_RELEASE = 200e-12
@@ -45,6 +48,23 @@ CLOCK_DELAY = 20e-12
 SETUP_GUARD = 100e-12
 MAX_TAP_UNITS = 63
 
+# routed d8 delays of the logic, from clk2 at the divider output to the d8 pins
+ROUTED_DELAYS = ROOT / "flow" / "routed_delays.json"
+DELAY_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+# The slow corner launches on its latest arrivals, the setup side, and the fast corner on its
+# earliest, the hold side. Typical launches late like slow. Every bit takes the worst of the
+# eight, because eight launch times cost a lane deck about a quarter more time points than one.
+LAUNCH_BOUND = {"typical": "d8_max_ps", "slow": "d8_max_ps", "fast": "d8_min_ps"}
+WORST_OF = {"d8_max_ps": max, "d8_min_ps": min}
+DELAY_STAND_IN = {"typical": "slow"}
+
+# Clock to d8 of the bench flop into the lane's mux_8to4 input, middle of its rise and fall,
+# measured in 64-bit lane decks at each corner. The flop clock is delayed by the launch time
+# less this, so the d8 edge lands on the launch time.
+FLOP_DELAY_PS = {"tt": 12.0, "ss": 14.0, "ff": 10.0}
+ARRIVAL_TOLERANCE = 10e-12
+CLOCK_EDGE = 15e-12
+
 # supply groups of the lane top, each metered by its own 0 V source from the lane node vdd
 SUPPLY_GROUPS = {"clock": "vdd_clk", "cmos": "vdd_cmos", "cml": "vdd_cml", "driver": "vdd_tx"}
 ENERGY_SUM_TOLERANCE = 1e-3  # pJ/bit
@@ -52,6 +72,7 @@ ENERGY_SUM_TOLERANCE = 1e-3  # pJ/bit
 WAVES = ["v(rxp)", "v(rxn)", "i(vsupply)", "v(vdd_board)", "i(vterm)", "v(vterm)", "v(clk2)",
          "v(txp)", "v(txn)", "v(xtx.tail_main)", "v(vdd)"]
 WAVES += [f"i(vsense_{group})" for group in SUPPLY_GROUPS]
+D8_WAVES = [f"v(d8_{index})" for index in range(8)]
 
 
 class LaneError(RuntimeError):
@@ -125,26 +146,168 @@ def rtl_lanes(words):
     return np.array([[(word >> port) & 1 for word in words] for port in range(8)], dtype=np.uint8)
 
 
-def data_sources(lanes, vdd):
+def corner_process(header):
+    """Process of a corner header, from the model file that it includes: tt, ss or ff."""
+    path = Path(header)
+    if not path.is_file():
+        raise LaneError(f"header {path} is missing")
+    found = {match.lower() for match in
+             re.findall(r"7nm_(TT|SS|FF)\.pm", path.read_text(errors="replace"), re.IGNORECASE)}
+    if len(found) != 1:
+        raise LaneError(f"{path} includes no single process model file (found {sorted(found)})")
+    return found.pop()
+
+
+def read_routed_delays(path):
+    """The routed d8 delays file, checked: corners by name, each with eight arrivals a bound."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"routed delays {path} are missing")
+    try:
+        data = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise LaneError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("generated_by"), str) \
+            or not data["generated_by"].strip():
+        raise LaneError(f"{path}: no generated_by text")
+    corners = data.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise LaneError(f"{path}: no corners")
+    checked = {}
+    for name, entry in corners.items():
+        if name not in LAUNCH_BOUND:
+            raise LaneError(f"{path}: unknown corner {name!r}")
+        if not isinstance(entry, dict):
+            raise LaneError(f"{path}: corner {name} is not a table")
+        values = {}
+        for key in ("d8_max_ps", "d8_min_ps"):
+            delays = entry.get(key)
+            if not isinstance(delays, list) or len(delays) != 8 or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool)
+                    and np.isfinite(value) and value > 0 for value in delays):
+                raise LaneError(f"{path}: {name}.{key} is not eight positive numbers")
+            values[key] = [float(value) for value in delays]
+        latency = entry.get("clock_latency_ps")
+        if isinstance(latency, bool) or not isinstance(latency, (int, float)) \
+                or not np.isfinite(latency) or latency < 0:
+            raise LaneError(f"{path}: {name}.clock_latency_ps is not a number of at least 0")
+        if any(low > high for low, high in zip(values["d8_min_ps"], values["d8_max_ps"])):
+            raise LaneError(f"{path}: {name} has a d8_min_ps above its d8_max_ps")
+        values["clock_latency_ps"] = float(latency)
+        checked[name] = values
+    return checked
+
+
+def routed_launch(delays, process):
+    """Routed arrivals in s of the bound that this process launches on, d8_0 first.
+
+    Returns (arrivals, routed corner used, whether it stands in for the process's own)."""
+    if process not in DELAY_CORNERS:
+        raise LaneError(f"no routed corner for process {process!r}")
+    name = DELAY_CORNERS[process]
+    stand_in = False
+    if name not in delays:
+        substitute = DELAY_STAND_IN.get(name)
+        if substitute not in delays:
+            raise LaneError(f"the routed delays have no {name} corner")
+        name, stand_in = substitute, True
+    arrivals = [value * 1e-12 for value in delays[name][LAUNCH_BOUND[name]]]
+    return arrivals, name, stand_in
+
+
+def flop_clock_delays(arrivals, process):
+    """Delay of each flop clock behind clk2 that puts its d8 edge on the routed arrival."""
+    flop = FLOP_DELAY_PS[process] * 1e-12
+    delays = [arrival - flop for arrival in arrivals]
+    if min(delays) <= CLOCK_EDGE or max(delays) >= CLK2_PERIOD:
+        raise LaneError(f"routed arrivals of {min(arrivals) * 1e12:.1f} to "
+                        f"{max(arrivals) * 1e12:.1f} ps leave no flop clock delay inside a clk2 "
+                        f"period after the bench flop's own {flop * 1e12:.1f} ps")
+    return delays
+
+
+def d8_arrivals(t, clk2, d8, vdd, start, stop):
+    """Earliest and latest d8 edge of each lane after the clk2 rising edge before it, in s.
+
+    Edges are vdd/2 crossings either way over start to stop, and a lane without an edge
+    there is an error."""
+    t = measure._time(t)
+    clk2 = measure._trace(clk2, "clk2", t.size)
+    above = clk2 > vdd / 2
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    rising = t[k] + (vdd / 2 - clk2[k]) * (t[k + 1] - t[k]) / (clk2[k + 1] - clk2[k])
+    result = []
+    for index, trace in enumerate(d8):
+        edges = measure._crossings(t, measure._trace(trace, f"d8_{index}", t.size) - vdd / 2)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        before = np.searchsorted(rising, edges) - 1
+        edges, before = edges[before >= 0], before[before >= 0]
+        if edges.size == 0:
+            raise LaneError(f"d8_{index} has no edge after a clk2 edge in the window")
+        delays = edges - rising[before]
+        result.append((float(delays.min()), float(delays.max())))
+    return result
+
+
+def data_sources(lanes, vdd, clock_delays=None):
+    """Bench flops onto d8, clocked from clk2 itself or, given clock delays in s, through a
+    digital delay for each distinct value."""
     lines = []
+    clocks = ["clk2"] * len(lanes)
+    if clock_delays is not None:
+        # The bridge senses clk2 through a 0.5 ps RC. Sensing the divider's edge itself, its
+        # threshold search stopped stiff-supply runs at ff with "Timestep too small" just
+        # after a clk2 rising edge.
+        lines += [
+            "Xclock_load clk2 vdd_logic 0 clock_load",
+            "Rclk2_sense clk2 clk2_sense 1k",
+            "Cclk2_sense clk2_sense 0 0.5f",
+            f".model clock_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+            f"t_rise={CLOCK_EDGE:.3g} t_fall={CLOCK_EDGE:.3g} input_load=0)",
+        ]
+        for number, delay in enumerate(sorted(set(clock_delays))):
+            # The bridge delay takes off the half edge of the clock that it puts out. Its
+            # thresholds sit 0.1 vdd either side of the middle, because a band of 2 mV stopped
+            # a packaged run at ff with "Timestep too small" on a clk2 edge.
+            bridge = delay - CLOCK_EDGE / 2
+            lines += [
+                f".model clock_delay{number} adc_bridge(in_low={0.4 * vdd:.6g} "
+                f"in_high={0.6 * vdd:.6g} rise_delay={bridge:.6g} fall_delay={bridge:.6g})",
+                f"Aclock_delay{number} [clk2_sense] [clk2_event{number}] clock_delay{number}",
+                f"Aclock_edge{number} [clk2_event{number}] [clk2_flop{number}] clock_edge",
+            ]
+            clocks = [f"clk2_flop{number}" if value == delay else clock
+                      for value, clock in zip(clock_delays, clocks)]
+
     for index, levels in enumerate(lanes):
+        delay = 0.0 if clock_delays is None else clock_delays[index]
+
         # change the flop inputs half a clk2 period away from the expected capture edge
-        t0 = DATA_START - CLK2_PERIOD / 2
+        t0 = DATA_START - CLK2_PERIOD / 2 + delay
         pwl = prbs.pwl_text(levels, t0, CLK2_PERIOD, 20e-12, vdd, 0.0)
         lines.append(f"Vd{index} dsrc{index} 0 PWL({pwl})")
         lines.append(f"Rd{index} dsrc{index} dq{index} 200")
-        lines.append(f"Xflop{index} dq{index} clk2 d8_{index} vdd_logic 0 data_flop")
+        lines.append(f"Xflop{index} dq{index} {clocks[index]} d8_{index} vdd_logic 0 data_flop")
         lines.append(f"Cd8_{index} d8_{index} 0 {{wire_c}}")
     return lines
 
 
-def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
-    """The lane deck sending bits, on d8 as prbs.d8_lanes maps them unless lanes are given."""
+def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=None):
+    """The lane deck sending bits, on d8 as prbs.d8_lanes maps them unless lanes are given.
+
+    Without clock delays the bench flops run straight from clk2. With them, in s and d8_0
+    first, each flop clock follows clk2 through a digital delay."""
     vdd = corner["vdd"]
     if lanes is None:
         lanes = prbs.d8_lanes(bits)
     if len(lanes) != 8 or any(len(levels) * 8 != len(bits) for levels in lanes):
         raise LaneError("the d8 lanes do not carry the bits")
+    if clock_delays is not None:
+        clock_delays = [float(delay) for delay in clock_delays]
+        if len(clock_delays) != 8 or not all(CLOCK_EDGE < delay < CLK2_PERIOD
+                                             for delay in clock_delays):
+            raise LaneError(f"flop clock delays {clock_delays} are not eight values inside a "
+                            f"clk2 period")
     n_bits = len(bits)
     tstop = DATA_START + (n_bits + MAX_LATENCY_UI) * UI
     half = UI
@@ -159,14 +322,20 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
     main = code_bits(codes["main"], 6, driver_supply)
     post = code_bits(codes["post"], 5, driver_supply)
 
+    waves = WAVES + (D8_WAVES if clock_delays is not None else [])
     lines = [
         "* Arkpeak lane, PRBS7 at 16 Gb/s",
         f".include {corner['SIGNOFF_HEADER']}",
         f".include {corner['SIGNOFF_NETLIST']}",
     ]
-    lines += [f".include {path}" for path in LEVELS + BENCH_PARTS]
+    parts = BENCH_PARTS + ([CLOCK_LOAD] if clock_delays is not None else [])
+    lines += [f".include {path}" for path in LEVELS + parts]
+    lines.append(".param wire_c=0.15f")
+    if clock_delays is not None:
+        # ngspice cuts trtol from 7 to 1 for the whole deck once it holds an XSPICE bridge,
+        # which cost the lane a quarter more time points and stopped a packaged run at ff
+        lines.append(".option xtrtol=7")
     lines += [
-        ".param wire_c=0.15f",
         "",
         "* supplies",
         "Vsupply vdd_board 0 {vdd}",
@@ -191,7 +360,7 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
         "",
         "* data source",
     ]
-    lines += data_sources(lanes, vdd)
+    lines += data_sources(lanes, vdd, clock_delays)
     lines += [
         "",
         "* lane",
@@ -212,13 +381,13 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None):
         "Cfar_n rxn 0 150f",
         "Vterm vterm 0 {vdd}",
         "",
-        ".save " + " ".join(WAVES),
+        ".save " + " ".join(waves),
         f".tran {MAX_STEP:.3g} {tstop:.4e} 0 {MAX_STEP:.3g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata lane.txt " + " ".join(WAVES),
+        "wrdata lane.txt " + " ".join(waves),
         "rusage all",
         "quit",
         ".endc",
@@ -243,17 +412,23 @@ def check_clock(t, clk2, vdd):
     return edges
 
 
-def read_waves(folder):
-    return measure.read_wrdata(Path(folder) / "lane.txt", required=WAVES)
+def read_waves(folder, required=WAVES):
+    return measure.read_wrdata(Path(folder) / "lane.txt", required=required)
 
 
-def far_end(waves, bits):
+def far_end(waves, bits, lead_in=LEAD_IN_BITS, compared=COMPARED_BITS):
     """Far-end difference of a finished run, aligned to the sent bits."""
     vdiff = waves["v(rxp)"] - waves["v(rxn)"]
     alignment = measure.align_bits(waves["time"], vdiff, np.asarray(bits), UI, t0=DATA_START,
-                                   first_bit=LEAD_IN_BITS, n_bits=COMPARED_BITS,
+                                   first_bit=lead_in, n_bits=compared,
                                    max_latency_ui=MAX_LATENCY_UI)
     return vdiff, alignment
+
+
+def ripple_mvpp(t, v, start, stop):
+    """Peak-to-peak of a trace over start to stop, in mV."""
+    low, high = measure.window_extremes(t, v, start, stop)
+    return (high - low) * 1e3
 
 
 def energy_breakdown(waves, start, stop):
@@ -291,22 +466,25 @@ def energy_breakdown(waves, start, stop):
     return total, items, error
 
 
-def measure_lane(folder, bits, vdd, tstop):
-    waves = read_waves(folder)
+def measure_lane(folder, bits, vdd, tstop, lead_in=LEAD_IN_BITS, compared=COMPARED_BITS,
+                 arrivals=None):
+    """Figures of a finished lane run. Given the launch times, the d8 edges are measured
+    against them."""
+    waves = read_waves(folder, WAVES + (D8_WAVES if arrivals is not None else []))
     t = waves["time"]
     if t[-1] < tstop * 0.999:
         raise LaneError(f"the run stopped at {t[-1]:.3e} s of {tstop:.3e} s")
     check_clock(t, waves["v(clk2)"], vdd)
 
-    vdiff, alignment = far_end(waves, bits)
+    vdiff, alignment = far_end(waves, bits, lead_in, compared)
     sent = np.asarray(bits)
-    window = dict(first_bit=LEAD_IN_BITS, n_bits=COMPARED_BITS)
+    window = dict(first_bit=lead_in, n_bits=compared)
     errors, count = measure.compare_bits(t, vdiff, sent, UI, alignment, **window)
     height = measure.eye_height_mv(t, vdiff, sent, UI, alignment, **window)
     width = measure.eye_width_ui(t, vdiff, sent, UI, alignment, **window)
 
-    start = DATA_START + alignment.latency + LEAD_IN_BITS * UI
-    stop = start + COMPARED_BITS * UI
+    start = DATA_START + alignment.latency + lead_in * UI
+    stop = start + compared * UI
     energy, items, energy_error = energy_breakdown(waves, start, stop)
 
     # driver operating point at the pad
@@ -328,7 +506,54 @@ def measure_lane(folder, bits, vdd, tstop):
     }
     figures.update({f"energy_{name}_pj_bit": value for name, value in items.items()})
     figures["energy_sum_error_pj_bit"] = energy_error
+    figures["supply_ripple_mvpp"] = ripple_mvpp(t, waves["v(vdd)"], start, stop)
+
+    # d8 edges against their launch times
+    if arrivals is not None:
+        launch_start = DATA_START + lead_in * UI
+        launch_stop = DATA_START + (lead_in + compared) * UI
+        measured = d8_arrivals(t, waves["v(clk2)"], [waves[name] for name in D8_WAVES], vdd,
+                               launch_start, launch_stop)
+        for index, ((early, late), arrival) in enumerate(zip(measured, arrivals)):
+            if max(abs(early - arrival), abs(late - arrival)) > ARRIVAL_TOLERANCE:
+                raise LaneError(f"d8_{index} arrives {early * 1e12:.1f} to {late * 1e12:.1f} ps "
+                                f"after clk2, not within {ARRIVAL_TOLERANCE * 1e12:.0f} ps of its "
+                                f"launch at {arrival * 1e12:.1f} ps")
+        figures["d8_arrival_min_ps"] = min(early for early, _ in measured) * 1e12
+        figures["d8_arrival_max_ps"] = max(late for _, late in measured) * 1e12
     return figures
+
+
+def launch_setup(corner, path):
+    """Routed arrivals and flop clock delays of this corner, with the figures that name them."""
+    process = corner_process(corner["SIGNOFF_HEADER"])
+    delays = read_routed_delays(path)
+    arrivals, name, stand_in = routed_launch(delays, process)
+    if stand_in:
+        print(f"lane: {path} has no {DELAY_CORNERS[process]} corner, so the {name} delays "
+              f"stand in", file=sys.stderr)
+    launch = WORST_OF[LAUNCH_BOUND[name]](arrivals)
+    figures = {
+        "d8_launch_ps": launch * 1e12,
+        "d8_routed_min_ps": min(arrivals) * 1e12,
+        "d8_routed_max_ps": max(arrivals) * 1e12,
+        "d8_clock_latency_ps": delays[name]["clock_latency_ps"],
+        "d8_delays_stand_in": int(stand_in),
+    }
+    launches = [launch] * len(arrivals)
+    return launches, flop_clock_delays(launches, process), figures
+
+
+def cost_figures(cpu, iterations, timepoints, sent_bits):
+    """Cost of a transient run, in all and per sent bit."""
+    return {
+        "newton_iterations": iterations,
+        "time_points": timepoints,
+        "newton_iterations_per_bit": iterations / sent_bits,
+        "time_points_per_bit": timepoints / sent_bits,
+        "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / sent_bits,
+    }
 
 
 def model_error_pct(model_height, lane_height):
@@ -350,6 +575,8 @@ def main(argv=None):
                         help="folder with stand-ins for the channel and the data flop")
     parser.add_argument("--taps", type=int, nargs=3, metavar=("PRE", "MAIN", "POST"),
                         help="hand-set tap codes and bench PRBS7 in place of the logic and model")
+    parser.add_argument("--delays", type=Path, default=ROUTED_DELAYS,
+                        help="routed d8 delays in place of the flow's")
     args = parser.parse_args(argv)
     if args.bench_parts:
         BENCH_PARTS[:] = [args.bench_parts.resolve() / path.name for path in BENCH_PARTS]
@@ -362,9 +589,11 @@ def main(argv=None):
     try:
         corner = corner_from_env()
         check_netlist(corner["SIGNOFF_NETLIST"], LEAF_BLOCKS)
-        for path in LEVELS + BENCH_PARTS:
+        for path in LEVELS + BENCH_PARTS + [CLOCK_LOAD]:
             if not path.is_file():
                 raise LaneError(f"{path} is missing")
+        arrivals, clock_delays, launch = launch_setup(corner, args.delays)
+        figures.update(launch)
         folder = Path(corner["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
         reference = prbs.prbs7(LEAD_IN_BITS + COMPARED_BITS)
@@ -383,12 +612,12 @@ def main(argv=None):
             figures["rtl_stream_errors"] = int(np.count_nonzero(bits != reference))
 
         deck = folder / "lane.cir"
-        tstop = write_deck(corner, bits, codes, args.stiff_supply, deck, lanes)
+        tstop = write_deck(corner, bits, codes, args.stiff_supply, deck, lanes, clock_delays)
         cpu = spice.run(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
 
         # the far end is held to the standard sequence, whatever the logic sent
-        figures.update(measure_lane(folder, reference, corner["vdd"], tstop))
+        figures.update(measure_lane(folder, reference, corner["vdd"], tstop, arrivals=arrivals))
         if trained is not None:
             model_eye = trained.model.eye({tap: codes[tap] for tap in ("pre", "main", "post")},
                                           bits=bits)
@@ -405,10 +634,7 @@ def main(argv=None):
     figures["code_main"] = codes["main"]
     figures["code_post"] = codes["post"]
     figures["dcc_code"] = codes["dcc"]
-    figures["newton_iterations"] = iterations
-    figures["time_points"] = timepoints
-    figures["cpu_s"] = cpu
-    figures["cpu_s_per_bit"] = cpu / len(bits)
+    figures.update(cost_figures(cpu, iterations, timepoints, len(bits)))
     if trained is not None:
         figures["chain_cpu_s"] = trained.cpu_s
     for name, value in figures.items():

@@ -71,7 +71,9 @@ First review
      - medium
      - Ring ratio from the largest deviation from the pre-kick value, kicks of both signs
        after a supply ramp.
-     - ``predriver`` bench ring ratios; the planted stabiliser fault is not built yet.
+     - ``predriver`` bench ring ratios. The planted stabiliser fault cannot be built on this
+       fai (section "Review of the resized predriver and muxes"), and the fai's planted fault
+       is its output pair with the gates uncrossed.
    * - 7
      - The tap sum is unbounded: main 63 with post 21 gives an output low of 0.22 V at ss and
        22 % compression.
@@ -131,7 +133,10 @@ Second review
        routed delays.
      - Arrival window measured by the ``cmos_path`` design bench (3 to 471 ps after clk2 at
        every corner, CMOS path); the flow constraint and the lane with routed delays are not
-       built yet and are on the pending list.
+       the flow constrains ``d8`` to 15 to 450 ps after the ``clk2g_i`` edge at the slow
+       and fast corners with setup and hold checked (``flow`` bench, ``doc/flow.rst``), and
+       the lane launches ``d8`` at the routed arrival of its corner from
+       ``flow/routed_delays.json`` (``doc/lane.rst``, section "Routed d8 delays").
    * - 12
      - Bit order from word to ``d8`` to pad is undefined, so the circuit and the RTL can each
        pass with the pad scrambled.
@@ -365,7 +370,9 @@ onto the predriver outputs the common-mode ring ratio stayed at 2.9e-5 (tt) and 
 and only the bandwidth row failed, at tt alone. The fault is now the fai's output pair with its
 gates uncrossed (``fai_output_pair_uncrossed``), which is no gyrator and fails
 ``predriver_bandwidth`` at 8.11, 9.18 and 7.91 GHz at tt, ss and ff (``predriver`` bench on a
-patched copy, schematic). The stabiliser fault stays on the pending list with this reason.
+patched copy, schematic). The stabiliser fault is therefore not built, and the four planted
+faults of the specification are the post-tap polarity, the fai's output pair, the duty-cycle
+step in the logic and the flow's cut-short router.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +404,10 @@ patched copy, schematic). The stabiliser fault stays on the pending list with th
      - ``predriver_needs_fai`` and ``predriver_bandwidth`` need opposite resistor extremes.
        Bandwidth without the fai goes as 1/R, so at ss with resistors at -15 % the predriver
        alone passes 12 GHz, and holding both rows over the whole ±15 % needs a fai gain of at
-       least 1.35 against the 1.14 to 1.31 reached.
+       least 1.35 against the 1.14 to 1.31 reached. Over the whole crossed corners, with
+       temperature and supply as well, the bandwidth without the fai spans 8.26 to 14.81 GHz,
+       so the gain needed is 1.79 at the ff crossing with resistors high (1.37 to 1.46
+       reached, design note "Predriver bandwidth under 12 GHz at ff with resistors 15 % high").
      - high
      - None. A fai gain of 1.35 needs alpha near 5 to 6, which costs 70 to 80 mV of driver
        gate high level at ss (about 2.3·V/(2·alpha)) against the 46 mV left for the fai, so

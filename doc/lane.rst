@@ -23,10 +23,89 @@ mapping is the RTL's port order.
 
 Sources stay at the lane's boundary. The 8 GHz clock enters through 50 ohm a side with 20 ps
 edges. The eight ``d8`` lanes come from bench flip-flops (``circuits/bench/data_flop.sp``,
-transistors) clocked by the lane's own ``clk2``, whose D inputs are PWL levels that change
-half a clk2 period away from the capture edges. The divider reset is released at 210 ps
-through 200 ohm. The code pins and ``bias_en`` are tied to ground or to the supply port of
-their block's group, so that no current leaves ``vdd`` past the meters.
+transistors) clocked from the lane's own ``clk2`` through a bench delay that places their
+output edges at the routed logic's arrival time (section "Routed d8 delays"). Their D inputs
+are PWL levels that change half a clk2 period away from the flop clock's capture edges. The
+divider reset is released at 210 ps through 200 ohm. The code pins and ``bias_en`` are tied
+to ground or to the supply port of their block's group, so that no current leaves ``vdd``
+past the meters.
+
+Routed d8 delays
+----------------
+
+In the chip, ``d8`` comes from flops of the logic on the ``clk2g`` tree, which the divider's
+``clk2`` drives. Each ``d8`` bit therefore arrives at the lane after the tree's insertion
+delay, the flop's clock to output and the output path. The flow writes these arrivals for
+the routed logic to ``flow/routed_delays.json``, in ps after the ``clk2`` edge at the
+divider output, as a latest and an earliest value for each bit at the slow, fast and typical
+library corners, with the clock latency to the ``d8`` flops.
+
+The bench reads the process from the model file that the corner header includes, so a
+crossed corner takes the delays of its process. Every bit is launched at one time, the worst
+of the eight values of the bound in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane process
+     - routed corner
+     - bound
+     - reason
+   * - ss
+     - slow
+     - latest of the eight ``d8_max_ps``
+     - setup side of the window, with the slowest logic
+   * - ff
+     - fast
+     - earliest of the eight ``d8_min_ps``
+     - hold side of the window, with the fastest logic
+   * - tt
+     - typical (slow if the file has none, with a message)
+     - latest of the eight ``d8_max_ps``
+     - as at ss
+
+The CMOS path takes ``d8`` between 3 ps and 471 ps after the ``clk2`` rising edge (the CMOS
+path page, section "d8 arrival window"), and the flow constrains the arrival to 15 ps to
+450 ps. The routed file in the repository gives launches of 276.6 ps at ss, 111.2 ps at ff
+and 186.4 ps at tt. The runs at tt and ss quoted on this page and on the supply page read an
+earlier version of it (flow run ``run2``), with 185.5 ps at tt and 276.0 ps at ss.
+
+One launch time serves all eight bits because eight separate times cost more than the
+spread is worth. Three 64-bit lane decks at tt, written by ``lane.write_deck`` and run
+outside signoff (schematic, codes pre 0, main 44, post 19, packaged supply), took 3101 time
+points with the flops clocked straight from ``clk2``, 3227 with one launch at 185.5 ps and
+4060 with the eight typical arrivals. The routed spread of the eight bits is 6 ps at tt and
+11 ps at ss, which is small against the window.
+
+The delay is bench-side and sits in front of the flops, not between IP blocks. ``clk2`` is
+read by an XSPICE ``adc_bridge`` (thresholds 0.4 and 0.6 vdd) and comes back through a
+``dac_bridge`` with 15 ps edges as the flop clock, and the PWL data moves by the same delay. The bridge delay is the
+launch time less the bench flop's own clock to ``d8`` delay into the ``mux_8to4`` input (12,
+14 and 10 ps at tt, ss and ff, measured in the same decks). Because the flops no longer load
+``clk2``, a stand-in of the same gate load, 16 fins a side (``circuits/bench/clock_load.sp``),
+hangs on it. The adc_bridge acts at the first time point past its threshold, which adds up
+to a time step of jitter to the launch.
+
+Note that ngspice lowers ``trtol`` from 7 to 1 for the whole deck once it holds an XSPICE
+device, which tightens the time step everywhere in the lane and not only at the bridges. The
+first decks with the bridges took 3980 time points where 3101 had done. The deck therefore
+sets ``.option xtrtol=7``, which keeps the default that every lane run before had. The
+thresholds were first 1 mV either side of vdd/2, and with them both supply runs at ff stopped
+with "Timestep too small" 2.5 ps after a ``clk2`` rising edge. With thresholds at 0.4 and
+0.6 vdd the packaged run went through but the stiff one still stopped there, and so did runs
+with 20 ps bridge edges or thresholds at 0.3 and 0.7 vdd. The bridge therefore senses
+``clk2`` through an RC of 1 kohm and 0.5 fF (0.5 ps), and the stiff run at ff then finished
+(design note "Lane stopped at a clk2 edge behind the XSPICE delay").
+
+The bench measures every ``d8`` edge over the compared bits against the ``clk2`` rising edge
+before it and prints the earliest and latest as ``d8_arrival_min_ps`` and
+``d8_arrival_max_ps``, next to ``d8_launch_ps``, the routed range of the eight bits
+(``d8_routed_min_ps``, ``d8_routed_max_ps``), the clock latency (``d8_clock_latency_ps``)
+and ``d8_delays_stand_in``. It fails when a measured edge lies more than 10 ps from the
+launch time, and when the delays file is missing, is not JSON, lacks ``generated_by``, has a
+corner without eight positive numbers in each bound or a clock latency, has a ``d8_min_ps``
+above its ``d8_max_ps``, or has no corner for the process. ``--delays PATH`` reads another
+file in place of the flow's.
 
 Bits and measurements
 ---------------------
@@ -42,7 +121,8 @@ phases at which every compared bit is right). Energy is the mean power from the 
 and the far-end termination rail over the compared bits, over 16 Gb/s, and is broken down as
 the section "Energy" describes. The bench also
 prints the launch swing, the lowest pad voltage and the lowest main tail voltage over the
-compared bits, and the CPU seconds, Newton iterations and time points of the run. It prints
+compared bits, the peak-to-peak of ``v(vdd)`` over the same time (``supply_ripple_mvpp``),
+and the cost of the run (section "Cost"). It prints
 the codes it ran, the model's eye at the same codes over the same bits, and
 ``model_error_pct``, the difference of the two eye heights over the lane's. The figures of the
 chain (training, duty-cycle loop, block runs) are printed with the prefix ``chain_``.
@@ -50,7 +130,8 @@ chain (training, duty-cycle loop, block runs) are printed with the prefix ``chai
 The script fails with a message, and no figures, on a missing or garbled netlist, an ngspice
 run that exits non-zero or whose log reports an abort, a run that stops short, a missing
 vector, a clk2 edge within 100 ps of a data change, an energy breakdown that does not add
-up, a block run or model that can't be made, or a logic run that can't be read. A logic
+up, a delays file or a ``d8`` arrival that the section "Routed d8 delays" refuses, a block
+run or model that can't be made, or a logic run that can't be read. A logic
 that ends in a fault is not an error of the bench: the lane then runs with the codes at the
 DAC ports, which are zero, and fails its rows.
 
@@ -180,6 +261,42 @@ tt: clock path 0.0528, CMOS serialiser and retimer 0.0043, CML muxes and predriv
 driver group 0.2853, package path 0.0025 and far-end termination 0.2600, with a sum error of
 3e-12 pJ/bit. The CML group fell by 0.126 pJ/bit and brought the total under the 0.9 pJ/bit
 target. The clean-clone CI run of commit 9464faf printed the same items.
+
+Cost
+----
+
+A time in seconds moves with the host, so the lane's cost is also given as counts from its own
+ngspice log (``rusage all``). The bench prints ``newton_iterations`` and ``time_points`` of the
+transient, both divided by the sent bits (``newton_iterations_per_bit`` and
+``time_points_per_bit``, 272 bits), and ``cpu_s`` and ``cpu_s_per_bit`` for the same run. The
+rows ``lane_time_points`` and ``lane_newton_iterations`` hold the two counts a bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - flops on ``clk2``
+     - routed launch, ``trtol`` 1
+   * - time points a bit
+     - 36.0
+     - 48.9
+   * - Newton iterations a bit
+     - 139.6
+     - 181.5
+   * - CPU seconds a bit
+     - 1.16
+     - 1.43
+
+Both runs are at tt. The first is the sign-off run of commit 2a09e79 (``build/margins/1x``).
+The second is a ``signoff sim`` run of the lane bench on the working tree of commit 94f3d1b,
+which held uncommitted changes to ``circuits/fai.sp`` and ``circuits/tap_retimer.sp``
+(schematic, 1x wire loads, ``/work/scratch/supply/run3``), made before the deck set
+``xtrtol``. Most of its extra cost comes from ``trtol`` at 1. In the 64-bit decks of the
+section "Routed d8 delays" the launch with ``xtrtol`` restored added 4 % of time points to
+the flops on ``clk2``, so the lane at tt is expected near 37.5 time points a bit. No 272-bit
+lane has run with it yet. The run at ``trtol`` 1 carried every bit with a 140.4 mV, 0.903 UI
+eye (139.9 mV and 0.899 UI in the run of commit 2a09e79), and measured the ``d8`` edges 183.0
+to 188.5 ps after ``clk2`` for a launch at 185.5 ps.
 
 Pulse runs for the model
 ------------------------

@@ -1,0 +1,171 @@
+Supply bench
+============
+
+The lane draws its current from the board through the package path (0.5 nH and 0.2 ohm) into
+the lane node ``vdd``, where the on-die decap holds it (200 pF, 50 pF undamped and 150 pF
+behind 1.5 ohm). The supply bench (``benches/supply.py``) measures what that path costs the
+far-end eye. It runs the lane of the lane bench twice with the same codes and the same bits,
+once from a stiff supply (the board source straight onto ``vdd`` through 1 mohm) and once
+through the package path, and compares the two eyes.
+
+Bench
+-----
+
+Each corner runs its own chain first, as the lane bench does (``model_bench.train``: block
+runs, model, and the RTL's loops closed on the model). The two lanes then run with the tap
+codes at the logic's DAC ports, the duty-cycle code that the loop loaded and the routed
+``d8`` launch of the lane page (section "Routed d8 delays"). The decks are written by the lane
+bench's own functions, and the two ngspice runs are started side by side, one process and
+folder each (``stiff`` and ``package``).
+
+The logic sends 34 words (272 bits) of its PRBS7 stream. The bench sends the first 24 of
+them, 192 bits, and compares the last 127, one PRBS7 period, with the standard sequence.
+The 65 lead-in bits (4.1 ns) cover about five decay times of the package resonance (575 MHz
+at Q 1.36 at tt, decay time 0.75 ns), so the droop that follows the start of the clock and
+the data has settled before the compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``eye_loss_pct``
+     - stiff eye height less packaged eye height, over the stiff one, in %
+   * - ``stiff_eye_height_mv``, ``package_eye_height_mv``
+     - inner eye height at the far end over the compared bits
+   * - ``stiff_eye_width_ui``, ``package_eye_width_ui``
+     - eye width at zero differential
+   * - ``stiff_errors``, ``package_errors`` and the ``_bits`` pair
+     - bit errors and bits compared
+   * - ``ripple_mvpp``, ``ripple_stiff_mvpp``
+     - peak-to-peak of ``v(vdd)`` over the compared bits, packaged and stiff
+   * - ``cpu_s``
+     - CPU seconds of the two ngspice runs, with each run's own, its Newton iterations and
+       its time points under the run's prefix, and the chain's as ``chain_cpu_s``
+
+The ripple window is the one of the energy figures, from the first compared bit at the far
+end (after the lane's latency) to the last. The row ``supply_eye_loss`` holds
+``eye_loss_pct`` to at most 20 % at every corner. A negative loss means that the packaged
+eye came out larger.
+
+The bench fails, and prints no figures, where the lane bench would, when a run of the two
+fails, when the logic sent fewer than 24 words, and when the stiff eye is closed, since no
+loss can be taken against it.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/arkpeak.toml supply`` at each corner with 1x wire
+loads (schematic). The tt and ss runs used the working tree of commit 94f3d1b, which held
+uncommitted changes to ``circuits/fai.sp`` and ``circuits/tap_retimer.sp``, and the routed
+delays of flow run ``run2``. The ff run used the working tree after commit 8a1a2a6 and the
+routed delays now in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - trained codes (pre, main, post), duty-cycle code
+     - 0, 44, 19, 32
+     - 1, 41, 21, 32
+     - none
+   * - ``d8`` launch after ``clk2`` (ps)
+     - 185.5
+     - 276.0
+     - 111.2
+   * - eye height, stiff / packaged (mV)
+     - 141.05 / 140.61
+     - 119.40 / 119.04
+     - none
+   * - eye width, stiff / packaged (UI)
+     - 0.903 / 0.903
+     - 0.879 / 0.881
+     - none
+   * - errors in 127 bits, stiff / packaged
+     - 0 / 0
+     - 0 / 0
+     - none
+   * - ``eye_loss_pct``
+     - 0.31
+     - 0.30
+     - none
+   * - ripple at ``vdd``, packaged / stiff (mVpp)
+     - 1.60 / 0.003
+     - 1.59 / 0.002
+     - none
+   * - time points a sent bit, stiff / packaged
+     - 51.9 / 50.9
+     - 39.4 / 39.3
+     - none
+   * - CPU seconds, two decks / chain / whole bench
+     - 628 / 319 / 951
+     - 540 / 221 / 763
+     - 1030 for the whole bench
+
+The run folders were ``/work/scratch/supply/run2`` (tt), ``run4`` (ss) and ``run7`` (ff). The
+whole-bench CPU is user and system time from ``/usr/bin/time`` around ``signoff sim``. The tt
+and ss runs were made before the deck set ``xtrtol`` and widened the thresholds of its clock
+bridge (lane page, section "Routed d8 delays"), so ngspice ran them with ``trtol`` at 1, which
+explains most of their time points. The ff run is of the bench in its present form. Its
+packaged lane ran to the end, but its stiff lane stopped with "Timestep too small" 10.0 ns into
+the transient, 2.5 ps after a ``clk2`` rising edge, so the bench failed and gave no figures at
+ff. The cause is not found. The first ff run, with the narrower thresholds of the clock
+bridge, stopped in both lanes the same way.
+
+Ripple
+------
+
+At tt the packaged ``vdd`` sits 2.8 mV below the board (the lane's mean current through
+0.2 ohm) and moves by 1.6 mVpp over the compared bits (1.59 mVpp at ss). Most of that ripple lies between 0.5
+and 0.9 GHz, around the package resonance, and follows the pattern of the data. The largest
+excursion of the run comes at the start, when the clock starts, where ``vdd`` falls 4.9 mV
+below the board. The architecture's budget for the supply ripple is 20 mV peak, so the
+packaged lane keeps more than a factor of 4 in hand even at its start. The lane's current is
+mostly the constant tails of the CML stages and the driver, and the switching current of the
+CMOS part is small against the 200 pF of decap.
+
+Decap and its area
+------------------
+
+The decap of the IP is ideal, so its area is estimated from the kit's decap cell. The
+standard cell ``DECAPx10_ASAP7_75t_L`` of the ASAP7 library (30 fins of ``nmos_lvt`` and 30 of
+``pmos_lvt``, l = 20 nm, each gate held on by the other device) is 1.188 um by 0.27 um. An ac
+run of that cell from the kit's netlist at each corner's vdd and temperature gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - capacitance of one cell
+     - 4.02 fF
+     - 3.33 fF
+     - 5.00 fF
+   * - capacitance a fin
+     - 0.067 fF
+     - 0.056 fF
+     - 0.083 fF
+   * - capacitance a um2
+     - 12.5 fF
+     - 10.4 fF
+     - 15.6 fF
+   * - cells for 200 pF
+     - 49,800
+     - 60,000
+     - 40,000
+   * - area of 200 pF
+     - 0.016 mm2
+     - 0.019 mm2
+     - 0.013 mm2
+
+The leakage of one cell is 32 pA at tt, so 200 pF leaks about 1.6 uA. The series resistance of
+the cells is not counted here, and the 1.5 ohm damping resistor is a separate element. Note
+that a FinFET decap loses 17 % of its capacitance at ss, while the ideal decap of the IP
+gains 15 % there through ``cap_scale``. The 230 pF that the simulation gives the decap at ss
+would take 69,000 of these cells (0.022 mm2). The eye loss and the ripple leave the decap as
+it is.
