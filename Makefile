@@ -112,7 +112,7 @@ figures:
 	$(PYTHON) benches/figures.py $(or $(RUN),build/signoff/arkpeak) $(FIGURES)
 
 # timed whole run on two cores, outside CI, with the CPU of every bench in doc/cpu.rst:
-# make two-core; deck benches print no CPU, so cpu_table times each of them again
+# make two-core [RELEASE=1]; deck benches print no CPU, so cpu_table times each of them again
 TWO_CORE_OUT ?= build/two_core
 TWO_CORE_CPUS ?= 0,1
 
@@ -120,7 +120,7 @@ two-core: setup
 	@mkdir -p $(TWO_CORE_OUT)
 	@{ git rev-parse HEAD; git status --porcelain --untracked-files=no; } > $(TWO_CORE_OUT)/commit.txt
 	/usr/bin/time -f "wall_s = %e\ncpu_s = %U %S" -o $(TWO_CORE_OUT)/arkpeak.time \
-	  taskset -c $(TWO_CORE_CPUS) $(SIGNOFF) run $(CONFIG) -j 2 --out $(TWO_CORE_OUT)/arkpeak \
+	  taskset -c $(TWO_CORE_CPUS) $(SIGNOFF) run $(CONFIG) -j 2 $(if $(RELEASE),--release) --out $(TWO_CORE_OUT)/arkpeak \
 	  > $(TWO_CORE_OUT)/arkpeak.log 2>&1 || true
 	@tail -n 1 $(TWO_CORE_OUT)/arkpeak.log; cat $(TWO_CORE_OUT)/arkpeak.time
 

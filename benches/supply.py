@@ -14,10 +14,11 @@ sys.path.insert(0, str(ROOT))
 from benches import lane, logic_run, measure, model_bench, model_blocks, prbs, spice  # noqa: E402
 from model import ModelError  # noqa: E402
 
-# the first 24 words of the chain, one PRBS7 period compared after 65 bits of lead-in
-SENT_WORDS = 24
+# the first 25 words of the chain, one PRBS7 period compared after 65 bits of lead-in, and a
+# word after it so that the last compared bits have PRBS7 neighbours on every tap
+SENT_WORDS = 25
 COMPARED_BITS = 127
-LEAD_IN_BITS = SENT_WORDS * 8 - COMPARED_BITS
+LEAD_IN_BITS = 65
 
 # the start-up droop of the package resonance must die out before the compared bits
 MIN_LEAD_IN_BITS = 64

@@ -427,8 +427,9 @@ step in the logic and the flow's cut-short router.
      - low
      - The supply bench takes at least 64 lead-in bits and runs the stiff and the packaged
        lane as separate jobs side by side.
-     - The supply bench, not built yet (``supply_eye_loss`` on the pending list); the timed
-       two-core run.
+     - ``supply`` bench at every corner, 65 lead-in and 127 compared bits, the two lanes as
+       two ngspice processes side by side (``doc/supply.rst``); the timed two-core run
+       (``doc/cpu.rst``).
    * - 31
      - The breakdown adds up only if the far-end item is the rail's delivered power: about
        6 mA of the driver's current comes from the far-end rail, and 2.4 mW of the 4.2 mW it
@@ -439,3 +440,106 @@ step in the logic and the flow's cut-short router.
      - ``lane`` bench: the groups, the package path's loss and the rail's power add up to
        ``energy_pj_bit`` within 0.001 pJ/bit or the bench fails (``energy_sum_error_pj_bit``
        2.6e-12 pJ/bit at tt, schematic).
+
+Review of the flow, the supply bench and the closing changes
+------------------------------------------------------------
+
+The plan changed again to close the specification: the duty-cycle loop gained a bend term on
+the mean of its two trip codes, the lane bench launches ``d8`` at the routed logic's arrival,
+the supply bench and the flow bench were added, the lane's cost became two rows by count, the
+retimer's output buffers were sized for their real loads, the fai's output degeneration rose
+to 9 kohm a unit, and the model gained its eye at 1e-12. A reviewer with no part in it read
+the specification and the changed plan alone and worked its cases by hand and with small
+calculations. Of its eight findings, two rest on figures that the plan stated wrongly or
+left out and are answered by correcting the plan, and the rest are mended or recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 32
+     - The bend term, as the plan gave it, is in codes and so 8 times too large: trip codes 40
+       and 62 would load 57 in place of 52, 2.2 % of duty off.
+     - high
+     - None to the RTL. The plan's text had dropped the unit: the RTL adds the term in eighths
+       of a code before the shift by 3 (``doc/logic.rst``, section "Duty-cycle loop"), which
+       is the cubic's midpoint shift (3b/a)/8 (kL + kH + 1 - 64)(kH - kL)^2 in codes. Trip
+       codes 30 and 62 give 8 eighths, one code. The plan is corrected.
+     - ``logic`` bench: all 111 cases within one LSB, worst 0.559 LSB, the 16-LSB case at
+       code 47 (model, all three corners' data); ``tests/test_logic_run.py`` runs two mirrored
+       plants in Icarus and expects codes 47 and 16.
+   * - 33
+     - The typical launch delay comes from no run, and a lane that reads the flow's output
+       at run time either waits for the flow or reads arrivals that a later RTL change has
+       made stale.
+     - medium
+     - The flow times the typical library as well (``flow/sta.tcl``), and the lane reads the
+       committed ``flow/routed_delays.json``, so it waits for nothing. The flow bench builds
+       the same table from its own run and the own row ``flow_routed_delays`` holds the
+       committed file to within 1 ps of it.
+     - ``flow`` bench, row ``flow_routed_delays``.
+   * - 34
+     - The bench's ``d8`` launch delay is an XSPICE ``adc_bridge`` and ``dac_bridge``, an
+       ideal delay in the path from the divider to ``mux_8to4``.
+     - medium
+     - Not mended. The delay stands for the synthesised logic's clock tree and output path,
+       which is no analog block of the IP, and the flops that drive ``d8`` into
+       ``mux_8to4`` stay FinFET transistors with real edges. A FinFET buffer chain with taps
+       set per corner is the fix, at the cost of more time points a bit in every lane run.
+     - Listed in ``signoff/pending`` (``bench_clock_tree_delay``). The lane fails when a
+       ``d8`` edge lands more than 10 ps from its routed launch.
+   * - 35
+     - The CPU budget is undercounted: the benches of the table add up to 129 to 152 CPU
+       minutes, and the four planted faults, the flow's among them, add more, which leaves
+       little of the 30 minutes on 8 cores.
+     - medium
+     - The cost is measured, not budgeted: the timed two-core run records the CPU of every
+       bench and of the faults check, and CI's wall time is recorded from a clean clone.
+       Benches share no results, so the lane's packaged run cannot serve the supply bench.
+     - ``doc/cpu.rst`` (the timed two-core run) and the clean-clone CI run.
+   * - 36
+     - The supply bench sent exactly 24 words and compared up to the last bit sent, so the
+       last compared bits had no PRBS7 neighbour on the pre tap.
+     - low
+     - The bench sends 25 words and compares bits 65 to 191. The lane bench also compares up
+       to its last bit. There the pre tap is 0 or 1 unit of 63 at the trained codes, so one
+       bit's pre-cursor is off by at most one unit, and it was not changed.
+     - ``tests/test_supply.py`` (a whole word after the compared bits).
+   * - 37
+     - The plan's reason for 65 lead-in bits is wrong: a 200 pF decap on 0.5 nH rings at
+       503 MHz, and at Q 2 its decay time is 1.26 ns, so 65 bits are 3.2 decay times, not five.
+     - low
+     - None to the bench. The decap has 50 pF undamped and 150 pF behind 1.5 ohm, and with it
+       the package resonance is 575 MHz at Q 1.36 at tt, a decay time of 0.75 ns, so 65 bits
+       are 5.4 decay times. The plan now gives these figures.
+     - ``driver_decap_q`` bench (``doc/driver.rst``, section "Pad and decap") and
+       ``doc/supply.rst``; the
+       packaged supply dips at most 4.9 mV at start-up.
+   * - 38
+     - Random jitter from a ``.noise`` run of a CMOS chain held at its balanced point is
+       meaningless, because each stage's noise is amplified by the gains of the stages after
+       it; the noise is also filtered by a 12 GHz receiver that the pulse responses do not
+       pass through.
+     - low
+     - The jitter run takes only ``clk_rx``'s amplifier outputs, whose stages are balanced
+       at every crossing; the CMOS stages sit at a rail there and are left out, as the model
+       document says. The receiver filter on the noise alone is recorded as an assumption of
+       the estimate, which is a stretch row.
+     - ``model`` bench figures ``noise_sigma_mv`` and ``rj_sigma_ps`` (``doc/model.rst``,
+       section "Eye at 1e-12").
+   * - 39
+     - The fai figures do not close: raising the output degeneration by 1/8 cuts the port
+       current by at most 8/9, so the crossing that read 0.815 now reads 0.71 to 0.74, not the
+       0.67 quoted, and at alpha 8 the ss driver tail would sit near 94 mV.
+     - low
+     - The plan quoted the locked ff corner. The crossing at ff, 0 C, 0.735 V with resistors
+       +15 % reads 0.778 (``predriver`` bench through ``benches/design.toml``), 0.022 inside
+       the row. The ss driver tail is held by ``lane_driver_tail`` at every corner.
+     - ``predriver`` bench rows ``predriver_fai_current`` and ``lane`` bench row
+       ``lane_driver_tail``.
+

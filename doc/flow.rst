@@ -268,7 +268,12 @@ d8 arrival
 ``flow/routed_delays.json`` holds the arrival of every ``d8_o`` bit after the ``clk2g_i``
 edge at each corner, latest and earliest, with the 5 % derate, and the mean late clock
 latency to the eight ``d8`` flops. It was written by ``make routed-delays`` from the run above,
-and the lane bench reads it. The typical corner uses the platform's TT library.
+and the lane and supply benches read it. The typical corner uses the platform's TT library.
+The file's text depends on the routed design alone. The flow bench builds the same table from
+its own run, writes it beside its reports and prints the largest difference from the
+committed file as ``routed_delays_change_ps``, which the own row ``flow_routed_delays`` holds
+to at most 1 ps. A change of the RTL or the flow that moves the arrivals therefore fails CI
+until the file is written again and the lane has run with it.
 
 .. list-table::
    :header-rows: 1

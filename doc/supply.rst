@@ -18,8 +18,10 @@ codes at the logic's DAC ports, the duty-cycle code that the loop loaded and the
 bench's own functions, and the two ngspice runs are started side by side, one process and
 folder each (``stiff`` and ``package``).
 
-The logic sends 34 words (272 bits) of its PRBS7 stream. The bench sends the first 24 of
-them, 192 bits, and compares the last 127, one PRBS7 period, with the standard sequence.
+The logic sends 34 words (272 bits) of its PRBS7 stream. The bench sends the first 25 of
+them, 200 bits, and compares bits 65 to 191, one PRBS7 period, with the standard sequence. The
+last word follows the compared bits, so that every compared bit has PRBS7 neighbours on every
+tap.
 The 65 lead-in bits (4.1 ns) cover about five decay times of the package resonance (575 MHz
 at Q 1.36 at tt, decay time 0.75 ns), so the droop that follows the start of the clock and
 the data has settled before the compared bits.
@@ -49,7 +51,7 @@ end (after the lane's latency) to the last. The row ``supply_eye_loss`` holds
 eye came out larger.
 
 The bench fails, and prints no figures, where the lane bench would, when a run of the two
-fails, when the logic sent fewer than 24 words, and when the stiff eye is closed, since no
+fails, when the logic sent fewer than 25 words, and when the stiff eye is closed, since no
 loss can be taken against it.
 
 Results

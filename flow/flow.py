@@ -2,6 +2,7 @@
 """Flow bench: arkpeak_logic through the stock ORFS flow on asap7, timed one corner at a time."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -15,9 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 sys.path.insert(0, str(FLOW))
 
+import delays  # noqa: E402
 import flow_report as report  # noqa: E402
 
 CONFIG = FLOW / "config.mk"
+COMMITTED_DELAYS = FLOW / "routed_delays.json"
 STA_SCRIPT = FLOW / "sta.tcl"
 SUBFOLDERS = ("logs", "objects", "reports", "results")
 LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
@@ -172,6 +175,15 @@ def main():
             latest, earliest = report.port_arrivals(timing[corner], "d8_o", D8_WIDTH)
             windows[corner] = (min(arrival for arrival, _ in earliest) * to_ns * 1e3,
                                max(arrival for arrival, _ in latest) * to_ns * 1e3)
+
+        # the lane reads the committed delays, so they must be this run's
+        fresh = delays.build(work)
+        (work / "routed_delays.json").write_text(json.dumps(fresh, indent=2) + "\n")
+        try:
+            committed = json.loads(COMMITTED_DELAYS.read_text())
+        except ValueError as error:
+            raise FlowError(f"{COMMITTED_DELAYS} is not JSON ({error})") from None
+        values["routed_delays_change_ps"] = delays.largest_change_ps(committed, fresh)
     except (FlowError, report.ReportError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -188,6 +200,7 @@ def main():
     print(f"area_um2 = {values['area_um2']:.2f}")
     print(f"cell_count = {values['cell_count']}")
     print(f"power_mw = {values['power_mw']:.4f}")
+    print(f"routed_delays_change_ps = {values['routed_delays_change_ps']:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

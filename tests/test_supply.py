@@ -51,7 +51,8 @@ def test_figures_keep_the_two_runs_apart():
 
 def test_lead_in_and_compared_bits_from_the_chain():
     assert supply.LEAD_IN_BITS >= 64
-    assert supply.LEAD_IN_BITS + supply.COMPARED_BITS == supply.SENT_WORDS * 8
+    # a whole word follows the last compared bit
+    assert supply.LEAD_IN_BITS + supply.COMPARED_BITS + 8 <= supply.SENT_WORDS * 8
     assert supply.SENT_WORDS * 8 <= lane.LEAD_IN_BITS + lane.COMPARED_BITS
 
 
