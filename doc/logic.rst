@@ -554,11 +554,13 @@ expects FAULT_DCC.
 Results
 ~~~~~~~
 
-The figures below come from the logic bench run with the bend term in the loop (``signoff
-sim``), with the plant and the partner from the model on the blocks data of the resized
-slices at each corner (schematic block runs). All 111 cases pass, so ``logic_bench`` (at most
-0 failures) and ``logic_dcc_named`` (the 63 cases at the design review's offsets) are met. No
-output bit was unknown after reset, and the bench took 48 CPU seconds.
+The figures below come from the logic bench run with the bend term in the loop, with the
+plant and the partner from the model on the blocks data in ``tests/cases/`` at each corner
+(schematic block runs of the resized slices, the fai's output degeneration at 9 kohm a unit
+and the retimer's sized buffers; logic bench outside signoff on the working tree of commit
+f9414b3). All 111 cases pass, so ``logic_bench`` (at most 0 failures) and ``logic_dcc_named``
+(the 63 cases at the design review's offsets) are met. No output bit was unknown after reset,
+and the bench took 61 CPU seconds.
 
 Every bring-up, clock fault, TAPS write, partner, pattern switch and serial case passed. The
 20 switches relocked 192 to 224 bits after the write. The duty-cycle cases end as follows.
@@ -599,7 +601,11 @@ midpoint short of the duty midpoint"). Such an offset, 10 % of duty, is some for
 detector's offset sigma (Duty-cycle detector and runs).
 
 Tap training from the register defaults and from pre 0, post 0 ended as follows (model eye
-heights at the far end). Both starts reach the same codes at every corner.
+heights at the far end, blocks data of the resized slices with the fai's output degeneration at
+9 kohm a unit and the retimer's sized buffers, logic bench run outside signoff on the working
+tree of commit f9414b3, 61 CPU seconds). The two starts reach the same codes at tt and ff. At
+ss the start from the defaults stops after six proposals at 0.960 of the best, because no
+single or diagonal step from there gains a 2 mV step of the partner's figure.
 
 .. list-table::
    :header-rows: 1
@@ -613,45 +619,45 @@ heights at the far end). Both starts reach the same codes at every corner.
      - proposals
    * - tt
      - defaults
-     - 0, 44, 19
-     - 138.1 mV
-     - 142.5 mV (4, 41, 18)
-     - 0.970
-     - 6
+     - 2, 42, 19
+     - 142.3 mV
+     - 142.7 mV (3, 41, 19)
+     - 0.997
+     - 16
    * - tt
      - pre 0, post 0
-     - 0, 44, 19
-     - 138.1 mV
-     - 142.5 mV
-     - 0.970
-     - 60
+     - 2, 42, 19
+     - 142.3 mV
+     - 142.7 mV
+     - 0.997
+     - 70
    * - ss
      - defaults
-     - 1, 41, 21
-     - 120.6 mV
-     - 122.7 mV (3, 40, 20)
-     - 0.983
-     - 16
+     - 0, 44, 19
+     - 118.4 mV
+     - 123.3 mV (4, 40, 19)
+     - 0.960
+     - 6
    * - ss
      - pre 0, post 0
-     - 1, 41, 21
-     - 120.6 mV
-     - 122.7 mV
-     - 0.983
-     - 70
+     - 2, 43, 18
+     - 120.0 mV
+     - 123.3 mV
+     - 0.974
+     - 64
    * - ff
      - defaults
      - 0, 44, 19
-     - 160.1 mV
-     - 163.5 mV (3, 42, 18)
-     - 0.979
+     - 160.5 mV
+     - 163.4 mV (3, 42, 18)
+     - 0.982
      - 6
    * - ff
      - pre 0, post 0
      - 0, 44, 19
-     - 160.1 mV
-     - 163.5 mV
-     - 0.979
+     - 160.5 mV
+     - 163.4 mV
+     - 0.982
      - 60
 
 With single-field proposals alone the training from pre 0, post 0 at ss stopped at pre 6,
@@ -663,6 +669,12 @@ diagonal ridge at ss").
 
    Model eye height of each proposal and of the best codes so far, tap training at ss from
    both starts. Logic bench on ``tests/cases/blocks_ss.json``, model.
+
+.. figure:: dcc_trace_ss.png
+
+   Duty at the mux clock after each detector decision, duty-cycle loop at ss with a 42 % input
+   and comparator offsets of +8 and -8 LSB, the loaded code as a star. Logic bench on
+   ``tests/cases/blocks_ss.json``, model (``python3 benches/logic.py --plot-dcc``).
 
 ``make lint`` runs Verilator's ``--lint-only -Wall`` over the RTL (one waiver, commented in
 ``arkpeak_dcc``), and ``make synth-check`` runs a generic Yosys synthesis and fails on an

@@ -82,9 +82,24 @@ the loop error at tt is about 1 mV, so the loop has little margin left at this c
 ``cmos_path``
 -------------
 
-``cmos_path`` itself was not changed. A scratch copy of its failing deck from the crossed run at
+A scratch copy of its failing deck from the crossed run at
 ``ss_t0_v735_r85_c85``, with its four supplies (``vdd_div``, ``vdd_mux``, ``vdd_ret`` and
 ``vdd_bench``) rising from 0 V in 100 ps and nothing else changed, found its operating point
 and ran the first 1.5 ns without error (16 CPU seconds), where the unchanged copy stopped at
 its operating point. The divider left its reset and ``clk4`` and ``clk2`` toggled. The same
-start in the bench, with the full run and its bit compare, is the change to make there.
+start was then put into the bench: ``benches/cmos_path.py`` ramps its four supplies from 0 V
+in 100 ps. With it ``cmos_path`` ran at all four passive crossings of ss, 0 C, 0.735 V with no
+bit error in 64 bits (``signoff sim benches/design.toml cmos_path``, 187 to 194 CPU s a run,
+schematic), and at tt its figures were those of the run before the ramp (``d8`` arrival 10.76
+to 14.73 ps).
+
+The lane
+--------
+
+The lane's own pulse runs at ff, 0 C, 0.735 V with the passives at +15 % had stopped at their
+operating point in the crossed runs of the lane. They were run again once the lane launched
+``d8`` through the routed delay (``signoff sim benches/design.toml lane --corner
+ff_t0_v735_r115_c115``, schematic, 920 CPU s): the chain and the lane both ran, with no error
+in 256 bits, a 139.9 mVppd and 0.893 UI eye, a lowest main tail of 0.124 V and 38.3 time points
+a bit. The lane's deck still starts with its supplies at vdd. Which change let its operating
+point converge was not isolated.
