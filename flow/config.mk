@@ -30,7 +30,7 @@ export SETUP_SLACK_MARGIN = 30
 export HOLD_SLACK_MARGIN = 15
 
 export OR_SEED = 7
-export NUM_CORES = 2
+export NUM_CORES = 4
 
 # Port budgets follow the clock tree, so timing repair waits until the SDC has been read again
 # with the tree built (post_cts.tcl). SDC_FILE is no longer set at that step.
