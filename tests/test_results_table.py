@@ -95,3 +95,10 @@ def test_figure_missing_from_its_bench_fails(tmp_path):
     (folder / "spec" / "lane" / "tt" / "command.log").write_text("errors = 0\n")
     assert rt.main([str(folder), "--label", "x", "--config", "tests/cases/margins_config.toml",
                     "--figures", "lane.energy_cml_pj_bit", "--output", str(tmp_path / "out.rst")]) == 2
+
+
+def test_source_by_bench():
+    assert rt.source(mt.Row("a", "model.eye_height_mv")) == "model"
+    assert rt.source(mt.Row("b", "flow.route_violations")) == "routed logic"
+    assert rt.source(mt.Row("c", "logic.failures")) == "RTL on the model"
+    assert rt.source(mt.Row("d", "lane.errors")) == "schematic"

@@ -21,8 +21,13 @@ pre-layout, at transistor level on the ASAP7 kit's low-threshold FinFETs (`nmos_
                                      +-- vdd_cmos (serialiser)     --+-- vdd_tx (driver, DACs, bias, pads, decap)
 
  model (Python): per-unit pulses from transistor runs at each corner --> far-end eye, search,
-                 duty plant; plays the link partner and the detector for the logic in Icarus
+                 duty plant, eye at 1e-12; plays the link partner and the detector for the logic
+ flow: the logic through the kit's stock OpenROAD flow on asap7, slow and fast corners, 5 % derate
 ```
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the register map, the
+bring-up sequence, every row with its figure at each corner, the energy breakdown, the eye at
+1e-12 and what is not covered.
 
 Every block of the data path is a hand-written subcircuit in `circuits/`, with the reason for
 each size beside the device. Ports, signal levels, clock edges and bit order are in
@@ -31,7 +36,8 @@ described in [doc/lane.rst](doc/lane.rst), the blocks in [doc/clock.rst](doc/clo
 [doc/dcc.rst](doc/dcc.rst), [doc/cmos_path.rst](doc/cmos_path.rst),
 [doc/predriver.rst](doc/predriver.rst), [doc/driver.rst](doc/driver.rst) and
 [doc/channel.rst](doc/channel.rst), the logic in [doc/logic.rst](doc/logic.rst), the model in
-[doc/model.rst](doc/model.rst), the CPU of every bench in [doc/cpu.rst](doc/cpu.rst), every
+[doc/model.rst](doc/model.rst), the flow in [doc/flow.rst](doc/flow.rst), the supply bench in
+[doc/supply.rst](doc/supply.rst), the CPU of every bench in [doc/cpu.rst](doc/cpu.rst), every
 row's margin at 1x and 2x tap-slice wire loads in [doc/margins.rst](doc/margins.rst), the
 crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in
@@ -39,99 +45,79 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/arkpeak.toml` of commit 2a09e79
-that the margins study made outside CI at 1x wire loads (`build/margins/1x`, SIGNOFF OPEN,
-spec 41 of 51 items with every failure pending, faults 3 of 3 caught), bench and corner as
-named, and the channel loss from `benches/channel_run.py`. The clean-clone CI run of commit
-9464faf (`.ci/run`, 27 min 4 s of wall time on 8 cores, SIGNOFF OPEN) gave every row figure
-the same. Lane, dcc and predriver figures
-come from the schematic (transistors with 0.15 fF wire loads, no layout); model figures come
-from the model, built in the same bench from transistor pulse runs of that corner. The lane
-carries 272 bits of the RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through
-the pads, the package path and the channel, with the tap and duty-cycle codes that the RTL
-found in Icarus on the model of the same corner. A short run proves no low error rate: the
-error counts below are over 256 bits and nothing more.
+The figures below come from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in
+a clean clone of commit f9414b3 (empty HOME, on six of the machine's cores shared with other
+runs): SIGNOFF OPEN, spec 53 of 54 items with the one failure on the pending list. Lane,
+supply, predriver and the other transistor figures come from the schematic (transistors with
+0.15 fF wire loads, no layout), model figures from the model built in the same bench on
+transistor pulse runs of that corner, flow figures from the routed logic. The lane carries 272
+bits of the RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through the pads, the
+package path and the channel, with the tap and duty-cycle codes that the RTL found in Icarus
+on the model of the same corner and ``d8`` launched at the routed logic's arrival. A short run
+proves no low error rate: the error counts are over 256 bits and nothing more, and the eye at
+1e-12 is a model estimate. Every row at every corner, with its limit and margin, is in the
+datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | lane | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| tap codes trained by the logic (pre, main, post) | lane | 0, 44, 19 | 1, 41, 21 | 0, 44, 19 | sum 63 |
-| duty-cycle code loaded by the logic | lane | 32 | 32 | 32 | |
-| far-end eye height (mVppd) | lane | 140.0 | 119.1 | 161.9 | at least 60 at ss |
-| far-end eye width (UI) | lane | 0.899 | 0.881 | 0.912 | at least 0.55 at ss |
-| model eye height at the lane's codes and bits (mVppd) | lane | 138.1 | 120.6 | 160.1 | |
-| model against lane, eye height (%) | lane | 1.3 | 1.3 | 1.1 | at most 20 |
-| energy, supply and far-end termination (pJ/bit) | lane | 0.883 | 0.676 | 1.163 | at most 2.0 at tt; 0.9 at tt (stretch) |
-| launch swing at the pad (mVppd) | lane | 630 | 545 | 722 | |
-| lowest pad voltage (V) | lane | 0.378 | 0.379 | 0.371 | at least 0.32 (own) |
-| lowest main tail voltage (V) | lane | 0.111 | 0.107 | 0.121 | at least 0.1 (own) |
-| Newton iterations / time points of the lane transient | lane | 37971 / 9791 | 36526 / 9662 | 42422 / 10598 | printed, not gated |
-| model eye at the trained codes, height (mVppd) / width (UI) | model | 138.1 / 0.918 | 120.6 / 0.918 | 160.1 / 0.920 | at least 60 / 0.55 at ss |
-| best of the exhaustive search (mVppd), trained over best | model | 142.5, 0.970 | 122.7, 0.983 | 163.5, 0.979 | |
-| peak-distortion eye, height (mVppd) / width (UI) | model | 107.1 / 0.79 | 100.0 / 0.81 | 125.2 / 0.80 | |
+| tap codes trained by the logic (pre, main, post) | lane | 2, 42, 19 | 0, 44, 19 | 0, 44, 19 | sum 63 |
+| far-end eye height (mVppd) | lane | 143.6 | 120.3 | 162.4 | at least 60 at ss |
+| far-end eye width (UI) | lane | 0.899 | 0.906 | 0.919 | at least 0.55 at ss |
+| model against lane, eye height (%) | lane | 0.9 | 1.6 | 1.2 | at most 20 |
+| energy, supply and far-end termination (pJ/bit) | lane | 0.897 | 0.692 | 1.172 | at most 2.0 at tt; 0.9 at tt (stretch) |
+| lowest pad voltage / main tail (V) | lane | 0.375 / 0.108 | 0.378 / 0.104 | 0.371 / 0.120 | at least 0.32 / 0.1 (own) |
+| time points / Newton iterations a sent bit | lane | 38.9 / 151 | 38.9 / 144 | 41.7 / 167 | at most 45 / 180 (own) |
+| eye height lost under the package path (%) | supply | 0.33 | 0.30 | 0.07 | at most 20 |
+| supply ripple at the lane node, packaged (mVpp) | supply | 1.07 | 1.06 | 1.31 | |
+| model eye at the trained codes (mVppd), trained over best | model | 142.3, 0.997 | 118.4, 0.960 | 160.5, 0.982 | at least 60 at ss |
+| model eye at 1e-12, height (mVppd) / width (UI), estimate | model | 122.1 / 0.804 | 96.2 / 0.806 | 133.9 / 0.828 | at least 60 / 0.55 (stretch) |
+| noise (mV rms) / random jitter (ps rms) that it assumes | model | 0.301 / 0.090 | 0.247 / 0.161 | 0.338 / 0.069 | |
 | corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.26 to 50.53 | 48.95 to 50.47 | 49.61 to 50.33 | 48 to 52 |
-| detector trip movement over 8 strobe phases (% duty) | dcc_strobe | | | 0.049 | at most 0.1 (own) |
-| logic bench failures / cases / unknown outputs after reset | logic | 1 / 111 / 0 | | | 0 failures, at least 6 cases, 0 unknown |
-| failures among the design review's duty-cycle cases | logic | 0 of 63 | | | 0 (own) |
-| predriver bandwidth with its fai (GHz) | predriver | 13.78 | 13.66 | 14.19 | at least 12 |
-| predriver bandwidth without its fai (GHz) | predriver | 10.77 | 11.20 | 10.83 | at most 12 (own) |
-| smallest fai gain (bandwidth with over without) | predriver | 1.185 | 1.139 | 1.209 | printed |
-| predriver peaking (dB) | predriver | 0.51 | 0.36 | 0.55 | at most 3 |
-| ring ratio, differential / common mode | predriver | 1.2e-5 / 3.2e-5 | 7.3e-6 / 1.7e-5 | 2.8e-5 / 7.2e-5 | at most 0.1 |
-| fai peak port current over tail | predriver | 0.62 | 0.52 | 0.67 | at most 0.8 (own) |
-| full-swing edge over ac bandwidth | predriver | 1.24 to 1.37 | 1.23 to 1.29 | 1.23 to 1.41 | 0.9 to 1.1 (own, missed) |
-| predrivers with their fais / three muxes (mA) | predriver | 3.80 / 2.91 | 3.01 / 2.20 | 4.79 / 3.73 | at most 5.2 at tt (own) / printed |
+| logic bench failures / cases | logic | 0 / 111 | | | 0 failures |
+| predriver bandwidth with / without its fai (GHz) | predriver | 13.62 / 10.77 | 13.56 / 11.20 | 14.00 / 10.83 | at least 12 / at most 12 (own) |
+| predriver peaking (dB) | predriver | 0.47 | 0.34 | 0.51 | at most 3 |
+| full-swing edge over ac bandwidth | predriver | up to 1.37 | up to 1.29 | up to 1.42 | 0.9 to 1.1 (own, listed miss) |
 | largest de-emphasis (dB) | deemphasis | 10.25 | 10.11 | 10.26 | at least 9 |
-| largest / smallest de-emphasis step (dB) | deemphasis | 0.78 / 0.31 | 0.68 / 0.35 | 0.81 / 0.30 | at most 1.0 / at least 0.05 |
-| bias start-up after a supply ramp (ns) | bias_startup | 25.4 | 32.3 | 16.2 | at most 200 (own) |
-| channel loss at 8 GHz (dB) | `benches/channel_run.py` | 13.99 | | | 14 +- 0.5 |
+| setup / hold slack, slow corner (ns) | flow | 0.036 / 0.034 | | | at least 0 |
+| setup / hold slack, fast corner (ns) | flow | 0.274 / 0.013 | | | at least 0 |
+| route violations, logic area (um2), cells | flow | 0, 472, 3751 | | | 0 violations |
 
-Rows marked "own" are the project's own, from the design review. The one logic-bench failure
-is a listed miss: a 16-LSB comparator offset (10 % of duty) on the ss model lands 1.023 LSB
-from 50 %, because the loop averages its two trip codes in code space and the adjuster's
-step grows toward the ends of its range (pending list). The lane's CPU a sent bit (1.10 to
-1.41 s in this run, which shared 8 cores with a second whole run and the crossed corners) is
-printed, not gated, because it moves with the host's load; the Newton iterations and time
-points do not. The CPU of every bench is in [doc/cpu.rst](doc/cpu.rst). The supply-path eye
-loss, the flow and the model's eye at 1e-12 are not built yet, and their rows are on the
-pending list. The typical far-end eye is in [doc/lane_eye_tt.png](doc/lane_eye_tt.png), the
-training trace at ss in [doc/training_trace_ss.png](doc/training_trace_ss.png) and the channel
-loss in [doc/channel_loss.png](doc/channel_loss.png).
+Rows marked "own" are the project's own, from the design review. The flow figures sit in the tt
+column because the flow runs once and times the kit's slow and fast corners itself. The one
+failing row, `predriver_edge_ac_high`, and every crossed-corner miss stay in `signoff/pending`
+with their best figures and three recorded attempts each. The eyes at tt, ss and ff are in
+`doc/lane_eye_*.png`, the bathtub at ss in [doc/bathtub_ss.png](doc/bathtub_ss.png), the
+training and duty-cycle loop traces in `doc/training_trace_ss.png` and
+`doc/dcc_trace_ss.png`, and the channel loss in [doc/channel_loss.png](doc/channel_loss.png).
 
 ### Energy
 
-The lane spends 0.883 pJ/bit at tt (same run, schematic), under the 0.9 pJ/bit target of the
-predriver resizing, against 1.015 pJ/bit before it. Each block group draws from its own supply
-port through a 0 V meter, so the items add up to the total (sum error 3e-12 pJ/bit).
+Each block group draws from its own supply port through a 0 V meter, so the items add up to
+the total (same run, schematic, pJ/bit).
 
-| item (pJ/bit) | tt | ss | ff |
+| item | tt | ss | ff |
 |---|---|---|---|
 | clock path (clk_rx, clk_buffer, divider, dcc_det) | 0.053 | 0.041 | 0.070 |
-| CMOS serialiser and retimer | 0.004 | 0.004 | 0.005 |
-| CML muxes and predrivers with their fais | 0.278 | 0.200 | 0.377 |
-| driver, DACs, bias, pads and decap | 0.285 | 0.210 | 0.397 |
+| CMOS serialiser and retimer | 0.005 | 0.005 | 0.006 |
+| CML muxes and predrivers with their fais | 0.285 | 0.209 | 0.384 |
+| driver, DACs, bias, pads and decap | 0.288 | 0.214 | 0.398 |
 | package path | 0.003 | 0.002 | 0.004 |
-| far-end termination rail | 0.260 | 0.219 | 0.309 |
-| total | 0.883 | 0.676 | 1.163 |
+| far-end termination rail | 0.263 | 0.223 | 0.310 |
+| total | 0.897 | 0.692 | 1.172 |
 
 ### Margins and crossed corners
 
 [doc/margins.rst](doc/margins.rst) gives every row's figure, limit and margin at every corner
-with the tap slices' wire loads at 1x and at 2x, from the two whole runs of commit 2a09e79
-(`build/margins/1x` and `build/margins/2x`). Doubling the wire loads takes 0.05 GHz off the
-predriver's bandwidth (0.4 % of its limit) and leaves every row inside its limit, and both
-runs end SIGNOFF OPEN with the same items open. The largest move is at ff, where training
-on the 2x model settled one code away (pre 1, main 42, post 20 against 0, 44, 19), which
-moved the model's agreement from 1.1 to 0.4 % and the lowest main tail from 0.121 to
-0.122 V. The only row with a negative margin is the listed `predriver_edge_ac_high` (-17 to
--28 %). [doc/corners.rst](doc/corners.rst) runs each block's shortest bench at the 32 crossed
-corners (outside CI). There the predriver misses 12 GHz by up to 4 % on ff devices with
-resistors 15 % high, its swing and fai current miss by 4 % and 2 % at single crossings, the
-bandwidth without the fai passes 12 GHz with resistors 15 % low, the duty-cycle detector's
-trip moves by up to 0.21 % over the strobe phases, and two benches find no operating point at
-ss and 0 C. The lane itself, run once at ss, 0 C, 0.665 V with the passives 15 % low, had no
-error in 256 bits and a 147.0 mVppd eye, but its main tail fell to 0.085 V, under the own
-0.1 V row. Each of these is listed in `signoff/pending`.
+with the tap slices' wire loads at 1x and at 2x, from the two whole runs of commit 2a09e79,
+before the fai's output degeneration rose to 9 kohm a unit and the retimer's output buffers
+were sized. Doubling the wire loads took 0.05 GHz off the predriver's bandwidth and left every
+row inside its limit but the listed `predriver_edge_ac_high`. [doc/corners.rst](doc/corners.rst)
+runs each block's shortest bench at the 32 crossed corners (outside CI) on commits of that
+time. What failed there and was not mended since is listed in `signoff/pending` with its
+attempts: the predriver's bandwidth, swing and need of the fai at single crossings, the
+detector's strobe bisection at three combinations, and the main tail at ss, 0 C, 0.665 V with
+the passives 15 % low.
 
 ## Getting started
 
@@ -150,6 +136,8 @@ runs one bench at one corner, `make lint synth-check` lints the RTL with Verilat
 it into Yosys, `make blocks-cases` remakes the model's transistor data in `tests/cases/` that
 the logic bench uses (about 20 CPU minutes), and `make signoff` runs the whole sign-off as CI
 does.
+`make flow` runs the logic through the stock OpenROAD flow into `build/flow` (about 10 minutes
+of wall time on two threads) and `make routed-delays` writes `flow/routed_delays.json` from it.
 Two longer sweeps run outside CI and write generated tables: `make crossed` runs each block's
 shortest bench at the 32 crossed corners and at tt into [doc/corners.rst](doc/corners.rst)
 (`BENCHES="driver_op bias_startup"` for a few), and `make margins` runs the whole sign-off at
@@ -165,11 +153,12 @@ that failed is on the pending list, `signoff/pending`, which also names every bl
 and fault of the specification that is not built yet. CI (`.ci/run`) runs `make test`, `make
 lint synth-check` and then the whole sign-off, and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
-Three planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
+Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
 show that the rows catch a designer's slip: a post tap with its drains swapped in the driver
 must fail `model_eye_height_slow`, a fai whose output pair takes its gates from its own side
-(no gyrator) must fail `predriver_bandwidth`, and a reversed duty-cycle step in the RTL must
-fail the logic bench's own row `logic_dcc_named`. After the verdict CI prints the figures that
+(no gyrator) must fail `predriver_bandwidth`, a reversed duty-cycle step in the RTL must
+fail the logic bench's own row `logic_dcc_named`, and a flow whose detailed router stops after
+two iterations must fail `flow_route_violations`. After the verdict CI prints the figures that
 no row holds (`make figures`): the predriver's bandwidth with and without its fai, the fai's
 gain, the slice currents and the lane's energy by block group.
 
@@ -180,7 +169,8 @@ gain, the slice currents and the lane's energy by block group.
 | `circuits/` | leaf blocks, the tap slice and lane top (`tap_slice.sp`, `arkpeak_tx.sp`), the tap slices' wire loads at 1x and 2x (`wire/`), the channel (`channel/`) and the bench's data flop (`bench/`) |
 | `benches/` | ngspice decks and the Python scripts that run and measure them, the logic bench and its runner (`logic_tb/` for cocotb), the generators of the margins, crossed-corner and CPU tables, and `design.toml`, the configuration of the design benches and crossed corners that CI does not run; `behavioural/` holds stand-ins used to close the lane before the transistor blocks |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (top `arkpeak_logic`) |
-| `model/` | the channel's RLGC values and transfer, the lane model (pulses, eyes, search) and the duty plant |
+| `model/` | the channel's RLGC values and transfer, the lane model (pulses, eyes, search), the eye at 1e-12 and the duty plant |
+| `flow/` | the OpenROAD flow's configuration, constraints and scripts, its report reader, and the routed `d8` arrivals that the lane reads (`routed_delays.json`, generated by `flow/delays.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/` for inputs the project writes (the model's transistor data among them) and `faults/` for the planted faults |
 | `doc/` | block descriptions, the design review, design notes and plots |
