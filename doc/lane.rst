@@ -67,8 +67,8 @@ of the eight values of the bound in the table below.
 The CMOS path takes ``d8`` between 3 ps and 471 ps after the ``clk2`` rising edge (the CMOS
 path page, section "d8 arrival window"), and the flow constrains the arrival to 15 ps to
 450 ps. The routed file in the repository gives launches of 276.6 ps at ss, 111.2 ps at ff
-and 186.4 ps at tt. The runs at tt and ss quoted on this page and on the supply page read an
-earlier version of it (flow run ``run2``), with 185.5 ps at tt and 276.0 ps at ss.
+and 186.4 ps at tt, and the figures quoted on this page and on the supply page were taken
+with it.
 
 One launch time serves all eight bits because eight separate times cost more than the
 spread is worth. Three 64-bit lane decks at tt, written by ``lane.write_deck`` and run
@@ -262,6 +262,15 @@ driver group 0.2853, package path 0.0025 and far-end termination 0.2600, with a 
 3e-12 pJ/bit. The CML group fell by 0.126 pJ/bit and brought the total under the 0.9 pJ/bit
 target. The clean-clone CI run of commit 9464faf printed the same items.
 
+With the retimer's output buffers sized for the real mux loads, the fai's output degeneration
+at 9 kohm a unit and the routed ``d8`` launch, the whole sign-off run that ``.ci/run`` made in a
+clean clone of commit f9414b3 (schematic, trained codes pre 2, main 42, post 19) gave
+0.897 pJ/bit at tt: clock path 0.0526, CMOS serialiser and retimer 0.0053, CML muxes and
+predrivers 0.2853, driver group 0.2883, package path 0.0026 and far-end termination 0.2629.
+The total is 0.014 pJ/bit above the run of commit 2a09e79, most of it in the CML group
+(0.007 pJ/bit, whose cause was not analysed) and 0.001 pJ/bit in the retimer's buffers, and it
+stays under the 0.9 pJ/bit target by 0.003 pJ/bit.
+
 Cost
 ----
 
@@ -275,28 +284,29 @@ rows ``lane_time_points`` and ``lane_newton_iterations`` hold the two counts a b
    :header-rows: 1
 
    * - figure
-     - flops on ``clk2``
-     - routed launch, ``trtol`` 1
+     - flops on ``clk2``, tt
+     - routed launch, tt
+     - routed launch, ss
+     - routed launch, ff
    * - time points a bit
      - 36.0
-     - 48.9
+     - 38.9
+     - 38.9
+     - 41.7
    * - Newton iterations a bit
      - 139.6
-     - 181.5
-   * - CPU seconds a bit
-     - 1.16
-     - 1.43
+     - 151.0
+     - 144.3
+     - 166.9
 
-Both runs are at tt. The first is the sign-off run of commit 2a09e79 (``build/margins/1x``).
-The second is a ``signoff sim`` run of the lane bench on the working tree of commit 94f3d1b,
-which held uncommitted changes to ``circuits/fai.sp`` and ``circuits/tap_retimer.sp``
-(schematic, 1x wire loads, ``/work/scratch/supply/run3``), made before the deck set
-``xtrtol``. Most of its extra cost comes from ``trtol`` at 1. In the 64-bit decks of the
-section "Routed d8 delays" the launch with ``xtrtol`` restored added 4 % of time points to
-the flops on ``clk2``, so the lane at tt is expected near 37.5 time points a bit. No 272-bit
-lane has run with it yet. The run at ``trtol`` 1 carried every bit with a 140.4 mV, 0.903 UI
-eye (139.9 mV and 0.899 UI in the run of commit 2a09e79), and measured the ``d8`` edges 183.0
-to 188.5 ps after ``clk2`` for a launch at 185.5 ps.
+The first column is the sign-off run of commit 2a09e79 (``build/margins/1x``), before the
+routed launch. The others come from the whole sign-off run that ``.ci/run`` made in a clean
+clone of commit f9414b3, on six cores shared with other runs (schematic, 1x wire loads), with
+``xtrtol`` set and the clock bridge sensing ``clk2`` through its RC. The routed launch costs
+about 8 % more time points a bit at tt. A first run with ``trtol`` left at 1 had taken 48.9
+time points and 181.5 Newton iterations a bit at tt. In the run of commit f9414b3 the lane
+carried every bit at every corner with a 143.6, 120.3 and 162.4 mVppd eye at tt, ss and ff,
+and measured the ``d8`` edges within 4 ps of the launch.
 
 Pulse runs for the model
 ------------------------

@@ -57,11 +57,9 @@ loss can be taken against it.
 Results
 -------
 
-The figures come from ``signoff sim signoff/arkpeak.toml supply`` at each corner with 1x wire
-loads (schematic). The tt and ss runs used the working tree of commit 94f3d1b, which held
-uncommitted changes to ``circuits/fai.sp`` and ``circuits/tap_retimer.sp``, and the routed
-delays of flow run ``run2``. The ff run used the working tree after commit 8a1a2a6 and the
-routed delays now in the repository.
+The figures come from the supply bench in the whole sign-off run that ``.ci/run`` made in a
+clean clone of commit f9414b3, on six of the machine's cores shared with other runs, with 1x
+wire loads (schematic). The bench then sent 25 words, 200 bits, in each lane.
 
 .. list-table::
    :header-rows: 1
@@ -71,57 +69,54 @@ routed delays now in the repository.
      - ss
      - ff
    * - trained codes (pre, main, post), duty-cycle code
+     - 2, 42, 19, 32
      - 0, 44, 19, 32
-     - 1, 41, 21, 32
-     - none
+     - 0, 44, 19, 32
    * - ``d8`` launch after ``clk2`` (ps)
-     - 185.5
-     - 276.0
+     - 186.4
+     - 276.6
      - 111.2
    * - eye height, stiff / packaged (mV)
-     - 141.05 / 140.61
-     - 119.40 / 119.04
-     - none
+     - 145.71 / 145.23
+     - 120.68 / 120.32
+     - 163.14 / 163.03
    * - eye width, stiff / packaged (UI)
-     - 0.903 / 0.903
-     - 0.879 / 0.881
-     - none
+     - 0.905 / 0.905
+     - 0.905 / 0.905
+     - 0.917 / 0.919
    * - errors in 127 bits, stiff / packaged
      - 0 / 0
      - 0 / 0
-     - none
+     - 0 / 0
    * - ``eye_loss_pct``
-     - 0.31
+     - 0.33
      - 0.30
-     - none
+     - 0.07
    * - ripple at ``vdd``, packaged / stiff (mVpp)
-     - 1.60 / 0.003
-     - 1.59 / 0.002
-     - none
-   * - time points a sent bit, stiff / packaged
-     - 51.9 / 50.9
-     - 39.4 / 39.3
-     - none
-   * - CPU seconds, two decks / chain / whole bench
-     - 628 / 319 / 951
-     - 540 / 221 / 763
-     - 1030 for the whole bench
+     - 1.07 / 0.003
+     - 1.06 / 0.002
+     - 1.31 / 0.003
+   * - time points, stiff / packaged
+     - 8086 / 8053
+     - 8071 / 8071
+     - 8692 / 8603
+   * - CPU seconds, two decks / chain
+     - 690 / 391
+     - 641 / 353
+     - 747 / 397
 
-The run folders were ``/work/scratch/supply/run2`` (tt), ``run4`` (ss) and ``run7`` (ff). The
-whole-bench CPU is user and system time from ``/usr/bin/time`` around ``signoff sim``. The tt
-and ss runs were made before the deck set ``xtrtol`` and widened the thresholds of its clock
-bridge (lane page, section "Routed d8 delays"), so ngspice ran them with ``trtol`` at 1, which
-explains most of their time points. The ff run is of the bench in its present form. Its
-packaged lane ran to the end, but its stiff lane stopped with "Timestep too small" 10.0 ns into
-the transient, 2.5 ps after a ``clk2`` rising edge, so the bench failed and gave no figures at
-ff. The cause is not found. The first ff run, with the narrower thresholds of the clock
-bridge, stopped in both lanes the same way.
+Earlier runs of the bench outside signoff had found the stiff lane at ff
+stopping with "Timestep too small" just after a ``clk2`` rising edge. The bridge of the routed
+launch now senses ``clk2`` through a 0.5 ps RC (design note "Lane stopped at a clk2 edge behind
+the XSPICE delay"), and every run above went to its end.
 
 Ripple
 ------
 
 At tt the packaged ``vdd`` sits 2.8 mV below the board (the lane's mean current through
-0.2 ohm) and moves by 1.6 mVpp over the compared bits (1.59 mVpp at ss). Most of that ripple lies between 0.5
+0.2 ohm). It moved by 1.6 mVpp over the compared bits at tt and ss in the first runs, with
+24 words sent and the routed delays of an earlier flow run, and by 1.07 and 1.06 mVpp in the run
+above. Most of that ripple lies between 0.5
 and 0.9 GHz, around the package resonance, and follows the pattern of the data. The largest
 excursion of the run comes at the start, when the clock starts, where ``vdd`` falls 4.9 mV
 below the board. The architecture's budget for the supply ripple is 20 mV peak, so the
