@@ -108,8 +108,10 @@ First review
        run.
      - The lane prints ``cpu_s``, ``cpu_s_per_bit``, ``newton_iterations`` and
        ``time_points`` at every corner; 0.66 to 1.37 CPU seconds a bit at tt depending on the
-       host's load, so the 1 s budget is not gated (pending list). The timed two-core run is
-       not done yet.
+       host's load, so the 1 s budget is not gated. The counts are gated instead: own rows
+       ``lane_time_points`` (at most 45 a sent bit) and ``lane_newton_iterations`` (at most
+       180). The CPU of every bench of a whole run is in ``doc/cpu.rst``; the timed run on two
+       cores was stopped before its end and stays on the pending list.
 
 Second review
 -------------
@@ -213,9 +215,10 @@ alone, by hand arithmetic and a few operating-point checks.
      - Keep the supply bench's runs short (16 lead-in bits and 127 compared bits each, the
        lane's 2.5 ps step) and record the CPU of every bench at every corner; the lane
        already prints its own at each corner.
-     - The whole clean-clone CI runs (25 to 39 CPU minutes for the benches built now,
-       moving with the host's speed); the timed two-core run and the supply bench are on the
-       pending list.
+     - The supply bench keeps 65 lead-in and 127 compared bits and runs its two lanes side
+       by side (``doc/supply.rst``); the CPU of every bench of the closing clean-clone CI run
+       is in ``doc/cpu.rst``. The timed two-core run was stopped before its end and stays on
+       the pending list.
 
 Review of the changed plan
 --------------------------
@@ -341,8 +344,8 @@ and a cycle-by-cycle model of the loop.
      - low
      - The table gives the measured cost (model bench about 7 CPU minutes a corner, lane
        about 15). Benches share no results, so each makes its own block runs.
-     - The CPU of every bench in the whole run (``doc/cpu.rst``); the timed two-core run is
-       on the pending list.
+     - The CPU of every bench in the whole run (``doc/cpu.rst``); the timed two-core run was
+       stopped before its end and stays on the pending list.
    * - 27
      - ``dcc_max_steps`` had no reset value in the plan; below about 40 it fails clocks that
        could be corrected.

@@ -46,8 +46,10 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 ## Results
 
 The figures below come from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in
-a clean clone of commit f9414b3 (empty HOME, on six of the machine's cores shared with other
-runs): SIGNOFF OPEN, spec 53 of 54 items with the one failure on the pending list. Lane,
+a clean clone of commit 70d107a (empty HOME, 8 cores, 38 min 25 s of wall time for the whole of
+`.ci/run`): SIGNOFF OPEN, spec 53 of 54 items with the one failure on the pending list, faults
+4 of 4 caught. An earlier clean-clone run of commit f9414b3 on six shared cores gave every row
+figure the same. Lane,
 supply, predriver and the other transistor figures come from the schematic (transistors with
 0.15 fF wire loads, no layout), model figures from the model built in the same bench on
 transistor pulse runs of that corner, flow figures from the routed logic. The lane carries 272
@@ -152,6 +154,8 @@ lock). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means th
 that failed is on the pending list, `signoff/pending`, which also names every block, bench
 and fault of the specification that is not built yet. CI (`.ci/run`) runs `make test`, `make
 lint synth-check` and then the whole sign-off, and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+It took 38 minutes on 8 cores in its closing run, over the 30-minute aim (pending list,
+`ci_wall_time`, and the design note "CI over its 30 minutes").
 
 Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
 show that the rows catch a designer's slip: a post tap with its drains swapped in the driver
