@@ -139,7 +139,10 @@ it into Yosys, `make blocks-cases` remakes the model's transistor data in `tests
 the logic bench uses (about 20 CPU minutes), and `make signoff` runs the whole sign-off as CI
 does.
 `make flow` runs the logic through the stock OpenROAD flow into `build/flow` (about 10 minutes
-of wall time on two threads) and `make routed-delays` writes `flow/routed_delays.json` from it.
+of wall time on four threads) and `make routed-delays` writes `flow/routed_delays.json` from it.
+`make two-core` times a whole sign-off run on two cores into `build/two_core`, `make cpu-table`
+writes [doc/cpu.rst](doc/cpu.rst) from a finished run, and `make results` writes the datasheet's
+table of rows, [doc/results.rst](doc/results.rst).
 Two longer sweeps run outside CI and write generated tables: `make crossed` runs each block's
 shortest bench at the 32 crossed corners and at tt into [doc/corners.rst](doc/corners.rst)
 (`BENCHES="driver_op bias_startup"` for a few), and `make margins` runs the whole sign-off at
