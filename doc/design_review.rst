@@ -501,10 +501,14 @@ left out and are answered by correcting the plan, and the rest are mended or rec
        minutes, and the four planted faults, the flow's among them, add more, which leaves
        little of the 30 minutes on 8 cores.
      - medium
-     - The cost is measured, not budgeted: the timed two-core run records the CPU of every
-       bench and of the faults check, and CI's wall time is recorded from a clean clone.
-       Benches share no results, so the lane's packaged run cannot serve the supply bench.
-     - ``doc/cpu.rst`` (the timed two-core run) and the clean-clone CI run.
+     - The cost is measured, not budgeted: ``doc/cpu.rst`` records the CPU of every bench and
+       the wall time of the spec and faults checks, and CI's wall time is recorded from a clean
+       clone. Benches share no results, so the lane's packaged run cannot serve the supply
+       bench. The finding stands: the whole run is over its aim.
+     - ``doc/cpu.rst``: 204 CPU minutes of benches in the closing clean-clone CI run, whose
+       ``.ci/run`` took 38 min 25 s on 8 cores, over the aim (design note "CI over its 30
+       minutes", ``ci_wall_time`` on the pending list). The timed two-core run was stopped
+       before its end.
    * - 36
      - The supply bench sent exactly 24 words and compared up to the last bit sent, so the
        last compared bits had no PRBS7 neighbour on the pre tap.
