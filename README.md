@@ -133,7 +133,9 @@ make test     # unit tests of the measurements, the model, the logic's checks an
 ```
 
 `make lane` prints errors, bits, eye, energy, the trained codes, the model's agreement and the
-CPU time, and exits non-zero while a lane row is unmet. `make sim BENCH=predriver CORNER=ss`
+CPU time, and exits non-zero while a lane row is unmet. In a fresh clone of commit 5ede63a with
+an empty HOME, on two cores, `make lane` set itself up and ran the lane at tt in 14 minutes
+(every lane row met, the figures of the CI run above), and `make test` passed its 719 tests. `make sim BENCH=predriver CORNER=ss`
 runs one bench at one corner, `make lint synth-check` lints the RTL with Verilator and reads
 it into Yosys, `make blocks-cases` remakes the model's transistor data in `tests/cases/` that
 the logic bench uses (about 20 CPU minutes), and `make signoff` runs the whole sign-off as CI
