@@ -604,7 +604,8 @@ def main(argv=None):
             bits, lanes, trained = reference, None, None
         else:
             corner["name"] = corner["SIGNOFF_CORNER"]
-            trained = model_bench.train(corner, folder / "chain")
+            trained = model_bench.train(corner, folder / "chain",
+                                        blocks=model_blocks.committed_data(corner))
             codes = dict(trained.codes, dcc=trained.result.dcc_code)
             bits = np.asarray(trained.bits, dtype=np.uint8)
             lanes = rtl_lanes(trained.result.d8_words[:len(bits) // 8])

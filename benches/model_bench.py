@@ -31,6 +31,7 @@ class Trained:
     bits: object
     figures: dict
     cpu_s: float
+    data: dict
 
 
 def child_cpu():
@@ -64,16 +65,23 @@ def dac_codes(result):
         raise ChainError(f"the logic gave no tap codes at its ports: {ports!r}") from None
 
 
-def train(corner, folder, workers=model_blocks.WORKERS):
+def train(corner, folder, workers=model_blocks.WORKERS, blocks=None):
     """Block runs, the model, and the RTL bring-up with its loops closed on the model.
 
     The logic's training and duty-cycle loop run on the model of this corner, and its PRBS7
-    serialiser gives the d8 words that the lane sends."""
+    serialiser gives the d8 words that the lane sends. Given blocks data, the model is built on
+    them and no block is run."""
     folder = Path(folder)
     start = child_cpu() + own_cpu()
-    command = "benches/model_bench.py"
-    data, block_figures, costs = model_blocks.blocks_data(corner, folder / "blocks", command,
-                                                          workers)
+    if blocks is None:
+        data, block_figures, costs = model_blocks.blocks_data(
+            corner, folder / "blocks", "benches/model_bench.py", workers)
+        run_figures = {
+            "pulse_cpu_s": sum(cost["cpu_s"] for cost in costs),
+            "duty_runs_cpu_s": block_figures["adjuster_cpu_s"] + block_figures["detector_cpu_s"],
+        }
+    else:
+        data, run_figures = blocks, {}
     model = lane_model.LaneModel(data)
     loaded = model.data
     plant = dcc.DutyPlant(loaded.adjuster, loaded.trip_pct, input_pct=50.0)
@@ -106,10 +114,10 @@ def train(corner, folder, workers=model_blocks.WORKERS):
         "code_main": codes["main"],
         "code_post": codes["post"],
         "far_end_mismatch_pct": max(model.far_end_mismatch_pct()),
-        "pulse_cpu_s": sum(cost["cpu_s"] for cost in costs),
-        "duty_runs_cpu_s": block_figures["adjuster_cpu_s"] + block_figures["detector_cpu_s"],
+        "blocks_committed": int(blocks is not None),
+        **run_figures,
     }
-    return Trained(model, result, codes, bits, figures, child_cpu() + own_cpu() - start)
+    return Trained(model, result, codes, bits, figures, child_cpu() + own_cpu() - start, data)
 
 
 def model_figures(trained):
@@ -179,9 +187,19 @@ def main(argv=None):
         if "SIGNOFF_DIR" in corner:
             folder = Path(corner["SIGNOFF_DIR"])
         trained = train(corner, folder)
+        (folder / "blocks.json").write_text(model_blocks.blocks_text(trained.data))
         figures = dict(trained.figures)
         figures.update(model_figures(trained))
         figures.update(ber_figures(trained, corner, folder / "ber"))
+
+        # the lane and supply benches train on the committed data, which must be these runs'
+        committed = model_blocks.committed_data(corner)
+        if committed is None:
+            print(f"model_bench: tests/cases holds no blocks data of this setting of corner "
+                  f"{corner['name']}, so the committed data are not compared", file=sys.stderr)
+        else:
+            change = model_blocks.data_change(committed, trained.data)
+            figures.update({f"committed_{name}": value for name, value in change.items()})
     except (ChainError, model_blocks.BlocksError, lane.LaneError, logic_run.LogicRunError,
             spice.SpiceError, measure.MeasureError, prbs.PrbsError, ModelError,
             noise.NoiseError) as error:

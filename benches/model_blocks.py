@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -48,6 +49,10 @@ SETTLE_SHARE = 0.01
 SETTLED_START_SHARE = 0.005  # of the pulse peak
 
 WORKERS = 3
+
+# committed blocks data of the locked corners, which the lane and supply benches train on
+COMMITTED = ROOT / "tests" / "cases"
+SETTING_NUMBERS = ("temp", "vdd", "res_scale", "cap_scale")
 
 
 class BlocksError(RuntimeError):
@@ -129,6 +134,103 @@ def corner_setup(name, folder):
     return {"name": name, "vdd": settings["vdd"], "SIGNOFF_HEADER": str(header),
             "SIGNOFF_NETLIST": str(netlist), "res_scale": settings["res_scale"],
             "cap_scale": settings["cap_scale"]}
+
+
+def corner_setting(header):
+    """Process, temperature, supply, passive spread and wire loads that a corner header sets."""
+    path = Path(header)
+    if not path.is_file():
+        raise BlocksError(f"header {path} is missing")
+    text = path.read_text(errors="replace")
+    try:
+        setting = {"process": lane.corner_process(path)}
+    except lane.LaneError as error:
+        raise BlocksError(str(error)) from None
+    temps = re.findall(r"^\s*\.temp\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    params = dict(re.findall(r"\b(vdd|res_scale|cap_scale)\s*=\s*([^\s,]+)",
+                             "\n".join(re.findall(r"^\s*\.param\s+(.*)$", text,
+                                                   re.IGNORECASE | re.MULTILINE))))
+    wires = set(re.findall(r"circuits/wire/([\w.-]+)\.sp", text))
+    if len(temps) != 1 or len(wires) != 1 or set(params) != set(SETTING_NUMBERS[1:]):
+        raise BlocksError(f"{path} sets no single temperature, wire load and vdd, res_scale "
+                          f"and cap_scale")
+    try:
+        setting["temp"] = float(temps[0])
+        setting.update({name: float(value) for name, value in params.items()})
+    except ValueError:
+        raise BlocksError(f"{path}: a temperature or parameter is not a number") from None
+    setting["wire"] = wires.pop()
+    return setting
+
+
+def _check_setting(setting, where):
+    _keys(setting, ("process", "wire") + SETTING_NUMBERS, where)
+    for name in ("process", "wire"):
+        if not isinstance(setting[name], str) or not setting[name]:
+            raise BlocksError(f"{where}.{name} must be a non-empty string")
+    for name in SETTING_NUMBERS:
+        _number(setting[name], f"{where}.{name}")
+
+
+def committed_data(corner, folder=COMMITTED):
+    """The committed blocks data of this corner when they were made at exactly its setting,
+    else None. A committed file that cannot be read is an error, never a miss."""
+    path = Path(folder) / f"blocks_{corner['name']}.json"
+    if not path.is_file():
+        return None
+    try:
+        data = check_blocks(json.loads(path.read_text()))
+    except ValueError as error:
+        raise BlocksError(f"{path} is not JSON ({error})") from None
+    except BlocksError as error:
+        raise BlocksError(f"{path}: {error}") from None
+    if "setting" not in data:
+        raise BlocksError(f"{path} states no setting")
+    if data["setting"] != corner_setting(corner["SIGNOFF_HEADER"]):
+        return None
+    return data
+
+
+def data_change(committed, fresh):
+    """Largest differences between two blocks data of one setting: pulse samples as a share of
+    their trace's peak (%), and duty cycles and trip points in points of duty (%)."""
+    for data in (committed, fresh):
+        check_blocks(data)
+    if committed.get("setting") != fresh.get("setting"):
+        raise BlocksError("the two blocks data are of different settings")
+    pairs = list(zip(committed["pulse_runs"], fresh["pulse_runs"]))
+    if len(committed["pulse_runs"]) != len(fresh["pulse_runs"]):
+        raise BlocksError("the two blocks data hold different numbers of pulse runs")
+    pulse = 0.0
+    for old, new in pairs:
+        for name in ("codes", "dcc_code", "bits", "t0_s", "dt_s", "start_s"):
+            if old[name] != new[name]:
+                raise BlocksError(f"pulse run {new['codes']} differs in {name}, so its samples "
+                                  f"cannot be compared")
+        for name in ("pad_mv", "far_mv"):
+            before, after = np.asarray(old[name], float), np.asarray(new[name], float)
+            if before.shape != after.shape:
+                raise BlocksError(f"pulse run {new['codes']}: {name} differs in length")
+            peak = np.max(np.abs(after))
+            if not peak > 0:
+                raise BlocksError(f"pulse run {new['codes']}: {name} is flat")
+            pulse = max(pulse, float(np.max(np.abs(after - before)) / peak * 100))
+
+    duty = []
+    for name in ("duty_mux_pct", "duty_det_pct"):
+        duty.append((committed["adjuster"][name], fresh["adjuster"][name]))
+    if committed["adjuster"]["codes"] != fresh["adjuster"]["codes"] or \
+            len(committed["adjuster"]["inputs"]) != len(fresh["adjuster"]["inputs"]):
+        raise BlocksError("the adjuster runs differ in their codes or inputs")
+    for old, new in zip(committed["adjuster"]["inputs"], fresh["adjuster"]["inputs"]):
+        if (old["input_pct"], old["code"]) != (new["input_pct"], new["code"]):
+            raise BlocksError("the adjuster runs differ in their codes or inputs")
+        duty.append(([old["duty_mux_pct"], old["duty_det_pct"]],
+                     [new["duty_mux_pct"], new["duty_det_pct"]]))
+    duty.append((committed["detector"]["trip_pct"], fresh["detector"]["trip_pct"]))
+    largest = max(float(np.max(np.abs(np.asarray(new, float) - np.asarray(old, float))))
+                  for old, new in duty)
+    return {"pulse_change_pct": pulse, "duty_change_pct": largest}
 
 
 # Pulse runs
@@ -423,6 +525,8 @@ def check_blocks(data):
 
     _keys(data["detector"], ("trip_pct",), "detector")
     _finite_list(data["detector"]["trip_pct"], "detector.trip_pct", 2)
+    if "setting" in data:
+        _check_setting(data["setting"], "setting")
     return data
 
 
@@ -448,6 +552,7 @@ def blocks_data(corner, folder, command, workers=WORKERS):
     for key in ("res_scale", "cap_scale"):
         if corner.get(key) is not None:
             data[key] = corner[key]
+    data["setting"] = corner_setting(corner["SIGNOFF_HEADER"])
     return check_blocks(data), figures, [cost for _, cost in results]
 
 

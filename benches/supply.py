@@ -105,7 +105,8 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
 
         corner["name"] = corner["SIGNOFF_CORNER"]
-        trained = model_bench.train(corner, folder / "chain")
+        trained = model_bench.train(corner, folder / "chain",
+                                    blocks=model_blocks.committed_data(corner))
         codes = dict(trained.codes, dcc=trained.result.dcc_code)
         bits, lanes, reference = chain_bits(trained)
         figures["rtl_stream_errors"] = int(np.count_nonzero(bits != reference))
@@ -130,6 +131,7 @@ def main(argv=None):
     figures["dcc_code"] = codes["dcc"]
     figures["lead_in_bits"] = LEAD_IN_BITS
     figures["chain_cpu_s"] = trained.cpu_s
+    figures["blocks_committed"] = trained.figures["blocks_committed"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

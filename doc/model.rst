@@ -467,8 +467,15 @@ runs. It then makes the two ``.noise`` runs at the trained codes and prints the 
 (``ber_eye_height_mv`` and ``ber_eye_width_ui``, the stretch rows ``model_ber_eye_height``
 and ``model_ber_eye_width``), ``ber_threshold_mv``, ``noise_sigma_mv``, ``rj_sigma_ps`` and
 the figures behind them (Eye at 1e-12). The bathtub goes to ``ber/bathtub.txt`` in the run
-folder, from which ``make bathtub RUN=...`` draws ``doc/bathtub_ss.png``. The lane bench runs
-the same chain before its transistor run (Lane bench).
+folder, from which ``make bathtub RUN=...`` draws ``doc/bathtub_ss.png``. The bench writes
+the blocks data of its runs to ``blocks.json`` in the run folder and compares them with the
+committed file of the corner in ``tests/cases/``, which the lane and supply benches train on.
+It prints the largest difference of a pulse sample over its trace's peak
+(``committed_pulse_change_pct``, own row ``blocks_committed_pulses``, at most 0.1 %) and of a
+duty cycle or trip point (``committed_duty_change_pct``, own row ``blocks_committed_duty``,
+at most 0.01 points of duty). Where no committed file was made at the corner's setting it
+prints neither, so both rows fail there. The lane bench runs the same chain on the committed
+data before its transistor run (Lane bench).
 
 Example
 -------

@@ -11,8 +11,9 @@ through the package path, and compares the two eyes.
 Bench
 -----
 
-Each corner runs its own chain first, as the lane bench does (``model_bench.train``: block
-runs, model, and the RTL's loops closed on the model). The two lanes then run with the tap
+Each corner runs the chain of the lane bench first (``model_bench.train``: the model on the
+committed blocks data of the corner, or on its own block runs at a setting that has none, and
+the RTL's loops closed on the model). The two lanes then run with the tap
 codes at the logic's DAC ports, the duty-cycle code that the loop loaded and the routed
 ``d8`` launch of the lane page (section "Routed d8 delays"). The decks are written by the lane
 bench's own functions, and the two ngspice runs are started side by side, one process and

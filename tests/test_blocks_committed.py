@@ -1,0 +1,186 @@
+import json
+
+import numpy as np
+import pytest
+
+from benches import model_blocks
+from benches.model_blocks import BlocksError
+from tests import model_synthetic as synthetic
+
+SS_SETTING = {"process": "ss", "temp": 105.0, "vdd": 0.665, "res_scale": 1.15,
+              "cap_scale": 1.15, "wire": "1x"}
+
+
+def write_header(folder, lines):
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+SIGNOFF_HEADER = [
+    "* ss",
+    ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm",
+    ".option seed=1 ",
+    ".temp 105",
+    ".param vdd=0.665",
+    ".param res_scale=1.15",
+    ".param cap_scale=1.15",
+    '.include "/work/clone/circuits/wire/1x.sp"',
+]
+
+
+def data_at(setting):
+    shapes = synthetic.tap_shapes([2.0, 10.0, 4.0, 1.0])
+    data = synthetic.blocks_dict(shapes)
+    data["format"] = model_blocks.FORMAT
+    data["setting"] = dict(setting)
+    return data
+
+
+# Setting from the header
+
+def test_setting_of_a_signoff_header(tmp_path):
+    assert model_blocks.corner_setting(write_header(tmp_path, SIGNOFF_HEADER)) == SS_SETTING
+
+
+def test_setting_of_a_header_with_one_param_line(tmp_path):
+    header = write_header(tmp_path, [
+        ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm",
+        ".temp 0",
+        ".param vdd=0.735 res_scale=0.85 cap_scale=0.85",
+        ".include /work/main/circuits/wire/2x.sp",
+    ])
+    assert model_blocks.corner_setting(header) == {
+        "process": "ff", "temp": 0.0, "vdd": 0.735, "res_scale": 0.85, "cap_scale": 0.85,
+        "wire": "2x"}
+
+
+@pytest.mark.parametrize("drop", [".temp 105", ".param cap_scale=1.15",
+                                  '.include "/work/clone/circuits/wire/1x.sp"',
+                                  ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm"])
+def test_setting_refuses_a_header_that_lacks_a_part(tmp_path, drop):
+    with pytest.raises(BlocksError):
+        model_blocks.corner_setting(write_header(tmp_path, [line for line in SIGNOFF_HEADER
+                                                            if line != drop]))
+
+
+@pytest.mark.parametrize("extra", [".temp 25", ".include /x/circuits/wire/2x.sp",
+                                   ".param vdd=0.7v5"])
+def test_setting_refuses_two_values_or_garble(tmp_path, extra):
+    lines = SIGNOFF_HEADER + [extra]
+    if extra.startswith(".param"):
+        lines = [line for line in SIGNOFF_HEADER if not line.startswith(".param vdd")] + [extra]
+    with pytest.raises(BlocksError):
+        model_blocks.corner_setting(write_header(tmp_path, lines))
+
+
+def test_setting_of_a_missing_header(tmp_path):
+    with pytest.raises(BlocksError):
+        model_blocks.corner_setting(tmp_path / "absent.spice")
+
+
+# Committed data of a setting
+
+def corner_in(tmp_path, lines=SIGNOFF_HEADER):
+    return {"name": "ss", "SIGNOFF_HEADER": str(write_header(tmp_path, lines))}
+
+
+def test_committed_data_of_the_same_setting(tmp_path):
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(SS_SETTING)))
+    data = model_blocks.committed_data(corner_in(tmp_path), tmp_path)
+    assert data["setting"] == SS_SETTING
+
+
+@pytest.mark.parametrize("key, value", [("wire", "2x"), ("temp", 0.0), ("vdd", 0.7),
+                                        ("process", "tt"), ("res_scale", 0.85)])
+def test_committed_data_of_another_setting_are_not_taken(tmp_path, key, value):
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(dict(SS_SETTING, **{key: value}))))
+    assert model_blocks.committed_data(corner_in(tmp_path), tmp_path) is None
+
+
+def test_no_committed_file_is_no_data(tmp_path):
+    assert model_blocks.committed_data(corner_in(tmp_path), tmp_path) is None
+
+
+def test_garbled_committed_data_fail(tmp_path):
+    path = tmp_path / "blocks_ss.json"
+    path.write_text('{"format": "arkpeak-blocks-1", "pulse_runs": [')
+    with pytest.raises(BlocksError):
+        model_blocks.committed_data(corner_in(tmp_path), tmp_path)
+    data = data_at(SS_SETTING)
+    del data["setting"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(BlocksError, match="no setting"):
+        model_blocks.committed_data(corner_in(tmp_path), tmp_path)
+    data = data_at(SS_SETTING)
+    data["setting"]["temp"] = "hot"
+    path.write_text(json.dumps(data))
+    with pytest.raises(BlocksError):
+        model_blocks.committed_data(corner_in(tmp_path), tmp_path)
+
+
+# Change between committed and fresh data
+
+def test_equal_data_have_no_change():
+    data = data_at(SS_SETTING)
+    assert model_blocks.data_change(data, synthetic.altered(data, lambda d: None)) == {
+        "pulse_change_pct": 0.0, "duty_change_pct": 0.0}
+
+
+def test_pulse_change_is_a_share_of_the_trace_peak():
+    data = data_at(SS_SETTING)
+    peak = np.max(np.abs(data["pulse_runs"][1]["far_mv"]))
+
+    def nudge(copy):
+        copy["pulse_runs"][1]["far_mv"][40] += 0.02 * peak
+
+    change = model_blocks.data_change(data, synthetic.altered(data, nudge))
+    assert change["pulse_change_pct"] == pytest.approx(2.0, rel=0.02)
+    assert change["duty_change_pct"] == 0.0
+
+
+def test_the_largest_change_is_taken_in_either_order():
+    data = data_at(SS_SETTING)
+
+    def nudge(first, second):
+        def change(copy):
+            copy["pulse_runs"][0]["pad_mv"][30] += first
+            copy["pulse_runs"][2]["pad_mv"][30] += second
+        return change
+
+    peaks = [np.max(np.abs(run["pad_mv"])) for run in data["pulse_runs"]]
+    one = model_blocks.data_change(data, synthetic.altered(data, nudge(0.01, 0.3)))
+    other = model_blocks.data_change(data, synthetic.altered(data, nudge(0.3, 0.01)))
+    assert one["pulse_change_pct"] == pytest.approx(0.3 / peaks[2] * 100, rel=0.05)
+    assert other["pulse_change_pct"] == pytest.approx(0.3 / peaks[0] * 100, rel=0.05)
+
+
+@pytest.mark.parametrize("where", ["trip", "mux", "input"])
+def test_duty_change_in_points_of_duty(where):
+    data = data_at(SS_SETTING)
+
+    def nudge(copy):
+        if where == "trip":
+            copy["detector"]["trip_pct"][1] -= 0.04
+        elif where == "mux":
+            copy["adjuster"]["duty_mux_pct"][3] += 0.04
+        else:
+            copy["adjuster"]["inputs"][1]["duty_det_pct"] += 0.04
+
+    change = model_blocks.data_change(data, synthetic.altered(data, nudge))
+    assert change["duty_change_pct"] == pytest.approx(0.04)
+    assert change["pulse_change_pct"] == 0.0
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["setting"].update(wire="2x"),
+    lambda d: d["pulse_runs"][0]["bits"].reverse(),
+    lambda d: d["pulse_runs"][1].update(dt_s=d["pulse_runs"][1]["dt_s"] * 2),
+    lambda d: d["pulse_runs"][2]["far_mv"].pop(),
+    lambda d: d["adjuster"]["inputs"][0].update(code=31),
+    lambda d: d["pulse_runs"][0]["pad_mv"].__setitem__(5, float("nan")),
+])
+def test_data_that_cannot_be_compared_fail(change):
+    data = data_at(SS_SETTING)
+    with pytest.raises(BlocksError):
+        model_blocks.data_change(data, synthetic.altered(data, change))
