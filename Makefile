@@ -18,9 +18,9 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-# unit tests of the measurements, the channel and the block benches
+# unit tests of the measurements, the channel and the block benches, one worker a core
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # the typical lane, figures printed
 lane: setup
