@@ -120,6 +120,13 @@ def train(corner, folder, workers=model_blocks.WORKERS, blocks=None):
     return Trained(model, result, codes, bits, figures, child_cpu() + own_cpu() - start, data)
 
 
+def code_change(trained, other):
+    """Sum of the differences of the tap codes and the duty-cycle code of two trainings."""
+    first = dict(trained.codes, dcc=trained.result.dcc_code)
+    second = dict(other.codes, dcc=other.result.dcc_code)
+    return sum(abs(first[name] - second[name]) for name in ("pre", "main", "post", "dcc"))
+
+
 def model_figures(trained):
     """Eyes of the model at the trained codes, the best of the search, and the budget."""
     model, codes = trained.model, trained.codes
@@ -195,11 +202,13 @@ def main(argv=None):
         # the lane and supply benches train on the committed data, which must be these runs'
         committed = model_blocks.committed_data(corner)
         if committed is None:
-            print(f"model_bench: tests/cases holds no blocks data of this setting of corner "
-                  f"{corner['name']}, so the committed data are not compared", file=sys.stderr)
+            print(f"model_bench: tests/cases holds no blocks data of corner {corner['name']} "
+                  f"made at this setting on these circuits, so none are compared", file=sys.stderr)
         else:
             change = model_blocks.data_change(committed, trained.data)
             figures.update({f"committed_{name}": value for name, value in change.items()})
+            again = train(corner, folder / "committed", blocks=committed)
+            figures["committed_code_change"] = code_change(trained, again)
     except (ChainError, model_blocks.BlocksError, lane.LaneError, logic_run.LogicRunError,
             spice.SpiceError, measure.MeasureError, prbs.PrbsError, ModelError,
             noise.NoiseError) as error:

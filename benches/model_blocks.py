@@ -2,6 +2,7 @@
 """Transistor block runs of one corner, written as the blocks data that the model is built from."""
 
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -163,9 +164,65 @@ def corner_setting(header):
     return setting
 
 
+def netlist_lines(text):
+    """SPICE text as signoff hands it over: comments and blank lines dropped, continuation
+    lines joined, case and spacing folded, and subcircuits in name order."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BlocksError("a netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    lines = [" ".join(line.lower().split()) for line in lines]
+
+    loose, blocks, current = [], {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BlocksError(f"garbled subcircuit at '{line}'")
+            current = words[1]
+            blocks.setdefault(current, []).append(line)
+        elif current is not None:
+            blocks[current].append(line)
+            if words[0] == ".ends":
+                current = None
+        else:
+            loose.append(line)
+    if current is not None:
+        raise BlocksError(f"subcircuit {current} has no .ends")
+    return loose + [line for name in sorted(blocks) for line in blocks[name]]
+
+
+def circuits_digest(netlist, wire):
+    """SHA-256 of the circuits that the block runs simulate: the leaf cells handed over, the
+    levels and bench parts that the lane deck includes, and the wire loads."""
+    paths = [Path(netlist)] + lane.LEVELS + lane.BENCH_PARTS + [lane.CLOCK_LOAD,
+                                                                ROOT / "circuits" / "wire" / f"{wire}.sp"]
+    digest = hashlib.sha256()
+    for path in paths:
+        if not path.is_file():
+            raise BlocksError(f"{path} is missing")
+        digest.update("\n".join(netlist_lines(path.read_text(errors="replace"))).encode())
+        digest.update(b"\n\f\n")
+    return digest.hexdigest()
+
+
+def run_setting(corner):
+    """The setting of a corner's header with the digest of the circuits that it runs."""
+    setting = corner_setting(corner["SIGNOFF_HEADER"])
+    setting["circuits"] = circuits_digest(corner["SIGNOFF_NETLIST"], setting["wire"])
+    return setting
+
+
 def _check_setting(setting, where):
-    _keys(setting, ("process", "wire") + SETTING_NUMBERS, where)
-    for name in ("process", "wire"):
+    _keys(setting, ("process", "wire", "circuits") + SETTING_NUMBERS, where)
+    for name in ("process", "wire", "circuits"):
         if not isinstance(setting[name], str) or not setting[name]:
             raise BlocksError(f"{where}.{name} must be a non-empty string")
     for name in SETTING_NUMBERS:
@@ -173,8 +230,9 @@ def _check_setting(setting, where):
 
 
 def committed_data(corner, folder=COMMITTED):
-    """The committed blocks data of this corner when they were made at exactly its setting,
-    else None. A committed file that cannot be read is an error, never a miss."""
+    """The committed blocks data of this corner when they were made at exactly its setting and
+    on the same circuits, else None. A committed file that cannot be read is an error, never a
+    miss."""
     path = Path(folder) / f"blocks_{corner['name']}.json"
     if not path.is_file():
         return None
@@ -186,7 +244,7 @@ def committed_data(corner, folder=COMMITTED):
         raise BlocksError(f"{path}: {error}") from None
     if "setting" not in data:
         raise BlocksError(f"{path} states no setting")
-    if data["setting"] != corner_setting(corner["SIGNOFF_HEADER"]):
+    if data["setting"] != run_setting(corner):
         return None
     return data
 
@@ -552,7 +610,7 @@ def blocks_data(corner, folder, command, workers=WORKERS):
     for key in ("res_scale", "cap_scale"):
         if corner.get(key) is not None:
             data[key] = corner[key]
-    data["setting"] = corner_setting(corner["SIGNOFF_HEADER"])
+    data["setting"] = run_setting(corner)
     return check_blocks(data), figures, [cost for _, cost in results]
 
 

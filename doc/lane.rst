@@ -16,13 +16,18 @@ model on the blocks data of its corner and brings the RTL up in Icarus with its 
 on that model: the duty-cycle loop on the model's adjuster and detector, the tap training
 against the model's PRBS7 eye as the partner's figure (``benches/model_bench.py``, the same
 chain as the model bench). The blocks data are the committed ones of ``tests/cases/`` when
-they were made at exactly the corner's setting, which is the process, temperature, supply,
-passive spread and wire loads that the corner's header sets. Otherwise, as at a crossed
-corner or with ``-D wire=2x``, the bench makes the block runs itself first (section "Pulse
-runs for the model") and prints ``chain_blocks_committed = 0``. The model bench makes the
-block runs at every corner anyway, and its own rows ``blocks_committed_pulses`` and
-``blocks_committed_duty`` hold the committed data to those runs, so in a whole run the codes
-are the ones the logic finds on the model of that run's own block runs. The
+they were made at exactly the corner's setting and on the same circuits. The setting is the
+process, temperature, supply, passive spread and wire loads that the corner's header sets,
+and the circuits are a SHA-256 digest of the cells handed over, the lane top, the tap slice,
+the bench parts and the wire loads, with comments, spacing and the order of the subcircuits
+folded out. Otherwise, as at a crossed corner, with ``-D wire=2x`` or after a circuit change,
+the bench makes the block runs itself first (section "Pulse runs for the model") and prints
+``chain_blocks_committed = 0``. The model bench makes the block runs at every corner anyway.
+Its own row ``blocks_committed_codes`` requires the logic to find exactly the same tap and
+duty-cycle codes on the committed data as on those runs, and ``blocks_committed_pulses`` and
+``blocks_committed_duty`` bound the difference of the data themselves. In a whole run the codes
+of the lane are therefore the ones the logic finds on the model of that run's own block runs.
+The
 lane then runs with the tap codes at the logic's DAC ports and the duty-cycle code that the
 loop loaded, and sends the ``d8`` words that the RTL's PRBS7 serialiser produced from its
 reseed on. Port ``d8_o[i]`` of the logic drives ``d8_i`` of the lane, so the lane's ``d8``
@@ -327,9 +332,10 @@ no file unless every part is complete. Inside signoff the script takes the corne
 and netlist as the lane bench does. Outside it, ``--corner`` picks a row of the corner table
 in ``benches/spice.py``, and ``make blocks-cases`` writes ``tests/cases/blocks_tt.json``,
 ``blocks_ss.json`` and ``blocks_ff.json`` one corner after another. Each file states the
-setting it was made at (``setting``: process, temperature, vdd, res_scale, cap_scale and the
-wire loads), read from the corner's header. The runs inside and outside signoff give the same
-data to the last digit, which the model bench checks at every corner (Lane bench).
+setting it was made at (``setting``: process, temperature, vdd, res_scale, cap_scale, the
+wire loads and the digest of the circuits), read from the corner's header and netlist. The
+runs inside and outside signoff give the same data to the last digit, which the model bench
+checks at every corner (Lane bench).
 
 .. list-table::
    :header-rows: 1

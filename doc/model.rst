@@ -470,11 +470,15 @@ the figures behind them (Eye at 1e-12). The bathtub goes to ``ber/bathtub.txt`` 
 folder, from which ``make bathtub RUN=...`` draws ``doc/bathtub_ss.png``. The bench writes
 the blocks data of its runs to ``blocks.json`` in the run folder and compares them with the
 committed file of the corner in ``tests/cases/``, which the lane and supply benches train on.
-It prints the largest difference of a pulse sample over its trace's peak
-(``committed_pulse_change_pct``, own row ``blocks_committed_pulses``, at most 0.1 %) and of a
-duty cycle or trip point (``committed_duty_change_pct``, own row ``blocks_committed_duty``,
-at most 0.01 points of duty). Where no committed file was made at the corner's setting it
-prints neither, so both rows fail there. The lane bench runs the same chain on the committed
+It trains the logic again on the model of the committed data and prints the sum of the
+differences of the four codes (``committed_code_change``, own row ``blocks_committed_codes``,
+exactly 0), the largest difference of a pulse sample over its trace's peak
+(``committed_pulse_change_pct``, own row ``blocks_committed_pulses``, at most 0.5 %) and that
+of a duty cycle or trip point (``committed_duty_change_pct``, own row
+``blocks_committed_duty``, at most 0.05 points of duty). The code row is the one that binds,
+because a difference of the data within the simulator's own tolerance can still move a
+training decision. Where no committed file was made at the corner's setting on the same
+circuits the bench prints none of the three, so the rows fail there. The lane bench runs the same chain on the committed
 data before its transistor run (Lane bench).
 
 Example

@@ -9,6 +9,7 @@ from tests import model_synthetic as synthetic
 
 SS_SETTING = {"process": "ss", "temp": 105.0, "vdd": 0.665, "res_scale": 1.15,
               "cap_scale": 1.15, "wire": "1x"}
+DIGEST = "5" * 64
 
 
 def write_header(folder, lines):
@@ -33,7 +34,7 @@ def data_at(setting):
     shapes = synthetic.tap_shapes([2.0, 10.0, 4.0, 1.0])
     data = synthetic.blocks_dict(shapes)
     data["format"] = model_blocks.FORMAT
-    data["setting"] = dict(setting)
+    data["setting"] = dict({"circuits": DIGEST}, **setting)
     return data
 
 
@@ -81,21 +82,90 @@ def test_setting_of_a_missing_header(tmp_path):
 
 # Committed data of a setting
 
-def corner_in(tmp_path, lines=SIGNOFF_HEADER):
-    return {"name": "ss", "SIGNOFF_HEADER": str(write_header(tmp_path, lines))}
+CELLS = """* The cells of bench lane
+* inverter
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2   $ two fins
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+.ends inv
+.subckt buf a y
++ vdd vss
+xa a m vdd vss inv
+xb m y vdd vss inv
+.ends buf
+"""
+
+# the same cells as signoff hands them over: no comments, one line a card, other order
+CELLS_HANDED_OVER = """.SUBCKT buf a y vdd vss
+xa a m vdd vss inv
+xb  m y vdd vss inv
+.ends buf
+
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+.ends inv
+"""
+
+
+def corner_in(tmp_path, lines=SIGNOFF_HEADER, cells=CELLS):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return {"name": "ss", "SIGNOFF_HEADER": str(write_header(tmp_path, lines)),
+            "SIGNOFF_NETLIST": str(netlist)}
+
+
+def test_netlist_lines_fold_comments_continuations_case_and_order():
+    assert model_blocks.netlist_lines(CELLS) == model_blocks.netlist_lines(CELLS_HANDED_OVER)
+    assert model_blocks.netlist_lines(CELLS)[:3] == [".subckt buf a y vdd vss",
+                                                      "xa a m vdd vss inv", "xb m y vdd vss inv"]
+
+
+@pytest.mark.parametrize("text", [".subckt inv a y\nNn y a 0 0 nmos_lvt nfin=2\n",
+                                  "+ vdd vss\n.subckt inv a y\n.ends\n",
+                                  ".subckt a x\n.subckt b y\n.ends\n.ends\n"])
+def test_garbled_netlists_fail(text):
+    with pytest.raises(BlocksError):
+        model_blocks.netlist_lines(text)
+
+
+def test_circuits_digest_sees_a_device_change(tmp_path):
+    first, second, third = (tmp_path / name for name in ("a.sp", "b.sp", "c.sp"))
+    first.write_text(CELLS)
+    second.write_text(CELLS_HANDED_OVER)
+    third.write_text(CELLS.replace("nfin=2   $ two fins", "nfin=3"))
+    digests = [model_blocks.circuits_digest(path, "1x") for path in (first, second, third)]
+    assert digests[0] == digests[1] != digests[2]
+    assert digests[0] != model_blocks.circuits_digest(first, "2x")
+    with pytest.raises(BlocksError):
+        model_blocks.circuits_digest(tmp_path / "absent.sp", "1x")
+
+
+def setting_of(tmp_path, cells=CELLS):
+    return model_blocks.run_setting(corner_in(tmp_path, cells=cells))
 
 
 def test_committed_data_of_the_same_setting(tmp_path):
-    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(SS_SETTING)))
-    data = model_blocks.committed_data(corner_in(tmp_path), tmp_path)
-    assert data["setting"] == SS_SETTING
+    setting = setting_of(tmp_path)
+    assert {key: setting[key] for key in SS_SETTING} == SS_SETTING
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting)))
+    data = model_blocks.committed_data(corner_in(tmp_path, cells=CELLS_HANDED_OVER), tmp_path)
+    assert data["setting"] == setting
 
 
 @pytest.mark.parametrize("key, value", [("wire", "2x"), ("temp", 0.0), ("vdd", 0.7),
-                                        ("process", "tt"), ("res_scale", 0.85)])
+                                        ("process", "tt"), ("res_scale", 0.85),
+                                        ("circuits", "0" * 64)])
 def test_committed_data_of_another_setting_are_not_taken(tmp_path, key, value):
-    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(dict(SS_SETTING, **{key: value}))))
+    setting = dict(setting_of(tmp_path), **{key: value})
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting)))
     assert model_blocks.committed_data(corner_in(tmp_path), tmp_path) is None
+
+
+def test_committed_data_of_other_circuits_are_not_taken(tmp_path):
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting_of(tmp_path))))
+    changed = CELLS.replace("nfin=2   $ two fins", "nfin=4")
+    assert model_blocks.committed_data(corner_in(tmp_path, cells=changed), tmp_path) is None
 
 
 def test_no_committed_file_is_no_data(tmp_path):
@@ -184,3 +254,21 @@ def test_data_that_cannot_be_compared_fail(change):
     data = data_at(SS_SETTING)
     with pytest.raises(BlocksError):
         model_blocks.data_change(data, synthetic.altered(data, change))
+
+
+# Codes trained on the two data
+
+class _Training:
+    def __init__(self, pre, main, post, dcc):
+        self.codes = {"pre": pre, "main": main, "post": post}
+        self.result = type("Result", (), {"dcc_code": dcc})()
+
+
+def test_code_change_counts_every_code_either_way():
+    from benches import model_bench
+
+    first, second = _Training(0, 44, 19, 32), _Training(2, 42, 19, 35)
+    assert model_bench.code_change(first, second) == 7
+    assert model_bench.code_change(second, first) == 7
+    assert model_bench.code_change(first, _Training(0, 44, 19, 32)) == 0
+    assert model_bench.code_change(first, _Training(0, 44, 18, 32)) == 1

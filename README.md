@@ -138,8 +138,9 @@ an empty HOME, on two cores, `make lane` set itself up and ran the lane at tt in
 (every lane row met, the figures of the CI run above), and `make test` passed its 719 tests. `make sim BENCH=predriver CORNER=ss`
 runs one bench at one corner, `make lint synth-check` lints the RTL with Verilator and reads
 it into Yosys, `make blocks-cases` remakes the model's transistor data in `tests/cases/` that
-the logic, lane and supply benches use (about 25 CPU minutes; after a circuit change the model
-bench's own rows `blocks_committed_pulses` and `blocks_committed_duty` fail until it is run), and `make signoff` runs the whole sign-off as CI
+the logic, lane and supply benches use (about 25 CPU minutes; after a circuit change the lane
+and supply benches make their own block runs and the model bench's own `blocks_committed_*`
+rows fail until it is run), and `make signoff` runs the whole sign-off as CI
 does.
 `make flow` runs the logic through the stock OpenROAD flow into `build/flow` (about 10 minutes
 of wall time on four threads) and `make routed-delays` writes `flow/routed_delays.json` from it.
