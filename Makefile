@@ -71,7 +71,7 @@ cpu-table: setup
 # 0.665 and 0.735 V and both passive spreads, one signoff sim a combination, then
 # doc/corners.rst; make crossed BENCHES="driver_op bias_startup"
 CROSSED_CONFIG := benches/design.toml
-CROSSED_BENCHES := dcc_strobe predriver clk_tree divider_reset bias_startup cmos_path driver_op decap_q
+CROSSED_BENCHES := dcc_strobe predriver predriver_bare clk_tree divider_reset bias_startup cmos_path driver_op decap_q
 BENCHES ?= $(CROSSED_BENCHES)
 CROSSED_OUT ?= build/crossed
 CROSSED_JOBS ?= 3
@@ -101,9 +101,10 @@ margins: setup
 	@tail -n 1 $(MARGINS_OUT)/1x.log $(MARGINS_OUT)/2x.log
 	$(PYTHON) benches/margins_table.py $(MARGINS_OUT)/1x $(MARGINS_OUT)/2x --output doc/margins.rst
 
-# figures that no row holds, from a finished whole run: the fai's gain and the lane's energy by
-# block group (make figures RUN=build/margins/1x for another run)
-FIGURES := predriver.bandwidth_ghz predriver.bandwidth_no_fai_ghz predriver.fai_gain_min \
+# figures that no row holds, from a finished whole run: the fai's gain, taken case by case from
+# both predriver benches, and the lane's energy by block group (make figures RUN=build/margins/1x
+# for another run)
+FIGURES := predriver.bandwidth_ghz predriver_bare.bandwidth_ghz predriver.fai_gain_min \
   predriver.current_ma predriver.mux_current_ma lane.energy_pj_bit lane.energy_clock_pj_bit \
   lane.energy_cmos_pj_bit lane.energy_cml_pj_bit lane.energy_driver_pj_bit \
   lane.energy_package_pj_bit lane.energy_termination_pj_bit lane.energy_sum_error_pj_bit

@@ -29,6 +29,7 @@ BENCHES = {
     "driver_op": (["driver", "tap_dac", "pad_esd"],
                   ["tail_main_v", "tail_main_ma", "swing_mvppd", "steering_pct"]),
     "predriver": (["mux2_cml", "predriver", "fai"], ["tail_min_v", "mux_swing_v", "common_mode_low_v"]),
+    "predriver_bare": (["mux2_cml", "predriver"], ["swing_v", "swing_high_v"]),
     "clk_tree": (["clk_rx", "clk_buffer"], ["duty_ck_mux_diff_pct", "delay_ck_mux_ps", "i_clock_ma"]),
     "bias_startup": (["bias"], ["tail_final_ma"]),
     "divider_reset": (["divider"], ["clk2_delay_ps", "divider_ma"]),

@@ -13,6 +13,10 @@ LOGS = ("command.log", "post.log", "run.log")
 LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 
 
+# the six cases of the two predriver benches, printed as CASE_bandwidth_ghz by both
+PREDRIVER_CASES = ("main_lo", "main_hi", "post_lo", "post_hi", "pre_lo", "pre_hi")
+
+
 class FiguresError(Exception):
     pass
 
@@ -38,11 +42,54 @@ def read_figures(folder):
     return figures
 
 
+def fai_gain(with_fai, bare, where):
+    """Smallest ratio of a case's bandwidth with its fai over the same case without it."""
+    gains = []
+    for case in PREDRIVER_CASES:
+        figure = f"{case}_bandwidth_ghz"
+        if figure not in with_fai or figure not in bare:
+            raise FiguresError(f"{where}: {figure} is not in both predriver benches")
+        if with_fai[figure] < 0 or bare[figure] <= 0:
+            raise FiguresError(f"{where}: {figure} of {with_fai[figure]:g} with the fai and "
+                               f"{bare[figure]:g} without it")
+        gains.append(with_fai[figure] / bare[figure])
+    return min(gains)
+
+
+# figures that no single bench prints: the benches they are taken from and how
+DERIVED = {
+    "predriver.fai_gain_min": (("predriver", "predriver_bare"), fai_gain),
+}
+
+
+def derived_values(run, name, corners):
+    benches, function = DERIVED[name]
+    values = {}
+    for corner in corners:
+        folders = [run / "spec" / bench / corner for bench in benches]
+        present = [folder.is_dir() for folder in folders]
+        if not any(present):
+            values[corner] = None
+        elif not all(present):
+            missing = [bench for bench, here in zip(benches, present) if not here]
+            raise FiguresError(f"{name}: {', '.join(missing)} has no run at {corner}")
+        else:
+            values[corner] = function(*[read_figures(folder) for folder in folders],
+                                      f"{name} at {corner}")
+    return values
+
+
 def table(run, names, corners=CORNERS):
     """{BENCH.FIGURE: {corner: value or None}}; None where the bench has no run at that corner."""
     run = Path(run)
     rows = {}
     for name in names:
+        if name in DERIVED:
+            values = derived_values(run, name, corners)
+            if all(value is None for value in values.values()):
+                raise FiguresError(f"{name}: its benches have no run in {run / 'spec'}")
+            rows[name] = values
+            continue
         bench, _, figure = name.partition(".")
         if not bench or not figure:
             raise FiguresError(f"{name}: not BENCH.FIGURE")

@@ -24,43 +24,8 @@ vhigh high_s 0 dc {vdd} pwl(0 0 100p {vdd})
 vkp kp 0 dc 0 pwl(0 0 {t0+2n} 0 {t0+2.01n} {kick_v} {t0+4n} {kick_v} {t0+4.01n} 0 {t0+6n} 0 {t0+6.01n} {kick_v} {t0+8n} {kick_v} {t0+8.01n} 0)
 vkn kn 0 dc 0 pwl(0 0 {t0+2n} 0 {t0+2.01n} {-kick_v} {t0+4n} {-kick_v} {t0+4.01n} 0 {t0+6n} 0 {t0+6.01n} {kick_v} {t0+8n} {kick_v} {t0+8.01n} 0)
 
-* One tap slice with its DAC and a whole driver. The fai sits outside the case, so that the
-* same case can run with and without it.
-.subckt pdcase de_s deb_s high_s kp kn vbn vbn_dac vdd gp gn
-+ gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n tail_main tail_pre tail_post tail
-+ c0 c1 c2 c3 c4 c5 size=5
-
-* CMOS sources
-Rde de_s de 50
-Rdeb deb_s deb 50
-Rck high_s ck 50
-Rckb ckb 0 50
-Rdo do 0 50
-Rdob high_s dob 50
-
-* slice without its fai
-xmux de deb do dob ck ckb inp inn vbn vdd 0 mux2_cml size={size}
-xpd inp inn gp gn vbn vdd 0 predriver size={size}
-Cinp inp 0 {wire_slice}
-Cinn inn 0 {wire_slice}
-Cgp gp 0 {wire_slice}
-Cgn gn 0 {wire_slice}
-Ckp kp gp {kick_c}
-Ckn kn gn {kick_c}
-
-* DAC and driver
-xdac c0 c1 c2 c3 c4 c5 tail vbn_dac vdd 0 tap_dac
-Ctail tail 0 {wire_c}
-xdrv gmain_p gmain_n gpre_p gpre_n gpost_p gpost_n tail_main tail_pre tail_post txp txn vdd 0 driver
-
-* pad and far end
-Cpadp txp 0 150f
-Cpadn txn 0 150f
-Rfarp txp vdd 50
-Rfarn txn vdd 50
-Cfarp txp vdd 150f
-Cfarn txn vdd 150f
-.ends pdcase
+* the case subcircuit, shared with the bare bench
+.include $ROOT/circuits/bench/pdcase.sp
 
 * Main, post and pre at their lowest and highest codes. The taps not under test have
 * their gates and tails at vss.
@@ -85,28 +50,13 @@ xpost_hi_fai post_hi_gp post_hi_gn vbn vdd 0 fai size=3
 xpre_lo_fai pre_lo_gp pre_lo_gn vbn vdd 0 fai size=2
 xpre_hi_fai pre_hi_gp pre_hi_gn vbn vdd 0 fai size=2
 
-* The same six without a fai. Their kick capacitors go to ground, which loads them as in
-* the cases above (the kick sources are ac grounds) without kicking them.
-xmain_lo_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd main_lo_bare_gp main_lo_bare_gn
-+ main_lo_bare_gp main_lo_bare_gn 0 0 0 0 main_lo_bare_tail 0 0 main_lo_bare_tail 0 0 0 0 0 0 pdcase size=5
-xmain_hi_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd main_hi_bare_gp main_hi_bare_gn
-+ main_hi_bare_gp main_hi_bare_gn 0 0 0 0 main_hi_bare_tail 0 0 main_hi_bare_tail vdd vdd vdd vdd vdd vdd pdcase size=5
-xpost_lo_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd post_lo_bare_gp post_lo_bare_gn
-+ 0 0 0 0 post_lo_bare_gp post_lo_bare_gn 0 0 post_lo_bare_tail post_lo_bare_tail 0 0 0 0 0 0 pdcase size=3
-xpost_hi_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd post_hi_bare_gp post_hi_bare_gn
-+ 0 0 0 0 post_hi_bare_gp post_hi_bare_gn 0 0 post_hi_bare_tail post_hi_bare_tail vdd vdd vdd vdd vdd 0 pdcase size=3
-xpre_lo_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd pre_lo_bare_gp pre_lo_bare_gn
-+ 0 0 pre_lo_bare_gp pre_lo_bare_gn 0 0 0 pre_lo_bare_tail 0 pre_lo_bare_tail 0 0 0 0 0 0 pdcase size=2
-xpre_hi_bare de_s deb_s high_s 0 0 vbn vbn_dac vdd pre_hi_bare_gp pre_hi_bare_gn
-+ 0 0 pre_hi_bare_gp pre_hi_bare_gn 0 0 0 pre_hi_bare_tail 0 pre_hi_bare_tail vdd vdd vdd vdd 0 0 pdcase size=2
-
 .control
 set wr_singlescale
 set wr_vecnames
 option rshunt=1e12
 save none
 save vdd v(vbn) v(vbn_dac)
-foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_lo_bare main_hi_bare post_lo_bare post_hi_bare pre_lo_bare pre_hi_bare
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
   save v({$k}_gp) v({$k}_gn) v(x{$k}.inp) v(x{$k}.inn) v({$k}_tail)
   save @n.x{$k}.xpd.ntail[ids] @n.x{$k}.xmux.ntail[ids]
   save @n.x{$k}.xdrv.nmainp[ids] @n.x{$k}.xdrv.nmainn[ids] @n.x{$k}.xdrv.npostp[ids]
@@ -122,7 +72,7 @@ tran 1p 162n 0 50p uic
 
 * One file a case, with the names that the post script expects. The post script picks
 * the pair of the tap under test.
-foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_lo_bare main_hi_bare post_lo_bare post_hi_bare pre_lo_bare pre_hi_bare
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
   let gp = v({$k}_gp)
   let gn = v({$k}_gn)
   let inp = v(x{$k}.inp)
@@ -148,7 +98,7 @@ end
 
 save all
 ac dec 20 100meg 1t
-foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_lo_bare main_hi_bare post_lo_bare post_hi_bare pre_lo_bare pre_hi_bare
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
   let h = (v({$k}_gp)-v({$k}_gn))/(v(x{$k}.inp)-v(x{$k}.inn))
   let hr = real(h)
   let hi = imag(h)

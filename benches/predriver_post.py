@@ -1,5 +1,7 @@
-"""Figures of the predriver bench, from the vectors that benches/predriver.sp writes."""
+"""Figures of the predriver benches, from the vectors that benches/predriver.sp and
+benches/predriver_bare.sp write."""
 
+import argparse
 import math
 import os
 import sys
@@ -7,10 +9,9 @@ import sys
 import numpy as np
 
 CASES = ("xmain_lo", "xmain_hi", "xpost_lo", "xpost_hi", "xpre_lo", "xpre_hi")
-BARE = "_bare"
 HIGHEST_CODES = ("xmain_hi", "xpost_hi", "xpre_hi")
 
-# stimulus times of the predriver bench, after its start-up time T0
+# stimulus times of both benches, after their start-up time T0
 T0 = 150e-9
 DM_KICKS = (T0 + 2e-9, T0 + 4e-9)
 CM_KICKS = (T0 + 6e-9, T0 + 8e-9)
@@ -268,13 +269,14 @@ def measure_case(folder, case, vdd):
 
 
 def measure_bare(folder, case, vdd):
-    """The same slice without its fai. Its levels must be sane, because nothing gates it."""
-    _, _, _, result = slice_figures(folder, case + BARE)
+    """A slice of the bare bench. Its levels must be sane, because nothing gates it."""
+    _, _, _, result = slice_figures(folder, case)
     depth = vdd - result["common_mode_v"]
     if not (in_window(depth, COMMON_MODE_BELOW_VDD)
             and in_window(result["swing_v"], BARE_SWING_PER_SIDE)):
-        raise MeasurementError(f"{case}{BARE}: common mode {depth:.3f} V below vdd and swing "
-                               f"{result['swing_v']:.3f} V, outside the windows of a bare slice")
+        raise MeasurementError(f"{case} without its fai: common mode {depth:.3f} V below vdd "
+                               f"and swing {result['swing_v']:.3f} V, outside the windows of a "
+                               f"bare slice")
     return result
 
 
@@ -289,23 +291,19 @@ def gate_levels(result, vdd):
     return result
 
 
-def summarize(results, bare):
+def summarize(results):
     """Worst case over the runs: lowest bandwidth and swing, highest peaking and ratios, and
     the supply currents of the slices at their highest codes."""
     values = list(results.values())
     steered = [r["steering_pct"] for r in values if r["steering_pct"] is not None]
     if not steered:
         raise MeasurementError("no case with tail current to judge the driver's steering")
-    if set(bare) != set(results):
-        raise MeasurementError("the cases with and without the fai differ")
     missing = [case for case in HIGHEST_CODES if case not in results]
     if missing:
         raise MeasurementError(f"no run of {', '.join(missing)} for the supply currents")
     ratios = [r["edge_to_ac"] for r in values]
     return {
         "bandwidth_ghz": min(r["bandwidth_ghz"] for r in values),
-        "bandwidth_no_fai_ghz": min(r["bandwidth_ghz"] for r in bare.values()),
-        "fai_gain_min": min(results[c]["bandwidth_ghz"] / bare[c]["bandwidth_ghz"] for c in results),
         "peaking_db": max(r["peaking_db"] for r in values),
         "dm_ring_ratio": max(r["dm_ring_ratio"] for r in values),
         "cm_ring_ratio": max(r["cm_ring_ratio"] for r in values),
@@ -325,21 +323,45 @@ def summarize(results, bare):
     }
 
 
-def main():
+def summarize_bare(bare):
+    """Lowest bandwidth of the bare slices, and their narrowest and widest swing."""
+    missing = [case for case in CASES if case not in bare]
+    if missing:
+        raise MeasurementError(f"no bare run of {', '.join(missing)}")
+    values = [bare[case] for case in CASES]
+    return {
+        "bandwidth_ghz": min(r["bandwidth_ghz"] for r in values),
+        "ac_bandwidth_ghz": min(r["ac_bandwidth_ghz"] for r in values),
+        "edge_bandwidth_ghz": min(r["edge_bandwidth_ghz"] for r in values),
+        "swing_v": min(r["swing_v"] for r in values),
+        "swing_high_v": max(r["swing_v"] for r in values),
+    }
+
+
+# per-case figures, printed as main_hi_NAME and so on
+CASE_FIGURES = ("ac_bandwidth_ghz", "edge_bandwidth_ghz", "peaking_db", "dm_ring_ratio",
+                "cm_ring_ratio", "fai_current_ratio", "common_mode_v", "swing_v", "mux_swing_v",
+                "driver_tail_ma", "driver_tail_v", "predriver_ma", "fai_ma", "bandwidth_ghz")
+BARE_FIGURES = ("ac_bandwidth_ghz", "edge_bandwidth_ghz", "common_mode_v", "swing_v",
+                "bandwidth_ghz")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bare", action="store_true", help="the bench without the fai")
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    results = {case: measure_case(folder, case, vdd) for case in CASES}
-    bare = {case: measure_bare(folder, case, vdd) for case in CASES}
+    if args.bare:
+        results = {case: measure_bare(folder, case, vdd) for case in CASES}
+        names, summary = BARE_FIGURES, summarize_bare(results)
+    else:
+        results = {case: measure_case(folder, case, vdd) for case in CASES}
+        names, summary = CASE_FIGURES, summarize(results)
     for case, result in results.items():
-        label = case[1:]
-        for key in ("ac_bandwidth_ghz", "edge_bandwidth_ghz", "peaking_db", "dm_ring_ratio",
-                    "cm_ring_ratio", "fai_current_ratio", "common_mode_v", "swing_v",
-                    "mux_swing_v", "driver_tail_ma", "driver_tail_v", "predriver_ma", "fai_ma"):
-            print(f"{label}_{key} = {result[key]:.4g}")
-        print(f"{label}_bandwidth_ghz = {result['bandwidth_ghz']:.4g}")
-        print(f"{label}_bandwidth_no_fai_ghz = {bare[case]['bandwidth_ghz']:.4g}")
-        print(f"{label}_swing_no_fai_v = {bare[case]['swing_v']:.4g}")
-    for key, value in summarize(results, bare).items():
+        for key in names:
+            print(f"{case[1:]}_{key} = {result[key]:.4g}")
+    for key, value in summary.items():
         print(f"{key} = {value:.4g}")
 
 

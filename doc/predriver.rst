@@ -254,14 +254,21 @@ scaling the pre and post muxes.
 Testbench
 ---------
 
-``benches/predriver.sp`` runs twelve cases in one deck: main, post and pre at their lowest
-and highest tap code, each once with its fai and once without. Each case is a slice (mux,
-predriver and the tap slice's wire loads), its own ``tap_dac`` at the case's code and a whole
-``driver``, loaded by 150 fF of pad and a far end of 50 ohm and 150 fF per side. The fai of a
-case sits at the top level across its predriver outputs, so the twelve cases share one
-subcircuit. The taps not under test have their gates and tails at vss. One ``bias`` with
-``bias_en`` tied high feeds ``vbn`` and ``vbn_dac`` to all cases. ``benches/predriver_post.py``
-turns the vectors into figures.
+Two testbenches run the same six cases, main, post and pre at their lowest and highest tap
+code. ``benches/predriver.sp`` (bench ``predriver``) runs them with their fai and
+``benches/predriver_bare.sp`` (bench ``predriver_bare``) without it. The fai's planted fault
+reruns the bench that holds ``predriver_bandwidth`` at tt, ss and ff, and the bare cases play
+no part in that row, so we keep them in a deck of their own and the fault reruns only the
+cases with the fai.
+
+Each case is a slice (mux, predriver and the tap slice's wire loads), its own ``tap_dac`` at
+the case's code and a whole ``driver``, loaded by 150 fF of pad and a far end of 50 ohm and
+150 fF per side. The case is the subcircuit ``pdcase`` in ``circuits/bench/pdcase.sp``, which
+both decks include from ``$ROOT``. The fai of a case sits at the top level across its
+predriver outputs, so one subcircuit serves both benches. The taps not under test have their
+gates and tails at vss. In each deck one ``bias`` with ``bias_en`` tied high feeds ``vbn`` and
+``vbn_dac`` to the six cases. ``benches/predriver_post.py`` turns the vectors into figures,
+with ``--bare`` for the bench without the fai.
 
 The only sources are the supply, the CMOS data and clock inputs of the mux (through 50 ohm,
 15 ps edges) and the kicks. The clock is held high, so the mux passes its even input.
@@ -271,10 +278,11 @@ t0 = 150 ns, which covers the bias start-up at every corner. The start-up runs a
 to 50 ps, and a breakpoint every 2.5 ps from t0 keeps the step near 1 ps where the figures are
 taken. Kicks of 2 fF times 0.7 V are coupled into the predriver outputs of the cases with a
 fai, in difference at t0 + 2 and t0 + 4 ns and in common mode at t0 + 6 and t0 + 8 ns, one of
-each sign. The kick capacitors of the cases without a fai go to ground, so both see the same
-load. The data then falls at t0 + 10 ns and rises at t0 + 11 ns. The ac run drives the even
-data inputs at the balanced point and takes the ratio of predriver output to predriver
-input, so the mux is part of the source impedance but not of the figure.
+each sign. In the bare bench the kick capacitors go to ground, which loads the slices as the
+kick sources do (they are ac grounds) without kicking them. The data then falls at t0 + 10 ns
+and rises at t0 + 11 ns. The ac run drives the even data inputs at the balanced point and
+takes the ratio of predriver output to predriver input, so the mux is part of the source
+impedance but not of the figure.
 
 A start-up of 60 ns instead of 150 ns (the bench at ss on a copy with t0 = 60 ns, schematic)
 saved 13 % of the CPU time, but the bias was still settling and the ring ratios rose from about 1e-5 to 1.7e-3, so t0 stays at 150 ns.
@@ -282,42 +290,47 @@ saved 13 % of the CPU time, but the bias was still settling and the ring ratios 
 The edge bandwidth is the ac bandwidth scaled by the ratio of two 10-90 % times: the one that
 the ac response predicts for the measured input edge, and the one seen at the output. A
 linear stage gives the ac figure back, and a fai that clips slows the edge and lowers the
-figure. ``bandwidth_ghz`` is the smaller of the two, for the cases with and without the fai
-alike.
+figure. ``bandwidth_ghz`` is the smaller of the two, in both benches.
 
 A case with a fai whose pre-kick common mode is not 0.16 to 0.30 V below vdd, or whose settled
 swing is not 0.30 to 0.45 V a side, reports a bandwidth of 0 and ring ratios of 1. Nothing
-gates a case without a fai, since a low bandwidth there would pass ``predriver_needs_fai``.
-The run fails instead when such a case has its common mode outside the same window or a swing
-outside 0.30 to 0.60 V.
+gates a bare case, since a low bandwidth there would pass ``predriver_needs_fai``. The bare
+run fails instead when a case has its common mode outside the same window or a swing outside
+0.30 to 0.60 V.
+
+Both benches print every case's figures under the case's name (``main_hi_bandwidth_ghz``,
+``pre_lo_swing_v``), and the worst case under the plain name. The figures that need a word
+beyond their name are these:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - meaning
-   * - ``bandwidth_no_fai_ghz``
-     - lowest bandwidth of the six cases without a fai (own row ``predriver_needs_fai``, at
-       most 12 GHz, so a fai left unbiased fails ``predriver_bandwidth``)
-   * - ``fai_gain_min``
-     - smallest ratio of the bandwidth with the fai to that without it over the six pairs
-   * - ``tail_min_v``
+   * - ``predriver_bare.bandwidth_ghz``
+     - lowest bandwidth of the six bare cases (own row ``predriver_needs_fai``, at most
+       12 GHz, so a fai left unbiased fails ``predriver_bandwidth``)
+   * - ``predriver.fai_gain_min``
+     - smallest ratio of a case's bandwidth with the fai to the same case's bandwidth without
+       it, over the six cases. No bench prints it. ``make figures`` takes it from the
+       per-case bandwidths of both benches at each corner.
+   * - ``predriver.tail_min_v``
      - lowest main tail voltage of the driver from the fall edge to 0.8 ns after the rise
        edge, main at code 63 with its fai
-   * - ``current_ma``
+   * - ``predriver.current_ma``
      - predriver tails and every fai tail (``N1ta``, ``N1tb``, ``Nr``, ``N2ta``, ``N2tb``) of
        main, post and pre at their highest codes, before the first kick
-   * - ``mux_current_ma``
+   * - ``predriver.mux_current_ma``
      - tails of the three muxes in the same cases
 
 Results
 -------
 
-Figures are from the schematic, bench ``predriver`` run by ``signoff sim`` at each corner
-on the sizes above, with the tap slice wire loads at 1x (runs ``r2_tt``, ``r2_ss``,
-``r2_ff``) and at 2x (``-D wire=2x``, runs ``r2w2_tt``, ``r2w2_ss``, ``r2w2_ff``), worst over
-the six cases, with the driver at 12 fins a unit and the fai's output degeneration at
-9 kohm a unit.
+Figures are from the schematic, bench ``predriver`` run by ``signoff sim`` at each corner on
+the sizes above, when one deck still held the cases with and without the fai, with the tap
+slice wire loads at 1x (runs ``r2_tt``, ``r2_ss``, ``r2_ff``) and at 2x (``-D wire=2x``, runs
+``r2w2_tt``, ``r2w2_ss``, ``r2w2_ff``), worst over the six cases, with the driver at 12 fins a
+unit and the fai's output degeneration at 9 kohm a unit.
 
 .. list-table::
    :header-rows: 1
@@ -434,6 +447,14 @@ The bandwidth is the ac figure in every case, and main at code 63 sets it, loade
 of 0.089, 0.084 and 0.100 V. Each bench run took 207 to 239 CPU seconds at 1x and 218 to 263
 at 2x on this host, whose speed moved between runs, against 141 to 146 for the six cases of
 the first lane.
+
+The split into two benches was checked at tt alone (schematic, runs ``split_pd_tt`` and
+``split_bare_tt``, side by side on a loaded host). ``predriver`` took 212 CPU seconds and
+``predriver_bare`` 160, against 371 for the combined deck on the same host (run ``pred_tt``).
+Every figure agrees with the combined deck within 0.3 %, and the smallest fai gain stays at
+1.174. The exception is the ring ratios, which sit near 1e-5 and moved by up to 14 % (the
+worst differential one from 1.24e-5 to 1.36e-5). The other corners were not run after the
+split.
 
 Open points
 -----------

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -224,6 +225,7 @@ def test_document_names_failures_and_missing_benches():
     assert ("* ``driver_op``: row ``row`` missed on the schematic at 1 of 33 runs "
             "(``ss_t0_v665_r85_c85``), worst 0.09 V at ``ss_t0_v665_r85_c85`` (at least 0.1).") in words
     assert "``predriver`` is not in this file" in words
+    assert "no crossed runs yet" in words and "``predriver_bare``" in words
     assert "f10b2d2 and 2 changed files" in words
 
 
@@ -277,3 +279,10 @@ def test_pending_rows_read():
             "flow                                  not built yet\n"
             "arkpeak:spec:flow_period              the logic and its flow are not built yet\n")
     assert ct.read_pending(text) == {"predriver_edge_ac_high", "flow_period"}
+
+
+def test_makefile_sweeps_every_bench_of_the_table():
+    makefile = (Path(__file__).resolve().parents[1] / "Makefile").read_text()
+    line = re.search(r"^CROSSED_BENCHES := (.*)$", makefile, re.MULTILINE)
+    assert line is not None
+    assert sorted(line.group(1).split()) == sorted(ct.BENCHES)

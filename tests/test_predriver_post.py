@@ -135,8 +135,7 @@ def six(first, second):
 def test_summary_takes_the_worst_case(order):
     pair = [case(20.0, 0.01, 0.35, 99.0), case(15.0, 0.05, 0.33, 96.0)][::order]
     results = slices(six(*pair))
-    bare = slices(six(case(10.0, 0, 0.4, 99.0), case(10.0, 0, 0.4, 99.0)))
-    summary = post.summarize(results, bare)
+    summary = post.summarize(results)
     assert summary["bandwidth_ghz"] == 15.0
     assert summary["dm_ring_ratio"] == 0.05
     assert summary["swing_v"] == 0.33
@@ -145,20 +144,13 @@ def test_summary_takes_the_worst_case(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_summary_bandwidth_without_fai_and_gain(order):
-    # main_hi has the lowest bandwidth with the fai, post_lo the lowest without it, and
-    # pre_hi the smallest gain (16 / 14.5); main_lo and pre_hi trade places in the other order.
-    with_fai = [20.0, 13.0, 18.0, 19.0, 21.0, 16.0]
-    without = [11.0, 10.0, 9.5, 12.0, 12.0, 14.5]
-    if order == -1:
-        with_fai[0], with_fai[5] = with_fai[5], with_fai[0]
-        without[0], without[5] = without[5], without[0]
-    results = slices([case(b, 0, 0.35, 99.0) for b in with_fai])
-    bare = slices([case(b, 0, 0.4, 99.0) for b in without])
-    summary = post.summarize(results, bare)
-    assert summary["bandwidth_no_fai_ghz"] == 9.5
-    assert summary["bandwidth_ghz"] == 13.0
-    assert summary["fai_gain_min"] == pytest.approx(16.0 / 14.5, rel=1e-12)
+def test_bare_summary_takes_the_lowest_bandwidth_and_both_swings(order):
+    bandwidths = [11.0, 10.0, 9.5, 12.0, 12.5, 14.5][::order]
+    swings = [0.42, 0.40, 0.45, 0.38, 0.43, 0.41][::order]
+    bare = slices([case(b, 0, s, 99.0) for b, s in zip(bandwidths, swings)])
+    summary = post.summarize_bare(bare)
+    assert summary["bandwidth_ghz"] == 9.5
+    assert summary["swing_v"] == 0.38 and summary["swing_high_v"] == 0.45
 
 
 def test_summary_currents_of_the_highest_codes():
@@ -167,8 +159,7 @@ def test_summary_currents_of_the_highest_codes():
     results["xmain_hi"] = case(20.0, 0, 0.35, 99.0, tail_min=0.08, predriver=1.5, fai=0.4, mux=1.2)
     results["xpost_hi"] = case(20.0, 0, 0.35, 99.0, predriver=0.9, fai=0.25, mux=0.7)
     results["xpre_hi"] = case(20.0, 0, 0.35, 99.0, predriver=0.6, fai=0.15, mux=0.5)
-    bare = slices([case(10.0, 0, 0.4, 99.0) for _ in range(6)])
-    summary = post.summarize(results, bare)
+    summary = post.summarize(results)
     assert summary["current_ma"] == pytest.approx(1.5 + 0.4 + 0.9 + 0.25 + 0.6 + 0.15)
     assert summary["mux_current_ma"] == pytest.approx(1.2 + 0.7 + 0.5)
     assert summary["tail_min_v"] == 0.08
@@ -176,19 +167,18 @@ def test_summary_currents_of_the_highest_codes():
 
 def test_summary_needs_a_case_with_tail_current():
     with pytest.raises(post.MeasurementError):
-        post.summarize({0: case(20.0, 0.01, 0.35, None)}, {0: case(10.0, 0, 0.4, None)})
+        post.summarize({0: case(20.0, 0.01, 0.35, None)})
 
 
-def test_summary_needs_the_bare_cases_and_the_highest_codes():
-    results = slices([case(20.0, 0, 0.35, 99.0) for _ in range(6)])
+def test_summaries_need_every_case():
     bare = slices([case(10.0, 0, 0.4, 99.0) for _ in range(6)])
     del bare["xpost_lo"]
-    with pytest.raises(post.MeasurementError):
-        post.summarize(results, bare)
-    partial = {c: v for c, v in results.items() if c != "xpre_hi"}
-    partial_bare = {c: v for c, v in slices([case(10.0, 0, 0.4, 99.0)] * 6).items() if c != "xpre_hi"}
-    with pytest.raises(post.MeasurementError):
-        post.summarize(partial, partial_bare)
+    with pytest.raises(post.MeasurementError, match="xpost_lo"):
+        post.summarize_bare(bare)
+    results = slices([case(20.0, 0, 0.35, 99.0) for _ in range(6)])
+    del results["xpre_hi"]
+    with pytest.raises(post.MeasurementError, match="xpre_hi"):
+        post.summarize(results)
 
 
 def test_tail_minimum_inside_the_window_only():
@@ -287,7 +277,7 @@ def bare_slice_waveforms(swing, depth, vdd=0.7):
 
 def test_bare_slice_with_known_levels(tmp_path):
     t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.42, depth=0.22)
-    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn)
+    write_slice(tmp_path, "xmain_hi", t, gp, gn, inp, inn)
     result = post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
     assert result["swing_v"] == pytest.approx(0.42, rel=0.01)
     assert result["ac_bandwidth_ghz"] == pytest.approx(10.0, rel=0.02)
@@ -299,7 +289,7 @@ def test_bare_slice_with_known_levels(tmp_path):
 @pytest.mark.parametrize("swing, depth", [(0.65, 0.22), (0.42, 0.05), (0.2, 0.22)])
 def test_bare_slice_off_its_levels_fails(tmp_path, swing, depth):
     t, gp, gn, inp, inn = bare_slice_waveforms(swing=swing, depth=depth)
-    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn)
+    write_slice(tmp_path, "xmain_hi", t, gp, gn, inp, inn)
     with pytest.raises(post.MeasurementError):
         post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
 
@@ -308,7 +298,7 @@ def test_bare_slice_missing_or_garbled_fails(tmp_path):
     with pytest.raises(post.MeasurementError):
         post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
     t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.42, depth=0.22)
-    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn,
+    write_slice(tmp_path, "xmain_hi", t, gp, gn, inp, inn,
                 columns=["gp", "gn", "inp", "inn", "tail_v", "main_on", "main_off"])
     with pytest.raises(post.MeasurementError):
         post.measure_bare(str(tmp_path), "xmain_hi", 0.7)
@@ -319,3 +309,21 @@ def test_case_without_its_fai_vectors_fails(tmp_path):
     write_slice(tmp_path, "xmain_hi", t, gp, gn, inp, inn)
     with pytest.raises(post.MeasurementError):
         post.measure_case(str(tmp_path), "xmain_hi", 0.7)
+
+
+def test_bare_bench_prints_each_case_under_the_name_of_the_fai_bench(tmp_path, monkeypatch, capsys):
+    for index, name in enumerate(post.CASES):
+        t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.36 + 0.01 * index, depth=0.22)
+        write_slice(tmp_path, name, t, gp, gn, inp, inn)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    post.main(["--bare"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in post.CASES:
+        label = name[1:]
+        assert float(printed[f"{label}_ac_bandwidth_ghz"]) == pytest.approx(10.0, rel=0.02)
+        assert printed[f"{label}_bandwidth_ghz"] == min(
+            (printed[f"{label}_{kind}_bandwidth_ghz"] for kind in ("ac", "edge")), key=float)
+    assert float(printed["pre_hi_swing_v"]) == pytest.approx(0.41, rel=0.01)
+    assert float(printed["swing_v"]) == pytest.approx(0.36, rel=0.01)
+    assert float(printed["swing_high_v"]) == pytest.approx(0.41, rel=0.01)

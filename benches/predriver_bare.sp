@@ -1,0 +1,85 @@
+Predriver bench without the fai: mux2_cml and predriver into the driver, with tap DACs and replica bias
+.param wire_c=0.15f
+.param t0=150n kick_c=2f edge=15p
+
+* Everything starts from the supply ramp. The measurements begin at t0, well after the bias
+* has settled at every corner (about 30 ns at ss).
+vsup vdd 0 dc {vdd} pwl(0 0 100p {vdd})
+xbias vdd vbn vbn_dac vdd 0 bias
+Cvbn vbn 0 {wire_c}
+Cvbn_dac vbn_dac 0 {wire_c}
+
+* A breakpoint every 2.5 ps from t0 keeps the step near 1 ps where the figures are taken, while the
+* start-up runs at coarse steps. The source only drives its own resistor.
+vgrid grid 0 pwl(0 0 2.5p 0) td={t0} r=0
+Rgrid grid 0 1k
+
+* even data and clock, rail to rail through 50 ohm, clock held on the even input
+vde de_s 0 dc {vdd} ac 0.5 pwl(0 0 100p {vdd} {t0+10n} {vdd} {t0+10n+edge} 0 {t0+11n} 0 {t0+11n+edge} {vdd})
+vdeb deb_s 0 dc {vdd} ac -0.5 pwl(0 0 {t0+10n} 0 {t0+10n+edge} {vdd} {t0+11n} {vdd} {t0+11n+edge} 0)
+vhigh high_s 0 dc {vdd} pwl(0 0 100p {vdd})
+
+* the case subcircuit, shared with the predriver bench
+.include $ROOT/circuits/bench/pdcase.sp
+
+* Main, post and pre at their lowest and highest codes, with no fai. The taps not under
+* test have their gates and tails at vss. The kick capacitors go to ground, which loads
+* the slices as in the predriver bench (its kick sources are ac grounds) without kicking them.
+xmain_lo de_s deb_s high_s 0 0 vbn vbn_dac vdd main_lo_gp main_lo_gn
++ main_lo_gp main_lo_gn 0 0 0 0 main_lo_tail 0 0 main_lo_tail 0 0 0 0 0 0 pdcase size=5
+xmain_hi de_s deb_s high_s 0 0 vbn vbn_dac vdd main_hi_gp main_hi_gn
++ main_hi_gp main_hi_gn 0 0 0 0 main_hi_tail 0 0 main_hi_tail vdd vdd vdd vdd vdd vdd pdcase size=5
+xpost_lo de_s deb_s high_s 0 0 vbn vbn_dac vdd post_lo_gp post_lo_gn
++ 0 0 0 0 post_lo_gp post_lo_gn 0 0 post_lo_tail post_lo_tail 0 0 0 0 0 0 pdcase size=3
+xpost_hi de_s deb_s high_s 0 0 vbn vbn_dac vdd post_hi_gp post_hi_gn
++ 0 0 0 0 post_hi_gp post_hi_gn 0 0 post_hi_tail post_hi_tail vdd vdd vdd vdd vdd 0 pdcase size=3
+xpre_lo de_s deb_s high_s 0 0 vbn vbn_dac vdd pre_lo_gp pre_lo_gn
++ 0 0 pre_lo_gp pre_lo_gn 0 0 0 pre_lo_tail 0 pre_lo_tail 0 0 0 0 0 0 pdcase size=2
+xpre_hi de_s deb_s high_s 0 0 vbn vbn_dac vdd pre_hi_gp pre_hi_gn
++ 0 0 pre_hi_gp pre_hi_gn 0 0 0 pre_hi_tail 0 pre_hi_tail vdd vdd vdd vdd 0 0 pdcase size=2
+
+.control
+set wr_singlescale
+set wr_vecnames
+option rshunt=1e12
+save none
+save vdd v(vbn) v(vbn_dac)
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
+  save v({$k}_gp) v({$k}_gn) v(x{$k}.inp) v(x{$k}.inn) v({$k}_tail)
+  save @n.x{$k}.xpd.ntail[ids] @n.x{$k}.xmux.ntail[ids]
+  save @n.x{$k}.xdrv.nmainp[ids] @n.x{$k}.xdrv.nmainn[ids] @n.x{$k}.xdrv.npostp[ids]
+  save @n.x{$k}.xdrv.npostn[ids] @n.x{$k}.xdrv.nprep[ids] @n.x{$k}.xdrv.npren[ids]
+end
+
+* t0 + 12 ns
+tran 1p 162n 0 50p uic
+
+* One file a case, with the names that the post script expects. The post script picks
+* the pair of the tap under test.
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
+  let gp = v({$k}_gp)
+  let gn = v({$k}_gn)
+  let inp = v(x{$k}.inp)
+  let inn = v(x{$k}.inn)
+  let tail_v = v({$k}_tail)
+  let predriver_tail = @n.x{$k}.xpd.ntail[ids]
+  let mux_tail = @n.x{$k}.xmux.ntail[ids]
+  let main_on = @n.x{$k}.xdrv.nmainp[ids]
+  let main_off = @n.x{$k}.xdrv.nmainn[ids]
+  let post_on = @n.x{$k}.xdrv.npostp[ids]
+  let post_off = @n.x{$k}.xdrv.npostn[ids]
+  let pre_on = @n.x{$k}.xdrv.nprep[ids]
+  let pre_off = @n.x{$k}.xdrv.npren[ids]
+  wrdata tran_x{$k}.dat gp gn inp inn tail_v predriver_tail mux_tail main_on main_off post_on post_off pre_on pre_off
+end
+
+save all
+ac dec 20 100meg 1t
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
+  let h = (v({$k}_gp)-v({$k}_gn))/(v(x{$k}.inp)-v(x{$k}.inn))
+  let hr = real(h)
+  let hi = imag(h)
+  wrdata ac_x{$k}.dat hr hi
+end
+.endc
+.end
