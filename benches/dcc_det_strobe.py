@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -59,6 +60,27 @@ def run_cases(cfg, folder, netlist, cases, vcm):
                                         STROBE_HIGH)
         results.append((duty, decided, average))
     current = -float(np.mean(waves["i(vdet)"][waves["time"] > strobes[0]])) / len(cases)
+    return results, cpu, current
+
+
+def _chop_job(job):
+    cfg, folder, netlist, cases, vcm = job
+    folder.mkdir(parents=True, exist_ok=True)
+    return run_cases(cfg, folder, netlist, cases, vcm)
+
+
+def run_both_chops(cfg, folder, netlist, cases, vcm):
+    """run_cases with the cases of each chop phase in a deck and folder of their own, the two
+    side by side. Results come back in the order of the cases."""
+    chops = sorted({chop for chop, _, _ in cases})
+    jobs = [(cfg, Path(folder) / f"chop{chop}", Path(netlist).resolve(),
+             [case for case in cases if case[0] == chop], vcm) for chop in chops]
+    with ProcessPoolExecutor(max_workers=len(jobs)) as pool:
+        runs = list(pool.map(_chop_job, jobs))
+    ordered = {chop: iter(results) for chop, (results, _, _) in zip(chops, runs)}
+    results = [next(ordered[chop]) for chop, _, _ in cases]
+    cpu = sum(used for _, used, _ in runs)
+    current = sum(amps * len(job[3]) for (_, _, amps), job in zip(runs, jobs)) / len(cases)
     return results, cpu, current
 
 
@@ -122,7 +144,7 @@ def measure(corner_name, folder):
     current = None
     for _ in range(3):
         cases = [(chop, guess[chop] + sign * half, offsets[chop]) for chop in (0, 1) for sign in (-1, 1)]
-        results, used, current = run_cases(cfg, folder, netlist, cases, vcm)
+        results, used, current = run_both_chops(cfg, folder, netlist, cases, vcm)
         cpu += used
         for (chop, duty, _), result in zip(cases, results):
             tested[chop].append(result)
@@ -140,7 +162,7 @@ def measure(corner_name, folder):
             # the driver moves the duty a little between the source and the pins
             for duty in next_duties(phase_brackets(tested[chop])):
                 cases.append((chop, duty + lag[chop], offsets[chop]))
-        results, used, current = run_cases(cfg, folder, netlist, cases, vcm)
+        results, used, current = run_both_chops(cfg, folder, netlist, cases, vcm)
         cpu += used
         for (chop, duty, _), result in zip(cases, results):
             tested[chop].append(result)

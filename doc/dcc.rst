@@ -109,6 +109,9 @@ edges. The averages start at the trip voltage from the static search and settle 
 then the detector is strobed eight times, 2 ns apart, each an eighth of a clk8 period later
 in the cycle. The duty at the pins is first bracketed within 0.1 % of the static guess and
 then bisected four times, and the row takes the largest spread that the eight brackets allow.
+The cases of the two chop phases run as two decks side by side, each in a folder of its own,
+which halves the bench's wall time. Every case has its own sources, so the split changes
+nothing in a case but the time steps that its deck shares.
 
 .. list-table::
    :header-rows: 1

@@ -49,3 +49,20 @@ def test_a_zero_above_a_one_still_fails():
     tested = [(49.9, [0]), (50.0, [1]), (50.01, [0]), (50.1, [1])]
     with pytest.raises(MeasureError):
         dcc_det_strobe.phase_brackets(tested, phases=1)
+
+
+def test_both_chops_come_back_in_the_order_of_the_cases(tmp_path, monkeypatch):
+    def fake_run(cfg, folder, netlist, cases, vcm):
+        # duty of each case as its result, CPU by chop, current 1 uA a case of chop 0, 3 of chop 1
+        chop = cases[0][0]
+        assert all(case[0] == chop for case in cases) and folder.name == f"chop{chop}"
+        return [(duty, [chop], None) for _, duty, _ in cases], 10.0 + chop, 1e-6 + 2e-6 * chop
+
+    monkeypatch.setattr(dcc_det_strobe, "run_cases", fake_run)
+    cases = [(1, 50.2, 0.0), (0, 49.8, 0.0), (1, 50.4, 0.0), (0, 49.6, 0.0), (0, 49.7, 0.0)]
+    results, cpu, current = dcc_det_strobe.run_both_chops({}, tmp_path, tmp_path / "cells.sp",
+                                                          cases, 0.35)
+    assert [result[0] for result in results] == [50.2, 49.8, 50.4, 49.6, 49.7]
+    assert [result[1] for result in results] == [[1], [0], [1], [0], [0]]
+    assert cpu == pytest.approx(21.0)
+    assert current == pytest.approx((3 * 1e-6 + 2 * 3e-6) / 5)
