@@ -25,6 +25,10 @@ MIN_LEAD_IN_BITS = 64
 
 SUPPLIES = {"stiff": True, "package": False}
 
+# A stiff supply has no resonance to wait for, so its lane starts six words later and keeps
+# the lane bench's 16 lead-in bits and one more. Both compare the same bits.
+FIRST_WORD = {"stiff": 6, "package": 0}
+
 
 class SupplyError(RuntimeError):
     pass
@@ -50,20 +54,33 @@ def chain_bits(trained):
     return bits, lane.rtl_lanes(words), prbs.prbs7(SENT_WORDS * 8)
 
 
+def from_word(name, bits, lanes, reference):
+    """Bits, d8 lanes, reference and lead-in of the supply's run, from its first word on."""
+    first = FIRST_WORD[name]
+    lead_in = LEAD_IN_BITS - 8 * first
+    if not 0 <= first < SENT_WORDS or lead_in < lane.LEAD_IN_BITS:
+        raise SupplyError(f"the {name} run starts at word {first}, which leaves {lead_in} "
+                          f"lead-in bits")
+    return bits[8 * first:], lanes[:, first:], reference[8 * first:], lead_in
+
+
 def run_supply(job):
     """One lane deck from one supply. Returns (figures, message of a failure)."""
     name, corner, bits, lanes, reference, codes, clock_delays, arrivals, folder = job
     try:
+        bits, lanes, reference, lead_in = from_word(name, bits, lanes, reference)
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "lane.cir"
         tstop = lane.write_deck(corner, bits, codes, SUPPLIES[name], deck, lanes, clock_delays)
         cpu = spice.run(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
-        figures = lane.measure_lane(folder, reference, corner["vdd"], tstop, LEAD_IN_BITS,
+        figures = lane.measure_lane(folder, reference, corner["vdd"], tstop, lead_in,
                                     COMPARED_BITS, arrivals)
         figures.update(lane.cost_figures(cpu, iterations, timepoints, len(bits)))
+        figures["lead_in_bits"] = lead_in
         return figures, None
-    except (lane.LaneError, spice.SpiceError, measure.MeasureError, prbs.PrbsError) as error:
+    except (SupplyError, lane.LaneError, spice.SpiceError, measure.MeasureError,
+            prbs.PrbsError) as error:
         return None, f"{name}: {error}"
 
 
@@ -78,7 +95,7 @@ def supply_figures(runs):
     for name, run in runs.items():
         for key in ("eye_height_mv", "eye_width_ui", "errors", "bits", "latency_ui",
                     "energy_pj_bit", "d8_arrival_min_ps", "d8_arrival_max_ps",
-                    "newton_iterations", "time_points", "cpu_s"):
+                    "newton_iterations", "time_points", "cpu_s", "lead_in_bits"):
             figures[f"{name}_{key}"] = run[key]
     figures["cpu_s"] = stiff["cpu_s"] + package["cpu_s"]
     return figures

@@ -25,7 +25,10 @@ last word follows the compared bits, so that every compared bit has PRBS7 neighb
 tap.
 The 65 lead-in bits (4.1 ns) cover about five decay times of the package resonance (575 MHz
 at Q 1.36 at tt, decay time 0.75 ns), so the droop that follows the start of the clock and
-the data has settled before the compared bits.
+the data has settled before the compared bits. The stiff supply has no resonance to wait
+for, so its lane starts at the seventh word (bit 48) and compares the same bits 65 to 191
+after 17 lead-in bits, one more than the lane bench. That takes 48 of its 200 bits off the
+stiff run.
 
 .. list-table::
    :header-rows: 1

@@ -34,8 +34,31 @@ def run_figures(height, ripple, errors):
     figures = {key: 1.0 for key in ("eye_width_ui", "bits", "latency_ui", "energy_pj_bit",
                                     "d8_arrival_min_ps", "d8_arrival_max_ps",
                                     "newton_iterations", "time_points")}
-    figures.update(eye_height_mv=height, supply_ripple_mvpp=ripple, errors=errors, cpu_s=100.0)
+    figures.update(eye_height_mv=height, supply_ripple_mvpp=ripple, errors=errors, cpu_s=100.0,
+                   lead_in_bits=17)
     return figures
+
+
+def test_both_supplies_compare_the_same_bits():
+    reference = prbs.prbs7(supply.SENT_WORDS * 8)
+    lanes = prbs.d8_lanes(reference)
+    runs = {name: supply.from_word(name, reference.copy(), lanes, reference)
+            for name in supply.SUPPLIES}
+    bits, stiff_lanes, stiff_reference, lead_in = runs["stiff"]
+    assert lead_in == supply.LEAD_IN_BITS - 48 == 17
+    assert len(bits) == len(stiff_reference) == 8 * stiff_lanes.shape[1] == 152
+    assert np.array_equal(stiff_lanes, prbs.d8_lanes(bits))
+    assert runs["package"][3] == supply.LEAD_IN_BITS and len(runs["package"][0]) == 200
+    compared = {name: run[2][run[3]:run[3] + supply.COMPARED_BITS] for name, run in runs.items()}
+    assert np.array_equal(compared["stiff"], compared["package"])
+    assert np.array_equal(compared["stiff"], reference[65:192])
+
+
+def test_a_start_that_leaves_too_short_a_lead_in_fails(monkeypatch):
+    reference = prbs.prbs7(supply.SENT_WORDS * 8)
+    monkeypatch.setitem(supply.FIRST_WORD, "stiff", 7)
+    with pytest.raises(supply.SupplyError):
+        supply.from_word("stiff", reference, prbs.d8_lanes(reference), reference)
 
 
 def test_figures_keep_the_two_runs_apart():
