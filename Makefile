@@ -30,9 +30,14 @@ lane: setup
 sim: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the whole sign-off run, as CI runs it
+# The whole sign-off run, as CI runs it. signoff counts a bench as one job, though the model,
+# dcc and supply benches start two or three ngspice workers of their own. One and a half jobs
+# a core keeps the cores busy to the end, and the faults check, which shares the jobs among its
+# four faults, then runs the three corners of a fault at once.
+JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # channel loss plot for the docs
 channel-plot: setup
