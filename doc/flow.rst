@@ -34,6 +34,16 @@ Settings
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 40 %, 0.60
      - see Run time
+   * - ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
+     - 1
+     - one free site beside every cell, so that the router's pin access works on single cells
+   * - ``MAX_ROUTING_LAYER``
+     - ``M5``
+     - no route reached M6 or M7, whose tracks only enlarged the detailed router's grid
+   * - M2 layer adjustment of global routing
+     - 0.9
+     - keeps the guides off M2 and leaves it to pin access, set in ``flow/post_cts.tcl``
+       over the platform's 0.25 for every layer
    * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
      - 30 ps, 15 ps
      - repair aims past zero, because the final timing uses extracted parasitics
@@ -46,7 +56,10 @@ Settings
    * - ``NUM_CORES``
      - 4
      - threads of the placer and router; the fault's flow then finishes in about half the time
-       on the cores that the faults check leaves idle
+       on the cores that the faults check leaves idle (eight threads, see Run time)
+   * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
+     - 1, empty, empty
+     - the bench reads neither the stage reports nor the flow's own IR drop
 
 Constraints
 -----------
@@ -197,10 +210,11 @@ closes them with 69 buffers.
 Results
 -------
 
-The figures below come from ``make flow`` (work folder ``build/flow``) at commit 884f7a1, whose
-RTL is that of 20f8963, as a routed layout timed with SPEF parasitics. Every row of the
-specification for the flow holds. Two earlier runs of the same settings, one by ``make flow``
-and one by ``signoff sim signoff/arkpeak.toml flow``, printed the same figures apart from
+The figures below come from a run of ``flow/flow.py`` outside signoff on 20 December 2026, of
+the work tree at commit ecc5ba2 with the settings above, on four threads with other jobs on
+the machine. They are for the routed layout timed with SPEF parasitics, and every row of the
+specification for the flow holds. Three more runs with these settings, two of them on eight
+threads and one with the flow's IR drop analysis still in, printed the same figures apart from
 ``cpu_s``, since the flow runs with a fixed seed.
 
 .. list-table::
@@ -210,16 +224,16 @@ and one by ``signoff sim signoff/arkpeak.toml flow``, printed the same figures a
      - value
      - limit
    * - ``setup_slack_slow_ns``
-     - 0.0362
+     - 0.0430
      - at least 0
    * - ``hold_slack_slow_ns``
-     - 0.0337
+     - 0.0443
      - at least 0
    * - ``setup_slack_fast_ns``
-     - 0.2739
+     - 0.2774
      - at least 0
    * - ``hold_slack_fast_ns``
-     - 0.0133
+     - 0.0144
      - at least 0
    * - ``route_violations``
      - 0
@@ -231,21 +245,21 @@ and one by ``signoff sim signoff/arkpeak.toml flow``, printed the same figures a
      - 0.5000
      - at most 0.5
    * - ``area_um2``
-     - 472
+     - 473
      -
    * - ``cell_count``
-     - 3751
+     - 3753
      -
    * - ``power_mw`` (typical)
-     - 1.766
+     - 1.754
      -
    * - ``cpu_s``
-     - 1194
+     - 1212
      -
 
 The worst setup path at the slow corner runs from the serialiser's word phase (``phase_q``)
 through the ``load`` decode and the next-word select into the ``shift_q`` register. The
-detailed router needed five iterations (838, 92, 50, 1 and 0 violations). Of the 3751 cells,
+detailed router needed four iterations (520, 27, 8 and 0 violations). Of the 3753 cells,
 422 are flops and 423 are tie cells. The asap7 flop with an asynchronous reset
 (``DFFASRHQNx1``) has both a set and a reset pin, and the flow ties the unused one of each flop
 through a cell of its own.
@@ -253,26 +267,89 @@ through a cell of its own.
 Run time
 --------
 
-With ``NUM_CORES`` at 4 the same flow, run outside signoff on six cores shared with a whole
-sign-off run, gave the same slack, area, cell count, route and ``d8`` arrivals to the last
-digit (``routed_delays_change_ps`` 0.00) in 10 min 10 s of wall time and 1229 CPU seconds, so
-the thread count leaves the routed result as it was. The run above took 12 min 9 s of wall
-time and 1194 CPU seconds on two cores, with other jobs on the machine, and the two earlier runs took 10 min 20 s (1013 CPU seconds) and 11 min 33 s
-(1138). That is above the aim of about 8 minutes. The detailed router takes about 60 % of it (7
-min 24 s and 834 CPU seconds in the run above), most of it in its first two iterations, because
-about 800 violations are left after the first. Trial runs of the flow before its final settings
-(not kept) placed the die at 30 % utilisation with a density of 0.45 and at 50 % with 0.65.
-Against 9.5 CPU minutes of ``detailed_route`` at 40 % and 0.60, these took 8.7 and 12.8
-minutes, and the first lost 22 ps of setup slack at the slow corner, so 40 % and 0.60 were
-kept.
+The flow bench is the longest job of the sign-off run, and the detailed router is the longest
+step of the flow. Before the settings below were added (no cell padding, routing up to M7 and
+the platform's layer adjustment of 0.25 on every layer), a run outside signoff of the work tree
+at commit 163f288 (whose RTL and flow files are those of ecc5ba2) on 20 December 2026, on four
+threads with other jobs on the machine, took 15 min 55 s of wall time for ``make finish`` and
+2080 CPU seconds for the bench. The detailed router took 553 s of it in five iterations, and
+its pin access and that of the global route step took about 40 s each.
+
+The first iteration left 838 violations, although global routing used no more than 24 % of any
+layer. The detailed router works in tiles of 7 by 7 global-routing cells (3.99 um on this die),
+and 491 of the 838 markers lay within 0.25 um of a vertical tile edge. They were M2 end-of-line
+keep-out, short and ``Recheck`` markers (the router's own connectivity check) where horizontal
+guides on M2 crossed a tile edge between the landing pads of the cells' M1 pins. Away from the
+edges the largest group was M2 end-of-line keep-out between the pads of two pins of one cell,
+and there was M1 spacing at pins and M3 spacing to the via stacks under the M5 straps. These
+did not change with any of the settings tried. The first three iterations reroute every tile
+that holds a marker, so the second iteration cost as much as the first, and the third about
+half.
+
+Three settings address this. With nine tenths of M2 held back from global routing, the guides
+cross the tiles on M4 and leave M2 to pin access, so fewer markers are left at the tile edges.
+``MAX_ROUTING_LAYER`` at M5 removes the unused M6 and M7 tracks from the router's grid. One
+free site beside every cell (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``) ends the abutted rows of
+cells whose access patterns the pin access searched together, which took most of its time.
+``SKIP_REPORT_METRICS`` and the empty IR drop nets cut about 50 s more from steps whose reports
+the bench does not read.
+
+.. list-table:: Run of the final settings against the earlier run, four threads each
+   :header-rows: 1
+
+   * - figure
+     - earlier settings
+     - final settings
+   * - ``make finish``, wall
+     - 955 s
+     - 532 s
+   * - bench, CPU
+     - 2080 s
+     - 1212 s
+   * - global route step, wall
+     - 85 s
+     - 35 s
+   * - detailed route step, wall
+     - 571 s
+     - 285 s
+   * - pin access of the detailed router, wall
+     - 41 s
+     - 11 s
+   * - violations after each iteration
+     - 838, 92, 50, 1, 0
+     - 520, 27, 8, 0
+   * - CPU of the first two iterations
+     - 487 s, 496 s
+     - 307 s, 353 s
+
+Both runs shared the machine with other jobs, the earlier one with more of them, so the CPU
+times compare better than the wall times.
+
+The layer adjustment and the router's grid were tried first on the earlier run's database after
+the tree, with global routing and the first iteration of the detailed router alone. Against 802
+violations with the platform's settings, an M2 adjustment of 0.6 left 649 and one of 0.9 left
+533. Adding an M3 adjustment of 0.7 left 550, cell padding alone left 774, and clock nets
+allowed down to M2 859. With M3 as the lowest routing layer the router could not reach the M1
+pins (``DRT-0255``). The same guides routed up to M5 instead of M7 gave the same 838 violations
+in 14 % less CPU time. Earlier trials at 30 % utilisation with a density of 0.45 and at 50 %
+with 0.65 changed the router's CPU time by -8 % and +35 %, and the first lost 22 ps of setup
+slack at the slow corner, so 40 % and 0.60 were kept.
+
+The aim of 4 minutes for ``make finish`` is not met. The steps before the global route take
+about 2.5 min of their own, much of it in reading the two corners' libraries at every step, and
+the detailed router still needs about 4.5 min on four threads. About 60 % of each router tile's
+time goes into setting the tile up rather than routing it. On eight threads the same design
+routed in 3 min 20 s instead of 4 min 45 s, and ``make finish`` took 464 s on a quieter
+machine. The global placer, however, took 75 s instead of 29 s, and on a busy machine eight
+threads gained only 5 % in the router, so ``NUM_CORES`` stays at 4.
 
 d8 arrival
 ----------
 
 ``flow/routed_delays.json`` holds the arrival of every ``d8_o`` bit after the ``clk2g_i``
 edge at each corner, latest and earliest, with the 5 % derate, and the mean late clock
-latency to the eight ``d8`` flops. It was written by ``make routed-delays`` from the run above,
-and the lane and supply benches read it. The typical corner uses the platform's TT library.
+latency to the eight ``d8`` flops. It was written by ``flow/delays.py`` from the run of the
+Results, and the lane and supply benches read it. The typical corner uses the platform's TT library.
 The file's text depends on the routed design alone. The flow bench builds the same table from
 its own run, writes it beside its reports and prints the largest difference from the
 committed file as ``routed_delays_change_ps``, which the own row ``flow_routed_delays`` holds
@@ -287,21 +364,21 @@ until the file is written again and the lane has run with it.
      - latest ``d8``
      - clock latency
    * - slow
-     - 216.1 ps
-     - 276.6 ps
-     - 123.2 ps
+     - 218.2 ps
+     - 277.5 ps
+     - 124.4 ps
    * - fast
-     - 111.2 ps
-     - 135.9 ps
-     - 66.9 ps
+     - 112.4 ps
+     - 136.7 ps
+     - 68.0 ps
    * - typical
-     - 149.5 ps
-     - 186.4 ps
-     - 87.4 ps
+     - 151.1 ps
+     - 187.2 ps
+     - 88.5 ps
 
-Every bit lands inside the constrained window of 15 to 450 ps, with 96 ps to spare on the
+Every bit lands inside the constrained window of 15 to 450 ps, with 97 ps to spare on the
 early side at the fast corner and 173 ps on the late side at the slow corner. Against the
-window that the CMOS path takes (3 to 471 ps, schematic) the margins are 108 ps and 194 ps.
+window that the CMOS path takes (3 to 471 ps, schematic) the margins are 109 ps and 194 ps.
 
 Bench and files
 ---------------
@@ -316,7 +393,8 @@ Bench and files
    * - ``flow/arkpeak.sdc``
      - constraints
    * - ``flow/post_cts.tcl``
-     - timing repair after the tree, with the budgets read again
+     - timing repair after the tree, with the budgets read again, and the M2 adjustment of
+       global routing
    * - ``flow/sta.tcl``
      - one-corner timing of the routed design
    * - ``flow/flow.py``
@@ -338,7 +416,8 @@ The bench fails on a flow that stops, on a missing report or section, on a line 
 read, on a DRC report whose count differs from the router's last logged count, and on any
 endpoint that ``check_setup`` finds unconstrained other than the first flop of a
 synchroniser. Each run records its commit and any changed RTL or flow file in
-``commit.txt`` of the work folder, which ``flow/delays.py`` copies into the JSON file. The figures are ``setup_slack_slow_ns``, ``hold_slack_slow_ns``,
+``commit.txt`` of the work folder, which ``flow/delays.py`` prints when it writes the JSON
+file. The figures are ``setup_slack_slow_ns``, ``hold_slack_slow_ns``,
 ``setup_slack_fast_ns``, ``hold_slack_fast_ns`` (worst of setup, recovery and max delay, or
 of hold and removal), ``route_violations`` (entries in the detailed router's final DRC
 report), ``derate_pct``, ``clock_period_ns`` (``clk2g``), ``area_um2`` (standard cells,
@@ -347,14 +426,15 @@ report), ``derate_pct``, ``clock_period_ns`` (``clk2g``), ``area_um2`` (standard
 clock period, propagated through the logic by OpenSTA, and both clocks running.
 
 The planted fault ``tests/faults/flow_route_left_open.patch`` sets
-``DETAILED_ROUTE_END_ITERATION = 1``, which ends the detailed router after iterations 0 and 1.
-The flow still finishes, with the violations of those iterations left in the layout. It was
-checked on a copy of commit 94f3d1b (the RTL before 20f8963) with the flow files added and
-the patch applied, by ``signoff sim signoff/arkpeak.toml flow``. The router logged 827 and
-then 65 violations, the bench printed ``route_violations = 65`` and row
-``flow_route_violations`` was missed, while the other flow rows held. That run took 8 min 48 s
-of wall time and 856 CPU seconds. Timed again by the final ``flow/flow.py --reuse``, the same
-folder gave 65 as well.
+``DETAILED_ROUTE_END_ITERATION = 0``, which ends the detailed router after its first
+iteration. The flow still finishes, with the violations of that iteration left in the layout.
+With the settings above it was checked on a copy of the work tree's flow and RTL files with the
+patch applied, by ``flow/flow.py`` outside signoff on 20 December 2026 on four threads. The
+router logged 520 violations, and the bench printed ``route_violations = 520``, over the limit
+of row ``flow_route_violations``, while every other figure held its limit. That run took 6 min
+of wall time and 652 CPU seconds. The fault ended the router after its second iteration
+before, which left 27 violations in a run of 8 min 10 s; the faults check starts the flow's
+fault with the others and waits for it last, so the shorter cut was taken.
 
 Not covered
 -----------
