@@ -550,3 +550,78 @@ left out and are answered by correcting the plan, and the rest are mended or rec
      - ``predriver`` bench rows ``predriver_fai_current`` and ``lane`` bench row
        ``lane_driver_tail``.
 
+
+Review of the sign-off run-time changes
+---------------------------------------
+
+To bring the whole run towards its 30 minutes, the lane and supply benches were changed to
+train on the committed blocks data of ``tests/cases/`` instead of making the block runs
+again, the predriver bench was split into the cases with their fai and the bare cases, the
+flow's settings were changed for a shorter detailed route, and the unit tests were spread
+over one worker a core. One fresh reviewer with the specification and the changed plan
+reported six faults. Finding 45 misreads the plan: the routed arrivals set the delay of the
+bench flops' clock, which is finding 34 and stays listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 40
+     - The committed file is chosen by the setting of the corner's header alone, so after a
+       change of a cell or of the wire loads' values a lane run outside the whole sign-off
+       would train on data of the old circuits and still print that it used committed data.
+     - high
+     - The setting also holds a SHA-256 digest of the circuits that the block runs simulate
+       (cells handed over, lane top, tap slice, bench parts and wire loads, with comments,
+       spacing and subcircuit order folded out). On any other digest the lane and supply
+       benches make their own block runs. A crossed corner has a header of its own and no
+       committed file, so it never matched.
+     - ``tests/test_blocks_committed.py`` (a device change, another wire load, a setting
+       field changed, the same cells as signoff hands them over).
+   * - 41
+     - Data within the rows' tolerance can still move a training decision near a fom step,
+       so the lane's codes need not be those the logic finds on the model of the run's own
+       block runs.
+     - medium
+     - The model bench trains the logic again on the committed data and prints the sum of
+       the four code differences. The own row ``blocks_committed_codes`` requires 0.
+     - ``model`` bench, own row ``blocks_committed_codes`` at tt, ss and ff.
+   * - 42
+     - Tolerances of 0.1 % of the peak and 0.01 points of duty sit at the simulator's own
+       tolerance, so a host with other floating-point paths could fail an unchanged design.
+     - medium
+     - The code row binds. The data rows were widened to 0.5 % and 0.05 points, which still
+       catch any circuit change seen so far (they move the pulses by whole percents). The
+       committed data are made on the machine kind that CI runs on, with the same ngspice.
+     - ``model`` bench, own rows ``blocks_committed_pulses`` and ``blocks_committed_duty``.
+   * - 43
+     - Taking out six block-run chains leaves about 159 CPU minutes, so the spec check alone
+       needs about 20 minutes on 8 cores, and the faults check, packing and set-up took
+       12.5 minutes more in the last run, about 32 minutes in all.
+     - medium
+     - The faults check was measured to run each fault as a run of its own with about two
+       jobs, so the fai's fault ran the whole predriver deck in two rounds. The split deck
+       halves that round, and the flow's shorter route shortens both the flow bench, which
+       signoff starts last, and its fault. The unit tests run on every core.
+     - The closing clean-clone CI run (README, Results; ``doc/cpu.rst``).
+   * - 44
+     - A flow that converges in fewer passes could route cleanly in the faulted copy, whose
+       patch ends the detailed router after its second iteration, so the fault would no
+       longer be caught.
+     - low
+     - The new settings still leave 520 violations after the first iteration and 27 after
+       the second. The fault now ends the router after the first, which also shortens the
+       faults check, and it was run on the new settings outside signoff (520 violations).
+     - ``flow_route_left_open`` in the faults check (doc/flow.rst, Bench and files).
+   * - 45
+     - The lane's ``d8`` launch reads a committed flow file instead of a transistor path of
+       the logic's cells.
+     - low
+     - None here. The file sets the delay of the bench flops' clock, the ideal delay of
+       finding 34, which stays listed (``bench_clock_tree_delay``).
+     - ``signoff/pending``.
