@@ -30,11 +30,11 @@ lane: setup
 sim: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The whole sign-off run, as CI runs it. signoff counts a bench as one job, though the model,
-# dcc and supply benches start two or three ngspice workers of their own. One and a half jobs
-# a core keeps the cores busy to the end, and the faults check, which shares the jobs among its
-# four faults, then runs the three corners of a fault at once.
-JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# The whole sign-off run, as CI runs it. signoff starts the benches in the order of the rows
+# that read them, which puts the flow, the longest job, twentieth. Two jobs a core start it
+# within the first few minutes, and the faults check, which shares the jobs among its four
+# faults, then runs the three corners of a fault at once.
+JOBS ?= $(shell echo $$(( $$(nproc) * 2 )))
 
 signoff: setup
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

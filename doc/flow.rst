@@ -54,9 +54,9 @@ Settings
      - 7
      - fixed seed of the detailed router
    * - ``NUM_CORES``
-     - 4
-     - threads of the placer and router; the fault's flow then finishes in about half the time
-       on the cores that the faults check leaves idle (eight threads, see Run time)
+     - 8
+     - threads of the placer and router; the flow and its fault end the spec and faults
+       checks, where they run mostly alone (see Run time)
    * - ``SKIP_REPORT_METRICS``, ``PWR_NETS_VOLTAGES``, ``GND_NETS_VOLTAGES``
      - 1, empty, empty
      - the bench reads neither the stage reports nor the flow's own IR drop
@@ -341,7 +341,11 @@ the detailed router still needs about 4.5 min on four threads. About 60 % of eac
 time goes into setting the tile up rather than routing it. On eight threads the same design
 routed in 3 min 20 s instead of 4 min 45 s, and ``make finish`` took 464 s on a quieter
 machine. The global placer, however, took 75 s instead of 29 s, and on a busy machine eight
-threads gained only 5 % in the router, so ``NUM_CORES`` stays at 4.
+threads gained only 5 % in the router. In the whole sign-off run of commit ef788c5 the flow,
+on four threads, was still the last job of both checks. It ran alone for its last 3 minutes
+in the spec check and the flow of its fault for its last 3 minutes in the faults check, so
+``NUM_CORES`` went to 8. The routed result does not depend on the thread count (the runs on
+four and eight threads above gave the same figures).
 
 d8 arrival
 ----------

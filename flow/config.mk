@@ -38,7 +38,7 @@ export SETUP_SLACK_MARGIN = 30
 export HOLD_SLACK_MARGIN = 15
 
 export OR_SEED = 7
-export NUM_CORES = 4
+export NUM_CORES = 8
 
 # The bench reads neither the stage reports nor the flow's own IR drop.
 export SKIP_REPORT_METRICS = 1

@@ -159,8 +159,9 @@ every bench of `signoff/arkpeak.toml` at the typical, slow and fast corners and 
 figure to the specification's locked limits (`signoff/arkpeak.limits.toml`, a copy of the
 lock). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list, `signoff/pending`, which also names every block, bench
-and fault of the specification that is not built yet. CI (`.ci/run`) runs `make test`, `make
-lint synth-check` and then the whole sign-off, and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+and fault of the specification that is not built yet. CI (`.ci/run`) starts the whole sign-off
+(`make signoff`, two jobs a core) and runs `make test` and `make lint synth-check` beside it,
+and passes on `SIGNOFF OPEN` or `SIGNOFF PASS` when those pass too.
 It took 38 minutes on 8 cores in its closing run, over the 30-minute aim (pending list,
 `ci_wall_time`, and the design note "CI over its 30 minutes").
 
@@ -169,7 +170,7 @@ show that the rows catch a designer's slip: a post tap with its drains swapped i
 must fail `model_eye_height_slow`, a fai whose output pair takes its gates from its own side
 (no gyrator) must fail `predriver_bandwidth`, a reversed duty-cycle step in the RTL must
 fail the logic bench's own row `logic_dcc_named`, and a flow whose detailed router stops after
-two iterations must fail `flow_route_violations`. After the verdict CI prints the figures that
+its first iteration must fail `flow_route_violations`. After the verdict CI prints the figures that
 no row holds (`make figures`): the predriver's bandwidth with and without its fai, the fai's
 gain, the slice currents and the lane's energy by block group.
 
@@ -177,7 +178,7 @@ gain, the slice currents and the lane's energy by block group.
 
 | folder | contents |
 |---|---|
-| `circuits/` | leaf blocks, the tap slice and lane top (`tap_slice.sp`, `arkpeak_tx.sp`), the tap slices' wire loads at 1x and 2x (`wire/`), the channel (`channel/`) and the bench's data flop (`bench/`) |
+| `circuits/` | leaf blocks, the tap slice and lane top (`tap_slice.sp`, `arkpeak_tx.sp`), the tap slices' wire loads at 1x and 2x (`wire/`), the channel (`channel/`), and the benches' data flop and predriver case (`bench/`) |
 | `benches/` | ngspice decks and the Python scripts that run and measure them, the logic bench and its runner (`logic_tb/` for cocotb), the generators of the margins, crossed-corner and CPU tables, and `design.toml`, the configuration of the design benches and crossed corners that CI does not run; `behavioural/` holds stand-ins used to close the lane before the transistor blocks |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file (top `arkpeak_logic`) |
 | `model/` | the channel's RLGC values and transfer, the lane model (pulses, eyes, search), the eye at 1e-12 and the duty plant |
