@@ -608,7 +608,9 @@ bench flops' clock, which is finding 34 and stays listed.
        jobs, so the fai's fault ran the whole predriver deck in two rounds. The split deck
        halves that round, and the flow's shorter route shortens both the flow bench, which
        signoff starts last, and its fault. The unit tests run on every core.
-     - The closing clean-clone CI run (README, Results; ``doc/cpu.rst``).
+     - The closing clean-clone CI run of commit e436846 took 31 min 53 s (spec check 1564 s,
+       faults check 344 s, ``doc/cpu.rst``). The finding stands: the run is still over its
+       aim (``ci_wall_time`` on the pending list, design note "CI over its 30 minutes").
    * - 44
      - A flow that converges in fewer passes could route cleanly in the faulted copy, whose
        patch ends the detailed router after its second iteration, so the fault would no

@@ -1,24 +1,65 @@
 CI over its 30 minutes
 ======================
 
-The closing clean-clone CI run of commit 70d107a took 38 min 25 s of wall time on 8 cores
-(``.ci/run`` with an empty HOME): 75 s of unit tests, a little for lint and synthesis, the
-spec check of the whole sign-off in 1640 s and its faults check in 583 s. The aim is 30
-minutes.
+The clean-clone CI run of commit 70d107a took 38 min 25 s of wall time on 8 cores against the
+aim of 30 minutes: 75 s of unit tests, the spec check of the whole sign-off in 1640 s and its
+faults check in 583 s, with about 200 CPU minutes of benches.
 
-The spec check ran about 200 CPU minutes of benches on 8 cores, 92 % of the time that 8 cores
-give it, so the order of the jobs costs little and the time is the CPU itself. The benches
-added in the closing work take about 80 of those minutes: the supply bench 56 (its own chain of
-block runs, model and logic at each corner, about 400 CPU s, and its stiff and packaged lanes,
-about 700 CPU s together), and the flow 23. Of the rest, the lane takes 40 CPU minutes, the
-duty-cycle bench 26 and the model bench 20. The lane, the model bench and the supply bench each
-make the same block runs at a corner, 9 chains in all, about 60 CPU minutes, because benches
-share no results. The faults check then runs its four faults side by side: the flow's own
-takes about 8 minutes and the fai's predriver bench, corner after corner, about 9.
+Cause
+-----
 
-The fix seen, not built: the lane and the supply bench train on the committed blocks data of
-``tests/cases/``, as the logic bench does, while the model bench, which makes the block runs at
-every corner anyway, holds that data to its own runs by an own row, as the flow bench holds
-``flow/routed_delays.json``. That takes out six of the nine chains, about 40 CPU minutes or 5
-minutes of the spec check, which by itself still leaves the run near 33 minutes. The rest would
-have to come from the predriver bench's twelve cases and the lane decks themselves.
+Three things set the time, and only the first was known when the run was made.
+
+The benches repeated work. The lane, model and supply benches each made the same block runs at
+a corner (three whole-lane pulse runs and the duty-cycle runs, about 450 CPU seconds), nine
+chains where three do.
+
+signoff starts the benches in the order of the rows that read them, whatever the order of the
+``[[bench]]`` entries. The locked limits close with the flow's rows, so with 8 jobs the flow
+started after the eighteen corner runs of the lane, model, de-emphasis, predriver, duty-cycle
+and supply benches, 22 minutes into one run and 13 minutes into another. It then ran alone
+for its last minutes. The flow was also slow for its size, because its detailed router left
+about 800 violations after its first pass and rerouted every tile that held one.
+
+The faults check gives each of its four faults a run of its own with a quarter of the jobs
+(``-j 2`` on 8). The fai's fault reran the whole twelve-case predriver deck at tt and ss and
+then at ff, two rounds of about 300 s, and the flow's fault reran the flow.
+
+Fix
+---
+
+- The lane and supply benches train on the committed blocks data of ``tests/cases/`` when it
+  was made at their corner's exact setting on the same circuits. The model bench makes the
+  block runs at every corner anyway and holds the committed data to them by its own rows
+  (doc/lane.rst, doc/model.rst).
+- The predriver bench is two decks, the six cases with their fai and the six bare, so the fai's
+  fault reruns half the deck.
+- The flow's detailed router converges in four shorter passes (doc/flow.rst, Run time), runs on
+  eight threads, and its fault ends the router after its first pass.
+- ``make signoff`` runs two jobs a core, which starts the flow within the first minutes and
+  gives each fault three jobs, so a fault's three corners run at once.
+- The strobe bench runs its two chop phases side by side, the stiff lane of the supply bench
+  starts six words later, and the unit tests run on one worker a core beside the sign-off.
+
+Result
+------
+
+The aim is still missed. The closing clean-clone CI run of commit e436846, with every fix
+above, took 31 min 53 s of wall time (``.ci/run`` with an empty HOME on 8 cores): spec check
+1564 s, faults check 344 s, and 220 CPU minutes in all, the unit tests beside the sign-off
+included. The benches used 181 CPU minutes in the spec check (doc/cpu.rst), which 8 cores
+give in 22.6 minutes, so the check ran 15 % over the bound that its CPU sets. The flow
+started 7 minutes in, and the three lanes, which started first, ended it, since at two jobs a
+core they shared their cores with the block runs of the model, duty-cycle and supply benches.
+
+An earlier clean-clone CI run of commit ef788c5 had the first three fixes with the flow on
+four threads, one and a half jobs a core and the unit tests ahead of the sign-off. It took
+32 min 31 s: spec check 1484 s and faults check 405 s. There the flow started 13 minutes into
+the spec check and ran alone for its last 3 minutes, and the flow of its fault ran alone for
+the last 3 minutes of the faults check.
+
+What is left is CPU, not order. Below 30 minutes with some margin the spec check needs about
+25 CPU minutes less. The largest items are the supply bench (35 CPU minutes for its six lanes),
+the duty-cycle bench (33, five circuits at three corners), the model bench (27), the lanes (25)
+and the flow (24).
+``ci_wall_time`` stays on the pending list.

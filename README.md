@@ -46,16 +46,17 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 ## Results
 
 The figures below come from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in
-a clean clone of commit 70d107a (empty HOME, 8 cores, 38 min 25 s of wall time for the whole of
-`.ci/run`): SIGNOFF OPEN, spec 53 of 54 items with the one failure on the pending list, faults
-4 of 4 caught. An earlier clean-clone run of commit f9414b3 on six shared cores gave every row
-figure the same. Lane,
+a clean clone of commit e436846 (empty HOME, 8 cores, 31 min 53 s of wall time for the whole of
+`.ci/run`): SIGNOFF OPEN, spec 56 of 57 items with the one failure on the pending list, faults
+4 of 4 caught. Lane,
 supply, predriver and the other transistor figures come from the schematic (transistors with
-0.15 fF wire loads, no layout), model figures from the model built in the same bench on
+0.15 fF wire loads, no layout), model figures from the model built in the model bench on
 transistor pulse runs of that corner, flow figures from the routed logic. The lane carries 272
 bits of the RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through the pads, the
 package path and the channel, with the tap and duty-cycle codes that the RTL found in Icarus
-on the model of the same corner and ``d8`` launched at the routed logic's arrival. A short run
+on the model of the committed blocks data of the same corner (which the model bench held equal
+to its own block runs in the same run, codes and data alike) and ``d8`` launched at the routed
+logic's arrival. A short run
 proves no low error rate: the error counts are over 256 bits and nothing more, and the eye at
 1e-12 is a model estimate. Every row at every corner, with its limit and margin, is in the
 datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
@@ -64,26 +65,27 @@ datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | lane | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
 | tap codes trained by the logic (pre, main, post) | lane | 2, 42, 19 | 0, 44, 19 | 0, 44, 19 | sum 63 |
-| far-end eye height (mVppd) | lane | 143.6 | 120.3 | 162.4 | at least 60 at ss |
-| far-end eye width (UI) | lane | 0.899 | 0.906 | 0.919 | at least 0.55 at ss |
-| model against lane, eye height (%) | lane | 0.9 | 1.6 | 1.2 | at most 20 |
+| far-end eye height (mVppd) | lane | 143.6 | 120.4 | 162.4 | at least 60 at ss |
+| far-end eye width (UI) | lane | 0.899 | 0.906 | 0.918 | at least 0.55 at ss |
+| model against lane, eye height (%) | lane | 0.9 | 1.7 | 1.1 | at most 20 |
 | energy, supply and far-end termination (pJ/bit) | lane | 0.897 | 0.692 | 1.172 | at most 2.0 at tt; 0.9 at tt (stretch) |
 | lowest pad voltage / main tail (V) | lane | 0.375 / 0.108 | 0.378 / 0.104 | 0.371 / 0.120 | at least 0.32 / 0.1 (own) |
-| time points / Newton iterations a sent bit | lane | 38.9 / 151 | 38.9 / 144 | 41.7 / 167 | at most 45 / 180 (own) |
-| eye height lost under the package path (%) | supply | 0.33 | 0.30 | 0.07 | at most 20 |
-| supply ripple at the lane node, packaged (mVpp) | supply | 1.07 | 1.06 | 1.31 | |
+| time points / Newton iterations a sent bit | lane | 39.3 / 153 | 38.2 / 142 | 41.6 / 166 | at most 45 / 180 (own) |
+| eye height lost under the package path (%) | supply | 0.12 | 0.13 | 0.20 | at most 20 |
+| supply ripple at the lane node, packaged (mVpp) | supply | 1.07 | 1.06 | 1.32 | |
 | model eye at the trained codes (mVppd), trained over best | model | 142.3, 0.997 | 118.4, 0.960 | 160.5, 0.982 | at least 60 at ss |
 | model eye at 1e-12, height (mVppd) / width (UI), estimate | model | 122.1 / 0.804 | 96.2 / 0.806 | 133.9 / 0.828 | at least 60 / 0.55 (stretch) |
 | noise (mV rms) / random jitter (ps rms) that it assumes | model | 0.301 / 0.090 | 0.247 / 0.161 | 0.338 / 0.069 | |
 | corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.26 to 50.53 | 48.95 to 50.47 | 49.61 to 50.33 | 48 to 52 |
 | logic bench failures / cases | logic | 0 / 111 | | | 0 failures |
-| predriver bandwidth with / without its fai (GHz) | predriver | 13.62 / 10.77 | 13.56 / 11.20 | 14.00 / 10.83 | at least 12 / at most 12 (own) |
+| predriver bandwidth with / without its fai (GHz) | predriver, predriver_bare | 13.62 / 10.77 | 13.56 / 11.20 | 14.00 / 10.83 | at least 12 / at most 12 (own) |
 | predriver peaking (dB) | predriver | 0.47 | 0.34 | 0.51 | at most 3 |
-| full-swing edge over ac bandwidth | predriver | up to 1.37 | up to 1.29 | up to 1.42 | 0.9 to 1.1 (own, listed miss) |
+| full-swing edge over ac bandwidth | predriver | up to 1.37 | up to 1.29 | up to 1.41 | 0.9 to 1.1 (own, listed miss) |
 | largest de-emphasis (dB) | deemphasis | 10.25 | 10.11 | 10.26 | at least 9 |
-| setup / hold slack, slow corner (ns) | flow | 0.036 / 0.034 | | | at least 0 |
-| setup / hold slack, fast corner (ns) | flow | 0.274 / 0.013 | | | at least 0 |
-| route violations, logic area (um2), cells | flow | 0, 472, 3751 | | | 0 violations |
+| setup / hold slack, slow corner (ns) | flow | 0.043 / 0.044 | | | at least 0 |
+| setup / hold slack, fast corner (ns) | flow | 0.277 / 0.014 | | | at least 0 |
+| route violations, logic area (um2), cells | flow | 0, 473, 3753 | | | 0 violations |
+| committed blocks data against the model bench's runs: code change, largest data change (%) | model | 0, 0 | 0, 0 | 0, 0 | 0 codes, 0.5 and 0.05 (own) |
 
 Rows marked "own" are the project's own, from the design review. The flow figures sit in the tt
 column because the flow runs once and times the kit's slow and fast corners itself. The one
@@ -162,7 +164,7 @@ that failed is on the pending list, `signoff/pending`, which also names every bl
 and fault of the specification that is not built yet. CI (`.ci/run`) starts the whole sign-off
 (`make signoff`, two jobs a core) and runs `make test` and `make lint synth-check` beside it,
 and passes on `SIGNOFF OPEN` or `SIGNOFF PASS` when those pass too.
-It took 38 minutes on 8 cores in its closing run, over the 30-minute aim (pending list,
+It took 31 min 53 s on 8 cores in its closing run, over the 30-minute aim (pending list,
 `ci_wall_time`, and the design note "CI over its 30 minutes").
 
 Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
