@@ -453,8 +453,9 @@ The split into two benches was checked at tt alone (schematic, runs ``split_pd_t
 ``predriver_bare`` 160, against 371 for the combined deck on the same host (run ``pred_tt``).
 Every figure agrees with the combined deck within 0.3 %, and the smallest fai gain stays at
 1.174. The exception is the ring ratios, which sit near 1e-5 and moved by up to 14 % (the
-worst differential one from 1.24e-5 to 1.36e-5). The other corners were not run after the
-split.
+worst differential one from 1.24e-5 to 1.36e-5). Every corner of both benches then ran in the
+closing clean-clone CI run of commit e436846 (doc/results.rst), with the same bandwidths with
+and without the fai as the combined deck at ss and ff to the printed digit.
 
 Open points
 -----------
