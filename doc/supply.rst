@@ -63,7 +63,11 @@ Results
 
 The figures come from the supply bench in the whole sign-off run that ``.ci/run`` made in a
 clean clone of commit f9414b3, on six of the machine's cores shared with other runs, with 1x
-wire loads (schematic). The bench then sent 25 words, 200 bits, in each lane.
+wire loads (schematic). The bench then sent 25 words, 200 bits, in each lane. In the closing
+clean-clone CI run of commit e436846, with the stiff lane starting at the seventh word and the
+routed delays of the changed flow, the eye loss was 0.12, 0.13 and 0.20 % at tt, ss and ff, the
+stiff and packaged eyes 145.4 and 145.3, 120.6 and 120.4, and 163.3 and 163.0 mVppd, and the
+packaged ripple 1.07, 1.06 and 1.32 mVpp (schematic, doc/results.rst).
 
 .. list-table::
    :header-rows: 1
