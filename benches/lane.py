@@ -26,6 +26,10 @@ MAX_STEP = 2.5e-12
 # it (design note "CI over its 30 minutes"). The predriver and duty-cycle decks took the same
 # CPU with either solver and keep the default.
 SOLVER = ".options klu"
+# KLU's operating point fails on some lanes where Sparse 1.3's gmin stepping converges (the
+# pulse runs at ff on the two-unit replica bias, design note "Lane operating point under KLU"),
+# so such a deck runs again on Sparse 1.3, and the failed log is kept beside it.
+OP_FAILED = ("op failed", "operating point could not")
 CLK2_PERIOD = 8 * UI
 
 # Register defaults, chosen by hand until the model picks the taps
@@ -418,6 +422,27 @@ def check_clock(t, clk2, vdd):
     return edges
 
 
+def run_deck(folder, deck):
+    """Run a lane deck on KLU, and again on Sparse 1.3 where KLU's operating point fails.
+
+    Returns the CPU seconds of both runs; the log of the last run is the deck's own."""
+    folder, deck = Path(folder), Path(deck)
+    try:
+        return spice.run(folder, deck)
+    except spice.SpiceError as error:
+        if not any(text in str(error) for text in OP_FAILED):
+            raise
+        first = error
+    log = folder / (deck.stem + ".log")
+    log.replace(folder / (deck.stem + "_klu_failed.log"))
+    text = deck.read_text()
+    if text.count(SOLVER + "\n") != 1:
+        raise LaneError(f"{deck} does not hold the solver line once")
+    deck.write_text(text.replace(SOLVER + "\n", "* Sparse 1.3: KLU's operating point failed\n"))
+    print(f"lane: {deck}: {first}; run again on Sparse 1.3", file=sys.stderr)
+    return first.cpu_s + spice.run(folder, deck)
+
+
 def read_waves(folder, required=WAVES):
     return measure.read_wrdata(Path(folder) / "lane.txt", required=required)
 
@@ -620,7 +645,7 @@ def main(argv=None):
 
         deck = folder / "lane.cir"
         tstop = write_deck(corner, bits, codes, args.stiff_supply, deck, lanes, clock_delays)
-        cpu = spice.run(folder, deck)
+        cpu = run_deck(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
 
         # the far end is held to the standard sequence, whatever the logic sent

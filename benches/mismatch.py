@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import dcc_runs, spice  # noqa: E402
+from benches import dcc_runs, predriver_post, spice  # noqa: E402
 
 CELLS = ["mux2_cml", "predriver", "fai", "driver", "tap_dac", "bias", "pad_esd"]
 TAP_SLICE = ROOT / "circuits" / "tap_slice.sp"
@@ -35,12 +35,11 @@ GROUP_STATES = 1
 # bench within its CPU; --every-pair runs them all.
 IDLE_CURRENT = 1e-6
 
-# Dip of the main tail at the edges in the lane, taken off the static main tail at main 63.
-# Each is this bench's nominal static tail on the replica bias (0.1771, 0.1470 and 0.2034 V at
-# tt, ss and ff) less lane.tail_main_v of signoff sim runs of the lane bench on commit dbcc8b4
-# (0.1180, 0.1147 and 0.1332 V, trained codes main 41 to 43, where the dip is smaller than it
-# would be at main 63).
-TAIL_DIP_V = {"tt": 0.0591, "ss": 0.0323, "ff": 0.0702}
+# Dip of the main tail at main 63 during the edges, taken off this bench's static main tail at
+# main 63: the predriver bench's own figure at the corner, which its row
+# predriver_tail_dip_stated holds to this value. The lane's trained codes (main 41 to 43) dip
+# less from a higher static tail.
+TAIL_DIP_V = predriver_post.STATED_TAIL_DIP_V
 
 MAIN_PLUS_POST = 63
 POST_CODES = range(0, 23)
@@ -747,7 +746,7 @@ def main(argv=None):
         cfg = dcc_runs.setup(args.corner, CELLS)
         corner = cfg["name"]
         if TAIL_DIP_V.get(corner) is None:
-            raise MismatchError(f"no lane tail dip is known for corner {corner}")
+            raise MismatchError(f"no main tail dip is stated for corner {corner}")
         folder = Path(cfg["dir"] or args.folder or ROOT / "build" / "mismatch" / corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         cells = parse_subckts(cfg["netlist"] + "\n" + TAP_SLICE.read_text())

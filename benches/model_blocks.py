@@ -332,7 +332,7 @@ def run_pulse(corner, codes, folder, bits):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "lane.cir"
     tstop = lane.write_deck(corner, bits, dict(codes, dcc=DCC_CODE), False, deck)
-    cpu = spice.run(folder, deck)
+    cpu = lane.run_deck(folder, deck)
     iterations, timepoints = spice.transient_counts(folder / "lane.log")
     record = pulse_record(folder, codes, bits, tstop, corner["vdd"])
     return record, {"cpu_s": cpu, "newton_iterations": iterations, "time_points": timepoints}

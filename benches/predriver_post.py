@@ -30,6 +30,16 @@ SWING_PER_SIDE = (0.30, 0.45)
 BARE_SWING_PER_SIDE = (0.30, 0.60)
 
 
+# Dip of the main tail at main 63 during the edges (the xmain_hi case's tail between edges
+# less its lowest tail), as this bench measured it at each locked corner. The mismatch bench
+# takes it off its static main tail at main 63, and the row predriver_tail_dip_stated holds
+# this bench's dip to it, so that the figure there cannot go stale. Typed in, rounded up in the
+# last digit, from signoff sim runs of this bench on the two-unit replica bias with the
+# driver's 2 pF main tail capacitor (0.0382, 0.0256 and 0.0489 V at tt, ss and ff, schematic;
+# mismatch document, section "Main tail headroom").
+STATED_TAIL_DIP_V = {"tt": 0.0383, "ss": 0.0257, "ff": 0.0490}
+
+
 class MeasurementError(Exception):
     pass
 
@@ -323,6 +333,7 @@ def summarize(results):
         "steering_post_pct": steered["xpost_hi"],
         "steering_pre_pct": steered["xpre_hi"],
         "tail_min_v": results["xmain_hi"]["tail_min_v"],
+        "tail_dip_v": results["xmain_hi"]["driver_tail_v"] - results["xmain_hi"]["tail_min_v"],
         "current_ma": sum(results[c]["predriver_ma"] + results[c]["fai_ma"] for c in HIGHEST_CODES),
         "mux_current_ma": sum(results[c]["mux_ma"] for c in HIGHEST_CODES),
     }
@@ -366,8 +377,18 @@ def main(argv=None):
     for case, result in results.items():
         for key in names:
             print(f"{case[1:]}_{key} = {result[key]:.4g}")
+    if not args.bare:
+        summary.update(stated_dip(summary["tail_dip_v"], os.environ.get("SIGNOFF_CORNER")))
     for key, value in summary.items():
         print(f"{key} = {value:.4g}")
+
+
+def stated_dip(dip, corner):
+    """The dip over the one stated for the corner; nothing at a corner with none stated."""
+    stated = STATED_TAIL_DIP_V.get(corner)
+    if stated is None:
+        return {}
+    return {"tail_dip_stated_v": stated, "tail_dip_over_stated_v": dip - stated}
 
 
 if __name__ == "__main__":

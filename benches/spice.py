@@ -24,7 +24,11 @@ CORNERS = {
 
 
 class SpiceError(RuntimeError):
-    pass
+    """A failed run; cpu_s holds the CPU seconds that the run took before it failed."""
+
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 def corner_settings(name, blocks, wire="1x"):
@@ -75,10 +79,10 @@ def run(folder, deck):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (log.read_text(errors="replace") if log.is_file() else "") + result.stdout + result.stderr
     if result.returncode != 0:
-        raise SpiceError(f"ngspice exited {result.returncode}; see {log}")
+        raise SpiceError(f"ngspice exited {result.returncode}; see {log}", cpu)
     for line in text.splitlines():
         if FATAL_LOG.search(line) and "warning" not in line.lower():
-            raise SpiceError(f"ngspice reported: {line.strip()}; see {log}")
+            raise SpiceError(f"ngspice reported: {line.strip()}; see {log}", cpu)
     return cpu
 
 

@@ -72,7 +72,7 @@ def run_supply(job):
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "lane.cir"
         tstop = lane.write_deck(corner, bits, codes, SUPPLIES[name], deck, lanes, clock_delays)
-        cpu = spice.run(folder, deck)
+        cpu = lane.run_deck(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
         figures = lane.measure_lane(folder, reference, corner["vdd"], tstop, lead_in,
                                     COMPARED_BITS, arrivals)

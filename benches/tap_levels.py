@@ -97,6 +97,11 @@ def deck(header_lines, points, vdd):
         "Xchannel txp txn rxp rxn 0 channel",
         "Rfar_p rxp vterm 50",
         "Rfar_n rxn vterm 50",
+        "",
+        "* Without the 1 Tohm shunts the op of main 12 at data 0 after data 1 failed at tt on the",
+        "* two-unit replica bias, and every later point with it; with them the levels are those",
+        "* of a run with gmin at 1e-13 to 5 uV (design note \"Lane operating point under KLU\")",
+        ".options rshunt=1e12",
         ".control",
     ]
     # the code and data sources are altered in place: an alterparam needs a reset of the

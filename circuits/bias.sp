@@ -20,10 +20,10 @@ Cref ref vss {wire_c}
 Crefsw refsw vss {wire_c}
 
 * mux loop amplifier
-Nma mmir ref mcom vss nmos_lvt l=20n nfin=128 $ 3.1 mV of pair offset at 1 sigma, 1.1 % of the swing
-Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=128 $ matches Nma
-Nmma mmir mmir vdd vdd pmos_lvt l=20n nfin=128 $ mirror load, in subthreshold as the pair, so sized alike
-Nmmb mamp mmir vdd vdd pmos_lvt l=20n nfin=128 $ matches Nmma
+Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 2.2 mV of pair offset at 1 sigma, 0.8 % of the swing
+Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256 $ matches Nma
+Nmma mmir mmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load, in subthreshold as the pair, so sized alike
+Nmmb mamp mmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Nmma
 Rmtail mcom mtsw {12k*res_scale}
 Nmtsw mtsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Nmoff mamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Nmsrc off when disabled
@@ -38,22 +38,23 @@ Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a 
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
 
-* mux replica, one size unit of mux2_cml with its even data and clock switch on
-Rmrept vdd mtap {1000*res_scale} $ the tap sits at 0.6 vdd when the unit swings 0.52 vdd
-Rmrepb mtap mrep {300*res_scale} $ with Rmrept, the 1.3 kohm load of one unit
-Nmdata mrep vdd mse vss nmos_lvt l=20n nfin=52 $ one unit of the data device
-Nmck mse vdd mtail vss nmos_lvt l=20n nfin=32 $ one unit of the clock switch
-Nmrep mtail vbn_mux vss vss nmos_lvt l=20n nfin=64 $ one unit of the tail
+* mux replica, two size units of mux2_cml with its even data and clock switch on; two units
+* halve the share of the swing's variance that its tail's offset carries
+Rmrept vdd mtap {481*res_scale} $ the tap sits at 0.6 vdd when the replica swings 0.54 vdd
+Rmrepb mtap mrep {169*res_scale} $ with Rmrept, the 650 ohm load of two units
+Nmdata mrep vdd mse vss nmos_lvt l=20n nfin=104 $ two units of the data device
+Nmck mse vdd mtail vss nmos_lvt l=20n nfin=64 $ two units of the clock switch
+Nmrep mtail vbn_mux vss vss nmos_lvt l=20n nfin=128 $ two units of the tail, 0.58 mA at tt
 Cmtap mtap vss {wire_c}
 Cmrep mrep vss {wire_c}
 Cmse mse vss {wire_c}
 Cmtail mtail vss {wire_c}
 
 * predriver loop amplifier
-Npa pmir ref pcom vss nmos_lvt l=20n nfin=128 $ as in the mux loop
-Npb pamp ptap pcom vss nmos_lvt l=20n nfin=128 $ matches Npa
-Npma pmir pmir vdd vdd pmos_lvt l=20n nfin=128 $ mirror load
-Npmb pamp pmir vdd vdd pmos_lvt l=20n nfin=128 $ matches Npma
+Npa pmir ref pcom vss nmos_lvt l=20n nfin=256 $ as in the mux loop
+Npb pamp ptap pcom vss nmos_lvt l=20n nfin=256 $ matches Npa
+Npma pmir pmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load
+Npmb pamp pmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Npma
 Rptail pcom ptsw {12k*res_scale}
 Nptsw ptsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Npoff pamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Npsrc off when disabled
@@ -68,11 +69,13 @@ Npdio vbn_pd vbn_pd vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in th
 Npclamp vbn_pd enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnpd vbn_pd vss {0.1p*cap_scale}
 
-* predriver replica, one size unit of predriver with its input device on
-Rprept vdd ptap {1000*res_scale} $ the tap sits at 0.6 vdd when the unit drops 0.6 vdd
-Rprepb ptap prep {500*res_scale} $ with Rprept, the 1.5 kohm load of one unit
-Npin prep vdd ptail vss nmos_lvt l=20n nfin=52 $ one unit of the input device
-Nprep ptail vbn_pd vss vss nmos_lvt l=20n nfin=40 $ one unit of the tail
+* predriver replica, two size units of predriver with its input device on. The replica drops
+* 0.64 vdd: the fai across the consumers' outputs and their input gate under vdd leave them
+* about 0.87 of it, 0.37 V a side at ss, so that 3 sigma of the offsets stays above 0.33 V.
+Rprept vdd ptap {469*res_scale} $ the tap sits at 0.6 vdd when the replica drops 0.64 vdd
+Rprepb ptap prep {281*res_scale} $ with Rprept, the 750 ohm load of two units
+Npin prep vdd ptail vss nmos_lvt l=20n nfin=104 $ two units of the input device
+Nprep ptail vbn_pd vss vss nmos_lvt l=20n nfin=80 $ two units of the tail, 0.60 mA at tt
 Cptap ptap vss {wire_c}
 Cprep prep vss {wire_c}
 Cptail ptail vss {wire_c}

@@ -88,3 +88,57 @@ def test_transient_counts_missing_fail(tmp_path, text):
         spice.transient_counts(log)
     with pytest.raises(spice.SpiceError):
         spice.transient_counts(tmp_path / "absent.log")
+
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run replaced by a list of outcomes: a CPU figure, or an error to raise."""
+    calls = []
+
+    def run(folder, deck):
+        calls.append(deck.read_text())
+        (folder / (deck.stem + ".log")).write_text(f"run {len(calls)}\n")
+        outcome = outcomes[len(calls) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_run_deck_retries_failed_op_on_sparse(tmp_path, monkeypatch):
+    deck = tmp_path / "lane.cir"
+    deck.write_text("* lane\n" + lane.SOLVER + "\n.tran 1p 1n\n.end\n")
+    calls = fake_runs(monkeypatch, [
+        spice.SpiceError("ngspice reported: Error: Transient op failed, timestep too small", 3.0),
+        5.0])
+    assert lane.run_deck(tmp_path, deck) == pytest.approx(8.0)
+    assert len(calls) == 2
+    assert lane.SOLVER in calls[0] and lane.SOLVER not in calls[1]
+    assert (tmp_path / "lane_klu_failed.log").read_text() == "run 1\n"
+    assert (tmp_path / "lane.log").read_text() == "run 2\n"
+
+
+def test_run_deck_keeps_klu_when_it_converges(tmp_path, monkeypatch):
+    deck = tmp_path / "lane.cir"
+    deck.write_text("* lane\n" + lane.SOLVER + "\n.end\n")
+    calls = fake_runs(monkeypatch, [4.0])
+    assert lane.run_deck(tmp_path, deck) == pytest.approx(4.0)
+    assert len(calls) == 1 and lane.SOLVER in deck.read_text()
+
+
+def test_run_deck_other_failure_not_retried(tmp_path, monkeypatch):
+    deck = tmp_path / "lane.cir"
+    deck.write_text("* lane\n" + lane.SOLVER + "\n.end\n")
+    calls = fake_runs(monkeypatch, [spice.SpiceError("ngspice reported: unknown subckt", 1.0)])
+    with pytest.raises(spice.SpiceError, match="unknown subckt"):
+        lane.run_deck(tmp_path, deck)
+    assert len(calls) == 1
+
+
+def test_run_deck_failed_op_without_solver_line_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "lane.cir"
+    deck.write_text("* lane\n.end\n")
+    fake_runs(monkeypatch, [spice.SpiceError("Error: Transient op failed", 1.0)])
+    with pytest.raises(lane.LaneError, match="solver line"):
+        lane.run_deck(tmp_path, deck)

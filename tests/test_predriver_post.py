@@ -114,12 +114,14 @@ def test_port_current_ratio():
     assert ratio == pytest.approx(0.4, rel=0.01)
 
 
-def case(bandwidth, ring, swing, steering, tail_min=0.1, predriver=1.0, fai=0.2, mux=0.5):
+def case(bandwidth, ring, swing, steering, tail_min=0.1, predriver=1.0, fai=0.2, mux=0.5,
+         tail=0.15):
     return {"bandwidth_ghz": bandwidth, "peaking_db": ring, "dm_ring_ratio": ring,
             "cm_ring_ratio": ring, "ac_bandwidth_ghz": bandwidth, "edge_bandwidth_ghz": bandwidth,
             "edge_to_ac": bandwidth / 20, "fai_current_ratio": ring, "common_mode_v": swing,
             "swing_v": swing, "mux_swing_v": swing, "steering_pct": steering,
-            "tail_min_v": tail_min, "predriver_ma": predriver, "fai_ma": fai, "mux_ma": mux}
+            "tail_min_v": tail_min, "driver_tail_v": tail, "predriver_ma": predriver,
+            "fai_ma": fai, "mux_ma": mux}
 
 
 def slices(values):
@@ -183,6 +185,27 @@ def test_summary_currents_of_the_highest_codes():
     assert summary["current_ma"] == pytest.approx(1.5 + 0.4 + 0.9 + 0.25 + 0.6 + 0.15)
     assert summary["mux_current_ma"] == pytest.approx(1.2 + 0.7 + 0.5)
     assert summary["tail_min_v"] == 0.08
+
+
+def test_tail_dip_of_main_at_its_highest_code_only():
+    values = [case(20.0, 0, 0.35, 99.0, tail_min=0.01, tail=0.30) for _ in range(6)]
+    results = slices(values)
+    results["xmain_hi"] = case(20.0, 0, 0.35, 99.0, tail_min=0.11, tail=0.146)
+    assert post.summarize(results)["tail_dip_v"] == pytest.approx(0.036)
+
+
+@pytest.mark.parametrize("dip, over", [(0.030, -0.006), (0.042, 0.006)])
+def test_stated_dip_signed_against_the_corner(monkeypatch, dip, over):
+    monkeypatch.setitem(post.STATED_TAIL_DIP_V, "ss", 0.036)
+    monkeypatch.setitem(post.STATED_TAIL_DIP_V, "tt", 0.050)
+    figures = post.stated_dip(dip, "ss")
+    assert figures["tail_dip_stated_v"] == 0.036
+    assert figures["tail_dip_over_stated_v"] == pytest.approx(over)
+
+
+def test_stated_dip_absent_at_a_corner_with_none():
+    assert post.stated_dip(0.03, "nocorner") == {}
+    assert post.stated_dip(0.03, None) == {}
 
 
 def test_summary_needs_a_case_with_tail_current():
