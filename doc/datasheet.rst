@@ -263,34 +263,36 @@ logic is excluded, as the specification's energy row says.
 The bias block is counted with the driver. Its replicas are scaled copies of the stages that
 they bias, and they make up most of its current.
 
-.. list-table:: Bias block at tt (``bias`` bench, schematic)
+.. list-table:: Bias block at tt (``bias`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic)
    :header-rows: 1
 
    * - part
      - scale
      - current
    * - mux replica (``vbn_mux``)
-     - one mux size unit
-     - 0.272 mA
+     - two mux size units
+     - 0.563 mA
    * - predriver replica (``vbn_pd``)
-     - one predriver size unit
-     - 0.272 mA
+     - two predriver size units
+     - 0.576 mA
    * - fai reference (``vbn_fai``)
      - 4 fai tail fins
-     - 0.097 mA
+     - 0.098 mA
    * - DAC replica (``vbn_dac``)
      - two DAC unit cells under two units of the driver pair
      - 0.399 mA
    * - diodes, amplifiers and reference divider
      -
-     - 0.399 mA
+     - 0.408 mA
    * - whole block
      -
-     - 1.44 mA, about 0.063 pJ/bit
+     - 2.04 mA, about 0.089 pJ/bit
 
-Against the bias that it replaced (0.23 mA) the block costs 1.21 mA more at tt, of which the
-mux and predriver stages give back 0.28 mA, so the bias change adds about 0.041 pJ/bit to the
-lane (driver document, section "Bias").
+Against the bias that it replaced (0.23 mA) the block costs 1.81 mA more at tt. Two-unit mux
+and predriver replicas with swing targets of 0.54 and 0.64 vdd hold the swings at 3 sigma of
+threshold mismatch; against one-unit replicas at 0.52 and 0.6 vdd they add 0.037 pJ/bit to the
+lane at tt, 0.026 of it in the bias and 0.011 in the CML stages (driver document, section
+"Bias").
 
 Eye at 1e-12
 ------------
@@ -365,7 +367,9 @@ Not covered
   pads. The duty-cycle bench runs four fixed seeds on the clock path, and the mismatch bench
   runs a DC sensitivity over every transistor of the bias, tap slices, tap DACs and driver
   and eight fixed seeds of the same cells, at DC only (design document "Mismatch of the
-  driver's cells").
+  driver's cells"), with the pre tap steered in one data polarity and the muxes with their
+  clock held, so the idle half of each mux is not run as the on half (design review
+  finding 60, open).
 * The crossed corners (doc/corners.rst) are run outside CI, and their misses are listed in
   ``signoff/pending``.
 * The lane bench launches ``d8`` from FinFET flops whose clock is ``clk2`` through an ideal

@@ -654,20 +654,22 @@ to 3 below, entered as 46 to 48). The review of the plan for them adds its findi
        0.145 V with gm/gds 0.56 at ss and 0.33 at ss, 105 C, 0.665 V, res -15 %, where the
        main mux carried 60 % of its mirror ratio and swung 0.276 V a side.
      - high
-     - A loop for each kind of CML half-circuit around a one-unit copy of it (load, on
+     - A loop for each kind of CML half-circuit around a scaled copy of it (load, on
        devices, tail), so the consumers' tails sit at the replica's drain voltage; mux tails
-       64 fins and data devices 52 fins a unit, predriver tails 40 fins a unit.
-     - ``bias`` bench, own rows ``bias_tail_gain`` (gm/gds 5.0 at that crossing, 13.4 at
+       64 fins and data devices 52 fins a unit, predriver tails 40 fins a unit. The copies
+       are two units since finding 55.
+     - ``bias`` bench, own rows ``bias_tail_gain`` (gm/gds 4.0 at that crossing, 9.6 at
        ss) and ``bias_line_ring``; ``predriver`` bench, own row ``predriver_mux_swing``
-       (0.332 V at ss, 0.329 V at the crossing).
+       (0.342 V at ss, 0.338 V at the crossing, commit 88c9ab8).
    * - 47
      - The loop amplifiers were 2-fin pairs and the replicas 2 to 4 fins: 25 mV of offset on
        the DAC loop's pair moved the main current by 8 % at ss and took the static main tail
        from 0.145 to 0.129 V.
      - high
-     - Pairs of 128 fins (mux, predriver) and 256 fins (DAC loop), a DAC replica of two
-       unit cells. The main current's spread is 7.0, 5.2 and 8.0 % at 3 sigma at tt, ss and
-       ff, and 12.0 % at ff, 0 C, 0.735 V, res +15 % (listed, ``bias_main_spread_crossing``).
+     - Pairs of 256 fins in the mux, predriver and DAC loops (the first two were 128 until
+       finding 55), a DAC replica of two unit cells. The main current's spread is 6.9, 5.2
+       and 8.0 % at 3 sigma at tt, ss and ff, and 12.0 % at ff, 0 C, 0.735 V, res +15 %
+       (listed, ``bias_main_spread_crossing``).
      - ``bias`` bench (3 sigma of the bias offsets) and ``mismatch`` bench (3 sigma of every
        device of the driver's cells, own rows ``mismatch_*``).
    * - 48
@@ -687,9 +689,10 @@ to 3 below, entered as 46 to 48). The review of the plan for them adds its findi
        and no bench checked the loops' stability at the ff crossing (review of the plan,
        finding 17).
      - high
-     - One-unit replicas (0.27 mA each at tt), tails that stay current sources at the ss
-       crossing, 5 pF at each amplifier output. The bias block draws 1.44 mA at tt, and the
-       lane 0.9445 pJ/bit against the 0.9 target (printed, not gated).
+     - Replicas of one unit (0.27 mA each at tt), two since finding 55 (0.56 and 0.58 mA),
+       tails that stay current sources at the ss crossing, 5 pF at each amplifier output.
+       The bias block draws 2.04 mA at tt, and the lane 0.983 pJ/bit against the 0.9 target
+       (printed, not gated; commit 88c9ab8).
      - ``bias`` bench at tt, ss and ff and at the crossings in ``make crossed`` (ring ratio,
        amplifier margin, settling from a supply ramp).
    * - 50
@@ -699,9 +702,10 @@ to 3 below, entered as 46 to 48). The review of the plan for them adds its findi
      - The mismatch bench first runs a DC sensitivity of 224 devices, warm-started from the
        nominal operating point, and prints 3 sigma figures; de-emphasis comes from DC states;
        eight seeds show headroom; ``make mismatch`` runs 32 and the duty-cycle loop's 16.
-     - ``mismatch`` bench, about 170 CPU seconds a corner; the 32-seed table of
-       ``make mismatch`` at tt in ``doc/mismatch.rst``, which also shows where 3 sigma of the
-       linear sensitivity is optimistic.
+     - ``mismatch`` bench, 174 to 211 CPU seconds a corner (over its 3 minutes, listed,
+       ``mismatch_cpu_budget``); the 32-seed table of ``make mismatch`` in
+       ``doc/mismatch.rst``, which also shows where 3 sigma of the linear sensitivity is
+       optimistic.
 
 Review of the bias, mismatch and tap-weight changes
 ---------------------------------------------------
@@ -766,11 +770,13 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
      - Replicas of one and two units leave 3 sigma spreads over budget for the mux and
        predriver swings and the main current, and no row held the main current at 3 sigma.
      - medium
-     - The main current spreads by 7.1, 5.4 and 8.1 % at 3 sigma at tt, ss and ff (within
-       10 %), now held by own rows. The swings miss at 3 sigma and stay listed; a larger
-       replica with a higher swing target is the next attempt.
+     - The main current spreads by 7.0, 5.3 and 8.1 % at 3 sigma at tt, ss and ff (within
+       10 %), held by own rows. The mux and predriver replicas went to two units with
+       256-fin loop amplifiers, and their targets to 0.54 and 0.64 vdd; the swings then hold
+       at 3 sigma and at the worst seed at tt, ss and ff (driver document, section "Bias").
      - ``mismatch`` bench, own rows ``mismatch_main_current_3sigma`` and ``_seed``,
-       ``mismatch_mux_swing_3sigma``, ``mismatch_predriver_swing_3sigma`` (pending).
+       ``mismatch_mux_swing_3sigma`` and ``_seed``, ``mismatch_predriver_swing_3sigma`` and
+       ``_seed``.
    * - 56
      - The kit note's 0.3 V is a differential swing, so 0.3 V a side over-constrains the mux
        and costs its stack headroom.
@@ -798,8 +804,9 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
    * - 59
      - The predriver replica has no fai, whose DC shunt lowers the consumers' swing.
      - medium
-     - The consumers' swing is measured with their fais: 0.368, 0.347 and 0.384 V a side at
-       tt, ss and ff.
+     - The consumers' swing is measured with their fais, and the replica's target is set so
+       that they keep about 0.9 of it: 0.390, 0.364 and 0.407 V a side at tt, ss and ff
+       against a replica I·R of 0.64 vdd.
      - ``predriver`` bench, own row ``predriver_swing`` at every corner.
    * - 60
      - The mismatch bench's de-emphasis needs transition and steady levels; pre steering is
@@ -822,9 +829,13 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
      - The lane's dip is typed in from another bench and goes stale when the trained codes
        move; it could come out negative.
      - medium
-     - The dips are 0.032 to 0.070 V from lane runs on the replica bias, named in the bench.
-       A lane row that prints its own dip against the constant is not built (open).
-     - ``mismatch`` bench, ``TAIL_DIP_V`` with its runs.
+     - The dip taken off is now that of main 63, where the static tail is taken: the
+       ``predriver`` bench's main case at code 63 prints its own dip (tail between edges less
+       its lowest, 0.038, 0.026 and 0.049 V at tt, ss and ff), and its row holds it to the
+       value that the mismatch bench takes, so a change that deepens the dip fails there.
+       The lane's trained codes dip less from a higher static tail.
+     - ``predriver`` bench, own row ``predriver_tail_dip_stated``; ``mismatch`` bench,
+       ``mismatch_driver_tail_3sigma`` and ``_seed``.
    * - 63
      - The worst case for the loops' stability, ff with resistors +15 % and capacitors
        -15 %, runs only outside CI.

@@ -45,15 +45,21 @@ main predriver 1.6 times the gate load (its bandwidth goes from 27.9 to 17.6 GHz
 
 The tail dips while the gates cross. Both gates are then half the swing under the high level
 (about 0.45 V at ss, 0 C, 0.665 V), and the pair cannot carry the whole tail current near
-0.1 V, so the DAC cells leave saturation through the crossing. At code 63 the lowest main tail
-during the edges is 0.103 V at tt and 0.096 V at ss with the replica bias, and was
-0.069 V at ss, 0 C, 0.665 V with passives at -15 % before it (``predriver`` bench,
-``tail_min_v``, schematic), under the 0.1 V budget. In a scratch
-copy of that bench's main case (schematic), a 1 pF capacitor on the main tail lifts it to
-0.124 V at tt and 0.109 V at ss but only to 0.077 V at the cold slow crossing, and of the
-changes tried only a 16-fin unit with 3 pF holds there, at a predriver bandwidth under 12 GHz.
-No tail capacitor is fitted. The trials and their costs are in the design note "Main driver
-tail under 0.1 V during the edges at code 63".
+0.1 V, so the DAC cells leave saturation through the crossing. Without a tail capacitor the
+lowest main tail at code 63 during the edges was 0.094 V at tt and 0.088 V at ss on the
+one-unit replica bias, and 0.0875 V at ss with the predriver swing that the two-unit replicas
+set (``predriver`` bench, ``tail_min_v``, schematic), under the 0.1 V budget. Each tail
+therefore carries a capacitor of 32 fF a unit: 2 pF on main, 1 pF on post and 0.48 pF on pre.
+It supplies the crossing's charge, and the lowest main tail at code 63 becomes 0.138, 0.120
+and 0.154 V at tt, ss and ff, a dip of 0.038, 0.026 and 0.049 V below the tail between edges
+(``predriver`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic). 1 pF left
+a dip of 0.037 V at ss and 0.055 V at tt, which with the 3 sigma static tail of the mismatch
+bench at ss (0.135 V) leaves 0.099 V, under the budget. The capacitor raises the common-mode
+bump of the pads during the edges (33 to 55 mV at tt with 1 pF in the scratch runs of the
+design note "Main driver tail under 0.1 V during the edges at code 63") and does not
+lower the predriver bandwidth (14.19 GHz at tt with and without it). At ss, 0 C, 0.665 V with
+passives at -15 % the trials of that note found that only a 16-fin unit with 3 pF held 0.1 V
+(listed, ``driver_tail_crossing``).
 
 Tap DAC
 -------
@@ -168,15 +174,20 @@ into a diode-connected NMOS whose gate is the output line, and the line sets the
 tail. The loop therefore holds a fixed share of vdd across the replica resistor, and since
 that resistor is an IP resistor the current follows vdd and the resistor corner.
 
-The ``vbn_mux`` and ``vbn_pd`` replicas are one size unit of the half-circuit that they bias:
+The ``vbn_mux`` and ``vbn_pd`` replicas are two size units of the half-circuit that they bias:
 the load resistor, the data device with its gate at vdd, the clock switch closed for the mux,
 and the tail. Each replica tail therefore sits at its consumers' own drain voltage, and every
 consumer tail copies the replica's current even where the stack leaves it little room. The
 swing that a loop sets is the consumers' swing. The replica resistor is tapped so that all
 amplifiers compare with the same 0.6 vdd and keep the input common mode that gives them room
-(design note "Bias amplifier out of headroom"). The tap sits at 1000 of the mux unit's
-1300 ohm, so the mux swings 0.52 vdd a side, and at 1000 of the predriver unit's 1500 ohm, so
-the predriver's I·R is 0.6 vdd. The fai shunt takes about a tenth of the predriver's swing.
+(design note "Bias amplifier out of headroom"). The tap sits at 481 of the mux replica's
+650 ohm, so the mux swings 0.54 vdd a side, and at 469 of the predriver replica's 750 ohm, so
+the predriver replica's I·R is 0.64 vdd. The fai across the consumers' outputs and their input
+gates under vdd leave the predrivers about 0.9 of that, 0.39, 0.36 and 0.41 V a side at tt, ss
+and ff. Both targets are set by the swing rows at 3 sigma of the mismatch bench (document "Mismatch
+of the driver's cells"): one-unit replicas at 0.52 and 0.6 vdd left 0.291 V for the mux
+and 0.308 V for the predriver at ss against 0.3 and 0.33 V, and two units alone would leave the
+predriver near 0.315 V, since its own tail and the loop amplifier keep a third of the variance.
 
 ``vbn_fai`` stays a plain current reference. Its replica is a 4-fin tail at 0.6 vdd of drain,
 whose current times 2.8 kohm is held at 0.4 vdd, and the fai tails copy its gate voltage. The
@@ -194,14 +205,14 @@ vdd, which puts the main tail about 30 mV under the replica's drain at tt, so th
      - current at tt
      - consumers
    * - ``vbn_mux``
-     - 52-fin data device, 32-fin clock switch, 64-fin tail, 1.3 kohm
-     - one mux unit (main is 5)
-     - 0.272 mA
+     - 104-fin data device, 64-fin clock switch, 128-fin tail, 650 ohm
+     - two mux units (main is 5)
+     - 0.563 mA
      - 10 units of mux tail (640 fins)
    * - ``vbn_pd``
-     - 52-fin input device, 40-fin tail, 1.5 kohm
-     - one predriver unit
-     - 0.272 mA
+     - 104-fin input device, 80-fin tail, 750 ohm
+     - two predriver units
+     - 0.576 mA
      - 10 units of predriver tail (400 fins)
    * - ``vbn_fai``
      - 4-fin tail, 2.8 kohm
@@ -224,11 +235,11 @@ from tail gate to replica drop is highest.
 The amplifiers are sized for their offset at 25 mV/sqrt(nfin). An amplifier offset Vos moves a
 loop's current by about Vos over the voltage it servoes (0.27 V across the DAC replica resistor
 at tt), and the replica's own threshold error moves every copy by gm/I times that error, so the
-replica's fin count weighs as much as the amplifier's. The DAC amplifier has 256-fin pairs and
-mirrors, the mux and predriver amplifiers 128 fins and the fai amplifier 32. The ``bias`` bench
+replica's fin count weighs as much as the amplifier's. The DAC, mux and predriver amplifiers
+have 256-fin pairs and mirrors, the fai amplifier 32. The ``bias`` bench
 moves each bias device's threshold by its sigma in turn and sums the effects in quadrature.
 
-.. list-table:: 3 sigma spread from the bias devices' thresholds (``bias`` bench, schematic)
+.. list-table:: 3 sigma spread from the bias devices' thresholds (``bias`` bench, commit 88c9ab8, schematic)
    :header-rows: 1
 
    * - figure
@@ -237,20 +248,20 @@ moves each bias device's threshold by its sigma in turn and sums the effects in 
      - ff
      - largest single device at tt (1 sigma)
    * - main tap current (%)
-     - 7.0
+     - 6.9
      - 5.2
      - 8.0
      - ``Ndrep``, -2.1 %
    * - mux swing (%)
-     - 12.5
-     - 10.4
-     - 13.1
-     - ``Nmrep``, -3.9 %
+     - 8.5
+     - 7.0
+     - 9.0
+     - ``Nmrep``, -2.6 %
    * - predriver swing (%)
-     - 11.9
-     - 9.3
-     - 12.6
-     - ``Nprep``, -3.6 %
+     - 7.6
+     - 5.8
+     - 8.2
+     - ``Nprep``, -2.3 %
 
 The launch swing follows the main tap current, so it stays within ±10 % of its tt value at
 3 sigma of the bias offsets at the three locked corners. At ff, 0 C, 0.735 V with resistors at
@@ -264,17 +275,18 @@ The amplifier tails are resistors, so each loop has no stable state at zero curr
 from the supply ramp without a separate start-up circuit. With ``bias_en`` low the divider and
 amplifier tails are cut, the PMOS sources are turned off and every line is clamped to vss.
 
-The block draws 1.44 mA at tt, against 0.23 mA for the bias with a 2-fin tail replica and a
-quarter-unit DAC replica that it replaces. The CML stages give some of that back, because the
-mux now swings 0.52 vdd instead of about 0.54 and the predriver's I·R came out at 0.408 V
-instead of 0.42 V at tt: the three muxes draw 2.72 mA at tt instead of 2.90, and the
-predrivers with their fais 3.69 mA instead of 3.79 (``predriver`` bench, schematic). The
-retimer's output buffers, widened for the larger mux data devices, draw 0.10 mA more (design
-note "Retimer outputs slower into the wider mux data devices"). Net, the lane draws about
-1.03 mA more at tt, which at about 0.044 pJ/bit a milliampere is 0.045 pJ/bit. On the
-0.897 pJ/bit of the last lane run that gives about 0.94 pJ/bit, over the 0.9 target (printed,
-not gated). Half-unit mux and predriver replicas would save 0.27 mA at about 1.4 times their
-share of the swing spread. The lane was not rerun.
+The block draws 2.04 mA at tt, against 0.23 mA for the bias with a 2-fin tail replica and a
+quarter-unit DAC replica that it replaced and 1.44 mA with one-unit mux and predriver
+replicas. The two-unit replicas cost 0.58 mA of that at tt, and their higher targets make the
+three muxes draw about 4 % more and the predrivers with their fais 3.85 mA instead of 3.70
+(``predriver`` bench, schematic). In the lane at tt (``signoff sim`` on commit 88c9ab8,
+schematic) the driver group, which holds the bias, went from 0.343 to 0.369 pJ/bit and the CML
+group from 0.274 to 0.285 pJ/bit against the clean-clone CI run of commit 3243861, so the lane
+draws 0.983 pJ/bit against 0.946, over the 0.9 target (printed, not gated; listed,
+``energy_target_after_bias``). Replicas of one unit with the higher targets would save
+0.57 mA, about 0.025 pJ/bit; scaled from the variance shares of the one-unit runs (an
+estimate, not run) they would leave the predriver swing near 0.324 V at 3 sigma at ss, under
+its 0.33 V (mismatch document, section "Results").
 
 Pad and decap
 -------------
@@ -458,7 +470,7 @@ mux clocks high, the three tap DACs (main at 63) and the driver into its pads an
 end. It prints the operating point of every line, replica and tail, each tail's gm/gds from
 the device's own gm and gds, the room of each amplifier output to its common source and to vdd,
 the threshold spread, the start-up from a 1 ns supply ramp and the ring ratio after current
-kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 5328687 through
+kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 88c9ab8 through
 ``signoff sim``, the crossings through ``benches/design.toml``.
 
 .. list-table:: Bias lines into the three tap slices, the DACs and the driver (``bias`` bench, schematic)
@@ -471,17 +483,17 @@ kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 5328687 thr
      - ff, 0 C, 0.735 V, res +15 %
      - ss, 105 C, 0.665 V, res -15 %
    * - ``vbn_mux`` (V)
+     - 0.333
+     - 0.327
      - 0.330
-     - 0.324
-     - 0.328
-     - 0.310
-     - 0.354
+     - 0.312
+     - 0.359
    * - ``vbn_pd`` (V)
-     - 0.364
-     - 0.362
-     - 0.361
-     - 0.338
-     - 0.397
+     - 0.371
+     - 0.370
+     - 0.367
+     - 0.343
+     - 0.407
    * - ``vbn_fai`` (V)
      - 0.537
      - 0.559
@@ -495,29 +507,29 @@ kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 5328687 thr
      - 0.388
      - 0.608
    * - mux replica swing (V)
-     - 0.354
-     - 0.332
-     - 0.372
-     - 0.374
-     - 0.329
+     - 0.366
+     - 0.342
+     - 0.385
+     - 0.387
+     - 0.338
    * - main mux swing a side (V)
-     - 0.354
-     - 0.332
-     - 0.372
-     - 0.374
-     - 0.329
+     - 0.366
+     - 0.342
+     - 0.385
+     - 0.387
+     - 0.338
    * - predriver replica I·R (V)
-     - 0.408
-     - 0.382
-     - 0.429
-     - 0.431
-     - 0.379
+     - 0.432
+     - 0.403
+     - 0.455
+     - 0.457
+     - 0.400
    * - main predriver swing a side (V)
-     - 0.368
-     - 0.346
-     - 0.384
-     - 0.377
-     - 0.348
+     - 0.390
+     - 0.364
+     - 0.407
+     - 0.401
+     - 0.365
    * - DAC replica drop (V)
      - 0.272
      - 0.255
@@ -525,83 +537,83 @@ kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 5328687 thr
      - 0.288
      - 0.247
    * - main mux tail (V)
-     - 0.220
-     - 0.186
-     - 0.247
-     - 0.273
-     - 0.148
+     - 0.209
+     - 0.178
+     - 0.235
+     - 0.261
+     - 0.140
    * - main mux tail gm/gds
-     - 24.3
-     - 13.4
-     - 29.4
-     - 36.7
-     - 5.0
+     - 21.8
+     - 11.6
+     - 27.1
+     - 34.9
+     - 4.0
    * - main predriver tail (V)
-     - 0.238
-     - 0.221
-     - 0.256
-     - 0.267
-     - 0.208
+     - 0.216
+     - 0.203
+     - 0.232
+     - 0.242
+     - 0.191
    * - main predriver tail gm/gds
-     - 19.3
-     - 12.8
-     - 22.8
-     - 29.4
-     - 7.3
+     - 14.8
+     - 9.6
+     - 18.2
+     - 25.0
+     - 5.1
    * - lowest tail gm/gds (row ``bias_tail_gain``)
-     - 19.3
-     - 12.8
-     - 22.8
-     - 29.4
-     - 5.0
+     - 14.8
+     - 9.6
+     - 18.2
+     - 25.0
+     - 4.0
    * - lowest amplifier margin to a rail (V)
-     - 0.169
-     - 0.153
-     - 0.183
-     - 0.193
+     - 0.148
+     - 0.126
+     - 0.163
+     - 0.173
      - 0.058
    * - worst ring ratio (row ``bias_line_ring``)
-     - 0.051
-     - 0.030
-     - 0.062
-     - 0.062
-     - 0.027
+     - 0.054
+     - 0.031
+     - 0.066
+     - 0.068
+     - 0.025
    * - slowest line within 2 % after the ramp (ns)
      - 58
      - 89
      - 39
-     - 61
+     - 45
      - 138
    * - main tail current, DAC at 63 (mA)
-     - 11.93
-     - 9.52
-     - 14.89
-     - 11.26
-     - 12.10
+     - 11.91
+     - 9.48
+     - 14.88
+     - 11.25
+     - 12.03
    * - main current, 3 sigma (%)
-     - 7.0
+     - 6.9
      - 5.2
      - 8.0
      - 12.0
-     - 2.3
+     - 2.1
    * - mux swing, 3 sigma (%)
-     - 12.5
-     - 10.4
-     - 13.1
-     - 15.2
-     - 7.6
+     - 8.5
+     - 7.0
+     - 9.0
+     - 10.5
+     - 5.0
    * - predriver swing, 3 sigma (%)
-     - 11.9
-     - 9.4
-     - 12.6
-     - 15.4
-     - 7.2
+     - 7.6
+     - 5.8
+     - 8.2
+     - 10.4
+     - 4.3
    * - bias block supply (mA)
-     - 1.44
-     - 1.19
-     - 1.78
-     - 1.32
-     - 1.65
+     - 2.04
+     - 1.68
+     - 2.53
+     - 1.87
+     - 2.30
 
 .. list-table:: Tap code step, main 31 to 32 (``driver_code_step``)
    :header-rows: 1
@@ -629,7 +641,8 @@ kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 5328687 thr
    * - tap DACs (code inverters)
      - 6 nA
    * - bias
-     - 1.44 mA (0.23 mA before the replica bias)
+     - 1.44 mA with one-unit mux and predriver replicas (0.23 mA before the replica bias);
+       2.04 mA with two-unit replicas (``bias`` bench, commit 88c9ab8; ``driver_op`` not rerun)
    * - pad_esd, both pads
      - 29 nA
    * - decap

@@ -108,14 +108,15 @@ elements takes the worst of them:
 The method is first order, with one op a device, and the seeds check it (section "Seeded
 runs", 32 seeds at tt). The spread of the seeds is within 10 % of the sensitivity's sigma for
 the main current, the main tail and the output low, and within 20 % for the de-emphasis and
-its steps. The tails are less linear. A seed whose bias offsets move a line by two sigma or
-more moves the figures further than the sum of the devices' changes predicts: seed 19 (main
-current +24 %) gives a de-emphasis range of 9.58 dB, and seed 32, whose ``vbn`` is low, a mux
-swing of 0.292 V and a main steering of 98.96 %, all beyond their 3-sigma figures (9.73 dB,
-0.324 V and 99.89 %). The steering is the least linear, because the off side of a driver pair
-conducts exponentially more as the predriver swing falls. The 3-sigma rows are therefore
-optimistic for the range, the swings and the steering, and the worst seed of 32 is the safer
-guide there.
+its steps. The tails are less linear. On the one-unit replicas (commit 1258105) a seed whose
+bias offsets moved a line by two sigma or more moved the figures further than the sum of the
+devices' changes predicts: seed 32, whose ``vbn`` was low, gave a mux swing of 0.292 V and a
+main steering of 98.96 %, beyond their 3-sigma figures (0.324 V and 99.89 %). On the two-unit
+replicas (commit 88c9ab8) no seed of the 32 at tt passes a 3-sigma figure but seed 28's main
+steering (99.955 against 99.960 %), and the largest main current deviation is 5.2 % (seed 18)
+against 7.0 % at 3 sigma. The steering is the least linear, because the off side of a driver
+pair conducts exponentially more as the predriver swing falls, so the 3-sigma rows can be
+optimistic there, and the worst seed of 32 is the safer guide.
 
 A device that carries less than 1 uA at its deck's nominal point (a pass gate, a static code
 inverter, an off DAC cell or clamp, the mux's idle odd pair and clock device) moves no figure
@@ -137,38 +138,44 @@ the highest for the largest step and the main current's deviation.
 Main tail headroom
 ------------------
 
-``lane_driver_tail`` holds the lowest main tail over the lane's compared bits. At DC the bench
-sees only the static tail, so it takes off the dip that the lane shows during the edges,
-a fixed value at each corner: this bench's nominal static tail at main 63 on the replica bias
-less ``lane.tail_main_v`` of ``signoff sim`` runs of the lane bench on commit dbcc8b4
-(schematic).
+``lane_driver_tail`` holds the lowest main tail over the lane's compared bits, and this bench
+sees only the static tail. It takes off the dip of the main tail at main 63 during the edges,
+the code at which it takes the static tail: the ``predriver`` bench's main case at code 63
+prints that dip (``tail_dip_v``, its tail between edges less its lowest), and its row
+``predriver_tail_dip_stated`` holds it to the value stated here, which both benches read from
+``benches/predriver_post.py``. A change that deepens the dip fails that row, so the headroom
+figures cannot go stale.
 
-.. list-table::
+.. list-table:: Dip at main 63 (``predriver`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic)
    :header-rows: 1
 
    * - corner
-     - static main tail, this bench (V)
-     - lowest main tail in the lane (V)
-     - dip taken off (V)
+     - main tail between edges (V)
+     - lowest main tail (V)
+     - dip (V)
+     - stated dip (V)
    * - tt
-     - 0.1771
-     - 0.1180
-     - 0.0591
+     - 0.1764
+     - 0.1381
+     - 0.0382
+     - 0.0383
    * - ss
-     - 0.1470
-     - 0.1147
-     - 0.0323
+     - 0.1460
+     - 0.1204
+     - 0.0256
+     - 0.0257
    * - ff
-     - 0.2034
-     - 0.1332
-     - 0.0702
+     - 0.2027
+     - 0.1538
+     - 0.0489
+     - 0.0490
 
-At the nominal point the headroom figure is therefore the lane's own. Note that the lane runs
-at its trained codes (main 41 to 43), whose static tail sits higher than at main 63. At main
-63 the predriver bench's lowest tail during the edges is 0.103 V at tt and 0.096 V at ss
-(design document "Driver, tap DACs, bias, pad and decap"), so the dip at full code is larger
-than the one taken here, and the headroom rows are optimistic by about 15 to 20 mV at tt and
-ss.
+The lane at its trained codes (main 41 to 43) has a higher static tail and dips less: its
+lowest main tail was 0.139 V at ss (``lane`` bench, ``signoff sim`` on the same circuits,
+schematic). Without the driver's tail capacitors the dip at main 63 is 0.084, 0.059 and
+0.098 V at tt, ss and ff (lowest tail 0.092, 0.088 and 0.104 V, ``predriver`` bench on the
+two-unit replicas, schematic). Before them the bench took off dips from lane runs at the
+trained codes, typed in from another bench (design review finding 62).
 
 Rows
 ----
@@ -222,9 +229,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/arkpeak.toml mismatch --corner tt`` (and
-ss, ff) on the replica bias (commit 729001b, schematic). Each cell gives the nominal figure, the
-3-sigma figure and the worst of seeds 1 to 8 with its seed. The tail headroom is taken with the
-dips of the table above, which the bench carries from commit 1258105 on.
+ss, ff) on commit 88c9ab8, with the two-unit mux and predriver replicas (schematic). Each cell
+gives the nominal figure, the 3-sigma figure and the worst of seeds 1 to 8 with its seed. The
+tail headroom is taken with the stated dips of the section above.
 
 .. list-table::
    :header-rows: 1
@@ -234,68 +241,73 @@ dips of the table above, which the bench carries from commit 1258105 on.
      - ss
      - ff
    * - main current (mA); 3-sigma spread; worst seed (%)
-     - 11.93; 7.1 %; 3.6 % (8)
-     - 9.52; 5.4 %; 2.7 % (8)
-     - 14.89; 8.1 %; 4.2 % (8)
+     - 11.91; 7.0 %; 3.6 % (8)
+     - 9.48; 5.3 %; 2.6 % (8)
+     - 14.88; 8.1 %; 4.2 % (8)
    * - static main tail at main 63 (V)
-     - 0.177; 0.162; 0.176 (5)
-     - 0.147; 0.136; 0.145 (7)
-     - 0.203; 0.183; 0.202 (5)
-   * - main tail less the lane's dip (V)
-     - 0.118; 0.103; 0.117 (5)
-     - 0.115; 0.104; 0.113 (7)
-     - 0.133; 0.113; 0.132 (5)
+     - 0.176; 0.161; 0.175 (5)
+     - 0.146; 0.135; 0.144 (7)
+     - 0.203; 0.182; 0.201 (5)
+   * - main tail less the dip at main 63 (V)
+     - 0.138; 0.123; 0.137 (5)
+     - 0.120; 0.109; 0.118 (7)
+     - 0.154; 0.133; 0.152 (5)
    * - output low at main 63 (V)
-     - 0.402; 0.381; 0.400 (2)
-     - 0.411; 0.398; 0.407 (3)
-     - 0.393; 0.365; 0.391 (2)
+     - 0.402; 0.381; 0.401 (2)
+     - 0.412; 0.399; 0.408 (3)
+     - 0.393; 0.366; 0.392 (2)
    * - de-emphasis range (dB)
      - 10.24; 9.83; 10.11 (7)
      - 10.12; 9.81; 10.04 (7)
      - 10.25; 9.78; 10.10 (7)
    * - largest step (dB)
-     - 0.780; 0.917; 0.867 (4)
-     - 0.689; 0.789; 0.773 (4)
-     - 0.808; 0.963; 0.902 (4)
+     - 0.780; 0.916; 0.867 (4)
+     - 0.689; 0.788; 0.772 (4)
+     - 0.807; 0.962; 0.902 (4)
    * - smallest step (dB)
-     - 0.313; 0.200; 0.277 (8)
-     - 0.350; 0.242; 0.306 (8)
+     - 0.314; 0.200; 0.277 (8)
+     - 0.351; 0.243; 0.306 (8)
      - 0.300; 0.184; 0.265 (8)
    * - lowest mux swing a side (V)
-     - 0.354; 0.301; 0.337 (7)
-     - 0.332; 0.291; 0.319 (7)
-     - 0.372; 0.313; 0.354 (7)
+     - 0.366; 0.323; 0.349 (7)
+     - 0.342; 0.309; 0.329 (7)
+     - 0.385; 0.338; 0.367 (7)
    * - lowest predriver swing a side (V)
-     - 0.368; 0.316; 0.344 (5)
-     - 0.346; 0.308; 0.330 (5)
-     - 0.384; 0.326; 0.357 (5)
+     - 0.390; 0.350; 0.370 (5)
+     - 0.364; 0.336; 0.350 (5)
+     - 0.407; 0.362; 0.384 (5)
    * - main steering (%)
-     - 99.96; 99.88; 99.91 (5)
-     - 99.62; 99.18; 99.39 (5)
-     - 99.99; 99.95; 99.96 (5)
+     - 99.98; 99.96; 99.97 (5)
+     - 99.77; 99.59; 99.66 (5)
+     - 100.00; 99.99; 99.99 (5)
    * - post steering (%)
-     - 99.99; 99.96; 99.98 (5)
-     - 99.82; 99.59; 99.74 (5)
-     - 100.00; 99.98; 99.99 (5)
+     - 99.99; 99.99; 99.99 (5)
+     - 99.89; 99.80; 99.86 (5)
+     - 100.00; 100.00; 100.00 (5)
    * - pre steering (%)
-     - 99.98; 99.94; 99.97 (7)
-     - 99.75; 99.44; 99.64 (7)
-     - 100.00; 99.99; 99.99 (7)
+     - 99.99; 99.98; 99.99 (7)
+     - 99.85; 99.72; 99.79 (7)
+     - 100.00; 100.00; 100.00 (7)
 
-The predriver swing misses its 0.33 V at 3 sigma at every corner and at the worst seed at ss
-(seed 5, 0.3295 V), and the mux swing misses its 0.3 V at 3 sigma at ss. Every other row
-holds. About two thirds of the variance of each swing comes from its loop's replica tail
-(``Nprep``, 40 fins, and ``Nmrep``, 64 fins), which moves every consumer tail with it, and
-13 to 14 % from the consumer's own tail. A replica twice as large alone leaves the predriver
-at about 0.315 V at ss, so the swing that the loop servoes must rise with it.
+Every row holds at tt, ss and ff, at 3 sigma and at the worst seed. The narrowest are the
+predriver swing at 3 sigma at ss (0.336 V against 0.33), the tail headroom at 3 sigma at ss
+(0.109 V against 0.1) and the mux swing at 3 sigma at ss (0.310 V against 0.3). The replica
+tails still carry the largest share of each swing's variance (``Nmrep``, 128 fins, 56 to 64 %;
+``Nprep``, 80 fins, 53 to 62 %) and the consumer's own tail most of the rest (21 to 27 %).
+With one-unit replicas and targets of 0.52 and 0.6 vdd (commit 729001b) the predriver swing
+was 0.316, 0.308 and 0.326 V at 3 sigma at tt, ss and ff and 0.3295 V at the worst seed at
+ss, and the mux swing 0.291 V at 3 sigma at ss: the two-unit replicas shrink the spread by
+about a fifth, and the higher targets give the rest (driver document, section "Bias").
 
-The main current spreads by 5.4 to 8.1 % at 3 sigma, within the 10 % of its budget, and the
-bias gives 5.2 to 8.0 % of it against 0.7 to 1.3 % from the DACs and under 0.7 % from the
-slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries 49 to 85 % of
+The main current spreads by 5.3 to 8.1 % at 3 sigma, within the 10 % of its budget, and the
+bias gives 5.2 to 8.0 % of it against 0.7 to 1.3 % from the DACs and under 0.8 % from the
+slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries about half of
 the variance and the 256-fin amplifier pair and mirror most of the rest.
 
-The bench took 174, 232 and 177 CPU seconds at tt, ss and ff in these runs (its own
-``cpu_s``, with two other benches and the blocks runs on the machine), against 3 CPU minutes.
+The bench took 211, 208 and 211 CPU seconds at tt, ss and ff in these runs (its own
+``cpu_s``, with eight other benches on the eight cores), and 174 to 192 CPU seconds in runs on
+a less loaded machine, against the 3 CPU minutes of its budget (listed,
+``mismatch_cpu_budget``).
 
 The section below comes from ``make mismatch MISMATCH_CORNERS=tt DCC_SEEDS=1``, the mismatch
 bench with 32 seeds at tt and the duty-cycle bench's seed 1 at tt. The whole target, both
@@ -305,8 +317,8 @@ Seeded runs
 -----------
 
 Generated by ``benches/mismatch_table.py`` from the runs of ``make mismatch`` in
-``build/mismatch`` on commit 1258105 (schematic). The mismatch bench ran outside signoff at tt,
-and each duty-cycle seed was a run of its own.
+``build/mismatch`` on commit 88c9ab8 with uncommitted changes (schematic). The mismatch bench
+ran outside signoff at tt, and each duty-cycle seed was a run of its own.
 
 Mismatch bench
 ~~~~~~~~~~~~~~
@@ -317,35 +329,35 @@ Mismatch bench
    * - figure
      - tt: 3 sigma / worst seed (seed)
    * - main current deviation (%)
-     - 7.07 / 5.23 (18)
+     - 7.05 / 5.22 (18)
    * - static main tail at main 63 (V)
-     - 0.1617 / 0.1663 (11)
+     - 0.1611 / 0.1656 (11)
    * - main tail less the lane's dip (V)
-     - 0.1026 / 0.1072 (11)
+     - 0.1228 / 0.1273 (11)
    * - output low at main 63 (V)
-     - 0.3810 / 0.3864 (18)
+     - 0.3813 / 0.3868 (18)
    * - de-emphasis range (dB)
-     - 9.830 / 10.095 (15)
+     - 9.831 / 10.094 (15)
    * - largest step (dB)
-     - 0.917 / 0.876 (25)
+     - 0.916 / 0.875 (25)
    * - smallest step (dB)
      - 0.200 / 0.213 (15)
    * - lowest mux swing a side (V)
-     - 0.3005 / 0.3116 (19)
+     - 0.3232 / 0.3327 (19)
    * - lowest predriver swing a side (V)
-     - 0.3157 / 0.3338 (28)
+     - 0.3504 / 0.3652 (28)
    * - main steering (%)
-     - 99.88 / 99.86 (28)
-   * - post steering (%)
      - 99.96 / 99.96 (28)
+   * - post steering (%)
+     - 99.99 / 99.99 (28)
    * - pre steering (%)
-     - 99.94 / 99.92 (28)
+     - 99.98 / 99.98 (28)
    * - seeds
      - 32
    * - transistors shifted
      - 224
    * - CPU seconds
-     - 220
+     - 227
 
 The spread of the seeds against the sensitivity's sigma, and the largest difference
 between a seed and the sum of the devices' changes scaled by that seed's shifts, which
@@ -357,25 +369,25 @@ checks that the figures are linear in the shifts:
    * - figure
      - tt: nominal, sigma from the sensitivity, sigma of the seeds, largest seed off its linear prediction
    * - main current (mA)
-     - 11.9252, 0.2810, 0.3030, 0.0428
+     - 11.9102, 0.2797, 0.3014, 0.0438
    * - main tail (V)
-     - 0.1771, 0.0051, 0.0056, 0.0009
+     - 0.1764, 0.0051, 0.0056, 0.0008
    * - output low (V)
-     - 0.4020, 0.0070, 0.0075, 0.0011
+     - 0.4023, 0.0070, 0.0075, 0.0011
    * - de-emphasis at post 22 (dB)
-     - 10.2422, 0.1374, 0.0903, 0.0357
+     - 10.2426, 0.1372, 0.0907, 0.0355
    * - step post 0 to 1 (dB)
-     - 0.3134, 0.0143, 0.0136, 0.0014
+     - 0.3137, 0.0143, 0.0136, 0.0014
    * - step post 15 to 16 (dB)
-     - 0.5234, 0.1017, 0.1172, 0.0174
+     - 0.5233, 0.1017, 0.1172, 0.0174
    * - step post 21 to 22 (dB)
-     - 0.7803, 0.0455, 0.0362, 0.0040
+     - 0.7798, 0.0455, 0.0361, 0.0042
    * - main mux swing, p side (V)
-     - 0.3536, 0.0160, 0.0150, 0.0006
+     - 0.3658, 0.0120, 0.0118, 0.0004
    * - main predriver swing, p side (V)
-     - 0.3679, 0.0158, 0.0157, 0.0034
+     - 0.3899, 0.0114, 0.0110, 0.0028
    * - main steering (%)
-     - 99.964, 0.027, 0.029, 0.047
+     - 99.984, 0.008, 0.008, 0.011
 
 Duty-cycle loop
 ~~~~~~~~~~~~~~~
@@ -396,7 +408,7 @@ codes 0 and 63 show how much of the adjuster's range each seed leaves.
    * - tt
      - 1
      - 50, 31, 12
-     - 49.32, 49.43, 49.42
+     - 49.31, 49.43, 49.42
      - 11.9, 50.6
-     - 35.13, 63.81
+     - 35.12, 63.82
      - done

@@ -35,36 +35,39 @@ scales with ``size`` and every resistor with its inverse.
      - driver pair (fins a side)
    * - main
      - 5
-     - 1.36 mA
-     - 1.35 mA
+     - 1.41 mA
+     - 1.43 mA
      - 300 ohm
-     - 0.50 mA (0.22 mA)
+     - 0.49 mA (0.22 mA)
      - 756
    * - post
      - 3
-     - 0.82 mA
-     - 0.81 mA
+     - 0.84 mA
+     - 0.86 mA
      - 500 ohm
      - 0.30 mA (0.13 mA)
      - 372
    * - pre
      - 2
-     - 0.54 mA
-     - 0.54 mA
+     - 0.56 mA
+     - 0.57 mA
      - 750 ohm
      - 0.20 mA (0.09 mA)
      - 180
 
-The currents are from the ``predriver`` bench at tt (schematic, results below). The
+The currents are from the ``predriver`` bench at tt (schematic, commit 88c9ab8, results
+below); the bench prints the three muxes' current as one figure (2.81 mA), and the mux column
+splits it by size, since the mux tails are scaled copies on one bias line. The output-tail
+figures in brackets are from the runs of commit 5328687 and were not printed again. The
 mux tails sit on ``vbn_mux``, the predriver tails on ``vbn_pd`` and the fai tails on
-``vbn_fai``. The mux and predriver lines come from loops around a one-unit copy of the stage
-itself, which hold the mux swing at 0.52 vdd and the predriver's I·R at 0.6 vdd (the driver
-document, section "Bias"). Each replica tail sits at the same drain voltage as the tails it
+``vbn_fai``. The mux and predriver lines come from loops around a two-unit copy of the stage
+itself, which hold the mux swing at 0.54 vdd and the predriver replica's I·R at 0.64 vdd, of
+which the predrivers keep about 0.9 beside their fais (the driver document, section "Bias"). Each replica tail sits at the same drain voltage as the tails it
 biases, so the currents follow vdd and ``res_scale`` and the swings hold over the corners.
 
-Together the three predrivers and their fais draw 3.69 mA at tt (the own row
+Together the three predrivers and their fais draw 3.85 mA at tt (the own row
 ``predriver_current``, at most 5.2 mA, the draw of the first lane), and the three muxes
-2.72 mA, against 5.2 mA and 4.6 mA in the first lane.
+2.81 mA, against 5.2 mA and 4.6 mA in the first lane.
 
 Mux
 ---
@@ -344,16 +347,12 @@ beyond their name are these:
 Results
 -------
 
-The table below is from ``signoff sim`` runs of both benches with the replica bias and the
-sizes above, at the three corners and at ss, 105 C, 0.665 V with resistors at -15 % and
-capacitors at +15 % (through ``benches/design.toml``), worst over the six cases except where a
-figure names its case. The ``predriver`` runs at tt and at the crossing are of commit 5328687,
-the others of commit d0e84a4, whose fai loop source was half as wide. At tt the two commits
-agree within 0.2 % (bandwidth 13.86 against 13.88 GHz, predriver and fai current 3.694 against
-3.698 mA), and at the crossing within 1 %. The bare run at the crossing is of commit
-5328687 too.
+The table below is from ``signoff sim`` runs of both benches on commit 88c9ab8, with the
+two-unit replica bias and the driver's tail capacitors, at the three corners and at ss, 105 C,
+0.665 V with resistors at -15 % and capacitors at +15 % (through ``benches/design.toml``),
+worst over the six cases except where a figure names its case.
 
-.. list-table:: Predriver benches with the replica bias (schematic)
+.. list-table:: Predriver benches with the two-unit replica bias (schematic)
    :header-rows: 1
 
    * - figure
@@ -362,98 +361,100 @@ agree within 0.2 % (bandwidth 13.86 against 13.88 GHz, predriver and fai current
      - ff
      - ss, 105 C, 0.665 V, res -15 %
    * - bandwidth with the fai (GHz)
-     - 13.88
-     - 13.79
-     - 14.18
-     - 17.58
+     - 14.19
+     - 14.08
+     - 14.53
+     - 17.84
    * - bandwidth without the fai (GHz)
-     - 10.93
-     - 11.40
-     - 10.96
-     - 15.11
+     - 11.09
+     - 11.55
+     - 11.12
+     - 15.30
    * - peaking (dB)
-     - 0.46
-     - 0.32
-     - 0.50
-     - 0.19
+     - 0.47
+     - 0.33
+     - 0.52
+     - 0.18
    * - dm ring ratio
      - 1.3e-04
-     - 3.3e-04
-     - 8.3e-05
-     - 2.2e-04
+     - 2.0e-04
+     - 9.1e-05
+     - 2.3e-04
    * - cm ring ratio
      - 1.6e-04
-     - 4.5e-04
-     - 1.0e-04
-     - 3.9e-04
+     - 2.7e-04
+     - 9.5e-05
+     - 4.1e-04
    * - edge over ac bandwidth, lowest
-     - 1.29
      - 1.27
-     - 1.30
-     - 1.23
+     - 1.27
+     - 1.27
+     - 1.24
    * - edge over ac bandwidth, highest
-     - 1.37
      - 1.35
-     - 1.42
-     - 1.34
+     - 1.35
+     - 1.36
+     - 1.33
    * - fai port current over tail
-     - 0.57
-     - 0.49
-     - 0.62
-     - 0.44
+     - 0.60
+     - 0.52
+     - 0.65
+     - 0.48
    * - predriver swing a side (V)
-     - 0.368
-     - 0.347
-     - 0.384
-     - 0.348
+     - 0.390
+     - 0.364
+     - 0.407
+     - 0.365
    * - mux swing a side (V)
-     - 0.354
-     - 0.332
-     - 0.372
-     - 0.329
+     - 0.366
+     - 0.342
+     - 0.385
+     - 0.338
    * - main steering (%)
-     - 99.96
-     - 99.62
-     - 99.99
-     - 98.96
+     - 99.98
+     - 99.77
+     - 100.00
+     - 99.35
    * - lowest steering of the three taps (%)
-     - 99.96
-     - 99.62
-     - 99.99
-     - 98.96
+     - 99.98
+     - 99.77
+     - 100.00
+     - 99.35
    * - main tail current at code 63 (mA)
-     - 11.93
-     - 9.53
-     - 14.89
-     - 12.04
+     - 11.91
+     - 9.48
+     - 14.88
+     - 11.97
    * - static main tail at code 63 (V)
-     - 0.177
-     - 0.147
-     - 0.204
-     - 0.108
+     - 0.176
+     - 0.146
+     - 0.203
+     - 0.107
    * - lowest main tail in the edges (V)
-     - 0.103
-     - 0.096
-     - 0.117
-     - 0.079
+     - 0.138
+     - 0.120
+     - 0.154
+     - 0.089
    * - predrivers and fais (mA)
-     - 3.70
-     - 2.96
-     - 4.63
-     - 3.84
+     - 3.85
+     - 3.09
+     - 4.83
+     - 3.99
    * - muxes (mA)
-     - 2.72
-     - 2.22
-     - 3.37
-     - 2.98
+     - 2.81
+     - 2.29
+     - 3.49
+     - 3.06
 
 Every row of the ``predriver`` bench holds at the three corners and at the crossing, and
 ``predriver_needs_fai`` at the three corners, except ``predriver_edge_ac_high``, a listed miss
-(open points). Without its fai the predriver reaches 15.11 GHz at the crossing, where
-``predriver_needs_fai`` stays a listed crossed-corner miss (14.81 GHz before). Against the runs below, before the replica bias, the mux swings less at tt and
-ff (0.52 vdd instead of about 0.54) and the same at ss, the muxes draw 6 % less at tt, the
-bandwidth is 2 % higher at tt, and the lowest main tail in the edges rises from 0.094 to
-0.103 V at tt and from 0.088 to 0.096 V at ss.
+(open points). Without its fai the predriver reaches 15.30 GHz at the crossing, where
+``predriver_needs_fai`` stays a listed crossed-corner miss. Against the one-unit replicas
+(commits 5328687 and d0e84a4: 0.368, 0.347 and 0.384 V a side at tt, ss and ff, muxes at
+2.72 mA and predrivers with fais at 3.70 mA at tt) the predriver swings 5 to 6 % more, the
+mux 3 to 4 % more, the bandwidth with the fai is within 2 %, and the lowest main tail in the
+edges rises from 0.103 to 0.138 V at tt and from 0.096 to 0.120 V at ss with the tail
+capacitors (driver document, section "Driver").
 
 Before the replica bias, figures are from the schematic, bench ``predriver`` run by
 ``signoff sim`` at each corner on the older sizes, when one deck still held the cases with and

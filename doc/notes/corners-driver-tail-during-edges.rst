@@ -145,7 +145,7 @@ data edge, and the common-mode bump is the largest rise of the pads' mean during
 3. Both together reach 0.118 V at ``x``, the only change tried that holds the budget there,
    with the bandwidth loss of attempt 2 and an edge 12 % slower than without either change.
 
-The driver, the DAC and the bias are unchanged. The crossing level is set by the predriver's
+These attempts left the driver, the DAC and the bias unchanged. The crossing level is set by the predriver's
 high level and swing, which the ``predriver_swing`` row (at least 0.33 V a side) and the
 resized predriver fix. A mend at ``x`` needs either a higher crossing level from the predriver
 or a larger main pair with a predriver resized for it. The 1 pF tail capacitor is the cheapest
@@ -153,3 +153,25 @@ step for the locked corners, but it was not run in the lane, so its effect on th
 ``lane_driver_tail`` is not known. The lane's own miss at ``x`` (0.085 V at its trained
 codes, ``crossed_lane_driver_tail``) comes from the same crossing, and the lane was not rerun
 for any of these attempts.
+
+Fitted
+------
+
+The two-unit mux and predriver replicas raised the predriver swing a side from 0.347 to
+0.364 V at ss (driver document, section "Bias"), which lowered the crossing level: without a
+capacitor the lowest main tail at code 63 fell to 0.092, 0.088 and 0.104 V at tt, ss and ff,
+and the lane's lowest main tail at ss fell from 0.1147 to 0.1052 V (``signoff sim`` of the
+``predriver`` and ``lane`` benches on the working tree before commit 88c9ab8, schematic). Each
+pair now carries 32 fF a unit of tail capacitor (2 pF on main). The lowest main tail at code 63
+is then 0.138, 0.120 and 0.154 V at tt, ss and ff, and 0.0786 V at ``x`` (``predriver``
+bench through ``benches/design.toml`` on commit 88c9ab8, schematic), still under 0.1 V there.
+With 1 pF it was 0.122 and 0.109 V at tt and ss, whose dips of 0.055 and 0.037 V left the
+mismatch bench's 3 sigma headroom at ss under its 0.1 V. The predriver bandwidth at tt is
+14.19 GHz with and without the capacitor.
+
+In the lane at ``x`` (``signoff sim`` through ``benches/design.toml`` on commit 88c9ab8,
+schematic) the capacitor lifts the lowest main tail at the trained codes from 0.085 to
+0.101 V, but the lowest pad falls from 0.326 to 0.306 V, under the 0.32 V of
+``lane_output_low``: with the tail held through the crossing both sides of the pair draw more,
+and both pads dip. At the locked corners the lowest pad is 0.350 V at tt and 0.353 V at ss
+(0.376 V at ss without the capacitor).
