@@ -29,6 +29,14 @@ SEEDS = 8
 WORKERS = 3
 GROUP_STATES = 1
 
+# The bias lines draw no DC current, so a bias device moves a deck's figures only through the
+# four line voltages. Each bias device is shifted once in a deck of the bias alone, and each
+# deck steps each line by LINE_STEP_V through a 0 V source between the bias and its consumers;
+# the two first-order responses are chained. --direct-bias shifts the bias devices in every
+# deck instead.
+BIAS_LINES = ("vbn_mux", "vbn_pd", "vbn_fai", "vbn_dac")
+LINE_STEP_V = 1e-3
+
 # A device that carries less than this at the nominal point of a deck (a pass gate, a static
 # inverter, an off cell, clamp or mux pair, up to 0.6 uA of leakage at ss) moves no figure of
 # that deck by more than a fraction of a millivolt, so its op is skipped there to keep the
@@ -303,7 +311,8 @@ def bias_and_slices(slices):
     Returns the instance lines and the net of the DAC bias. This is the only place that
     knows the ports of bias and tap_slice.
     """
-    lines = ["Xbias vdd vbn_mux vbn_pd vbn_fai vbn_dac vdd 0 mm_bias"]
+    lines = ["Xbias vdd " + " ".join(f"{line}_b" for line in BIAS_LINES) + " vdd 0 mm_bias"]
+    lines += [f"Vl_{line} {line} {line}_b 0" for line in BIAS_LINES]
     for tap, data in slices:
         p, n = gates(tap, data)
         lines.append(f"Xsl_{tap}{data} d{data} db{data} d{data} db{data} ck ckb {p} {n} vbn_mux vbn_pd vbn_fai vdd 0 "
@@ -424,6 +433,62 @@ def alter_lines(targets, value):
     return [f"alter @n.{target}[delvtrand]={value:.6e}" for target in targets]
 
 
+def shift_lines(key, value, devices, where):
+    """alter lines of one shift of a case: a device index shifts every copy of that device,
+    a source name sets that source's voltage."""
+    if isinstance(key, str):
+        return [f"alter {key} dc={value:.6e}"]
+    instance, path, _, _ = devices[key]
+    return alter_lines([f"{top}.{path}" for top in where[instance]], value)
+
+
+def _shift_order(key):
+    return (1, 0, key) if isinstance(key, str) else (0, key, "")
+
+
+def control_lines(cases, devices, where, printed, dump=None):
+    """The .control section: an op for each case, every shift of the case before undone
+    unless this case sets it again."""
+    lines = [".control"]
+    active = {}
+    for name, shifts in cases:
+        for key in sorted(set(active) - set(shifts), key=_shift_order):
+            lines += shift_lines(key, 0.0, devices, where)
+        for key in sorted(shifts, key=_shift_order):
+            lines += shift_lines(key, shifts[key], devices, where)
+        active = dict(shifts)
+        lines += [f"echo case {name}", "op", f"print {printed}"]
+        if dump and name == cases[0][0]:
+            lines.append(f"print all > {dump}")
+        lines.append("destroy all")
+    lines += ["echo case end", ".endc", ".end", ""]
+    return lines
+
+
+def deck_head(title, header, cells_path):
+    # 1 Tohm from every node to ground (under 1 pA) lets the operating point of a deck whose
+    # pre tap is off converge at ss on the wider mux devices, where gmin and source stepping fail
+    return [title] + list(header) + [f".include {cells_path}", ".param wire_c=0.15f",
+                                     ".options klu rshunt=1e12", "", "Vsupply vdd 0 {vdd}"]
+
+
+def nodeset_lines(nodesets):
+    if not nodesets:
+        return []
+    lines = ["* the nominal operating point, so that each op starts next to its answer"]
+    lines += [f".nodeset v({node})={value:.9e}" for node, value in sorted(nodesets.items())]
+    return lines + [""]
+
+
+def bias_deck(header, cells_path, devices, cases, nodesets=None, dump=None, extra=()):
+    """The bias alone, printing its four lines, with an op for each case."""
+    lines = deck_head("Bias lines of the driver's cells at DC", header, cells_path)
+    lines += ["", f"Xbias vdd {' '.join(BIAS_LINES)} vdd 0 mm_bias", ""]
+    lines += nodeset_lines(nodesets)
+    printed = " ".join(dict.fromkeys([f"v({line})" for line in BIAS_LINES] + list(extra)))
+    return "\n".join(lines + control_lines(cases, devices, {"bias": ["xbias"]}, printed, dump))
+
+
 def deck(header, cells_path, devices, cases, group, nodesets=None, dump=None, extra=()):
     """One deck: the bias, the group's slices and states at DC and, in its .control, an op for
     each case.
@@ -433,11 +498,8 @@ def deck(header, cells_path, devices, cases, group, nodesets=None, dump=None, ex
     dump names a file for every node voltage of the first case.
     """
     where = placements(group)
-    lines = ["Mismatch of the driver's cells at DC"] + list(header)
-    # 1 Tohm from every node to ground (under 1 pA) lets the operating point of a deck whose
-    # pre tap is off converge at ss on the wider mux devices, where gmin and source stepping fail
-    lines += [f".include {cells_path}", ".param wire_c=0.15f", ".options klu rshunt=1e12", "",
-              "Vsupply vdd 0 {vdd}", "Vterm vterm 0 {vdd}", "",
+    lines = deck_head("Mismatch of the driver's cells at DC", header, cells_path)
+    lines += ["Vterm vterm 0 {vdd}", "",
               "* data and clocks held static, the mux passing its even input",
               "Vck ck_src 0 {vdd}", "Vckb ckb_src 0 0", "Rck ck_src ck 50", "Rckb ckb_src ckb 50"]
     for data in (1, 0):
@@ -447,29 +509,9 @@ def deck(header, cells_path, devices, cases, group, nodesets=None, dump=None, ex
     lines += ["", "* bias and tap slices"] + instance_lines + [""]
     for state in group["states"]:
         lines += state_lines(state, vbn_dac) + [""]
-
-    if nodesets:
-        lines += ["* the nominal operating point, so that each op starts next to its answer"]
-        lines += [f".nodeset v({node})={value:.9e}" for node, value in sorted(nodesets.items())]
-        lines.append("")
-
+    lines += nodeset_lines(nodesets)
     printed = " ".join(dict.fromkeys(list(probes(group).values()) + list(extra)))
-    lines += [".control"]
-    active = {}
-    for name, shifts in cases:
-        for index in sorted(set(active) - set(shifts)):
-            instance, path, _, _ = devices[index]
-            lines += alter_lines([f"{top}.{path}" for top in where[instance]], 0.0)
-        for index, value in sorted(shifts.items()):
-            instance, path, _, _ = devices[index]
-            lines += alter_lines([f"{top}.{path}" for top in where[instance]], value)
-        active = dict(shifts)
-        lines += [f"echo case {name}", "op", f"print {printed}"]
-        if dump and name == cases[0][0]:
-            lines.append(f"print all > {dump}")
-        lines.append("destroy all")
-    lines += ["echo case end", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + control_lines(cases, devices, where, printed, dump))
 
 
 # Reading the runs
@@ -698,19 +740,18 @@ def chunks(items, count):
     return [items[k::count] for k in range(count) if items[k::count]]
 
 
-def run_group(folder, header, cells_path, devices, cases, group, every_pair=False):
+def run_cases(folder, make_deck, names, currents, cases, every_pair=False):
     """Nominal run of one deck for its node voltages and device currents, then every case
     from there on, less the shifts of devices idle in that deck.
 
-    Returns each case's values by probe name, and the cases run.
+    make_deck(cases, nodesets, dump, extra) writes the deck's text; names are its printed
+    expressions and currents the drain-current probes of each device's copies. Returns each
+    case's values by expression, and the number of cases run.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    names = list(probes(group).values())
-    currents = current_probes(devices, group)
     flat = [name for copies in currents.values() for name in copies]
     start = folder / "nominal.sp"
-    start.write_text(deck(header, cells_path, devices, [("nominal", {})], group, dump="nodes.txt",
-                          extra=flat))
+    start.write_text(make_deck([("nominal", {})], None, "nodes.txt", flat))
     path = folder / "mismatch.sp"
     try:
         spice.run(folder, start)
@@ -722,12 +763,66 @@ def run_group(folder, header, cells_path, devices, cases, group, every_pair=Fals
              for index, copies in currents.items()})
         kept = [case for case in cases
                 if not (case[0].startswith("d") and int(case[0][1:]) in idle)]
-        path.write_text(deck(header, cells_path, devices, kept, group, nodesets))
+        path.write_text(make_deck(kept, nodesets, None, ()))
         spice.run(folder, path)
     except (spice.SpiceError, OSError) as error:
         raise MismatchError(f"{folder.name}: {error}") from None
-    runs = parse_cases((folder / "mismatch.log").read_text(errors="replace"), names)
-    return {name: by_probe(values, group) for name, values in runs.items()}, len(kept)
+    return parse_cases((folder / "mismatch.log").read_text(errors="replace"), names), len(kept)
+
+
+def run_group(folder, header, cells_path, devices, cases, group, every_pair=False):
+    """The cases of one deck of states, by probe name, and the number of cases run."""
+    def make_deck(chosen, nodesets, dump, extra):
+        return deck(header, cells_path, devices, chosen, group, nodesets, dump, extra)
+
+    runs, count = run_cases(folder, make_deck, list(probes(group).values()),
+                            current_probes(devices, group), cases, every_pair)
+    return {name: by_probe(values, group) for name, values in runs.items()}, count
+
+
+def run_bias(folder, header, cells_path, devices, every_pair=False):
+    """Line voltages of the bias alone, nominal and with each bias device at +1 sigma.
+
+    Returns each bias device's change of every line, and the number of cases run."""
+    indices = [index for index, device in enumerate(devices) if device[0] == "bias"]
+    if not indices:
+        raise MismatchError("the bias holds no shifted device")
+    cases = [("nominal", {})] + [(f"d{index}", {index: sigma_of(devices[index][2])})
+                                 for index in indices]
+
+    def make_deck(chosen, nodesets, dump, extra):
+        return bias_deck(header, cells_path, devices, chosen, nodesets, dump, extra)
+
+    names = [f"v({line})" for line in BIAS_LINES]
+    currents = {index: [f"@n.xbias.{devices[index][1]}[ids]"] for index in indices}
+    runs, count = run_cases(folder, make_deck, names, currents, cases, every_pair)
+    nominal = runs["nominal"]
+    shifts = {}
+    for index in indices:
+        values = runs.get(f"d{index}", nominal)
+        shifts[index] = {line: values[f"v({line})"] - nominal[f"v({line})"] for line in BIAS_LINES}
+    return shifts, count
+
+
+def line_cases():
+    return [(f"l_{line}", {f"vl_{line}": LINE_STEP_V}) for line in BIAS_LINES]
+
+
+def chain_bias(run, line_shifts):
+    """Values of each bias device's case in one deck's run, from the deck's response to a
+    step of each line and the device's change of each line, both to first order."""
+    nominal = run["nominal"]
+    slopes = {}
+    for line in BIAS_LINES:
+        stepped = run.get(f"l_{line}")
+        if stepped is None:
+            raise MismatchError(f"the deck has no case stepping {line}")
+        slopes[line] = {key: (stepped[key] - value) / LINE_STEP_V for key, value in nominal.items()}
+    result = {}
+    for index, shift in line_shifts.items():
+        result[f"d{index}"] = {key: value + sum(slopes[line][key] * shift[line] for line in BIAS_LINES)
+                               for key, value in nominal.items()}
+    return result
 
 
 def main(argv=None):
@@ -738,6 +833,9 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds 1 to N (default 8)")
     parser.add_argument("--every-pair", action="store_true",
                         help="shift every device in every deck, idle ones too")
+    parser.add_argument("--direct-bias", action="store_true",
+                        help="shift each bias device in every deck instead of chaining its "
+                             "line changes with each deck's response to the lines")
     args = parser.parse_args(argv)
     if args.seeds < 1:
         parser.error("--seeds must be at least 1")
@@ -758,7 +856,15 @@ def main(argv=None):
                              for index, (_, _, fins, _) in enumerate(devices)]
         seed_cases = [(f"s{seed}", dict(enumerate(seed_shifts(devices, seed))))
                       for seed in range(1, args.seeds + 1)]
-        cases = [("nominal", {})] + sensitivity_cases + seed_cases
+        line_shifts, bias_points = {}, 0
+        if args.direct_bias:
+            deck_cases = sensitivity_cases
+        else:
+            line_shifts, bias_points = run_bias(folder / "bias_lines", cfg["header"], cells_path,
+                                                devices, args.every_pair)
+            deck_cases = [case for case in sensitivity_cases
+                          if int(case[0][1:]) not in line_shifts] + line_cases()
+        cases = [("nominal", {})] + deck_cases + seed_cases
         decks = groups()
         jobs = [(folder / f"group{index}", group) for index, group in enumerate(decks)]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -767,12 +873,15 @@ def main(argv=None):
                                       args.every_pair),
                 jobs))
         # an idle device keeps the nominal values of its deck
-        values = {name: {} for name, _ in cases}
+        names = ["nominal"] + [name for name, _ in sensitivity_cases + seed_cases]
+        values = {name: {} for name in names}
         for run, _ in runs:
+            if line_shifts:
+                run.update(chain_bias(run, line_shifts))
             for name in values:
                 values[name].update(run.get(name, run["nominal"]))
-        operating_points = sum(count for _, count in runs)
-        skipped = len(cases) * len(runs) - operating_points
+        operating_points = sum(count for _, count in runs) + bias_points
+        skipped = len(cases) * len(runs) - sum(count for _, count in runs)
         values = {name: figures(case) for name, case in values.items()}
         nominal = values["nominal"]
         shifted = {int(name[1:]): values[name] for name, _ in sensitivity_cases}
@@ -787,7 +896,8 @@ def main(argv=None):
 
     dip = TAIL_DIP_V[corner]
     printed = {"devices": len(devices), "seeds": len(seeds), "tail_dip_v": dip,
-               "operating_points": operating_points, "idle_pairs_skipped": skipped}
+               "operating_points": operating_points, "idle_pairs_skipped": skipped,
+               "bias_devices_chained": len(line_shifts)}
     for key, value in summary(nominal, {key: 0.0 for key in nominal}).items():
         printed[f"nominal_{key}"] = value
     printed["nominal_tail_headroom_v"] = nominal["tail_main_v"] - dip

@@ -20,7 +20,7 @@ CPU_LINE = re.compile(r"^cpu_s = ([\d.]+) ([\d.]+)\s*$")
 SUMMARY = [
     ("main_current_pct", "main current deviation (%)", 2),
     ("tail_main_v", "static main tail at main 63 (V)", 4),
-    ("tail_headroom_v", "main tail less the lane's dip (V)", 4),
+    ("tail_headroom_v", "main tail less the dip at main 63 (V)", 4),
     ("output_low_v", "output low at main 63 (V)", 4),
     ("max_db", "de-emphasis range (dB)", 3),
     ("largest_step_db", "largest step (dB)", 3),

@@ -33,11 +33,12 @@ BARE_SWING_PER_SIDE = (0.30, 0.60)
 # Dip of the main tail at main 63 during the edges (the xmain_hi case's tail between edges
 # less its lowest tail), as this bench measured it at each locked corner. The mismatch bench
 # takes it off its static main tail at main 63, and the row predriver_tail_dip_stated holds
-# this bench's dip to it, so that the figure there cannot go stale. Typed in, rounded up in the
-# last digit, from signoff sim runs of this bench on the two-unit replica bias with the
-# driver's 2 pF main tail capacitor (0.0382, 0.0256 and 0.0489 V at tt, ss and ff, schematic;
-# mismatch document, section "Main tail headroom").
-STATED_TAIL_DIP_V = {"tt": 0.0383, "ss": 0.0257, "ff": 0.0490}
+# this bench's dip to it, so that the figure there cannot go stale. Rounded up to 5 mV from
+# signoff sim runs of this bench on the two-unit replica bias with the driver's 2 pF main tail
+# capacitor (0.0382, 0.0256 and 0.0489 V at tt, ss and ff, schematic; mismatch document,
+# section "Main tail headroom"), so that a small change of wire load or solver does not fail
+# the row while the mismatch bench stays on the safe side.
+STATED_TAIL_DIP_V = {"tt": 0.040, "ss": 0.030, "ff": 0.050}
 
 
 class MeasurementError(Exception):

@@ -412,3 +412,47 @@ def test_parse_nodes_keeps_node_voltages_only():
         mismatch.parse_nodes("vbn = nan\n")
     with pytest.raises(MismatchError):
         mismatch.parse_nodes("")
+
+
+def test_chain_bias_known_answer():
+    nominal = {"a": 1.0, "b": 2.0}
+    run = {"nominal": nominal, "l_vbn_mux": {"a": 1.001, "b": 2.0},
+           "l_vbn_pd": {"a": 1.0, "b": 1.998}, "l_vbn_fai": dict(nominal), "l_vbn_dac": dict(nominal)}
+    shifts = {5: {"vbn_mux": 0.002, "vbn_pd": 0.001, "vbn_fai": 0.004, "vbn_dac": -0.003}}
+    chained = mismatch.chain_bias(run, shifts)
+    assert chained["d5"]["a"] == pytest.approx(1.002)
+    assert chained["d5"]["b"] == pytest.approx(1.998)
+
+
+def test_chain_bias_needs_a_step_of_every_line():
+    nominal = {"a": 1.0}
+    run = {"nominal": nominal, "l_vbn_mux": nominal, "l_vbn_pd": nominal, "l_vbn_fai": nominal}
+    with pytest.raises(MismatchError, match="vbn_dac"):
+        mismatch.chain_bias(run, {0: {line: 0.0 for line in mismatch.BIAS_LINES}})
+
+
+def test_deck_steps_a_line_through_its_source_and_undoes_it():
+    devices = [("bias", "nta", 2, "nmos_lvt"), ("driver", "nmainp", 756, "nmos_lvt")]
+    group = {"states": mismatch.states()[:1], "slices": mismatch.slice_states()}
+    cases = [("nominal", {})] + mismatch.line_cases()[:1] + [("d1", {1: 0.002})]
+    text = mismatch.deck(["* header"], "cells.sp", devices, cases, group)
+    assert "Vl_vbn_mux vbn_mux vbn_mux_b 0" in text
+    assert "Xbias vdd vbn_mux_b vbn_pd_b vbn_fai_b vbn_dac_b vdd 0 mm_bias" in text
+    control = text[text.index(".control"):]
+    step = control.index("alter vl_vbn_mux dc=1.000000e-03")
+    undo = control.index("alter vl_vbn_mux dc=0.000000e+00")
+    assert step < control.index("echo case l_vbn_mux") < undo < control.index("echo case d1")
+
+
+def test_bias_deck_prints_the_lines_and_shifts_the_bias():
+    devices = [("bias", "nmrep", 128, "nmos_lvt")]
+    text = mismatch.bias_deck(["* header"], "cells.sp", devices,
+                              [("nominal", {}), ("d0", {0: 0.0022})])
+    assert "Xbias vdd vbn_mux vbn_pd vbn_fai vbn_dac vdd 0 mm_bias" in text
+    assert "alter @n.xbias.nmrep[delvtrand]=2.200000e-03" in text
+    assert "print v(vbn_mux) v(vbn_pd) v(vbn_fai) v(vbn_dac)" in text
+
+
+def test_bias_run_needs_a_bias_device(tmp_path):
+    with pytest.raises(MismatchError, match="bias"):
+        mismatch.run_bias(tmp_path, ["* header"], "cells.sp", [("driver", "nmainp", 756, "nmos_lvt")])
