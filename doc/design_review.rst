@@ -702,8 +702,8 @@ to 3 below, entered as 46 to 48). The review of the plan for them adds its findi
      - The mismatch bench first runs a DC sensitivity of 224 devices, warm-started from the
        nominal operating point, and prints 3 sigma figures; de-emphasis comes from DC states;
        eight seeds show headroom; ``make mismatch`` runs 32 and the duty-cycle loop's 16.
-     - ``mismatch`` bench, 174 to 211 CPU seconds a corner (over its 3 minutes, listed,
-       ``mismatch_cpu_budget``); the 32-seed table of ``make mismatch`` in
+     - ``mismatch`` bench, 129 to 153 CPU seconds a corner with the bias devices chained
+       through the lines (commit 8064816); the 32-seed table of ``make mismatch`` in
        ``doc/mismatch.rst``, which also shows where 3 sigma of the linear sensitivity is
        optimistic.
 
@@ -869,3 +869,90 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
      - The bias bench took 77 CPU seconds at tt. The lane's energy is measured by block
        group, and the bias is counted with the driver.
      - ``doc/cpu.rst`` after the closing run; lane bench, ``lane.energy_*_pj_bit``.
+
+Review of the two-unit replicas and the driver's tail capacitors
+----------------------------------------------------------------
+
+The mux and predriver replicas went to two units with higher swing targets, each driver pair
+gained a tail capacitor, the mismatch bench took its dip from the predriver bench, and lane
+decks gained a fallback to Sparse 1.3. One fresh reviewer with the specification, the plan, the
+kit notes and a summary of the change worked cases through it by hand, with no simulation,
+and reported 8 faults. Runs are ``signoff sim`` runs of the schematic on commit 88c9ab8 unless
+named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 68
+     - At ss, 0 C, 0.665 V with passives at -15 % the tail capacitor lifts the lane's lowest
+       main tail from 0.085 to 0.101 V but lowers its lowest pad from 0.326 to 0.306 V, under
+       ``lane_output_low``; at main 63 the tail there would fall further.
+     - high
+     - Not mended. Sizing the capacitor against both rows, or another way to the headroom,
+       goes with the crossed corners of the margins issue; the predriver bench's lowest tail
+       at code 63 there is 0.079 V.
+     - ``signoff/pending``: ``crossed_lane_driver_tail`` and ``driver_tail_crossing``; the
+       ``lane`` and ``predriver`` benches through ``benches/design.toml``.
+   * - 69
+     - The mismatch bench's output-low rows are DC levels and miss the pads' undershoot after
+       each edge, which the tail capacitor deepened.
+     - medium
+     - Not built (open, ``review_output_low_dip``). At the locked corners the lane's lowest
+       pad, undershoot included, is 0.350, 0.353 and 0.352 V at tt, ss and ff.
+     - ``lane`` bench, locked row ``lane_output_low``; ``signoff/pending``.
+   * - 70
+     - The stated dip is typed at nominal wire loads and passives, so a doubled-wire run
+       reads a mismatch headroom that is too high.
+     - medium
+     - Kept. In such a run ``predriver_tail_dip_stated`` fails and names the stale dip,
+       which is what the row is for; the mismatch bench does not run its own transient.
+     - ``predriver`` bench, own row ``predriver_tail_dip_stated``, in ``make margins``.
+   * - 71
+     - The dip row passes when its measurement finds no edge, and constants equal to the
+       measured dips leave no room for a numerical change.
+     - medium
+     - The stated dips are rounded up to 5 mV (0.040, 0.030 and 0.050 V). A case without an
+       edge fails that case's edge bandwidth, and a window without samples fails the tail
+       minimum.
+     - ``tests/test_predriver_post.py`` (edges, tail minimum, stated dip both ways);
+       ``predriver`` bench.
+   * - 72
+     - The Sparse fallback could settle on another DC solution of the bias loops, and its
+       cost is not stated.
+     - medium
+     - The lane at ff runs on KLU, and its model is built from block runs of which two fell
+       back to Sparse; the two agree within 0.89 % (``model_agreement``), so both solved the
+       same point. The fallback is printed on the bench's error output; the block runs at ff
+       took 676 CPU seconds against 487 and 524 at tt and ss. No check of the replica drops
+       in the lane is built.
+     - ``lane`` bench, locked row ``model_agreement``; ``tests/test_lane_inputs.py``
+       (fallback on a failed operating point only).
+   * - 73
+     - The swings at 3 sigma after the change are not stated, and the predriver replica no
+       longer sits at its consumers' drain voltage.
+     - low
+     - At 3 sigma at ss the mux swings 0.309 V and the predriver 0.337 V (mismatch document).
+       The replica's tail sits at 0.224 V against 0.216 V for the main predriver tail at tt;
+       its output sits lower, since it drops 0.64 vdd against the consumers' 0.56 vdd.
+     - ``mismatch`` bench, own rows ``mismatch_mux_swing_3sigma`` and
+       ``mismatch_predriver_swing_3sigma``; ``bias`` bench (tail voltages).
+   * - 74
+     - The predriver rows are stated at tt only, while the larger swing and the tail
+       capacitor may load the fai.
+     - low
+     - Stated at tt, ss, ff and the ss crossing (predriver document, section "Results"):
+       fai port current 0.60, 0.52 and 0.66 of its tails, bandwidth 14.19, 14.08 and
+       14.53 GHz.
+     - ``predriver`` bench at every corner, own row ``predriver_fai_current``.
+   * - 75
+     - The lane's lowest pad at ff is not stated.
+     - low
+     - 0.352 V at ff.
+     - ``lane`` bench, locked row ``lane_output_low`` at every corner.
+

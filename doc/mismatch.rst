@@ -118,6 +118,18 @@ against 7.0 % at 3 sigma. The steering is the least linear, because the off side
 pair conducts exponentially more as the predriver swing falls, so the 3-sigma rows can be
 optimistic there, and the worst seed of 32 is the safer guide.
 
+The bias lines feed only gates, so a bias device moves a deck's figures through the four
+line voltages alone. Each bias device is therefore shifted once, in a deck of the bias by
+itself that prints ``vbn_mux``, ``vbn_pd``, ``vbn_fai`` and ``vbn_dac``. Every deck of states
+feeds its consumers through a 0 V source on each line and steps each source by 1 mV in a case
+of its own, and a bias device's change of each figure is its change of each line times the
+deck's response to that line, summed over the four lines. Both steps are first order, as the
+sensitivity itself is. At tt (``benches/mismatch.py`` outside signoff on commit 8064816,
+schematic) the chained run and a run with ``--direct-bias``, which shifts every bias device
+in every deck, gave 3-sigma figures within 0.5 mV for the swings, 0.02 mV for the tail and
+output low, 0.0001 dB for the de-emphasis and 0.006 % for the main current, in 3394 operating
+points and 155 CPU seconds against 4907 and 211 (both runs side by side).
+
 A device that carries less than 1 uA at its deck's nominal point (a pass gate, a static code
 inverter, an off DAC cell or clamp, the mux's idle odd pair and clock device) moves no figure
 of that deck by more than a fraction of a millivolt, so its op is skipped in that deck. Off
@@ -143,8 +155,9 @@ sees only the static tail. It takes off the dip of the main tail at main 63 duri
 the code at which it takes the static tail: the ``predriver`` bench's main case at code 63
 prints that dip (``tail_dip_v``, its tail between edges less its lowest), and its row
 ``predriver_tail_dip_stated`` holds it to the value stated here, which both benches read from
-``benches/predriver_post.py``. A change that deepens the dip fails that row, so the headroom
-figures cannot go stale.
+``benches/predriver_post.py``. The stated dips are the measured ones rounded up to 5 mV, so
+the headroom figures err on the low side, and a change that deepens the dip past them fails
+that row, so they cannot go stale.
 
 .. list-table:: Dip at main 63 (``predriver`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic)
    :header-rows: 1
@@ -158,17 +171,17 @@ figures cannot go stale.
      - 0.1764
      - 0.1381
      - 0.0382
-     - 0.0383
+     - 0.040
    * - ss
      - 0.1460
      - 0.1204
      - 0.0256
-     - 0.0257
+     - 0.030
    * - ff
      - 0.2027
      - 0.1538
      - 0.0489
-     - 0.0490
+     - 0.050
 
 The lane at its trained codes (main 41 to 43) has a higher static tail and dips less: its
 lowest main tail was 0.139 V at ss (``lane`` bench, ``signoff sim`` on the same circuits,
@@ -229,7 +242,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/arkpeak.toml mismatch --corner tt`` (and
-ss, ff) on commit 88c9ab8, with the two-unit mux and predriver replicas (schematic). Each cell
+ss, ff) on commit 8064816, with the two-unit mux and predriver replicas and the bias devices
+chained through the lines (schematic). Each cell
 gives the nominal figure, the 3-sigma figure and the worst of seeds 1 to 8 with its seed. The
 tail headroom is taken with the stated dips of the section above.
 
@@ -247,11 +261,11 @@ tail headroom is taken with the stated dips of the section above.
    * - static main tail at main 63 (V)
      - 0.176; 0.161; 0.175 (5)
      - 0.146; 0.135; 0.144 (7)
-     - 0.203; 0.182; 0.201 (5)
+     - 0.203; 0.183; 0.201 (5)
    * - main tail less the dip at main 63 (V)
-     - 0.138; 0.123; 0.137 (5)
-     - 0.120; 0.109; 0.118 (7)
-     - 0.154; 0.133; 0.152 (5)
+     - 0.136; 0.121; 0.135 (5)
+     - 0.116; 0.105; 0.114 (7)
+     - 0.153; 0.133; 0.151 (5)
    * - output low at main 63 (V)
      - 0.402; 0.381; 0.401 (2)
      - 0.412; 0.399; 0.408 (3)
@@ -273,12 +287,12 @@ tail headroom is taken with the stated dips of the section above.
      - 0.342; 0.309; 0.329 (7)
      - 0.385; 0.338; 0.367 (7)
    * - lowest predriver swing a side (V)
-     - 0.390; 0.350; 0.370 (5)
-     - 0.364; 0.336; 0.350 (5)
-     - 0.407; 0.362; 0.384 (5)
+     - 0.390; 0.351; 0.370 (5)
+     - 0.364; 0.337; 0.350 (5)
+     - 0.407; 0.363; 0.384 (5)
    * - main steering (%)
      - 99.98; 99.96; 99.97 (5)
-     - 99.77; 99.59; 99.66 (5)
+     - 99.77; 99.61; 99.66 (5)
      - 100.00; 99.99; 99.99 (5)
    * - post steering (%)
      - 99.99; 99.99; 99.99 (5)
@@ -286,12 +300,12 @@ tail headroom is taken with the stated dips of the section above.
      - 100.00; 100.00; 100.00 (5)
    * - pre steering (%)
      - 99.99; 99.98; 99.99 (7)
-     - 99.85; 99.72; 99.79 (7)
+     - 99.85; 99.73; 99.79 (7)
      - 100.00; 100.00; 100.00 (7)
 
 Every row holds at tt, ss and ff, at 3 sigma and at the worst seed. The narrowest are the
-predriver swing at 3 sigma at ss (0.336 V against 0.33), the tail headroom at 3 sigma at ss
-(0.109 V against 0.1) and the mux swing at 3 sigma at ss (0.310 V against 0.3). The replica
+predriver swing at 3 sigma at ss (0.337 V against 0.33), the tail headroom at 3 sigma at ss
+(0.105 V against 0.1) and the mux swing at 3 sigma at ss (0.309 V against 0.3). The replica
 tails still carry the largest share of each swing's variance (``Nmrep``, 128 fins, 56 to 64 %;
 ``Nprep``, 80 fins, 53 to 62 %) and the consumer's own tail most of the rest (21 to 27 %).
 With one-unit replicas and targets of 0.52 and 0.6 vdd (commit 729001b) the predriver swing
@@ -304,21 +318,21 @@ bias gives 5.2 to 8.0 % of it against 0.7 to 1.3 % from the DACs and under 0.8 %
 slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries about half of
 the variance and the 256-fin amplifier pair and mirror most of the rest.
 
-The bench took 211, 208 and 211 CPU seconds at tt, ss and ff in these runs (its own
-``cpu_s``, with eight other benches on the eight cores), and 174 to 192 CPU seconds in runs on
-a less loaded machine, against the 3 CPU minutes of its budget (listed,
-``mismatch_cpu_budget``).
+The bench took 130, 129 and 153 CPU seconds at tt, ss and ff in these runs (its own
+``cpu_s``, the three corners side by side), within its 3 CPU minutes. Shifting every bias
+device in every deck took 208 to 211 CPU seconds with eight other benches on the eight cores
+(commit 88c9ab8).
 
-The section below comes from ``make mismatch MISMATCH_CORNERS=tt DCC_SEEDS=1``, the mismatch
-bench with 32 seeds at tt and the duty-cycle bench's seed 1 at tt. The whole target, both
-benches at tt, ss and ff with 32 and 16 seeds, has not been run.
+The section below comes from ``make mismatch MISMATCH_CORNERS="tt ss ff" DCC_SEEDS=1``, the
+mismatch bench with 32 seeds and the duty-cycle bench's seed 1 at tt, ss and ff. The
+duty-cycle bench's 16 seeds of the whole target have not been run.
 
 Seeded runs
 -----------
 
 Generated by ``benches/mismatch_table.py`` from the runs of ``make mismatch`` in
-``build/mismatch`` on commit 88c9ab8 with uncommitted changes (schematic). The mismatch bench
-ran outside signoff at tt, and each duty-cycle seed was a run of its own.
+``build/mismatch`` on commit 8064816 with uncommitted changes (schematic). The mismatch bench
+ran outside signoff at tt, ss, ff, and each duty-cycle seed was a run of its own.
 
 Mismatch bench
 ~~~~~~~~~~~~~~
@@ -328,36 +342,68 @@ Mismatch bench
 
    * - figure
      - tt: 3 sigma / worst seed (seed)
+     - ss: 3 sigma / worst seed (seed)
+     - ff: 3 sigma / worst seed (seed)
    * - main current deviation (%)
-     - 7.05 / 5.22 (18)
+     - 7.04 / 5.22 (18)
+     - 5.29 / 3.69 (22)
+     - 8.08 / 5.93 (32)
    * - static main tail at main 63 (V)
      - 0.1611 / 0.1656 (11)
-   * - main tail less the lane's dip (V)
-     - 0.1228 / 0.1273 (11)
+     - 0.1352 / 0.1374 (31)
+     - 0.1825 / 0.1885 (11)
+   * - main tail less the dip at main 63 (V)
+     - 0.1211 / 0.1256 (11)
+     - 0.1052 / 0.1074 (31)
+     - 0.1325 / 0.1385 (11)
    * - output low at main 63 (V)
-     - 0.3813 / 0.3868 (18)
+     - 0.3814 / 0.3868 (18)
+     - 0.3987 / 0.4027 (18)
+     - 0.3657 / 0.3732 (18)
    * - de-emphasis range (dB)
      - 9.831 / 10.094 (15)
+     - 9.814 / 10.037 (14)
+     - 9.782 / 10.074 (15)
    * - largest step (dB)
      - 0.916 / 0.875 (25)
+     - 0.788 / 0.772 (4)
+     - 0.962 / 0.915 (25)
    * - smallest step (dB)
      - 0.200 / 0.213 (15)
+     - 0.243 / 0.249 (15)
+     - 0.184 / 0.199 (15)
    * - lowest mux swing a side (V)
      - 0.3232 / 0.3327 (19)
+     - 0.3095 / 0.3168 (19)
+     - 0.3378 / 0.3484 (19)
    * - lowest predriver swing a side (V)
-     - 0.3504 / 0.3652 (28)
+     - 0.3509 / 0.3652 (28)
+     - 0.3365 / 0.3449 (28)
+     - 0.3632 / 0.3803 (28)
    * - main steering (%)
      - 99.96 / 99.96 (28)
+     - 99.61 / 99.59 (28)
+     - 99.99 / 99.98 (28)
    * - post steering (%)
      - 99.99 / 99.99 (28)
+     - 99.80 / 99.83 (28)
+     - 100.00 / 100.00 (28)
    * - pre steering (%)
      - 99.98 / 99.98 (28)
+     - 99.73 / 99.71 (28)
+     - 100.00 / 99.99 (28)
    * - seeds
+     - 32
+     - 32
      - 32
    * - transistors shifted
      - 224
+     - 224
+     - 224
    * - CPU seconds
-     - 227
+     - 221
+     - 209
+     - 247
 
 The spread of the seeds against the sensitivity's sigma, and the largest difference
 between a seed and the sum of the devices' changes scaled by that seed's shifts, which
@@ -368,26 +414,48 @@ checks that the figures are linear in the shifts:
 
    * - figure
      - tt: nominal, sigma from the sensitivity, sigma of the seeds, largest seed off its linear prediction
+     - ss: nominal, sigma from the sensitivity, sigma of the seeds, largest seed off its linear prediction
+     - ff: nominal, sigma from the sensitivity, sigma of the seeds, largest seed off its linear prediction
    * - main current (mA)
-     - 11.9102, 0.2797, 0.3014, 0.0438
+     - 11.9102, 0.2795, 0.3014, 0.0431
+     - 9.4850, 0.1671, 0.1804, 0.0342
+     - 14.8752, 0.4004, 0.4314, 0.0502
    * - main tail (V)
      - 0.1764, 0.0051, 0.0056, 0.0008
+     - 0.1460, 0.0036, 0.0040, 0.0007
+     - 0.2027, 0.0067, 0.0073, 0.0009
    * - output low (V)
      - 0.4023, 0.0070, 0.0075, 0.0011
+     - 0.4119, 0.0044, 0.0048, 0.0009
+     - 0.3933, 0.0092, 0.0099, 0.0012
    * - de-emphasis at post 22 (dB)
-     - 10.2426, 0.1372, 0.0907, 0.0355
+     - 10.2426, 0.1373, 0.0907, 0.0356
+     - 10.1210, 0.1022, 0.0692, 0.0230
+     - 10.2509, 0.1563, 0.1031, 0.0362
    * - step post 0 to 1 (dB)
-     - 0.3137, 0.0143, 0.0136, 0.0014
+     - 0.3137, 0.0143, 0.0136, 0.0013
+     - 0.3508, 0.0139, 0.0135, 0.0013
+     - 0.3000, 0.0147, 0.0141, 0.0018
    * - step post 15 to 16 (dB)
-     - 0.5233, 0.1017, 0.1172, 0.0174
+     - 0.5233, 0.1017, 0.1172, 0.0188
+     - 0.5034, 0.0774, 0.0903, 0.0159
+     - 0.5279, 0.1118, 0.1282, 0.0185
    * - step post 21 to 22 (dB)
-     - 0.7798, 0.0455, 0.0361, 0.0042
+     - 0.7798, 0.0455, 0.0361, 0.0040
+     - 0.6889, 0.0331, 0.0291, 0.0043
+     - 0.8072, 0.0517, 0.0402, 0.0050
    * - main mux swing, p side (V)
-     - 0.3658, 0.0120, 0.0118, 0.0004
+     - 0.3658, 0.0121, 0.0118, 0.0004
+     - 0.3415, 0.0092, 0.0091, 0.0005
+     - 0.3853, 0.0134, 0.0131, 0.0004
    * - main predriver swing, p side (V)
-     - 0.3899, 0.0114, 0.0110, 0.0028
+     - 0.3899, 0.0112, 0.0110, 0.0024
+     - 0.3636, 0.0079, 0.0082, 0.0023
+     - 0.4074, 0.0126, 0.0124, 0.0023
    * - main steering (%)
-     - 99.984, 0.008, 0.008, 0.011
+     - 99.984, 0.007, 0.008, 0.013
+     - 99.775, 0.056, 0.063, 0.055
+     - 99.995, 0.003, 0.003, 0.007
 
 Duty-cycle loop
 ~~~~~~~~~~~~~~~
@@ -411,4 +479,18 @@ codes 0 and 63 show how much of the adjuster's range each seed leaves.
      - 49.31, 49.43, 49.42
      - 11.9, 50.6
      - 35.12, 63.82
+     - done
+   * - ss
+     - 1
+     - 46, 31, 17
+     - 49.08, 48.95, 49.34
+     - 16.8, 46.4
+     - 28.58, 69.29
+     - done
+   * - ff
+     - 1
+     - 56, 31, 7
+     - 49.61, 49.68, 49.85
+     - 6.4, 56.2
+     - 39.01, 60.44
      - done
