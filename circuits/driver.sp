@@ -15,11 +15,9 @@ Cmain tail_main vss {2p*cap_scale} $ 32 fF a unit holds the tail through the gat
 * post tap
 Npostp txp gpost_p tail_post vss nmos_lvt l=20n nfin=372 $ 12 fins a unit as in main, 31 units
 Npostn txn gpost_n tail_post vss nmos_lvt l=20n nfin=372 $ matches Npostp
-Cpost tail_post vss {1p*cap_scale} $ 32 fF a unit, as in main
 
 * pre tap
 Nprep txp gpre_p tail_pre vss nmos_lvt l=20n nfin=180 $ 12 fins a unit as in main, 15 units
 Npren txn gpre_n tail_pre vss nmos_lvt l=20n nfin=180 $ matches Nprep
-Cpre tail_pre vss {0.48p*cap_scale} $ 32 fF a unit, as in main
 
 .ends driver

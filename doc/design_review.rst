@@ -874,7 +874,8 @@ Review of the two-unit replicas and the driver's tail capacitors
 ----------------------------------------------------------------
 
 The mux and predriver replicas went to two units with higher swing targets, each driver pair
-gained a tail capacitor, the mismatch bench took its dip from the predriver bench, and lane
+gained a tail capacitor (since kept on main alone), the mismatch bench took its dip from the
+predriver bench, and lane
 decks gained a fallback to Sparse 1.3. One fresh reviewer with the specification, the plan, the
 kit notes and a summary of the change worked cases through it by hand, with no simulation,
 and reported 8 faults. Runs are ``signoff sim`` runs of the schematic on commit 88c9ab8 unless

@@ -48,11 +48,17 @@ The tail dips while the gates cross. Both gates are then half the swing under th
 0.1 V, so the DAC cells leave saturation through the crossing. Without a tail capacitor the
 lowest main tail at code 63 during the edges was 0.094 V at tt and 0.088 V at ss on the
 one-unit replica bias, and 0.0875 V at ss with the predriver swing that the two-unit replicas
-set (``predriver`` bench, ``tail_min_v``, schematic), under the 0.1 V budget. Each tail
-therefore carries a capacitor of 32 fF a unit: 2 pF on main, 1 pF on post and 0.48 pF on pre.
-It supplies the crossing's charge, and the lowest main tail at code 63 becomes 0.138, 0.120
-and 0.154 V at tt, ss and ff, a dip of 0.038, 0.026 and 0.049 V below the tail between edges
-(``predriver`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic). 1 pF left
+set (``predriver`` bench, ``tail_min_v``, schematic), under the 0.1 V budget. The main tail
+therefore carries 2 pF, 32 fF a unit. It supplies the crossing's charge, and the lowest main
+tail at code 63 becomes 0.138, 0.120 and 0.154 V at tt, ss and ff, a dip of 0.038, 0.026 and
+0.049 V below the tail between edges (``predriver`` bench, ``signoff sim`` on the circuits of
+commit 88c9ab8, schematic). The pre and post tails carry none: no row holds their headroom,
+and at code 0 their tails float, where a capacitor would be charged through the idle pair.
+The capacitor's charge depends on the code and on the data's transitions, so the model's
+linear solve of the three pulse runs no longer gives pre and post the per-unit level of the
+DC runs: ``tap_weight_deviation`` reads 9.7, 8.7 and 9.3 % at tt, ss and ff against 4.4 %
+at tt without the capacitor, while the DC levels per unit stay within 1.3 % (listed, design
+note "Tap weights of the model under the main tail capacitor"). 1 pF left
 a dip of 0.037 V at ss and 0.055 V at tt, which with the 3 sigma static tail of the mismatch
 bench at ss (0.135 V) leaves 0.099 V, under the budget. The capacitor raises the common-mode
 bump of the pads during the edges (33 to 55 mV at tt with 1 pF in the scratch runs of the

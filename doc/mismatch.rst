@@ -185,7 +185,7 @@ that row, so they cannot go stale.
 
 The lane at its trained codes (main 41 to 43) has a higher static tail and dips less: its
 lowest main tail was 0.139 V at ss (``lane`` bench, ``signoff sim`` on the same circuits,
-schematic). Without the driver's tail capacitors the dip at main 63 is 0.084, 0.059 and
+schematic). Without the main tail capacitor the dip at main 63 is 0.084, 0.059 and
 0.098 V at tt, ss and ff (lowest tail 0.092, 0.088 and 0.104 V, ``predriver`` bench on the
 two-unit replicas, schematic). Before them the bench took off dips from lane runs at the
 trained codes, typed in from another bench (design review finding 62).

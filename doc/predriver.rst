@@ -347,10 +347,14 @@ beyond their name are these:
 Results
 -------
 
-The table below is from ``signoff sim`` runs of both benches on commit 88c9ab8, with the
-two-unit replica bias and the driver's tail capacitors, at the three corners and at ss, 105 C,
-0.665 V with resistors at -15 % and capacitors at +15 % (through ``benches/design.toml``),
-worst over the six cases except where a figure names its case.
+The table below is from ``signoff sim`` runs with the two-unit replica bias, worst over the six
+cases except where a figure names its case. The ``predriver`` runs at tt, ss and ff have the
+2 pF main tail capacitor alone (the working tree after commit 581652d, whose circuits the next
+commit holds); the ``predriver`` run at ss, 105 C, 0.665 V with resistors at -15 % and
+capacitors at +15 % (through ``benches/design.toml``) and the ``predriver_bare`` runs are of
+commit 88c9ab8, with tail capacitors on all three pairs. Taking the pre and post capacitors
+off moved the post case's edge bandwidth by 0.7, 0.3 and 1.4 GHz at tt, ss and ff (to 25.9,
+23.9 and 28.2 GHz) and its fai current by under 0.002 of its tails.
 
 .. list-table:: Predriver benches with the two-unit replica bias (schematic)
    :header-rows: 1
@@ -378,27 +382,27 @@ worst over the six cases except where a figure names its case.
    * - dm ring ratio
      - 1.3e-04
      - 2.0e-04
-     - 9.1e-05
+     - 8.6e-05
      - 2.3e-04
    * - cm ring ratio
      - 1.6e-04
      - 2.7e-04
-     - 9.5e-05
+     - 1.1e-04
      - 4.1e-04
    * - edge over ac bandwidth, lowest
+     - 1.28
      - 1.27
-     - 1.27
-     - 1.27
+     - 1.28
      - 1.24
    * - edge over ac bandwidth, highest
+     - 1.37
      - 1.35
-     - 1.35
-     - 1.36
+     - 1.41
      - 1.33
    * - fai port current over tail
      - 0.60
      - 0.52
-     - 0.65
+     - 0.66
      - 0.48
    * - predriver swing a side (V)
      - 0.390

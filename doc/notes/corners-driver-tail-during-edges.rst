@@ -161,16 +161,17 @@ The two-unit mux and predriver replicas raised the predriver swing a side from 0
 0.364 V at ss (driver document, section "Bias"), which lowered the crossing level: without a
 capacitor the lowest main tail at code 63 fell to 0.092, 0.088 and 0.104 V at tt, ss and ff,
 and the lane's lowest main tail at ss fell from 0.1147 to 0.1052 V (``signoff sim`` of the
-``predriver`` and ``lane`` benches on the working tree before commit 88c9ab8, schematic). Each
-pair now carries 32 fF a unit of tail capacitor (2 pF on main). The lowest main tail at code 63
+``predriver`` and ``lane`` benches on the working tree before commit 88c9ab8, schematic). The
+main pair now carries 2 pF of tail capacitor (32 fF a unit; commit 88c9ab8 had it on pre and
+post too, which were taken off since). The lowest main tail at code 63
 is then 0.138, 0.120 and 0.154 V at tt, ss and ff, and 0.0786 V at ``x`` (``predriver``
 bench through ``benches/design.toml`` on commit 88c9ab8, schematic), still under 0.1 V there.
 With 1 pF it was 0.122 and 0.109 V at tt and ss, whose dips of 0.055 and 0.037 V left the
 mismatch bench's 3 sigma headroom at ss under its 0.1 V. The predriver bandwidth at tt is
 14.19 GHz with and without the capacitor.
 
-In the lane at ``x`` (``signoff sim`` through ``benches/design.toml`` on commit 88c9ab8,
-schematic) the capacitor lifts the lowest main tail at the trained codes from 0.085 to
+In the lane at ``x`` (``signoff sim`` through ``benches/design.toml`` on commit 88c9ab8, with
+the capacitors on all three tails, schematic) the capacitor lifts the lowest main tail at the trained codes from 0.085 to
 0.101 V, but the lowest pad falls from 0.326 to 0.306 V, under the 0.32 V of
 ``lane_output_low``: with the tail held through the crossing both sides of the pair draw more,
 and both pads dip. At the locked corners the lowest pad is 0.350 V at tt and 0.353 V at ss
