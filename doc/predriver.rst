@@ -349,8 +349,8 @@ Results
 
 The table below is from ``signoff sim`` runs with the two-unit replica bias, worst over the six
 cases except where a figure names its case. The ``predriver`` runs at tt, ss and ff have the
-2 pF main tail capacitor alone (the working tree after commit 581652d, whose circuits the next
-commit holds); the ``predriver`` run at ss, 105 C, 0.665 V with resistors at -15 % and
+2 pF main tail capacitor alone (the working tree after commit 581652d, with the circuits of
+commit 679b50b); the ``predriver`` run at ss, 105 C, 0.665 V with resistors at -15 % and
 capacitors at +15 % (through ``benches/design.toml``) and the ``predriver_bare`` runs are of
 commit 88c9ab8, with tail capacitors on all three pairs. Taking the pre and post capacitors
 off moved the post case's edge bandwidth by 0.7, 0.3 and 1.4 GHz at tt, ss and ff (to 25.9,

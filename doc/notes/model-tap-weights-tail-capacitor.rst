@@ -37,7 +37,7 @@ Attempts (``model`` bench, ``signoff sim``, schematic, with the two-unit replica
      - 9.7
      - 8.7
      - 9.3
-     - working tree after commit 581652d, own block runs
+     - working tree after commit 581652d with the circuits of commit 679b50b, own block runs
 
 Without the capacitor the main tail at code 63 dips 0.059 V at ss, and the mismatch bench's
 tail headroom at 3 sigma falls to about 0.075 V, under its 0.1 V (mismatch document, section
