@@ -703,7 +703,8 @@ to 3 below, entered as 46 to 48). The review of the plan for them adds its findi
        nominal operating point, and prints 3 sigma figures; de-emphasis comes from DC states;
        eight seeds show headroom; ``make mismatch`` runs 32 and the duty-cycle loop's 16.
      - ``mismatch`` bench, 129 to 153 CPU seconds a corner with the bias devices chained
-       through the lines (commit 8064816); the 32-seed table of ``make mismatch`` in
+       through the lines (commit 8064816), up to 189 in CI (listed, ``mismatch_cpu_budget``);
+       the 32-seed table of ``make mismatch`` in
        ``doc/mismatch.rst``, which also shows where 3 sigma of the linear sensitivity is
        optimistic.
 

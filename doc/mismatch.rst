@@ -319,9 +319,11 @@ slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries abo
 the variance and the 256-fin amplifier pair and mirror most of the rest.
 
 The bench took 130, 129 and 153 CPU seconds at tt, ss and ff in these runs (its own
-``cpu_s``, the three corners side by side), within its 3 CPU minutes. Shifting every bias
-device in every deck took 208 to 211 CPU seconds with eight other benches on the eight cores
-(commit 88c9ab8).
+``cpu_s``, the three corners side by side), and 162, 156 and 189 CPU seconds in the
+clean-clone CI run of commit e1903f9, where some forty simulations share the eight cores, so
+its 3 CPU minutes a corner in CI hold at tt and ss and not at ff (listed,
+``mismatch_cpu_budget``). Shifting every bias device in every deck took 208 to 211 CPU seconds
+with eight other benches on the eight cores (commit 88c9ab8).
 
 The section below comes from ``make mismatch MISMATCH_CORNERS="tt ss ff" DCC_SEEDS=1``, the
 mismatch bench with 32 seeds and the duty-cycle bench's seed 1 at tt, ss and ff. The

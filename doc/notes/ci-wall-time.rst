@@ -202,3 +202,15 @@ of the results table the same. Its command benches took 149 CPU minutes against 
 same work, so the two runs differ by the load and speed of the machine, not by the benches;
 a run of these benches takes 31 to 37 minutes here. ``ci_wall_time`` stays on the pending list
 with both figures.
+
+After the two-unit replicas
+---------------------------
+
+The clean-clone CI run of commit e1903f9 (two-unit mux and predriver replicas, the main tail
+capacitor, the mismatch bench with its bias devices chained through the lines) was green in
+35 min 40 s: spec check 1785 s, faults check 351 s. The mismatch bench took 162, 156 and
+189 CPU seconds at tt, ss and ff (152 to 167 in the run of commit 581652d) against 186 at ss
+in the run of commit 3243861, before the chaining. The model bench at ff took 822 CPU
+seconds against 607 at tt, since two of its three pulse runs fall back from KLU to Sparse 1.3
+(design note "Lane operating point under KLU"). No other change was made for the run time,
+and ``ci_wall_time`` stays on the pending list.

@@ -46,8 +46,8 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 ## Results
 
 The figures below come from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in
-a clean clone of commit 3243861 (empty HOME, 8 cores, 31 min 36 s of wall time for the whole of
-`.ci/run`): SIGNOFF OPEN, spec 81 of 85 items with the four failures on the pending list,
+a clean clone of commit e1903f9 (empty HOME, 8 cores, 35 min 40 s of wall time for the whole of
+`.ci/run`): SIGNOFF OPEN, spec 84 of 86 items with the two failures on the pending list,
 faults 4 of 4 caught. Lane,
 supply, predriver and the other transistor figures come from the schematic (transistors with
 0.15 fF wire loads, no layout), model figures from the model built in the model bench on
@@ -64,34 +64,35 @@ datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | lane | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| tap codes trained by the logic (pre, main, post) | lane | 1, 43, 19 | 3, 41, 19 | 2, 43, 18 | sum 63 |
-| far-end eye height (mVppd) | lane | 142.8 | 123.6 | 165.0 | at least 60 at ss |
-| far-end eye width (UI) | lane | 0.916 | 0.871 | 0.921 | at least 0.55 at ss |
-| model against lane, eye height (%) | lane | 0.5 | 0.7 | 0.6 | at most 20 |
-| energy, supply and far-end termination (pJ/bit) | lane | 0.946 | 0.743 | 1.233 | at most 2.0 at tt; 0.9 at tt (stretch) |
-| lowest pad voltage / main tail (V) | lane | 0.373 / 0.117 | 0.376 / 0.114 | 0.367 / 0.133 | at least 0.32 / 0.1 (own) |
-| time points / Newton iterations a sent bit | lane | 39.2 / 150 | 38.2 / 142 | 40.3 / 162 | at most 45 / 180 (own) |
-| eye height lost under the package path (%) | supply | 0.32 | 0.31 | 0.73 | at most 20 |
-| supply ripple at the lane node, packaged (mVpp) | supply | 1.32 | 1.21 | 1.60 | |
-| model eye at the trained codes (mVppd), trained over best | model | 142.2, 0.989 | 124.5, 1.000 | 164.0, 0.992 | at least 60 at ss |
-| model eye at 1e-12, height (mVppd) / width (UI), estimate | model | 121.0 / 0.821 | 108.3 / 0.782 | 140.0 / 0.827 | at least 60 / 0.55 (stretch) |
-| noise (mV rms) / random jitter (ps rms) that it assumes | model | 0.297 / 0.090 | 0.249 / 0.165 | 0.322 / 0.069 | |
-| corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.32 to 50.53 | 48.96 to 50.48 | 49.60 to 50.33 | 48 to 52 |
+| tap codes trained by the logic (pre, main, post) | lane | 0, 45, 18 | 1, 43, 19 | 2, 44, 17 | sum 63 |
+| far-end eye height (mVppd) | lane | 143.7 | 127.2 | 167.7 | at least 60 at ss |
+| far-end eye width (UI) | lane | 0.927 | 0.917 | 0.922 | at least 0.55 at ss |
+| model against lane, eye height (%) | lane | 1.1 | 3.9 | 0.2 | at most 20 |
+| energy, supply and far-end termination (pJ/bit) | lane | 0.980 | 0.764 | 1.279 | at most 2.0 at tt; 0.9 at tt (stretch) |
+| lowest pad voltage / main tail (V) | lane | 0.357 / 0.166 | 0.362 / 0.147 | 0.355 / 0.188 | at least 0.32 / 0.1 (own) |
+| time points / Newton iterations a sent bit | lane | 40.8 / 156 | 38.2 / 142 | 41.3 / 166 | at most 45 / 180 (own) |
+| eye height lost under the package path (%) | supply | 0.07 | 0.15 | -0.03 | at most 20 |
+| supply ripple at the lane node, packaged (mVpp) | supply | 1.74 | 1.48 | 2.23 | |
+| model eye at the trained codes (mVppd), trained over best | model | 142.1, 0.965 | 122.2, 0.982 | 168.1, 0.988 | at least 60 at ss |
+| model eye at 1e-12, height (mVppd) / width (UI), estimate | model | 120.7 / 0.816 | 104.9 / 0.789 | 145.3 / 0.822 | at least 60 / 0.55 (stretch) |
+| noise (mV rms) / random jitter (ps rms) that it assumes | model | 0.304 / 0.090 | 0.252 / 0.166 | 0.328 / 0.069 | |
+| corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.31 to 50.53 | 48.95 to 50.48 | 49.61 to 50.33 | 48 to 52 |
 | logic bench failures / cases | logic | 0 / 111 | | | 0 failures |
-| predriver bandwidth with / without its fai (GHz) | predriver, predriver_bare | 13.88 / 10.93 | 13.82 / 11.40 | 14.20 / 10.96 | at least 12 / at most 12 (own) |
-| predriver peaking (dB) | predriver | 0.46 | 0.33 | 0.50 | at most 3 |
-| full-swing edge over ac bandwidth | predriver | up to 1.37 | up to 1.35 | up to 1.42 | 0.9 to 1.1 (own, listed miss) |
+| predriver bandwidth with / without its fai (GHz) | predriver, predriver_bare | 14.19 / 11.09 | 14.08 / 11.55 | 14.53 / 11.12 | at least 12 / at most 12 (own) |
+| predriver peaking (dB) | predriver | 0.47 | 0.33 | 0.52 | at most 3 |
+| full-swing edge over ac bandwidth | predriver | up to 1.37 | up to 1.35 | up to 1.41 | 0.9 to 1.1 (own, listed miss) |
 | largest de-emphasis (dB) | deemphasis | 10.24 | 10.12 | 10.25 | at least 9 |
 | setup / hold slack, slow corner (ns) | flow | 0.043 / 0.044 | | | at least 0 |
 | setup / hold slack, fast corner (ns) | flow | 0.277 / 0.014 | | | at least 0 |
 | route violations, logic area (um2), cells | flow | 0, 473, 3753 | | | 0 violations |
 | committed blocks data against the model bench's runs: code change, largest data change (%) | model | 0, 0 | 0, 0 | 0, 0 | 0 codes, 0.5 and 0.05 (own) |
-| pre and post per unit against main (%), main current spread at 3 sigma (%) | model, mismatch | 4.4, 7.1 | 2.2, 5.4 | 4.2, 8.1 | within 5, at most 10 (own) |
-| mux swing a side (V), its 3 sigma; predriver swing at 3 sigma | predriver, mismatch | 0.354, 0.301; 0.316 | 0.332, 0.291; 0.308 | 0.372, 0.313; 0.326 | at least 0.3; 0.33 (own, listed misses at 3 sigma) |
+| pre and post per unit against main (%), main current spread at 3 sigma (%) | model, mismatch | 9.7, 7.0 | 8.7, 5.3 | 9.3, 8.1 | within 5 (own, listed miss), at most 10 (own) |
+| mux swing a side (V), its 3 sigma; predriver swing at 3 sigma | predriver, mismatch | 0.366, 0.323; 0.351 | 0.342, 0.310; 0.337 | 0.385, 0.338; 0.363 | at least 0.3; 0.33 (own) |
+| main tail at 3 sigma less the dip at main 63 (V) | mismatch | 0.121 | 0.105 | 0.133 | at least 0.1 (own) |
 
 Rows marked "own" are the project's own, from the design review. The flow figures sit in the tt
-column because the flow runs once and times the kit's slow and fast corners itself. The four
-failing rows, `predriver_edge_ac_high` and the mismatch bench's swing rows at 3 sigma, and every
+column because the flow runs once and times the kit's slow and fast corners itself. The two
+failing rows, `predriver_edge_ac_high` and `tap_weight_deviation`, and every
 crossed-corner miss stay in `signoff/pending` with their best figures and attempts. The eyes at tt, ss and ff are in
 `doc/lane_eye_*.png`, the bathtub at ss in [doc/bathtub_ss.png](doc/bathtub_ss.png), the
 training and duty-cycle loop traces in `doc/training_trace_ss.png` and
@@ -106,11 +107,11 @@ the total (same run, schematic, pJ/bit).
 |---|---|---|---|
 | clock path (clk_rx, clk_buffer, divider, dcc_det) | 0.052 | 0.041 | 0.069 |
 | CMOS serialiser and retimer | 0.008 | 0.007 | 0.010 |
-| CML muxes and predrivers with their fais | 0.274 | 0.209 | 0.361 |
-| driver, DACs, bias, pads and decap | 0.343 | 0.258 | 0.472 |
-| package path | 0.003 | 0.002 | 0.005 |
-| far-end termination rail | 0.266 | 0.227 | 0.316 |
-| total | 0.946 | 0.743 | 1.233 |
+| CML muxes and predrivers with their fais | 0.285 | 0.216 | 0.375 |
+| driver, DACs, bias, pads and decap | 0.367 | 0.275 | 0.505 |
+| package path | 0.003 | 0.002 | 0.006 |
+| far-end termination rail | 0.264 | 0.223 | 0.315 |
+| total | 0.980 | 0.764 | 1.279 |
 
 ### Margins and crossed corners
 
@@ -170,9 +171,9 @@ and fault of the specification that is not built yet. CI (`.ci/run`) starts the 
 (`make signoff`, two jobs a core and four more, so that the flow starts with the first) and
 runs `make test` and `make lint synth-check` beside it,
 and passes on `SIGNOFF OPEN` or `SIGNOFF PASS` when those pass too.
-It took 31 min 36 s on 8 cores in its closing run (commit 3243861) and 36 min 25 s in the run
-of commit 4033410 before it, over the 30-minute aim that the run of commit 9872f5b met before
-the mismatch and bias benches came in (pending list,
+It took 35 min 40 s on 8 cores in its closing run (commit e1903f9), and 31 min 36 s and
+36 min 25 s in the clean-clone runs of commits 3243861 and 4033410, over the 30-minute aim
+that the run of commit 9872f5b met before the mismatch and bias benches came in (pending list,
 `ci_wall_time`, and the design note "CI over its 30 minutes").
 
 Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
