@@ -291,8 +291,9 @@ they bias, and they make up most of its current.
 Against the bias that it replaced (0.23 mA) the block costs 1.81 mA more at tt. Two-unit mux
 and predriver replicas with swing targets of 0.54 and 0.64 vdd hold the swings at 3 sigma of
 threshold mismatch; against one-unit replicas at 0.52 and 0.6 vdd they add 0.037 pJ/bit to the
-lane at tt, 0.026 of it in the bias and 0.011 in the CML stages (driver document, section
-"Bias").
+lane at tt, 0.026 of it in the bias and 0.011 in the CML stages (lane bench, ``signoff sim`` on
+commit 88c9ab8 against the clean-clone CI run of commit 3243861, schematic; driver document,
+section "Bias").
 
 Eye at 1e-12
 ------------

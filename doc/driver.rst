@@ -56,9 +56,11 @@ commit 88c9ab8, schematic). The pre and post tails carry none: no row holds thei
 and at code 0 their tails float, where a capacitor would be charged through the idle pair.
 The capacitor's charge depends on the code and on the data's transitions, so the model's
 linear solve of the three pulse runs no longer gives pre and post the per-unit level of the
-DC runs: ``tap_weight_deviation`` reads 9.7, 8.7 and 9.3 % at tt, ss and ff against 4.4 %
-at tt without the capacitor, while the DC levels per unit stay within 1.3 % (listed, design
-note "Tap weights of the model under the main tail capacitor"). 1 pF left
+DC runs: ``tap_weight_deviation`` reads 9.7, 8.7 and 9.3 % at tt, ss and ff (model, built in
+the clean-clone CI run of commit e1903f9 on transistor pulse runs) against 4.4 % at tt without
+the capacitor (model bench on a scratch copy without ``Cmain``), while the DC levels per unit
+of the same runs stay within 1.3 % (listed, design note "Tap weights of the model under the
+main tail capacitor"). 1 pF left
 a dip of 0.037 V at ss and 0.055 V at tt, which with the 3 sigma static tail of the mismatch
 bench at ss (0.135 V) leaves 0.099 V, under the budget. The capacitor raises the common-mode
 bump of the pads during the edges (33 to 55 mV at tt with 1 pF in the scratch runs of the
@@ -281,11 +283,11 @@ The amplifier tails are resistors, so each loop has no stable state at zero curr
 from the supply ramp without a separate start-up circuit. With ``bias_en`` low the divider and
 amplifier tails are cut, the PMOS sources are turned off and every line is clamped to vss.
 
-The block draws 2.04 mA at tt, against 0.23 mA for the bias with a 2-fin tail replica and a
+The block draws 2.04 mA at tt (``bias`` bench, commit 88c9ab8, schematic), against 0.23 mA for the bias with a 2-fin tail replica and a
 quarter-unit DAC replica that it replaced and 1.44 mA with one-unit mux and predriver
 replicas. The two-unit replicas cost 0.58 mA of that at tt, and their higher targets make the
 three muxes draw about 4 % more and the predrivers with their fais 3.85 mA instead of 3.70
-(``predriver`` bench, schematic). In the lane at tt (``signoff sim`` on commit 88c9ab8,
+(``predriver`` bench, ``signoff sim`` on commit 88c9ab8 against commit 5328687, schematic). In the lane at tt (``signoff sim`` on commit 88c9ab8,
 schematic) the driver group, which holds the bias, went from 0.343 to 0.369 pJ/bit and the CML
 group from 0.274 to 0.285 pJ/bit against the clean-clone CI run of commit 3243861, so the lane
 draws 0.983 pJ/bit against 0.946, over the 0.9 target (printed, not gated; listed,
