@@ -59,7 +59,7 @@ option rshunt=1e12
 save none
 save vdd v(vbn_mux) v(vbn_pd) v(vbn_fai) v(vbn_dac)
 foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
-  save v({$k}_gp) v({$k}_gn) v(x{$k}.inp) v(x{$k}.inn) v({$k}_tail)
+  save v({$k}_gp) v({$k}_gn) v(x{$k}.inp) v(x{$k}.inn) v({$k}_tail) v(x{$k}.txp) v(x{$k}.txn)
   save @n.x{$k}.xpd.ntail[ids] @n.x{$k}.xmux.ntail[ids]
   save @n.x{$k}.xdrv.nmainp[ids] @n.x{$k}.xdrv.nmainn[ids] @n.x{$k}.xdrv.npostp[ids]
   save @n.x{$k}.xdrv.npostn[ids] @n.x{$k}.xdrv.nprep[ids] @n.x{$k}.xdrv.npren[ids]
@@ -73,7 +73,7 @@ end
 tran 1p 162n 0 50p uic
 
 * One file a case, with the names that the post script expects. The post script picks
-* the pair of the tap under test.
+* the pair of the tap under test, and takes the pads' undershoot from main at code 63.
 foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
   let gp = v({$k}_gp)
   let gn = v({$k}_gn)
@@ -88,7 +88,9 @@ foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi
   let post_off = @n.x{$k}.xdrv.npostn[ids]
   let pre_on = @n.x{$k}.xdrv.nprep[ids]
   let pre_off = @n.x{$k}.xdrv.npren[ids]
-  wrdata tran_x{$k}.dat gp gn inp inn tail_v predriver_tail mux_tail main_on main_off post_on post_off pre_on pre_off
+  let txp = v(x{$k}.txp)
+  let txn = v(x{$k}.txn)
+  wrdata tran_x{$k}.dat gp gn inp inn tail_v predriver_tail mux_tail main_on main_off post_on post_off pre_on pre_off txp txn
 end
 foreach c main_lo main_hi post_lo post_hi pre_lo pre_hi
   let fai_p = @n.x{$c}_fai.n2p[ids]

@@ -34,11 +34,18 @@ BARE_SWING_PER_SIDE = (0.30, 0.60)
 # less its lowest tail), as this bench measured it at each locked corner. The mismatch bench
 # takes it off its static main tail at main 63, and the row predriver_tail_dip_stated holds
 # this bench's dip to it, so that the figure there cannot go stale. Rounded up to 5 mV from
-# signoff sim runs of this bench on the two-unit replica bias with the driver's 2 pF main tail
-# capacitor (0.0382, 0.0256 and 0.0489 V at tt, ss and ff, schematic; mismatch document,
-# section "Main tail headroom"), so that a small change of wire load or solver does not fail
-# the row while the mismatch bench stays on the safe side.
+# signoff sim runs of this bench with the driver's 2 pF main tail capacitor on the working tree
+# after commit 179c3d4 (0.0380, 0.0255 and 0.0484 V at tt, ss and ff, schematic; mismatch
+# document, section "Headroom at the edges"), so that a small change of wire load or solver
+# does not fail the row while the mismatch bench stays on the safe side.
 STATED_TAIL_DIP_V = {"tt": 0.040, "ss": 0.030, "ff": 0.050}
+
+# Undershoot of the low pad at main 63 during the edges (the xmain_hi case's low pad between
+# edges less its lowest), which the driver's 2 pF main tail capacitor deepens, for the mismatch
+# bench to take off its DC output low at main 63. The row predriver_output_dip_stated holds
+# this bench's undershoot to it. Rounded up to 5 mV from the same runs (0.0213, 0.0139 and
+# 0.0215 V at tt, ss and ff, schematic; mismatch document, section "Headroom at the edges").
+STATED_OUTPUT_DIP_V = {"tt": 0.025, "ss": 0.015, "ff": 0.025}
 
 
 class MeasurementError(Exception):
@@ -207,11 +214,24 @@ def mean_current(t, current, start, stop):
 
 
 def tail_minimum(t, tail, start, stop):
-    """Lowest driver tail voltage between start and stop."""
+    """Lowest driver tail (or pad) voltage between start and stop."""
     mask = (t >= start) & (t <= stop)
-    if np.count_nonzero(mask) < 2:
-        raise MeasurementError("no samples in the edge window")
+    if np.count_nonzero(mask) < 2 or t[0] > start or t[-1] < stop:
+        raise MeasurementError(f"the run does not cover {start:.3e} to {stop:.3e} s")
     return float(np.min(tail[mask]))
+
+
+def output_low(folder, case):
+    """Level of the low pad between edges and its lowest during the edges, in the windows of
+    driver_tail_v and tail_min_v. The low pad is the lower of the two pads at each time point.
+    Each pad is low across one of the two edges, so the lowest of the lower pad is the lower of
+    the two pads' undershoots, whichever pad is low first, and one pad's rise cannot hide the
+    other's undershoot."""
+    pads = read_table(os.path.join(folder, f"tran_{case}.dat"), ("txp", "txn"))
+    low = np.minimum(pads["txp"], pads["txn"])
+    between = mean_between(pads["x"], low, FALL_EDGE - LEVEL_SPAN, FALL_EDGE)
+    lowest = tail_minimum(pads["x"], low, FALL_EDGE - LEVEL_SPAN, RISE_EDGE + SETTLE)
+    return {"output_low_v": between, "output_low_min_v": lowest}
 
 
 def slice_figures(folder, case):
@@ -276,6 +296,7 @@ def measure_case(folder, case, vdd):
     result["fai_current_ratio"] = port_current_ratio(
         t, fai["fai_p"], fai["fai_n"], fai["fai_tail"], FALL_EDGE, RISE_EDGE + SETTLE)
     result["fai_ma"] = mean_current(t, fai["fai_supply"], DM_KICKS[0] - LEVEL_SPAN, DM_KICKS[0])
+    result.update(output_low(folder, case))
     return gate_levels(result, vdd)
 
 
@@ -335,6 +356,10 @@ def summarize(results):
         "steering_pre_pct": steered["xpre_hi"],
         "tail_min_v": results["xmain_hi"]["tail_min_v"],
         "tail_dip_v": results["xmain_hi"]["driver_tail_v"] - results["xmain_hi"]["tail_min_v"],
+        "output_low_v": results["xmain_hi"]["output_low_v"],
+        "output_low_min_v": results["xmain_hi"]["output_low_min_v"],
+        "output_dip_v": (results["xmain_hi"]["output_low_v"]
+                         - results["xmain_hi"]["output_low_min_v"]),
         "current_ma": sum(results[c]["predriver_ma"] + results[c]["fai_ma"] for c in HIGHEST_CODES),
         "mux_current_ma": sum(results[c]["mux_ma"] for c in HIGHEST_CODES),
     }
@@ -379,17 +404,19 @@ def main(argv=None):
         for key in names:
             print(f"{case[1:]}_{key} = {result[key]:.4g}")
     if not args.bare:
-        summary.update(stated_dip(summary["tail_dip_v"], os.environ.get("SIGNOFF_CORNER")))
+        for name in ("tail_dip", "output_dip"):
+            summary.update(stated_dip(name, summary[f"{name}_v"], os.environ.get("SIGNOFF_CORNER")))
     for key, value in summary.items():
         print(f"{key} = {value:.4g}")
 
 
-def stated_dip(dip, corner):
-    """The dip over the one stated for the corner; nothing at a corner with none stated."""
-    stated = STATED_TAIL_DIP_V.get(corner)
+def stated_dip(name, dip, corner):
+    """The dip (tail_dip or output_dip) over the one stated for the corner; nothing at a corner
+    with none stated."""
+    stated = {"tail_dip": STATED_TAIL_DIP_V, "output_dip": STATED_OUTPUT_DIP_V}[name].get(corner)
     if stated is None:
         return {}
-    return {"tail_dip_stated_v": stated, "tail_dip_over_stated_v": dip - stated}
+    return {f"{name}_stated_v": stated, f"{name}_over_stated_v": dip - stated}
 
 
 if __name__ == "__main__":

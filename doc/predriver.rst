@@ -271,7 +271,7 @@ Two testbenches run the same six cases, main, post and pre at their lowest and h
 code. ``benches/predriver.sp`` (bench ``predriver``) runs them with their fai and
 ``benches/predriver_bare.sp`` (bench ``predriver_bare``) without it. The fai's planted fault
 reruns the bench that holds ``predriver_bandwidth`` at tt, ss and ff, and the bare cases play
-no part in that row, so we keep them in a deck of their own and the fault reruns only the
+no part in that row, so they are kept in a deck of their own and the fault reruns only the
 cases with the fai.
 
 Each case is a slice (mux, predriver and the tap slice's wire loads), its own ``tap_dac`` at
@@ -328,8 +328,15 @@ beyond their name are these:
        it, over the six cases. No bench prints it. ``make figures`` takes it from the
        per-case bandwidths of both benches at each corner.
    * - ``predriver.tail_min_v``
-     - lowest main tail voltage of the driver from the fall edge to 0.8 ns after the rise
-       edge, main at code 63 with its fai
+     - lowest main tail voltage of the driver from 0.2 ns before the fall edge to 0.8 ns after
+       the rise edge, main at code 63 with its fai
+   * - ``predriver.output_dip_v``
+     - undershoot of the low pad in the edges, main at code 63 with its fai: the lower pad in
+       the 0.2 ns before the fall edge (``output_low_v``) less the lowest of the lower pad in
+       the window of ``tail_min_v`` (``output_low_min_v``). Each pad falls at one of the two
+       edges, so the lower pad at each time point holds both undershoots. The own row
+       ``predriver_output_dip_stated`` holds it to the value stated for the corner in
+       ``benches/predriver_post.py``, which the mismatch bench takes off its DC output low
    * - ``predriver.current_ma``
      - predriver tails and every fai tail (``N1ta``, ``N1tb``, ``Nr``, ``N2ta``, ``N2tb``) of
        main, post and pre at their highest codes, before the first kick
@@ -459,6 +466,13 @@ Every row of the ``predriver`` bench holds at the three corners and at the cross
 mux 3 to 4 % more, the bandwidth with the fai is within 2 %, and the lowest main tail in the
 edges rises from 0.103 to 0.138 V at tt and from 0.096 to 0.120 V at ss with the tail
 capacitors (driver document, section "Driver").
+
+At main 63 the low pad sits at 0.4023, 0.4119 and 0.3933 V between the edges at tt, ss and ff
+and falls to 0.3810, 0.3980 and 0.3718 V in them, an undershoot (``output_dip_v``) of 0.0213,
+0.0139 and 0.0215 V, stated as 0.025, 0.015 and 0.025 V (``signoff sim`` on the working tree
+after commit 179c3d4, schematic). Each
+pad reaches its lowest 60 to 80 ps after it falls, and the lows of the two pads agree within
+0.4 mV.
 
 Before the replica bias, figures are from the schematic, bench ``predriver`` run by
 ``signoff sim`` at each corner on the older sizes, when one deck still held the cases with and

@@ -115,13 +115,14 @@ def test_port_current_ratio():
 
 
 def case(bandwidth, ring, swing, steering, tail_min=0.1, predriver=1.0, fai=0.2, mux=0.5,
-         tail=0.15):
+         tail=0.15, output_low=0.40, output_low_min=0.38):
     return {"bandwidth_ghz": bandwidth, "peaking_db": ring, "dm_ring_ratio": ring,
             "cm_ring_ratio": ring, "ac_bandwidth_ghz": bandwidth, "edge_bandwidth_ghz": bandwidth,
             "edge_to_ac": bandwidth / 20, "fai_current_ratio": ring, "common_mode_v": swing,
             "swing_v": swing, "mux_swing_v": swing, "steering_pct": steering,
             "tail_min_v": tail_min, "driver_tail_v": tail, "predriver_ma": predriver,
-            "fai_ma": fai, "mux_ma": mux}
+            "fai_ma": fai, "mux_ma": mux, "output_low_v": output_low,
+            "output_low_min_v": output_low_min}
 
 
 def slices(values):
@@ -194,18 +195,44 @@ def test_tail_dip_of_main_at_its_highest_code_only():
     assert post.summarize(results)["tail_dip_v"] == pytest.approx(0.036)
 
 
+def test_output_dip_of_main_at_its_highest_code_only():
+    values = [case(20.0, 0, 0.35, 99.0, output_low=0.60, output_low_min=0.30) for _ in range(6)]
+    results = slices(values)
+    results["xmain_hi"] = case(20.0, 0, 0.35, 99.0, output_low=0.402, output_low_min=0.379)
+    summary = post.summarize(results)
+    assert summary["output_low_v"] == 0.402
+    assert summary["output_low_min_v"] == 0.379
+    assert summary["output_dip_v"] == pytest.approx(0.023)
+
+
+@pytest.mark.parametrize("name, table", [("tail_dip", "STATED_TAIL_DIP_V"),
+                                         ("output_dip", "STATED_OUTPUT_DIP_V")])
 @pytest.mark.parametrize("dip, over", [(0.030, -0.006), (0.042, 0.006)])
-def test_stated_dip_signed_against_the_corner(monkeypatch, dip, over):
-    monkeypatch.setitem(post.STATED_TAIL_DIP_V, "ss", 0.036)
-    monkeypatch.setitem(post.STATED_TAIL_DIP_V, "tt", 0.050)
-    figures = post.stated_dip(dip, "ss")
-    assert figures["tail_dip_stated_v"] == 0.036
-    assert figures["tail_dip_over_stated_v"] == pytest.approx(over)
+def test_stated_dip_signed_against_the_corner(monkeypatch, name, table, dip, over):
+    monkeypatch.setitem(getattr(post, table), "ss", 0.036)
+    monkeypatch.setitem(getattr(post, table), "tt", 0.050)
+    figures = post.stated_dip(name, dip, "ss")
+    assert figures == {f"{name}_stated_v": 0.036, f"{name}_over_stated_v": pytest.approx(over)}
 
 
-def test_stated_dip_absent_at_a_corner_with_none():
-    assert post.stated_dip(0.03, "nocorner") == {}
-    assert post.stated_dip(0.03, None) == {}
+def test_stated_dips_kept_apart(monkeypatch):
+    monkeypatch.setitem(post.STATED_TAIL_DIP_V, "ss", 0.030)
+    monkeypatch.setitem(post.STATED_OUTPUT_DIP_V, "ss", 0.020)
+    assert post.stated_dip("tail_dip", 0.025, "ss")["tail_dip_over_stated_v"] == \
+        pytest.approx(-0.005)
+    assert post.stated_dip("output_dip", 0.025, "ss")["output_dip_over_stated_v"] == \
+        pytest.approx(0.005)
+
+
+@pytest.mark.parametrize("name", ["tail_dip", "output_dip"])
+def test_stated_dip_absent_at_a_corner_with_none(name):
+    assert post.stated_dip(name, 0.03, "nocorner") == {}
+    assert post.stated_dip(name, 0.03, None) == {}
+
+
+def test_stated_dips_at_every_locked_corner():
+    for table in (post.STATED_TAIL_DIP_V, post.STATED_OUTPUT_DIP_V):
+        assert all(table[corner] > 0 for corner in ("tt", "ss", "ff"))
 
 
 def test_summary_needs_a_case_with_tail_current():
@@ -233,6 +260,75 @@ def test_tail_minimum_inside_the_window_only():
     assert post.tail_minimum(t, tail, 1.5e-9, 3e-9) == 0.2
     with pytest.raises(post.MeasurementError):
         post.tail_minimum(t, tail, 5e-9, 6e-9)
+    with pytest.raises(post.MeasurementError):
+        post.tail_minimum(t, tail, 3e-9, 6e-9)
+
+
+LOW, HIGH = 0.40, 0.70
+
+
+def pad_waveforms(fall_dip, rise_dip, txp_low_first=True):
+    """Pads of main at code 63 about the data edges: one pad low before the fall edge and after
+    the rise edge, the other between them. The pad that falls at an edge undershoots its low
+    level by the given dip, which decays in 30 ps, and the pad that rises steps to vdd.
+    Deeper undershoots at the first kick and after the window must not count."""
+    t = np.arange(post.T0, post.T0 + 12e-9, 1e-12)
+    first = np.full(t.size, LOW)
+    second = np.full(t.size, HIGH)
+    between = (t >= post.FALL_EDGE) & (t < post.RISE_EDGE)
+    first[between] = HIGH
+    second[between] = LOW - fall_dip * np.exp(-(t[between] - post.FALL_EDGE) / 30e-12)
+    after = t >= post.RISE_EDGE
+    first[after] = LOW - rise_dip * np.exp(-(t[after] - post.RISE_EDGE) / 30e-12)
+    for start in (post.DM_KICKS[0], post.RISE_EDGE + post.SETTLE + 0.1e-9):
+        first[(t > start) & (t < start + 20e-12)] = LOW - 0.1
+    return (t, first, second) if txp_low_first else (t, second, first)
+
+
+def write_pads(folder, t, txp, txn, header="time gp txp txn"):
+    rows = np.column_stack([t, np.full(t.size, 0.5), txp, txn])
+    np.savetxt(folder / "tran_xmain_hi.dat", rows, header=header, comments="")
+
+
+@pytest.mark.parametrize("txp_low_first", [True, False])
+@pytest.mark.parametrize("fall_dip, rise_dip", [(0.012, 0.027), (0.027, 0.012)])
+def test_output_low_takes_the_deeper_undershoot_of_either_pad(tmp_path, txp_low_first,
+                                                              fall_dip, rise_dip):
+    t, txp, txn = pad_waveforms(fall_dip, rise_dip, txp_low_first)
+    write_pads(tmp_path, t, txp, txn)
+    figures = post.output_low(str(tmp_path), "xmain_hi")
+    assert figures["output_low_v"] == pytest.approx(LOW, abs=1e-9)
+    assert figures["output_low_min_v"] == pytest.approx(LOW - 0.027, abs=1e-4)
+
+
+def test_output_low_of_pads_without_undershoot_is_their_low(tmp_path):
+    t, txp, txn = pad_waveforms(0.0, 0.0)
+    write_pads(tmp_path, t, txp, txn)
+    figures = post.output_low(str(tmp_path), "xmain_hi")
+    assert figures["output_low_v"] == figures["output_low_min_v"] == pytest.approx(LOW)
+
+
+def test_output_low_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(post.MeasurementError):
+        post.output_low(str(tmp_path), "xmain_hi")
+    t, txp, txn = pad_waveforms(0.012, 0.027)
+    write_pads(tmp_path, t, txp, txn, header="time gp txp tail_v")
+    with pytest.raises(post.MeasurementError, match="txn"):
+        post.output_low(str(tmp_path), "xmain_hi")
+    write_pads(tmp_path, t, txp, txn, header="time gp txp")
+    with pytest.raises(post.MeasurementError):
+        post.output_low(str(tmp_path), "xmain_hi")
+    short = t < post.RISE_EDGE + 0.3e-9
+    write_pads(tmp_path, t[short], txp[short], txn[short])
+    with pytest.raises(post.MeasurementError):
+        post.output_low(str(tmp_path), "xmain_hi")
+    garbled = tmp_path / "tran_xmain_hi.dat"
+    garbled.write_text("time gp txp txn\n" + "1e-12 0.5 0.4 nan\n" * 20)
+    with pytest.raises(post.MeasurementError):
+        post.output_low(str(tmp_path), "xmain_hi")
+    garbled.write_text("time gp txp txn\n" + "1e-12 0.5 0.4 abc\n" * 20)
+    with pytest.raises(post.MeasurementError):
+        post.output_low(str(tmp_path), "xmain_hi")
 
 
 def test_mean_current_in_ma():
