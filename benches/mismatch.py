@@ -27,7 +27,15 @@ SIGMA_VTH_ONE_FIN = dcc_runs.SIGMA_VTH_ONE_FIN
 # CI runs seeds 1 to 8, make mismatch 1 to 32
 SEEDS = 8
 WORKERS = 3
-GROUP_STATES = 1
+
+# The muxes pass their even input while ck is high and their odd input while it is low. The
+# slices deck holds every slice in both phases; the decks of states hold them in one phase,
+# and the figures of the other come from the gates' difference between the phases times each
+# deck's response to its gates, as the slice devices' do. Figures of the odd phase carry
+# ODD at the end of their names.
+PHASES = ("even", "odd")
+PHASE_TAG = {"even": "", "odd": "o"}
+ODD = "_odd"
 
 # The bias lines draw no DC current, so a bias device moves a deck's figures only through the
 # four line voltages. Each bias device is shifted once in a deck of the bias alone, and each
@@ -36,6 +44,12 @@ GROUP_STATES = 1
 # deck instead.
 BIAS_LINES = ("vbn_mux", "vbn_pd", "vbn_fai", "vbn_dac")
 LINE_STEP_V = 1e-3
+
+# The driver gates draw no DC current either, so a slice device moves a state's figures
+# only through the gates of that state's three slices. Each slice device is shifted once, in
+# the slices deck, and each deck of states steps each of its six gates by GATE_STEP_V through
+# a 0 V source between slice and driver; --direct-slices shifts them in every deck instead.
+GATE_STEP_V = 1e-3
 
 # A device that carries less than this at the nominal point of a deck (a pass gate, a static
 # inverter, an off cell, clamp or mux pair, up to 0.6 uA of leakage at ss) moves no figure of
@@ -48,6 +62,11 @@ IDLE_CURRENT = 1e-6
 # predriver_tail_dip_stated holds to this value. The lane's trained codes (main 41 to 43) dip
 # less from a higher static tail.
 TAIL_DIP_V = predriver_post.STATED_TAIL_DIP_V
+
+# Undershoot of the low pad at main 63 during the edges, taken off this bench's DC output low
+# in the same way; the predriver bench's row predriver_output_dip_stated holds its own figure
+# to this value.
+OUTPUT_DIP_V = predriver_post.STATED_OUTPUT_DIP_V
 
 MAIN_PLUS_POST = 63
 POST_CODES = range(0, 23)
@@ -282,18 +301,21 @@ def bit(code, k):
 
 
 def states():
-    """DC states of the DAC and driver copies: de-emphasis codes, and the pre tap at full code.
+    """DC states of the DAC and driver copies: de-emphasis codes, main at full code in both
+    data states, and the pre tap at full code in both data states.
 
-    Each state names the data of the post and pre slices that drive it; the main slice is
-    always at data 1.
+    Each state names the data of the three slices that drive it.
     """
     result = []
     for post in POST_CODES:
         for kind, post_data in (("transition", 0), ("steady", 1)):
             result.append({"name": f"q{post}{kind[0]}", "main": MAIN_PLUS_POST - post, "post": post,
-                           "pre": 0, "post_data": post_data, "pre_data": 1})
-    result.append({"name": "r15", "main": MAIN_PLUS_POST - PRE_FULL, "post": 0, "pre": PRE_FULL,
-                   "post_data": 1, "pre_data": 1})
+                           "pre": 0, "main_data": 1, "post_data": post_data, "pre_data": 1})
+    result.append({"name": "q0n", "main": MAIN_PLUS_POST, "post": 0, "pre": 0,
+                   "main_data": 0, "post_data": 1, "pre_data": 1})
+    for name, pre_data in (("r15", 1), ("r15n", 0)):
+        result.append({"name": name, "main": MAIN_PLUS_POST - PRE_FULL, "post": 0, "pre": PRE_FULL,
+                       "main_data": 1, "post_data": 1, "pre_data": pre_data})
     return result
 
 
@@ -301,48 +323,66 @@ def slice_states():
     return [(tap, data) for tap in ("main", "post", "pre") for data in (1, 0)]
 
 
+def slice_copies():
+    """Every slice copy of the slices deck: each tap in each data state and clock phase."""
+    return [(tap, data, phase) for phase in PHASES for tap, data in slice_states()]
+
+
 def gates(tap, data):
     return f"g_{tap}{data}_p", f"g_{tap}{data}_n"
 
 
-def bias_and_slices(slices):
-    """The bias, and a copy of each tap slice for each (tap, data) of slices.
+def slice_outputs(tap, data, phase):
+    tag = PHASE_TAG[phase]
+    return f"s_{tap}{data}{tag}_p", f"s_{tap}{data}{tag}_n"
 
-    Returns the instance lines and the net of the DAC bias. This is the only place that
-    knows the ports of bias and tap_slice.
+
+def bias_and_slices(slices, gated=False):
+    """The bias, and a copy of each tap slice for each (tap, data, phase) of slices.
+
+    With gated, each slice output reaches the driver gate of the same name through a 0 V
+    source. Returns the instance lines and the net of the DAC bias. This is the only place
+    that knows the ports of bias and tap_slice.
     """
     lines = ["Xbias vdd " + " ".join(f"{line}_b" for line in BIAS_LINES) + " vdd 0 mm_bias"]
     lines += [f"Vl_{line} {line} {line}_b 0" for line in BIAS_LINES]
-    for tap, data in slices:
-        p, n = gates(tap, data)
-        lines.append(f"Xsl_{tap}{data} d{data} db{data} d{data} db{data} ck ckb {p} {n} vbn_mux vbn_pd vbn_fai vdd 0 "
-                     f"mm_slice_{tap}")
+    for tap, data, phase in slices:
+        p, n = slice_outputs(tap, data, phase)
+        clocks = "ck ckb" if phase == "even" else "ckb ck"
+        lines.append(f"Xsl_{tap}{data}{PHASE_TAG[phase]} d{data} db{data} d{data} db{data} {clocks} {p} {n} "
+                     f"vbn_mux vbn_pd vbn_fai vdd 0 mm_slice_{tap}")
+        if gated:
+            for side, net, gate in zip("pn", (p, n), gates(tap, data)):
+                lines.append(f"Vg_{tap}{data}_{side} {gate} {net} 0")
     return lines, "vbn_dac"
 
 
-def slice_probes(tap, data):
-    p, n = gates(tap, data)
-    inner = [f"xsl_{tap}{data}.{node}" for node in MUX_OUTPUTS]
+def slice_probes(tap, data, phase):
+    tag = PHASE_TAG[phase]
+    p, n = slice_outputs(tap, data, phase)
+    inner = [f"xsl_{tap}{data}{tag}.{node}" for node in MUX_OUTPUTS]
     return {"mux_p": inner[0], "mux_n": inner[1], "pre_p": p, "pre_n": n}
 
 
-def groups():
-    """Decks of the bench: the states of each, and the slices it holds.
+def gate_probe(tap, data, side, phase):
+    """Name of a driver gate's voltage among the slices deck's probes."""
+    return f"pre_{side}_{tap}{data}{PHASE_TAG[phase]}"
 
-    A deck with every state at once would be cheaper in devices, but ngspice applies each
-    .nodeset with a search over every node, so the cost of a warm-started op grows with the
-    square of the deck. The first deck also holds both data states of every slice for the
-    swings.
+
+def groups(phase="even"):
+    """Decks of the bench: the states of each, and the slice copies it holds.
+
+    The first deck holds every slice copy and no state, for the swings and for each slice
+    device's change of every driver gate. Each later deck holds one state and the three
+    slices that drive it, in `phase`. A deck with every state at once would be cheaper in
+    devices, but ngspice applies each .nodeset with a search over every node, so the cost of
+    a warm-started op grows with the square of the deck.
     """
-    result = []
-    every = states()
-    for first in range(0, len(every), GROUP_STATES):
-        chosen = every[first:first + GROUP_STATES]
-        slices = {("main", 1)} | {("post", state["post_data"]) for state in chosen}
-        slices |= {("pre", state["pre_data"]) for state in chosen}
-        if first == 0:
-            slices = set(slice_states())
-        result.append({"states": chosen, "slices": [item for item in slice_states() if item in slices]})
+    result = [{"states": [], "slices": slice_copies()}]
+    for state in states():
+        wanted = {(tap, state[f"{tap}_data"]) for tap in ("main", "post", "pre")}
+        result.append({"states": [state],
+                       "slices": [(tap, data, phase) for tap, data in slice_states() if (tap, data) in wanted]})
     return result
 
 
@@ -350,7 +390,8 @@ def placements(group):
     """Top-level copies of each physical instance in a deck, as ngspice names them."""
     result = {"bias": ["xbias"]}
     for tap in ("main", "post", "pre"):
-        result[f"slice_{tap}"] = [f"xsl_{tap}{data}" for item, data in group["slices"] if item == tap]
+        result[f"slice_{tap}"] = [f"xsl_{tap}{data}{PHASE_TAG[phase]}"
+                                  for item, data, phase in group["slices"] if item == tap]
         result[f"dac_{tap}"] = [f"xdac_{tap}_{state['name']}" for state in group["states"]]
     result["driver"] = [f"xdrv_{state['name']}" for state in group["states"]]
     return result
@@ -365,7 +406,7 @@ def state_lines(state, vbn_dac):
         rails += ["0"] * (6 - len(rails))
         lines.append(f"Xdac_{tap}_{name} {' '.join(rails)} dac_{tap}_{name} {vbn_dac} vdd 0 mm_dac_{tap}")
         lines.append(f"Vi_{tap}_{name} tail_{tap}_{name} dac_{tap}_{name} 0")
-    main_p, main_n = gates("main", 1)
+    main_p, main_n = gates("main", state["main_data"])
     pre_p, pre_n = gates("pre", state["pre_data"])
     post_p, post_n = gates("post", state["post_data"])
     lines += [
@@ -381,40 +422,49 @@ def state_lines(state, vbn_dac):
 
 # pair devices of each tap in the driver, on side first for data 1 of that tap
 PAIRS = {"main": ("nmainp", "nmainn"), "post": ("npostp", "npostn"), "pre": ("nprep", "npren")}
-# states whose steering is judged, by tap
-STEERING_STATES = {"main": ["q0s"], "post": ["q22t", "q22s"], "pre": ["r15"]}
+# states whose steering is judged, by tap, in both data states of the tap
+STEERING_STATES = {"main": ["q0s", "q0n"], "post": ["q22t", "q22s"], "pre": ["r15", "r15n"]}
+# states whose main tail and output low are judged
+FULL_MAIN_STATES = ("q0s", "q0n")
 
 
 def probes(group=None):
     """Printed vectors of a deck (of every deck without one): name in the figures, and the
     ngspice expression."""
-    chosen = group["states"] if group else states()
-    slices = group["slices"] if group else slice_states()
-    names = {state["name"] for state in chosen}
+    if group is None:
+        result = {}
+        for each in groups():
+            result.update(probes(each))
+        return result
+    names = {state["name"] for state in group["states"]}
     result = {}
     for name in sorted(names, key=[state["name"] for state in states()].index):
         result[f"txp_{name}"] = f"v(txp_{name})"
         result[f"txn_{name}"] = f"v(txn_{name})"
+    for name in FULL_MAIN_STATES:
+        if name in names:
+            result[f"tail_main_{name}"] = f"v(tail_main_{name})"
     if "q0s" in names:
-        result["tail_main"] = "v(tail_main_q0s)"
         result["i_main"] = "i(vi_main_q0s)"
     for tap, steering in STEERING_STATES.items():
         for name in steering:
             if name in names:
                 for device in PAIRS[tap]:
                     result[f"{device}_{name}"] = f"@n.xdrv_{name}.{device}[ids]"
-    if group is None or group["slices"] == slice_states():
-        for tap, data in slices:
-            for key, node in slice_probes(tap, data).items():
-                result[f"{key}_{tap}{data}"] = f"v({node})"
+    if not group["states"]:
+        for tap, data, phase in group["slices"]:
+            for key, node in slice_probes(tap, data, phase).items():
+                result[f"{key}_{tap}{data}{PHASE_TAG[phase]}"] = f"v({node})"
     return result
 
 
-def current_probes(devices, group):
-    """Drain current of every copy of every shifted device in a deck, by device index."""
+def current_probes(devices, group, indices=None):
+    """Drain current of every copy in a deck of each device of indices (of every device
+    without them), by device index."""
     where = placements(group)
-    return {index: [f"@n.{top}.{path}[ids]" for top in where[instance]]
-            for index, (instance, path, _, _) in enumerate(devices)}
+    chosen = range(len(devices)) if indices is None else indices
+    return {index: [f"@n.{top}.{devices[index][1]}[ids]" for top in where[devices[index][0]]]
+            for index in chosen}
 
 
 def idle_devices(currents, limit=IDLE_CURRENT):
@@ -500,12 +550,12 @@ def deck(header, cells_path, devices, cases, group, nodesets=None, dump=None, ex
     where = placements(group)
     lines = deck_head("Mismatch of the driver's cells at DC", header, cells_path)
     lines += ["Vterm vterm 0 {vdd}", "",
-              "* data and clocks held static, the mux passing its even input",
+              "* data and clocks held static, odd copies with their clocks crossed",
               "Vck ck_src 0 {vdd}", "Vckb ckb_src 0 0", "Rck ck_src ck 50", "Rckb ckb_src ckb 50"]
     for data in (1, 0):
         lines += [f"Vd{data} d{data}_src 0 {{vdd*{data}}}", f"Vdb{data} db{data}_src 0 {{vdd*{1 - data}}}",
                   f"Rd{data} d{data}_src d{data} 50", f"Rdb{data} db{data}_src db{data} 50"]
-    instance_lines, vbn_dac = bias_and_slices(group["slices"])
+    instance_lines, vbn_dac = bias_and_slices(group["slices"], gated=bool(group["states"]))
     lines += ["", "* bias and tap slices"] + instance_lines + [""]
     for state in group["states"]:
         lines += state_lines(state, vbn_dac) + [""]
@@ -603,30 +653,46 @@ def side_swings(high_state, low_state):
     return high_state[0] - low_state[0], low_state[1] - high_state[1]
 
 
-def figures(values):
-    """Elementary figures of one operating point."""
+def state_figures(values, suffix=""):
+    """Elementary figures of the driver's states at one operating point, read from the
+    state probes whose names end in suffix."""
+    def value(name):
+        return values[f"{name}{suffix}"]
+
     result = {}
     for post in POST_CODES:
-        levels = {kind: values[f"txp_q{post}{kind}"] - values[f"txn_q{post}{kind}"] for kind in "ts"}
+        levels = {kind: value(f"txp_q{post}{kind}") - value(f"txn_q{post}{kind}") for kind in "ts"}
         result[f"db_{post}"] = deemphasis_db(levels["t"], levels["s"])
     for post in POST_CODES[:-1]:
         result[f"step_{post}"] = result[f"db_{post + 1}"] - result[f"db_{post}"]
-    result["i_main_ma"] = 1e3 * values["i_main"]
-    result["tail_main_v"] = values["tail_main"]
-    result["output_low_v"] = min(values["txp_q0s"], values["txn_q0s"])
+    result["i_main_ma"] = 1e3 * value("i_main")
+    for name in FULL_MAIN_STATES:
+        tag = "" if name == "q0s" else f"_{name}"
+        result[f"tail_main_v{tag}"] = value(f"tail_main_{name}")
+        result[f"output_low_v{tag}"] = min(value(f"txp_{name}"), value(f"txn_{name}"))
     for tap, names in STEERING_STATES.items():
         on_device, off_device = PAIRS[tap]
         for name in names:
-            on, off = values[f"{on_device}_{name}"], values[f"{off_device}_{name}"]
+            on, off = value(f"{on_device}_{name}"), value(f"{off_device}_{name}")
             if on < off:
                 on, off = off, on
             result[f"steering_{tap}_{name}"] = steering_pct(on, off)
-    for tap in ("main", "post", "pre"):
-        for stage in ("mux", "pre"):
-            high = (values[f"{stage}_p_{tap}1"], values[f"{stage}_n_{tap}1"])
-            low = (values[f"{stage}_p_{tap}0"], values[f"{stage}_n_{tap}0"])
-            for side, swing in zip("pn", side_swings(high, low)):
-                result[f"{stage}_swing_{tap}_{side}"] = swing
+    return result
+
+
+def figures(values):
+    """Elementary figures of one operating point, the odd clock phase's with ODD at the end
+    of their names."""
+    result = state_figures(values)
+    result.update({f"{key}{ODD}": value for key, value in state_figures(values, ODD).items()})
+    for phase in PHASES:
+        tag, suffix = PHASE_TAG[phase], ODD if phase == "odd" else ""
+        for tap in ("main", "post", "pre"):
+            for stage in ("mux", "pre"):
+                high = (values[f"{stage}_p_{tap}1{tag}"], values[f"{stage}_n_{tap}1{tag}"])
+                low = (values[f"{stage}_p_{tap}0{tag}"], values[f"{stage}_n_{tap}0{tag}"])
+                for side, swing in zip("pn", side_swings(high, low)):
+                    result[f"{stage}_swing_{tap}_{side}{suffix}"] = swing
     return result
 
 
@@ -661,8 +727,8 @@ def summary(nominal, bound):
         "max_db": max(low[key] for key in _keys(nominal, "db_")),
         "largest_step_db": max(high[key] for key in _keys(nominal, "step_")),
         "smallest_step_db": min(low[key] for key in _keys(nominal, "step_")),
-        "tail_main_v": low["tail_main_v"],
-        "output_low_v": low["output_low_v"],
+        "tail_main_v": min(low[key] for key in _keys(nominal, "tail_main_v")),
+        "output_low_v": min(low[key] for key in _keys(nominal, "output_low_v")),
         "mux_swing_v": min(low[key] for key in _keys(nominal, "mux_swing_")),
         "predriver_swing_v": min(low[key] for key in _keys(nominal, "pre_swing_")),
     }
@@ -671,10 +737,14 @@ def summary(nominal, bound):
     return result
 
 
+# the main tap's current at main 63 in both clock phases
+CURRENT_KEYS = ("i_main_ma", f"i_main_ma{ODD}")
+
+
 def three_sigma(nominal, sigma):
     bound = {key: 3.0 * sigma[key] for key in nominal}
     result = summary(nominal, bound)
-    result["main_current_pct"] = 300.0 * sigma["i_main_ma"] / nominal["i_main_ma"]
+    result["main_current_pct"] = max(300.0 * sigma[key] / nominal[key] for key in CURRENT_KEYS)
     return result
 
 
@@ -692,7 +762,7 @@ def worst_seed(nominal, seeds):
         if set(values) != set(nominal):
             raise MismatchError(f"seed {seed} lacks figures")
         row = summary(values, zero)
-        row["main_current_pct"] = 100.0 * abs(values["i_main_ma"] / nominal["i_main_ma"] - 1.0)
+        row["main_current_pct"] = max(100.0 * abs(values[key] / nominal[key] - 1.0) for key in CURRENT_KEYS)
         per_seed[seed] = row
     highest = {"largest_step_db", "main_current_pct"}
     result, which = {}, {}
@@ -761,8 +831,7 @@ def run_cases(folder, make_deck, names, currents, cases, every_pair=False):
         idle = set() if every_pair else idle_devices(
             {index: [first["nominal"][name.lower()] for name in copies]
              for index, copies in currents.items()})
-        kept = [case for case in cases
-                if not (case[0].startswith("d") and int(case[0][1:]) in idle)]
+        kept = [case for case in cases if device_index(case[0]) not in idle]
         path.write_text(make_deck(kept, nodesets, None, ()))
         spice.run(folder, path)
     except (spice.SpiceError, OSError) as error:
@@ -770,13 +839,19 @@ def run_cases(folder, make_deck, names, currents, cases, every_pair=False):
     return parse_cases((folder / "mismatch.log").read_text(errors="replace"), names), len(kept)
 
 
+def device_index(case_name):
+    """Device index of a case that shifts one device (d12), None for any other case."""
+    return int(case_name[1:]) if re.fullmatch(r"d\d+", case_name) else None
+
+
 def run_group(folder, header, cells_path, devices, cases, group, every_pair=False):
     """The cases of one deck of states, by probe name, and the number of cases run."""
     def make_deck(chosen, nodesets, dump, extra):
         return deck(header, cells_path, devices, chosen, group, nodesets, dump, extra)
 
+    shifted = [index for index in map(device_index, (name for name, _ in cases)) if index is not None]
     runs, count = run_cases(folder, make_deck, list(probes(group).values()),
-                            current_probes(devices, group), cases, every_pair)
+                            current_probes(devices, group, shifted), cases, every_pair)
     return {name: by_probe(values, group) for name, values in runs.items()}, count
 
 
@@ -808,21 +883,72 @@ def line_cases():
     return [(f"l_{line}", {f"vl_{line}": LINE_STEP_V}) for line in BIAS_LINES]
 
 
+def gate_cases(group):
+    """A step of each driver gate of a deck of states, through its 0 V source."""
+    return [(f"g_{tap}{data}_{side}", {f"vg_{tap}{data}_{side}": GATE_STEP_V})
+            for tap, data, _ in group["slices"] for side in "pn"]
+
+
+def chain(run, steps, shifts, base=None):
+    """Values of cases from a run's first-order response to stepped inputs.
+
+    steps maps a case of the run to the size of its step, shifts maps a case to its change
+    of each stepped input, and base maps a case to the values that its changes are added to
+    (the run's nominal values for a case without one).
+    """
+    nominal = run["nominal"]
+    slopes = {}
+    for step, size in steps.items():
+        stepped = run.get(step)
+        if stepped is None:
+            raise MismatchError(f"the deck has no case {step}")
+        slopes[step] = {key: (stepped[key] - value) / size for key, value in nominal.items()}
+    result = {}
+    for name, shift in shifts.items():
+        start = (base or {}).get(name, nominal)
+        result[name] = {key: start[key] + sum(slopes[step][key] * shift[step] for step in shift)
+                        for key in nominal}
+    return result
+
+
 def chain_bias(run, line_shifts):
     """Values of each bias device's case in one deck's run, from the deck's response to a
     step of each line and the device's change of each line, both to first order."""
-    nominal = run["nominal"]
-    slopes = {}
     for line in BIAS_LINES:
-        stepped = run.get(f"l_{line}")
-        if stepped is None:
+        if f"l_{line}" not in run:
             raise MismatchError(f"the deck has no case stepping {line}")
-        slopes[line] = {key: (stepped[key] - value) / LINE_STEP_V for key, value in nominal.items()}
+    steps = {f"l_{line}": LINE_STEP_V for line in BIAS_LINES}
+    return chain(run, steps, {f"d{index}": {f"l_{line}": shift[line] for line in BIAS_LINES}
+                              for index, shift in line_shifts.items()})
+
+
+def gate_changes(slices_run, group, case, phase, reference=None):
+    """A case's change of each driver gate of a deck of states, from the slices deck: the
+    gates of `phase` in that case less those of the reference phase in the same case (the
+    slices deck's nominal gates without one)."""
+    values = slices_run.get(case, slices_run["nominal"])
+    start = slices_run["nominal"] if reference is None else values
     result = {}
-    for index, shift in line_shifts.items():
-        result[f"d{index}"] = {key: value + sum(slopes[line][key] * shift[line] for line in BIAS_LINES)
-                               for key, value in nominal.items()}
+    for tap, data, _ in group["slices"]:
+        for side in "pn":
+            result[f"g_{tap}{data}_{side}"] = (values[gate_probe(tap, data, side, phase)]
+                                               - start[gate_probe(tap, data, side, reference or phase)])
     return result
+
+
+def chain_slices(run, slices_run, group, names, phase):
+    """Values of each slice device's case (names) in one deck of states, from its change of
+    the deck's gates in the slices deck and the deck's response to each gate."""
+    steps = {name: GATE_STEP_V for name, _ in gate_cases(group)}
+    return chain(run, steps, {name: gate_changes(slices_run, group, name, phase) for name in names})
+
+
+def other_phase(run, slices_run, group, names, phase, other):
+    """Values of every case (names) of a deck of states in the other clock phase: the case's
+    own values moved by its gates' difference between the phases."""
+    steps = {name: GATE_STEP_V for name, _ in gate_cases(group)}
+    return chain(run, steps, {name: gate_changes(slices_run, group, name, other, phase) for name in names},
+                 base={name: run.get(name, run["nominal"]) for name in names})
 
 
 def main(argv=None):
@@ -836,6 +962,12 @@ def main(argv=None):
     parser.add_argument("--direct-bias", action="store_true",
                         help="shift each bias device in every deck instead of chaining its "
                              "line changes with each deck's response to the lines")
+    parser.add_argument("--direct-slices", action="store_true",
+                        help="shift each slice device in every deck of states instead of "
+                             "chaining its gate changes with each deck's response to its gates")
+    parser.add_argument("--state-phase", default="even", choices=PHASES,
+                        help="clock phase of the slices in the decks of states; the other "
+                             "phase is chained from the slices deck (default even)")
     args = parser.parse_args(argv)
     if args.seeds < 1:
         parser.error("--seeds must be at least 1")
@@ -843,8 +975,8 @@ def main(argv=None):
     try:
         cfg = dcc_runs.setup(args.corner, CELLS)
         corner = cfg["name"]
-        if TAIL_DIP_V.get(corner) is None:
-            raise MismatchError(f"no main tail dip is stated for corner {corner}")
+        if TAIL_DIP_V.get(corner) is None or OUTPUT_DIP_V.get(corner) is None:
+            raise MismatchError(f"no main tail dip or output undershoot is stated for corner {corner}")
         folder = Path(cfg["dir"] or args.folder or ROOT / "build" / "mismatch" / corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         cells = parse_subckts(cfg["netlist"] + "\n" + TAP_SLICE.read_text())
@@ -857,31 +989,56 @@ def main(argv=None):
         seed_cases = [(f"s{seed}", dict(enumerate(seed_shifts(devices, seed))))
                       for seed in range(1, args.seeds + 1)]
         line_shifts, bias_points = {}, 0
-        if args.direct_bias:
-            deck_cases = sensitivity_cases
-        else:
+        if not args.direct_bias:
             line_shifts, bias_points = run_bias(folder / "bias_lines", cfg["header"], cells_path,
                                                 devices, args.every_pair)
-            deck_cases = [case for case in sensitivity_cases
-                          if int(case[0][1:]) not in line_shifts] + line_cases()
-        cases = [("nominal", {})] + deck_cases + seed_cases
-        decks = groups()
-        jobs = [(folder / f"group{index}", group) for index, group in enumerate(decks)]
+        in_slices = {index for index, device in enumerate(devices) if device[0].startswith("slice_")}
+
+        def shifted_here(index, slices_deck):
+            if index in line_shifts:
+                return False
+            if index in in_slices:
+                return slices_deck or args.direct_slices
+            return not slices_deck
+
+        def deck_cases(group):
+            """The devices that a deck shifts itself, the steps that carry the others, and
+            the seeds; the slices deck holds no DAC or driver device."""
+            slices_deck = not group["states"]
+            shifted = [case for case in sensitivity_cases if shifted_here(device_index(case[0]), slices_deck)]
+            steps = (line_cases() if line_shifts else []) + ([] if slices_deck else gate_cases(group))
+            return [("nominal", {})] + shifted + steps + seed_cases
+
+        phase = args.state_phase
+        other = "odd" if phase == "even" else "even"
+        suffix = {"even": "", "odd": ODD}
+        jobs = [(folder / f"group{index}", group, deck_cases(group))
+                for index, group in enumerate(groups(phase))]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             runs = list(pool.map(
-                lambda job: run_group(job[0], cfg["header"], cells_path, devices, cases, job[1],
+                lambda job: run_group(job[0], cfg["header"], cells_path, devices, job[2], job[1],
                                       args.every_pair),
                 jobs))
+
         # an idle device keeps the nominal values of its deck
         names = ["nominal"] + [name for name, _ in sensitivity_cases + seed_cases]
-        values = {name: {} for name in names}
-        for run, _ in runs:
+        slices_run = runs[0][0]
+        if line_shifts:
+            slices_run.update(chain_bias(slices_run, line_shifts))
+        values = {name: dict(slices_run.get(name, slices_run["nominal"])) for name in names}
+        chained_slices = [] if args.direct_slices else [f"d{index}" for index in sorted(in_slices)]
+        for (run, _), (_, group, _) in zip(runs[1:], jobs[1:]):
             if line_shifts:
                 run.update(chain_bias(run, line_shifts))
-            for name in values:
-                values[name].update(run.get(name, run["nominal"]))
+            if chained_slices:
+                run.update(chain_slices(run, slices_run, group, chained_slices, phase))
+            crossed = other_phase(run, slices_run, group, names, phase, other)
+            for name in names:
+                own = run.get(name, run["nominal"])
+                values[name].update({f"{key}{suffix[phase]}": value for key, value in own.items()})
+                values[name].update({f"{key}{suffix[other]}": value for key, value in crossed[name].items()})
         operating_points = sum(count for _, count in runs) + bias_points
-        skipped = len(cases) * len(runs) - sum(count for _, count in runs)
+        skipped = sum(len(cases) for _, _, cases in jobs) - sum(count for _, count in runs)
         values = {name: figures(case) for name, case in values.items()}
         nominal = values["nominal"]
         shifted = {int(name[1:]): values[name] for name, _ in sensitivity_cases}
@@ -894,21 +1051,24 @@ def main(argv=None):
         print(f"mismatch: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    dip = TAIL_DIP_V[corner]
-    printed = {"devices": len(devices), "seeds": len(seeds), "tail_dip_v": dip,
+    dip, undershoot = TAIL_DIP_V[corner], OUTPUT_DIP_V[corner]
+    printed = {"devices": len(devices), "seeds": len(seeds), "tail_dip_v": dip, "output_dip_v": undershoot,
                "operating_points": operating_points, "idle_pairs_skipped": skipped,
-               "bias_devices_chained": len(line_shifts)}
+               "bias_devices_chained": len(line_shifts), "slice_devices_chained": len(chained_slices)}
     for key, value in summary(nominal, {key: 0.0 for key in nominal}).items():
         printed[f"nominal_{key}"] = value
-    printed["nominal_tail_headroom_v"] = nominal["tail_main_v"] - dip
+    printed["nominal_tail_headroom_v"] = printed["nominal_tail_main_v"] - dip
+    printed["nominal_output_low_edges_v"] = printed["nominal_output_low_v"] - undershoot
     for key, value in spread.items():
         printed[f"three_sigma_{key}"] = value
     printed["three_sigma_tail_headroom_v"] = spread["tail_main_v"] - dip
+    printed["three_sigma_output_low_edges_v"] = spread["output_low_v"] - undershoot
     for block, value in sorted(shares.items()):
         printed[f"three_sigma_main_current_{block}_pct"] = 100.0 * value / nominal["i_main_ma"]
     for key, value in worst.items():
         printed[f"seed_{key}"] = value
     printed["seed_tail_headroom_v"] = worst["tail_main_v"] - dip
+    printed["seed_output_low_edges_v"] = worst["output_low_v"] - undershoot
     for key in worst:
         printed[f"seed_number_{key}"] = which[key]
     for key in ELEMENTARY_PRINTED + [f"step_{post}" for post in POST_CODES[:-1]]:

@@ -22,6 +22,7 @@ SUMMARY = [
     ("tail_main_v", "static main tail at main 63 (V)", 4),
     ("tail_headroom_v", "main tail less the dip at main 63 (V)", 4),
     ("output_low_v", "output low at main 63 (V)", 4),
+    ("output_low_edges_v", "output low less the undershoot at main 63 (V)", 4),
     ("max_db", "de-emphasis range (dB)", 3),
     ("largest_step_db", "largest step (dB)", 3),
     ("smallest_step_db", "smallest step (dB)", 3),
@@ -45,6 +46,8 @@ COMPARED = [
     ("steering_main_q0s", "main steering (%)", 3),
 ]
 DCC_INPUTS = ("42", "50", "58")
+# figures less a stated dip share the seed of the figure they are taken from
+SEED_NUMBER_OF = {"tail_headroom_v": "tail_main_v", "output_low_edges_v": "output_low_v"}
 
 
 class TableError(RuntimeError):
@@ -142,7 +145,7 @@ def mismatch_section(out, corners):
             status, figures, _, _ = records[corner]
             spread = figures.get(f"three_sigma_{key}")
             worst = figures.get(f"seed_{key}")
-            seed = figures.get(f"seed_number_{key.replace('tail_headroom_v', 'tail_main_v')}")
+            seed = figures.get(f"seed_number_{SEED_NUMBER_OF.get(key, key)}")
             if spread is None and worst is None:
                 row.append(status if status != "done" else "not printed")
             else:

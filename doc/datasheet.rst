@@ -368,9 +368,10 @@ Not covered
   pads. The duty-cycle bench runs four fixed seeds on the clock path, and the mismatch bench
   runs a DC sensitivity over every transistor of the bias, tap slices, tap DACs and driver
   and eight fixed seeds of the same cells, at DC only (design document "Mismatch of the
-  driver's cells"), with the pre tap steered in one data polarity and the muxes with their
-  clock held, so the idle half of each mux is not run as the on half (design review
-  finding 60, open).
+  driver's cells"). Main and pre are steered in both data states and every mux in both clock
+  phases, with the driver's figures in the odd phase taken to first order from the gates'
+  difference between the phases. Mismatch is not run in transient, so the dips of the main
+  tail and of the pads at the edges are stated from the predriver bench at the nominal circuit.
 * The crossed corners (doc/corners.rst) are run outside CI, and their misses are listed in
   ``signoff/pending``.
 * The lane bench launches ``d8`` from FinFET flops whose clock is ``clk2`` through an ideal

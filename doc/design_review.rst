@@ -702,9 +702,10 @@ to 3 below, entered as 46 to 48). The review of the plan for them adds its findi
      - The mismatch bench first runs a DC sensitivity of 224 devices, warm-started from the
        nominal operating point, and prints 3 sigma figures; de-emphasis comes from DC states;
        eight seeds show headroom; ``make mismatch`` runs 32 and the duty-cycle loop's 16.
-     - ``mismatch`` bench, 129 to 153 CPU seconds a corner with the bias devices chained
-       through the lines (commit 8064816), up to 189 in CI (listed, ``mismatch_cpu_budget``);
-       the 32-seed table of ``make mismatch`` in
+     - ``mismatch`` bench, 51 to 58 CPU seconds a corner with the bias devices chained
+       through the lines and the slice devices through the driver gates (working tree after
+       commit 179c3d4, the three corners side by side), against 162 to 189 in the clean-clone
+       CI run of commit e1903f9 before the slices deck; the 32-seed table of ``make mismatch`` in
        ``doc/mismatch.rst``, which also shows where 3 sigma of the linear sensitivity is
        optimistic.
 
@@ -815,10 +816,15 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
        never the on half.
      - medium
      - The bench runs transition and steady states at every post code (46 states), so the
-       compression is in its levels. Pre in both polarities and the second clock phase are
-       not run (open).
-     - ``mismatch`` bench, whose nominal states reproduced the ``deemphasis`` bench to its
-       printed digits at tt on the earlier bias.
+       compression is in its levels. Main and pre also run in their second data state
+       (``q0n``, ``r15n``), and the slices deck holds every slice in both clock phases, the
+       odd copies with their clocks crossed. The driver's figures in the odd phase are each
+       case's own figures moved by its gates' difference between the phases, to first
+       order; ``--state-phase odd`` runs the states on odd slices and chains the even phase,
+       and gave the same 3-sigma figures at tt.
+     - ``mismatch`` bench, own rows ``mismatch_*`` over both phases and data states; its
+       nominal states reproduce the ``deemphasis`` bench within 0.0001 dB at tt (mismatch
+       document, sections "Decks" and "Sensitivity").
    * - 61
      - If ``alter`` did not reach the OSDI ``delvtrand``, every effect would read 0 and every
        3 sigma row would pass; a cold op per device would cost 26 minutes a corner.
@@ -905,9 +911,16 @@ named otherwise.
      - The mismatch bench's output-low rows are DC levels and miss the pads' undershoot after
        each edge, which the tail capacitor deepened.
      - medium
-     - Not built (open, ``review_output_low_dip``). At the locked corners the lane's lowest
-       pad, undershoot included, is 0.350, 0.353 and 0.352 V at tt, ss and ff.
-     - ``lane`` bench, locked row ``lane_output_low``; ``signoff/pending``.
+     - The ``predriver`` bench's main case at code 63 prints the low pad's undershoot
+       (``output_dip_v``, low pad between edges less its lowest: 0.0213, 0.0139 and
+       0.0215 V at tt, ss and ff), stated rounded up to 5 mV, and the mismatch bench takes
+       it off its DC output low in both data states of main. At 3 sigma the output low less
+       its undershoot is 0.356, 0.384 and 0.341 V (mismatch document, section "Results").
+       The lane's lowest pad, undershoot and reflections included, was 0.357, 0.362 and
+       0.355 V in the clean-clone CI run of commit e1903f9.
+     - ``predriver`` bench, own row ``predriver_output_dip_stated``; ``mismatch`` bench, own
+       rows ``mismatch_output_low_3sigma`` and ``_seed``; ``lane`` bench, locked row
+       ``lane_output_low``.
    * - 70
      - The stated dip is typed at nominal wire loads and passives, so a doubled-wire run
        reads a mismatch headroom that is too high.

@@ -16,13 +16,17 @@ Circuit
 -------
 
 The circuit is the one of the de-emphasis bench: the three tap slices (pre ``size=2``, main
-5, post 3) with static CMOS data through 50 ohm and their mux clocks held high, the driver,
-the three tap DACs and the bias, both ``pad_esd`` and 50 ohm per side to a termination rail
-at the corner's vdd. The data are static, so each pair has a defined on side, and the main
-data is 1 (``txn`` low).
+5, post 3) with static CMOS data through 50 ohm and their mux clocks held, the driver, the
+three tap DACs and the bias, both ``pad_esd`` and 50 ohm per side to a termination rail at
+the corner's vdd. The data are static, so each pair has a defined on side. Both inputs of a
+mux carry the same data, and the held clock picks which half of the mux is on: an even copy
+passes its even input (``ck`` high), an odd copy has its clock inputs crossed and passes its
+odd input, so the idle half of one phase is the on half of the other.
 
 The figures need the driver at several codes and data states, listed below. A state is a
-copy of the three DACs, the driver, the pads and the far end.
+copy of the three DACs, the driver, the pads and the far end. Main and pre run in both data
+states, so each side of their pairs is judged as the on side, and post runs in both through
+its transition and steady states.
 
 .. list-table::
    :header-rows: 1
@@ -31,46 +35,50 @@ copy of the three DACs, the driver, the pads and the far end.
      - pre
      - main
      - post
-     - post data
+     - data (main, post, pre)
      - used for
-   * - ``q0s``
+   * - ``q0s``, ``q0n``
      - 0
      - 63
      - 0
-     - 1
-     - main current, main tail, output low, main steering
+     - 1, 1, 1 and 0, 1, 1
+     - main current (``q0s``), main tail, output low, main steering
    * - ``qPt``, ``qPs`` (P from 0 to 22)
      - 0
      - 63 - P
      - P
-     - 0, 1
+     - 1, 0, 1 and 1, 1, 1
      - de-emphasis levels (transition and steady)
    * - ``q22t``, ``q22s``
      - 0
      - 41
      - 22
-     - 0, 1
+     - 1, 0, 1 and 1, 1, 1
      - post steering
-   * - ``r15``
+   * - ``r15``, ``r15n``
      - 15
      - 48
      - 0
-     - 1
+     - 1, 1, 1 and 1, 1, 0
      - pre steering
 
 De-emphasis is -20*log10(steady/transition) of the differential DC levels, as in the
 de-emphasis bench. The swing a side of a mux or predriver output is its level at data 1 less
-its level at data 0, so the first deck holds every slice at both data states.
+its level at data 0, in each clock phase.
 
 Decks
 -----
 
-Each state runs in a deck of its own with the bias and the slices that it needs. The bias lines
-and the driver gates draw no DC current, so a state sees the same operating point as in the
-whole circuit. At tt the nominal decks give 10.2505 dB at post 22 and steps of 0.7824 and
-0.3131 dB, the figures of the de-emphasis bench in the clean-clone CI run of commit e436846.
+The bench runs 50 decks. The slices deck holds the bias and twelve slice copies (each tap at
+data 1 and 0, in both clock phases) and no state, for the swings and for what each slice
+device does to every driver gate. Each of the 49 decks of states holds one state with the
+bias and the three even slices that drive it. The bias lines and the driver gates draw no DC
+current, so a state sees the same operating point as in the whole circuit. At tt the nominal
+decks give 10.2426 dB at post 22 and steps of 0.7798 and 0.3137 dB, against 10.2426, 0.7798
+and 0.3138 dB from the de-emphasis bench (both ``signoff sim`` at tt on the working tree after
+commit 179c3d4, schematic).
 
-One deck with all 47 states would hold fewer transistors, but ngspice applies each
+One deck with all the states would hold fewer transistors, but ngspice applies each
 ``.nodeset`` with a search over every node, so the cost of a warm-started op grows with the
 square of the deck. At tt an op of the 5700-transistor deck took about 5 s, against about
 18 ms a state in decks of one state.
@@ -78,7 +86,7 @@ square of the deck. At tt an op of the 5700-transistor deck took about 5 s, agai
 The bench writes a copy of each block for each physical instance into the run folder
 (``cells.sp``: ``mm_bias``, ``mm_slice_main`` with its ``mm_slice_main_xmux`` and so on), with
 ``nfin`` evaluated for that instance's size and ``delvtrand=0`` on every transistor. The mux
-data pair, ``{26*size}``, is thus 130, 78 and 52 fins in the main, post and pre slices, each
+data pair, ``{52*size}``, is thus 260, 156 and 104 fins in the main, post and pre slices, each
 with its own sigma. A device has a copy in every deck that holds its block, and
 ``alter @n.<copy>.<device>[delvtrand]`` shifts them together. The instance lines of the bias
 and the tap slices are written by ``bias_and_slices()`` in ``benches/mismatch.py``, the only
@@ -96,13 +104,14 @@ Sensitivity
 For each device in turn the second run shifts its copies by +sigma, solves the op, prints the
 figures and shifts them back. The change of each elementary figure (the de-emphasis of each
 code and each step, the main current and tail, the output low, each tap's steering in each
-state, each swing a side) is summed in quadrature over the 201 devices. A 3-sigma figure is
-the nominal one moved by three sigma in the direction that hurts, and a figure over several
-elements takes the worst of them:
+state, each swing a side, each in both clock phases) is summed in quadrature over the 224
+devices. A 3-sigma figure is the nominal one moved by three sigma in the direction that
+hurts, and a figure over several elements takes the worst of them, over both clock phases:
 
 * range: the largest over the post codes of the de-emphasis less 3 sigma,
 * largest step: the largest step plus 3 sigma, smallest step: the smallest step less 3 sigma,
 * swing: the lowest over taps and sides, steering: the lowest over the tap's states,
+* main tail and output low: the lowest over ``q0s`` and ``q0n``,
 * main current spread: 3 sigma of the main tail current at main 63 over its nominal value.
 
 The method is first order, with one op a device, and the seeds check it (section "Seeded
@@ -120,21 +129,42 @@ optimistic there, and the worst seed of 32 is the safer guide.
 
 The bias lines feed only gates, so a bias device moves a deck's figures through the four
 line voltages alone. Each bias device is therefore shifted once, in a deck of the bias by
-itself that prints ``vbn_mux``, ``vbn_pd``, ``vbn_fai`` and ``vbn_dac``. Every deck of states
+itself that prints ``vbn_mux``, ``vbn_pd``, ``vbn_fai`` and ``vbn_dac``. Every other deck
 feeds its consumers through a 0 V source on each line and steps each source by 1 mV in a case
 of its own, and a bias device's change of each figure is its change of each line times the
 deck's response to that line, summed over the four lines. Both steps are first order, as the
 sensitivity itself is. At tt (``benches/mismatch.py`` outside signoff on commit 8064816,
 schematic) the chained run and a run with ``--direct-bias``, which shifts every bias device
 in every deck, gave 3-sigma figures within 0.5 mV for the swings, 0.02 mV for the tail and
-output low, 0.0001 dB for the de-emphasis and 0.006 % for the main current, in 3394 operating
-points and 155 CPU seconds against 4907 and 211 (both runs side by side).
+output low, 0.0001 dB for the de-emphasis and 0.006 % for the main current.
 
-A device that carries less than 1 uA at its deck's nominal point (a pass gate, a static code
-inverter, an off DAC cell or clamp, the mux's idle odd pair and clock device) moves no figure
-of that deck by more than a fraction of a millivolt, so its op is skipped in that deck. Off
-DAC cells leak up to 0.6 uA at ss. With ``--every-pair`` every device runs in every deck
-(9870 ops): at tt and ss the 3-sigma figures agreed to 4e-5 dB and 1e-7 V, at twice the CPU.
+The driver gates are chained the same way. Each slice device is shifted once, in the slices
+deck, which gives its change of every gate. Each deck of states drives its six gates through
+0 V sources between slice and driver and steps each by 1 mV, and a slice device's change of a
+state's figure is the sum over those gates of its change of the gate times the deck's
+response to it. The other clock phase comes from the same responses: a case's figures in the
+odd phase are its figures in the even phase moved by its gates' difference between the
+phases in the slices deck, for every case, the seeds too. The chained phase is thus first
+order about each case's own point. ``--state-phase odd`` runs the decks of states on odd
+slices and chains the even phase instead, and ``--direct-slices`` shifts every slice device
+in every deck of states.
+
+At tt (``benches/mismatch.py`` outside signoff on the working tree after commit 179c3d4, the
+three runs side by side, schematic) the chained run and ``--direct-slices`` agree on every
+3-sigma figure within 1e-5 V, 1e-5 dB and 0.0001 points of main current spread, and on the
+worst seed to the printed digits. The steering is the least linear, and the chained 3-sigma steering is the
+lower by 0.0005 % (main), 0.0004 % (post) and 0.0017 % (pre). The run with ``--state-phase
+odd`` gave the same 3-sigma figures, and worst seeds within 2e-6 dB and 0.0002 points of
+main current deviation, so the two phases chain into each other. The chained run took 1452 operating points
+and 53 CPU seconds against 3902 and 101 for ``--direct-slices``.
+
+A device that carries less than 1 uA in every copy at its deck's nominal point (a pass gate,
+a static code inverter, an off DAC cell or clamp) moves no figure of that deck by more than a
+fraction of a millivolt, so its op is skipped in that deck. Off DAC cells leak up to 0.6 uA
+at ss. The idle half of each mux carries current in the copies of the other phase, so every
+mux device runs in the slices deck. With ``--every-pair`` every device runs in every deck
+(9870 ops on the bench before the slices deck): at tt and ss the 3-sigma figures agreed to
+4e-5 dB and 1e-7 V, at twice the CPU.
 
 Seeds
 -----
@@ -147,45 +177,49 @@ netlist, so a change of one block leaves the draws of the others. CI runs seeds 
 ``make mismatch`` seeds 1 to 32. The worst seed is the lowest for the rows with a minimum and
 the highest for the largest step and the main current's deviation.
 
-Main tail headroom
-------------------
+Headroom at the edges
+---------------------
 
-``lane_driver_tail`` holds the lowest main tail over the lane's compared bits, and this bench
-sees only the static tail. It takes off the dip of the main tail at main 63 during the edges,
-the code at which it takes the static tail: the ``predriver`` bench's main case at code 63
-prints that dip (``tail_dip_v``, its tail between edges less its lowest), and its row
-``predriver_tail_dip_stated`` holds it to the value stated here, which both benches read from
-``benches/predriver_post.py``. The stated dips are the measured ones rounded up to 5 mV, so
-the headroom figures err on the low side, and a change that deepens the dip past them fails
-that row, so they cannot go stale.
+``lane_driver_tail`` holds the lowest main tail over the lane's compared bits and
+``lane_output_low`` its lowest pad, and this bench sees only their DC levels. It takes off
+the dip of the main tail and the undershoot of the low pad at main 63 during the edges, the
+code at which it takes the DC levels: the ``predriver`` bench's main case at code 63 prints
+both (``tail_dip_v``, its tail between edges less its lowest, and ``output_dip_v``, its low pad
+between edges less its lowest), and its rows ``predriver_tail_dip_stated`` and
+``predriver_output_dip_stated`` hold them to the values stated here, which both benches read
+from ``benches/predriver_post.py``. The stated values are the measured ones rounded up to
+5 mV, so the headroom figures err on the low side, and a change that deepens a dip past them
+fails its row, so they cannot go stale.
 
-.. list-table:: Dip at main 63 (``predriver`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic)
+.. list-table:: Dips at main 63 (``predriver`` bench, ``signoff sim`` on the working tree after commit 179c3d4, schematic)
    :header-rows: 1
 
    * - corner
-     - main tail between edges (V)
-     - lowest main tail (V)
-     - dip (V)
-     - stated dip (V)
+     - main tail between edges / lowest (V)
+     - tail dip, stated (V)
+     - low pad between edges / lowest (V)
+     - undershoot, stated (V)
    * - tt
-     - 0.1764
-     - 0.1381
-     - 0.0382
-     - 0.040
+     - 0.1764 / 0.1384
+     - 0.0380, 0.040
+     - 0.4023 / 0.3810
+     - 0.0213, 0.025
    * - ss
-     - 0.1460
-     - 0.1204
-     - 0.0256
-     - 0.030
+     - 0.1460 / 0.1205
+     - 0.0255, 0.030
+     - 0.4119 / 0.3980
+     - 0.0139, 0.015
    * - ff
-     - 0.2027
-     - 0.1538
-     - 0.0489
-     - 0.050
+     - 0.2027 / 0.1543
+     - 0.0484, 0.050
+     - 0.3933 / 0.3718
+     - 0.0215, 0.025
 
-The lane at its trained codes (main 41 to 43) has a higher static tail and dips less: its
-lowest main tail was 0.139 V at ss (``lane`` bench, ``signoff sim`` on the same circuits,
-schematic). Without the main tail capacitor the dip at main 63 is 0.084, 0.059 and
+The lane at its trained codes (main 43 to 45) has a higher static tail and dips less: its
+lowest main tail was 0.166, 0.147 and 0.188 V at tt, ss and ff (``lane`` bench, clean-clone CI
+run of commit e1903f9, schematic). Its lowest pad, 0.357, 0.362 and 0.355 V in the same run,
+also holds the channel's reflections, which the predriver bench's far end of 50 ohm and
+150 fF does not have. Without the main tail capacitor the dip at main 63 is 0.084, 0.059 and
 0.098 V at tt, ss and ff (lowest tail 0.092, 0.088 and 0.104 V, ``predriver`` bench on the
 two-unit replicas, schematic). Before them the bench took off dips from lane runs at the
 trained codes, typed in from another bench (design review finding 62).
@@ -215,7 +249,7 @@ figures), at every corner.
      - ``tail_headroom_v``, static main tail less the dip
      - at least 0.1 V
    * - ``mismatch_output_low_3sigma``, ``_seed``
-     - ``output_low_v``
+     - ``output_low_edges_v``, output low less the undershoot
      - at least 0.32 V
    * - ``mismatch_mux_swing_3sigma``, ``_seed``
      - ``mux_swing_v``
@@ -242,10 +276,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/arkpeak.toml mismatch --corner tt`` (and
-ss, ff) on commit 8064816, with the two-unit mux and predriver replicas and the bias devices
-chained through the lines (schematic). Each cell
-gives the nominal figure, the 3-sigma figure and the worst of seeds 1 to 8 with its seed. The
-tail headroom is taken with the stated dips of the section above.
+ss, ff) on the working tree after commit 179c3d4, with the two-unit mux and predriver replicas,
+the bias and slice devices chained, both data states of main and pre and both clock phases
+(schematic). Each cell gives the nominal figure, the 3-sigma figure and the worst of seeds 1
+to 8 with its seed. The tail and output-low headroom are taken with the stated dips of the
+section above.
 
 .. list-table::
    :header-rows: 1
@@ -267,9 +302,13 @@ tail headroom is taken with the stated dips of the section above.
      - 0.116; 0.105; 0.114 (7)
      - 0.153; 0.133; 0.151 (5)
    * - output low at main 63 (V)
-     - 0.402; 0.381; 0.401 (2)
+     - 0.402; 0.381; 0.401 (1)
      - 0.412; 0.399; 0.408 (3)
-     - 0.393; 0.366; 0.392 (2)
+     - 0.393; 0.366; 0.391 (1)
+   * - output low less the undershoot at main 63 (V)
+     - 0.377; 0.356; 0.376 (1)
+     - 0.397; 0.384; 0.393 (3)
+     - 0.368; 0.341; 0.366 (1)
    * - de-emphasis range (dB)
      - 10.24; 9.83; 10.11 (7)
      - 10.12; 9.81; 10.04 (7)
@@ -292,38 +331,41 @@ tail headroom is taken with the stated dips of the section above.
      - 0.407; 0.363; 0.384 (5)
    * - main steering (%)
      - 99.98; 99.96; 99.97 (5)
-     - 99.77; 99.61; 99.66 (5)
+     - 99.77; 99.60; 99.66 (5)
      - 100.00; 99.99; 99.99 (5)
    * - post steering (%)
      - 99.99; 99.99; 99.99 (5)
      - 99.89; 99.80; 99.86 (5)
      - 100.00; 100.00; 100.00 (5)
    * - pre steering (%)
-     - 99.99; 99.98; 99.99 (7)
-     - 99.85; 99.73; 99.79 (7)
-     - 100.00; 100.00; 100.00 (7)
+     - 99.98; 99.96; 99.97 (7)
+     - 99.76; 99.55; 99.66 (7)
+     - 100.00; 99.98; 99.99 (7)
 
 Every row holds at tt, ss and ff, at 3 sigma and at the worst seed. The narrowest are the
 predriver swing at 3 sigma at ss (0.337 V against 0.33), the tail headroom at 3 sigma at ss
-(0.105 V against 0.1) and the mux swing at 3 sigma at ss (0.309 V against 0.3). The replica
-tails still carry the largest share of each swing's variance (``Nmrep``, 128 fins, 56 to 64 %;
-``Nprep``, 80 fins, 53 to 62 %) and the consumer's own tail most of the rest (21 to 27 %).
-With one-unit replicas and targets of 0.52 and 0.6 vdd (commit 729001b) the predriver swing
-was 0.316, 0.308 and 0.326 V at 3 sigma at tt, ss and ff and 0.3295 V at the worst seed at
-ss, and the mux swing 0.291 V at 3 sigma at ss: the two-unit replicas shrink the spread by
-about a fifth, and the higher targets give the rest (driver document, section "Bias").
+(0.105 V against 0.1), the mux swing at 3 sigma at ss (0.309 V against 0.3) and the output low
+less its undershoot at 3 sigma at ff (0.341 V against 0.32). The replica tails still carry the
+largest share of each swing's variance (``Nmrep``, 128 fins, 56 to 64 %; ``Nprep``, 80 fins,
+51 to 61 %) and the consumer's own tail most of the rest (22 to 27 %). In its second data
+state (``r15n``) pre steers 99.55 % at 3 sigma at ss, against 99.73 % in the first on commit
+8064816. Against the bench of commit 179c3d4, which ran one clock phase and one data state of
+main and pre, the 3-sigma mux and predriver swings at ff fell by 0.2 mV (``signoff sim`` at
+ff, schematic). With one-unit replicas and
+targets of 0.52 and 0.6 vdd (commit 729001b) the predriver swing was 0.316, 0.308 and 0.326 V
+at 3 sigma at tt, ss and ff and 0.3295 V at the worst seed at ss, and the mux swing 0.291 V at
+3 sigma at ss: the two-unit replicas shrink the spread by about a fifth, and the higher
+targets give the rest (driver document, section "Bias").
 
 The main current spreads by 5.3 to 8.1 % at 3 sigma, within the 10 % of its budget, and the
 bias gives 5.2 to 8.0 % of it against 0.7 to 1.3 % from the DACs and under 0.8 % from the
-slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries about half of
+slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries half to 85 % of
 the variance and the 256-fin amplifier pair and mirror most of the rest.
 
-The bench took 130, 129 and 153 CPU seconds at tt, ss and ff in these runs (its own
-``cpu_s``, the three corners side by side), and 162, 156 and 189 CPU seconds in the
-clean-clone CI run of commit e1903f9, where some forty simulations share the eight cores, so
-its 3 CPU minutes a corner in CI hold at tt and ss and not at ff (listed,
-``mismatch_cpu_budget``). Shifting every bias device in every deck took 208 to 211 CPU seconds
-with eight other benches on the eight cores (commit 88c9ab8).
+The bench took 52, 51 and 58 CPU seconds at tt, ss and ff in these runs (its own ``cpu_s``,
+the three corners side by side, 1434 to 1550 operating points), against 130, 129 and 153 on
+commit 8064816 before the slices deck, and 162, 156 and 189 in the clean-clone CI run of
+commit e1903f9, where some forty simulations share the eight cores.
 
 The section below comes from ``make mismatch MISMATCH_CORNERS="tt ss ff" DCC_SEEDS=1``, the
 mismatch bench with 32 seeds and the duty-cycle bench's seed 1 at tt, ss and ff. The

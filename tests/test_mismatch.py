@@ -193,26 +193,32 @@ UNIT = 0.0048
 
 
 def ideal_values(unit=UNIT, vdd=0.7, tail=0.18, steering=(0.999, 0.995, 0.99), swing=(0.33, 0.35)):
-    """Probe values of a perfect DAC and driver: 12.5 ohm a unit of differential level."""
+    """Probe values of a perfect DAC and driver: 12.5 ohm a unit of differential level, the
+    same in both clock phases."""
     values = {}
     for state in mismatch.states():
         name = state["name"]
-        main, post, pre = state["main"], state["post"], state["pre"]
-        signed = post if state["post_data"] == 0 else -post
-        level = (main + signed - pre) * unit
-        values[f"txn_{name}"] = vdd - 0.3
-        values[f"txp_{name}"] = vdd - 0.3 + level
-    values["tail_main"] = tail
+
+        def sign(tap):
+            return 1 if state[f"{tap}_data"] == 1 else -1
+
+        level = (state["main"] * sign("main") - state["post"] * sign("post") - state["pre"] * sign("pre")) * unit
+        values[f"txn_{name}"] = vdd - 0.3 - min(level, 0.0)
+        values[f"txp_{name}"] = vdd - 0.3 + max(level, 0.0)
+    for name in mismatch.FULL_MAIN_STATES:
+        values[f"tail_main_{name}"] = tail
     values["i_main"] = 63 * 190.5e-6
     for tap, share in zip(("main", "post", "pre"), steering):
         on, off = mismatch.PAIRS[tap]
         for name in mismatch.STEERING_STATES[tap]:
             values[f"{on}_{name}"] = share * 1e-3
             values[f"{off}_{name}"] = (1 - share) * 1e-3
-    for tap in ("main", "post", "pre"):
-        for stage, amount in zip(("mux", "pre"), swing):
-            values[f"{stage}_p_{tap}1"], values[f"{stage}_n_{tap}1"] = vdd, vdd - amount
-            values[f"{stage}_p_{tap}0"], values[f"{stage}_n_{tap}0"] = vdd - amount, vdd
+    values.update({f"{key}{mismatch.ODD}": value for key, value in list(values.items())})
+    for tag in mismatch.PHASE_TAG.values():
+        for tap in ("main", "post", "pre"):
+            for stage, amount in zip(("mux", "pre"), swing):
+                values[f"{stage}_p_{tap}1{tag}"], values[f"{stage}_n_{tap}1{tag}"] = vdd, vdd - amount
+                values[f"{stage}_p_{tap}0{tag}"], values[f"{stage}_n_{tap}0{tag}"] = vdd - amount, vdd
     return values
 
 
@@ -355,7 +361,7 @@ def test_worst_seed_needs_seeds_with_every_figure():
 
 def test_deck_undoes_each_shift_before_the_next_case():
     devices = [("bias", "nta", 2, "nmos_lvt"), ("driver", "nmainp", 756, "nmos_lvt")]
-    group = {"states": mismatch.states()[:2], "slices": mismatch.slice_states()}
+    group = {"states": mismatch.states()[:2], "slices": [(tap, data, "even") for tap, data in mismatch.slice_states()]}
     text = mismatch.deck(["* header"], "cells.sp", devices,
                          [("nominal", {}), ("d0", {0: 0.01}), ("d1", {1: 0.002})], group)
     control = text[text.index(".control"):]
@@ -379,11 +385,140 @@ def test_groups_hold_every_state_once_and_the_slices_they_need():
     decks = mismatch.groups()
     names = [state["name"] for group in decks for state in group["states"]]
     assert sorted(names) == sorted(state["name"] for state in mismatch.states())
-    assert decks[0]["slices"] == mismatch.slice_states()
+    assert decks[0] == {"states": [], "slices": mismatch.slice_copies()}
+    assert len(decks[0]["slices"]) == 12
     for group in decks[1:]:
-        for state in group["states"]:
-            assert ("post", state["post_data"]) in group["slices"]
-            assert ("pre", state["pre_data"]) in group["slices"]
+        (state,) = group["states"]
+        assert sorted(group["slices"]) == sorted((tap, state[f"{tap}_data"], "even") for tap in ("main", "post", "pre"))
+    assert all(phase == "odd" for group in mismatch.groups("odd")[1:] for _, _, phase in group["slices"])
+
+
+def test_both_data_states_of_main_and_pre_are_judged():
+    by_name = {state["name"]: state for state in mismatch.states()}
+    assert (by_name["q0s"]["main_data"], by_name["q0n"]["main_data"]) == (1, 0)
+    assert by_name["q0s"]["main"] == by_name["q0n"]["main"] == 63
+    assert (by_name["r15"]["pre_data"], by_name["r15n"]["pre_data"]) == (1, 0)
+    assert mismatch.STEERING_STATES["main"] == ["q0s", "q0n"]
+    assert mismatch.STEERING_STATES["pre"] == ["r15", "r15n"]
+
+
+def test_output_low_and_tail_take_the_worse_data_state():
+    values = ideal_values()
+    values["txp_q0n"] -= 0.02
+    values["tail_main_q0n"] = 0.17
+    result = mismatch.figures(values)
+    assert result["output_low_v_q0n"] == pytest.approx(0.38)
+    assert result["output_low_v"] == pytest.approx(0.4)
+    zero = {key: 0.0 for key in result}
+    assert mismatch.summary(result, zero)["output_low_v"] == pytest.approx(0.38)
+    assert mismatch.summary(result, zero)["tail_main_v"] == pytest.approx(0.17)
+
+
+@pytest.mark.parametrize("odd", [True, False])
+def test_the_worse_clock_phase_is_judged_either_way(odd):
+    values = ideal_values()
+    suffix = mismatch.ODD if odd else ""
+    tag = "o" if odd else ""
+    values[f"tail_main_q0s{suffix}"] = 0.16
+    values[f"mux_n_post0{tag}"] = 0.69
+    on, off = mismatch.PAIRS["pre"]
+    values[f"{on}_r15n{suffix}"], values[f"{off}_r15n{suffix}"] = 0.9e-3, 0.1e-3
+    result = mismatch.figures(values)
+    row = mismatch.summary(result, {key: 0.0 for key in result})
+    assert row["tail_main_v"] == pytest.approx(0.16)
+    assert row["mux_swing_v"] == pytest.approx(0.32)
+    assert row["steering_pre_pct"] == pytest.approx(90.0)
+    assert row["steering_main_pct"] == pytest.approx(99.9)
+
+
+def test_a_missing_odd_phase_probe_fails():
+    values = ideal_values()
+    del values[f"txp_q3t{mismatch.ODD}"]
+    with pytest.raises(KeyError):
+        mismatch.figures(values)
+    values = ideal_values()
+    del values["pre_p_main1o"]
+    with pytest.raises(KeyError):
+        mismatch.figures(values)
+
+
+def test_main_current_spread_takes_the_worse_phase():
+    nominal = mismatch.figures(ideal_values())
+    sigma = {key: 0.0 for key in nominal}
+    sigma["i_main_ma"], sigma[f"i_main_ma{mismatch.ODD}"] = 0.1, 0.2
+    assert mismatch.three_sigma(nominal, sigma)["main_current_pct"] == pytest.approx(60 / nominal["i_main_ma"])
+    high = ideal_values()
+    high[f"i_main{mismatch.ODD}"] *= 1.05
+    worst, _, _ = mismatch.worst_seed(nominal, {1: mismatch.figures(high)})
+    assert worst["main_current_pct"] == pytest.approx(5.0)
+
+
+def test_odd_copies_cross_their_clocks_and_gated_decks_reach_the_driver_through_sources():
+    lines, _ = mismatch.bias_and_slices([("main", 1, "even"), ("main", 1, "odd")])
+    assert "Xsl_main1 d1 db1 d1 db1 ck ckb s_main1_p s_main1_n vbn_mux vbn_pd vbn_fai vdd 0 mm_slice_main" in lines
+    assert "Xsl_main1o d1 db1 d1 db1 ckb ck s_main1o_p s_main1o_n vbn_mux vbn_pd vbn_fai vdd 0 mm_slice_main" in lines
+    assert not any(line.startswith("Vg_") for line in lines)
+    gated, _ = mismatch.bias_and_slices([("post", 0, "even")], gated=True)
+    assert "Vg_post0_p g_post0_p s_post0_p 0" in gated
+    assert "Vg_post0_n g_post0_n s_post0_n 0" in gated
+    group = mismatch.groups()[1]
+    text = mismatch.deck(["* header"], "cells.sp", [], [("nominal", {})] + mismatch.gate_cases(group), group)
+    control = text[text.index(".control"):]
+    assert control.index("alter vg_main1_p dc=1.000000e-03") < control.index("echo case g_main1_p")
+    assert control.index("alter vg_main1_p dc=0.000000e+00") < control.index("echo case g_main1_n")
+
+
+def test_device_index_reads_device_cases_only():
+    assert mismatch.device_index("d12") == 12
+    assert mismatch.device_index("nominal") is None
+    assert mismatch.device_index("g_main1_p") is None
+    assert mismatch.device_index("s3") is None
+
+
+def test_chain_known_answer_from_a_base():
+    run = {"nominal": {"a": 1.0, "b": 2.0}, "x": {"a": 1.002, "b": 2.0}, "y": {"a": 1.0, "b": 1.999}}
+    chained = mismatch.chain(run, {"x": 1e-3, "y": 1e-3}, {"c": {"x": 0.004, "y": -0.002}},
+                             base={"c": {"a": 5.0, "b": 7.0}})
+    assert chained["c"]["a"] == pytest.approx(5.008)
+    assert chained["c"]["b"] == pytest.approx(7.002)
+    plain = mismatch.chain(run, {"x": 2e-3}, {"c": {"x": 0.004}})
+    assert plain["c"]["a"] == pytest.approx(1.004)
+    with pytest.raises(MismatchError, match="no case z"):
+        mismatch.chain(run, {"z": 1e-3}, {"c": {"z": 0.001}})
+
+
+def slices_run_of(even, odd):
+    """A slices deck's run whose gates of every copy sit at `even` (odd copies at `odd`) in
+    case c, and at 0.5 V nominal."""
+    nominal, case = {}, {}
+    for tap, data, phase in mismatch.slice_copies():
+        for side in "pn":
+            key = mismatch.gate_probe(tap, data, side, phase)
+            nominal[key] = 0.5
+            case[key] = even if phase == "even" else odd
+    return {"nominal": nominal, "c": case}
+
+
+def test_slice_devices_and_the_other_phase_chain_through_the_gates():
+    group = mismatch.groups()[1]
+    nominal = {"level": 0.1}
+    run = {"nominal": nominal, **{name: dict(nominal) for name, _ in mismatch.gate_cases(group)}}
+    run["g_main1_p"] = {"level": 0.1 + 2e-3}
+    run["g_main1_n"] = {"level": 0.1 - 2e-3}
+    slices_run = slices_run_of(0.503, 0.501)
+    through = mismatch.chain_slices(run, slices_run, group, ["c"], "even")
+    # every gate 3 mV up: the p and n gates of main cancel, the others have no slope
+    assert through["c"]["level"] == pytest.approx(0.1)
+    slices_run["c"][mismatch.gate_probe("main", 1, "n", "even")] = 0.5
+    through = mismatch.chain_slices(run, slices_run, group, ["c"], "even")
+    assert through["c"]["level"] == pytest.approx(0.1 + 2 * 0.003)
+    run["c"] = {"level": 0.2}
+    crossed = mismatch.other_phase(run, slices_run, group, ["c", "nominal"], "even", "odd")
+    # main p is 2 mV lower in the odd phase, main n 1 mV higher
+    assert crossed["c"]["level"] == pytest.approx(0.2 - 2 * 0.002 - 2 * 0.001)
+    assert crossed["nominal"]["level"] == pytest.approx(0.1)
+    back = mismatch.other_phase(run, slices_run, group, ["c"], "odd", "even")
+    assert back["c"]["level"] == pytest.approx(0.2 + 2 * 0.002 + 2 * 0.001)
 
 
 def test_only_a_device_idle_in_every_copy_is_skipped():
@@ -433,7 +568,7 @@ def test_chain_bias_needs_a_step_of_every_line():
 
 def test_deck_steps_a_line_through_its_source_and_undoes_it():
     devices = [("bias", "nta", 2, "nmos_lvt"), ("driver", "nmainp", 756, "nmos_lvt")]
-    group = {"states": mismatch.states()[:1], "slices": mismatch.slice_states()}
+    group = {"states": mismatch.states()[:1], "slices": [("main", 1, "even")]}
     cases = [("nominal", {})] + mismatch.line_cases()[:1] + [("d1", {1: 0.002})]
     text = mismatch.deck(["* header"], "cells.sp", devices, cases, group)
     assert "Vl_vbn_mux vbn_mux vbn_mux_b 0" in text

@@ -56,6 +56,17 @@ def test_section_reports_each_corner_and_the_seed_spread(tmp_path):
     assert "failed (exit 2)" in text
 
 
+def test_figures_less_a_dip_name_the_seed_of_their_figure(tmp_path):
+    (tmp_path / "commit.txt").write_text("0123456789abcdef\n")
+    figures = {"three_sigma_output_low_edges_v": 0.3501, "seed_output_low_edges_v": 0.3602,
+               "seed_number_output_low_v": 4, "three_sigma_tail_headroom_v": 0.1201,
+               "seed_tail_headroom_v": 0.1302, "seed_number_tail_main_v": 6}
+    write_run(tmp_path, "mismatch_tt", figures)
+    text = "\n".join(mismatch_table.section(tmp_path, ["tt"], 0))
+    assert "0.3501 / 0.3602 (4)" in text
+    assert "0.1201 / 0.1302 (6)" in text
+
+
 def test_missing_commit_fails(tmp_path):
     with pytest.raises(TableError, match="commit.txt"):
         mismatch_table.section(tmp_path, ["tt"], 0)
