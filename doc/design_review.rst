@@ -755,8 +755,8 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
      - high
      - None. The predriver bench measured 13.79 GHz at ss and 13.88 GHz at tt on the replica
        bias: its tail current and the fai move with the corner too.
-     - ``predriver`` bench, locked row ``predriver_bandwidth`` at every corner; doubled
-       wires in the margins issue.
+     - ``predriver`` bench, locked row ``predriver_bandwidth`` at every corner; the wire study
+       at doubled wire loads (``make margins``, open).
    * - 54
      - The lane and supply benches train on committed blocks data, which the specification's
        block simulations "that CI makes at the same corner" and the rule that benches write
@@ -792,8 +792,8 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
        which the kit note says copies gate voltage, not current.
      - medium
      - Not mended. The fai's current and bandwidth are held at every corner by the
-       predriver rows; its inductance and series resistance at each corner come with the
-       margins issue.
+       predriver rows; its inductance and series resistance at each corner are open, for
+       a short deck of the fai alone.
      - ``predriver`` bench, own row ``predriver_fai_current`` and locked
        ``predriver_bandwidth``.
    * - 58
@@ -848,7 +848,7 @@ Runs are ``signoff sim`` runs of the schematic named in the documents cited.
        -15 %, runs only outside CI.
      - medium
      - The bias bench ran there once: ring ratio 0.062, amplifier margin 0.193 V. The crossed
-       table is rerun in the margins issue.
+       table is open for a rerun on the changed circuits.
      - ``bias`` bench in ``make crossed`` (design document "Driver, tap DACs, bias, pad and
        decap").
    * - 64
@@ -903,7 +903,7 @@ named otherwise.
        ``lane_output_low``; at main 63 the tail there would fall further.
      - high
      - Not mended. Sizing the capacitor against both rows, or another way to the headroom,
-       goes with the crossed corners of the margins issue; the predriver bench's lowest tail
+       stays open with the crossed corners; the predriver bench's lowest tail
        at code 63 there is 0.079 V.
      - ``signoff/pending``: ``crossed_lane_driver_tail`` and ``driver_tail_crossing``; the
        ``lane`` and ``predriver`` benches through ``benches/design.toml``.
