@@ -428,14 +428,8 @@ STEERING_STATES = {"main": ["q0s", "q0n"], "post": ["q22t", "q22s"], "pre": ["r1
 FULL_MAIN_STATES = ("q0s", "q0n")
 
 
-def probes(group=None):
-    """Printed vectors of a deck (of every deck without one): name in the figures, and the
-    ngspice expression."""
-    if group is None:
-        result = {}
-        for each in groups():
-            result.update(probes(each))
-        return result
+def probes(group):
+    """Printed vectors of a deck: name in the figures, and the ngspice expression."""
     names = {state["name"] for state in group["states"]}
     result = {}
     for name in sorted(names, key=[state["name"] for state in states()].index):
