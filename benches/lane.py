@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, prbs, spice  # noqa: E402
+from benches import measure, prbs, spice, stated  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1.0 / UI
@@ -650,6 +650,8 @@ def main(argv=None):
 
         # the far end is held to the standard sequence, whatever the logic sent
         figures.update(measure_lane(folder, reference, corner["vdd"], tstop, arrivals=arrivals))
+        figures.update(stated.beside("output_low", figures["output_low_v"], stated.LANE_OUTPUT_LOW_V,
+                                     corner["SIGNOFF_CORNER"]))
         if trained is not None:
             model_eye = trained.model.eye({tap: codes[tap] for tap in ("pre", "main", "post")},
                                           bits=bits)

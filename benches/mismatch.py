@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import dcc_runs, predriver_post, spice  # noqa: E402
+from benches import dcc_runs, spice, stated  # noqa: E402
 
 CELLS = ["mux2_cml", "predriver", "fai", "driver", "tap_dac", "bias", "pad_esd"]
 TAP_SLICE = ROOT / "circuits" / "tap_slice.sp"
@@ -59,14 +59,14 @@ IDLE_CURRENT = 1e-6
 
 # Dip of the main tail at main 63 during the edges, taken off this bench's static main tail at
 # main 63: the predriver bench's own figure at the corner, which its row
-# predriver_tail_dip_stated holds to this value. The lane's trained codes (main 41 to 43) dip
+# predriver_tail_dip_stated holds to this value. The lane's trained codes (main 43 to 45) dip
 # less from a higher static tail.
-TAIL_DIP_V = predriver_post.STATED_TAIL_DIP_V
+TAIL_DIP_V = stated.TAIL_DIP_V
 
-# Undershoot of the low pad at main 63 during the edges, taken off this bench's DC output low
-# in the same way; the predriver bench's row predriver_output_dip_stated holds its own figure
-# to this value.
-OUTPUT_DIP_V = predriver_post.STATED_OUTPUT_DIP_V
+# The lane's lowest pad, channel and edges included. This bench moves it with its own DC
+# output low at main 63, the lane's drop from vdd scaled as the DC drop is; the lane's row
+# lane_output_low_stated holds the lane's own lowest pad at or above it.
+LANE_OUTPUT_LOW_V = stated.LANE_OUTPUT_LOW_V
 
 MAIN_PLUS_POST = 63
 POST_CODES = range(0, 23)
@@ -715,10 +715,13 @@ def summary(nominal, bound):
     """Printed figures from a set of elementary figures, each widened by `bound` (a dict of
     the same keys, 0 for the plain figures, 3 sigma for the 3-sigma ones) in the direction
     that hurts."""
+    phases = [suffix for suffix in ("", ODD) if f"db_0{suffix}" in nominal]
+    if not phases:
+        raise MismatchError("no figure db_0")
     low = {key: nominal[key] - bound[key] for key in nominal}
     high = {key: nominal[key] + bound[key] for key in nominal}
     result = {
-        "max_db": max(low[key] for key in _keys(nominal, "db_")),
+        "max_db": min(max(low[f"db_{post}{suffix}"] for post in POST_CODES) for suffix in phases),
         "largest_step_db": max(high[key] for key in _keys(nominal, "step_")),
         "smallest_step_db": min(low[key] for key in _keys(nominal, "step_")),
         "tail_main_v": min(low[key] for key in _keys(nominal, "tail_main_v")),
@@ -740,6 +743,14 @@ def three_sigma(nominal, sigma):
     result = summary(nominal, bound)
     result["main_current_pct"] = max(300.0 * sigma[key] / nominal[key] for key in CURRENT_KEYS)
     return result
+
+
+def lane_output_low(lane_low, nominal_dc, dc, vdd):
+    """The lane's lowest pad moved with the DC output low: its drop from vdd scaled by the DC
+    drop over the nominal DC drop, as a change of the tap current scales both."""
+    if not lane_low < nominal_dc < vdd or not 0 < dc < vdd:
+        raise MismatchError(f"levels out of order: lane {lane_low}, DC {nominal_dc} and {dc}, vdd {vdd}")
+    return vdd - (vdd - lane_low) * (vdd - dc) / (vdd - nominal_dc)
 
 
 def worst_seed(nominal, seeds):
@@ -969,8 +980,8 @@ def main(argv=None):
     try:
         cfg = dcc_runs.setup(args.corner, CELLS)
         corner = cfg["name"]
-        if TAIL_DIP_V.get(corner) is None or OUTPUT_DIP_V.get(corner) is None:
-            raise MismatchError(f"no main tail dip or output undershoot is stated for corner {corner}")
+        if TAIL_DIP_V.get(corner) is None or LANE_OUTPUT_LOW_V.get(corner) is None:
+            raise MismatchError(f"no main tail dip or lane output low is stated for corner {corner}")
         folder = Path(cfg["dir"] or args.folder or ROOT / "build" / "mismatch" / corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         cells = parse_subckts(cfg["netlist"] + "\n" + TAP_SLICE.read_text())
@@ -1045,24 +1056,26 @@ def main(argv=None):
         print(f"mismatch: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    dip, undershoot = TAIL_DIP_V[corner], OUTPUT_DIP_V[corner]
-    printed = {"devices": len(devices), "seeds": len(seeds), "tail_dip_v": dip, "output_dip_v": undershoot,
+    dip, lane_low, vdd = TAIL_DIP_V[corner], LANE_OUTPUT_LOW_V[corner], cfg["vdd"]
+    printed = {"devices": len(devices), "seeds": len(seeds), "tail_dip_v": dip,
+               "lane_output_low_stated_v": lane_low,
                "operating_points": operating_points, "idle_pairs_skipped": skipped,
                "bias_devices_chained": len(line_shifts), "slice_devices_chained": len(chained_slices)}
     for key, value in summary(nominal, {key: 0.0 for key in nominal}).items():
         printed[f"nominal_{key}"] = value
     printed["nominal_tail_headroom_v"] = printed["nominal_tail_main_v"] - dip
-    printed["nominal_output_low_edges_v"] = printed["nominal_output_low_v"] - undershoot
+    dc_low = printed["nominal_output_low_v"]
+    printed["nominal_output_low_edges_v"] = lane_output_low(lane_low, dc_low, dc_low, vdd)
     for key, value in spread.items():
         printed[f"three_sigma_{key}"] = value
     printed["three_sigma_tail_headroom_v"] = spread["tail_main_v"] - dip
-    printed["three_sigma_output_low_edges_v"] = spread["output_low_v"] - undershoot
+    printed["three_sigma_output_low_edges_v"] = lane_output_low(lane_low, dc_low, spread["output_low_v"], vdd)
     for block, value in sorted(shares.items()):
         printed[f"three_sigma_main_current_{block}_pct"] = 100.0 * value / nominal["i_main_ma"]
     for key, value in worst.items():
         printed[f"seed_{key}"] = value
     printed["seed_tail_headroom_v"] = worst["tail_main_v"] - dip
-    printed["seed_output_low_edges_v"] = worst["output_low_v"] - undershoot
+    printed["seed_output_low_edges_v"] = lane_output_low(lane_low, dc_low, worst["output_low_v"], vdd)
     for key in worst:
         printed[f"seed_number_{key}"] = which[key]
     for key in ELEMENTARY_PRINTED + [f"step_{post}" for post in POST_CODES[:-1]]:

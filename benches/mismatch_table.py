@@ -22,7 +22,7 @@ SUMMARY = [
     ("tail_main_v", "static main tail at main 63 (V)", 4),
     ("tail_headroom_v", "main tail less the dip at main 63 (V)", 4),
     ("output_low_v", "output low at main 63 (V)", 4),
-    ("output_low_edges_v", "output low less the undershoot at main 63 (V)", 4),
+    ("output_low_edges_v", "lane's lowest pad moved with the output low (V)", 4),
     ("max_db", "de-emphasis range (dB)", 3),
     ("largest_step_db", "largest step (dB)", 3),
     ("smallest_step_db", "smallest step (dB)", 3),

@@ -5,8 +5,13 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches import stated  # noqa: E402
 
 CASES = ("xmain_lo", "xmain_hi", "xpost_lo", "xpost_hi", "xpre_lo", "xpre_hi")
 HIGHEST_CODES = ("xmain_hi", "xpost_hi", "xpre_hi")
@@ -28,24 +33,6 @@ SWING_PER_SIDE = (0.30, 0.45)
 # Without the fai shunt the swing is larger. A bare case outside these windows fails the run,
 # since a low bandwidth there would read as a pass of the row that asks for the fai.
 BARE_SWING_PER_SIDE = (0.30, 0.60)
-
-
-# Dip of the main tail at main 63 during the edges (the xmain_hi case's tail between edges
-# less its lowest tail), as this bench measured it at each locked corner. The mismatch bench
-# takes it off its static main tail at main 63, and the row predriver_tail_dip_stated holds
-# this bench's dip to it, so that the figure there cannot go stale. Rounded up to 5 mV from
-# signoff sim runs of this bench with the driver's 2 pF main tail capacitor on the working tree
-# after commit 179c3d4 (0.0380, 0.0255 and 0.0484 V at tt, ss and ff, schematic; mismatch
-# document, section "Headroom at the edges"), so that a small change of wire load or solver
-# does not fail the row while the mismatch bench stays on the safe side.
-STATED_TAIL_DIP_V = {"tt": 0.040, "ss": 0.030, "ff": 0.050}
-
-# Undershoot of the low pad at main 63 during the edges (the xmain_hi case's low pad between
-# edges less its lowest), which the driver's 2 pF main tail capacitor deepens, for the mismatch
-# bench to take off its DC output low at main 63. The row predriver_output_dip_stated holds
-# this bench's undershoot to it. Rounded up to 5 mV from the same runs (0.0213, 0.0139 and
-# 0.0215 V at tt, ss and ff, schematic; mismatch document, section "Headroom at the edges").
-STATED_OUTPUT_DIP_V = {"tt": 0.025, "ss": 0.015, "ff": 0.025}
 
 
 class MeasurementError(Exception):
@@ -404,19 +391,10 @@ def main(argv=None):
         for key in names:
             print(f"{case[1:]}_{key} = {result[key]:.4g}")
     if not args.bare:
-        for name in ("tail_dip", "output_dip"):
-            summary.update(stated_dip(name, summary[f"{name}_v"], os.environ.get("SIGNOFF_CORNER")))
+        summary.update(stated.beside("tail_dip", summary["tail_dip_v"], stated.TAIL_DIP_V,
+                                     os.environ.get("SIGNOFF_CORNER")))
     for key, value in summary.items():
         print(f"{key} = {value:.4g}")
-
-
-def stated_dip(name, dip, corner):
-    """The dip (tail_dip or output_dip) over the one stated for the corner; nothing at a corner
-    with none stated."""
-    stated = {"tail_dip": STATED_TAIL_DIP_V, "output_dip": STATED_OUTPUT_DIP_V}[name].get(corner)
-    if stated is None:
-        return {}
-    return {f"{name}_stated_v": stated, f"{name}_over_stated_v": dip - stated}
 
 
 if __name__ == "__main__":

@@ -370,8 +370,9 @@ Not covered
   and eight fixed seeds of the same cells, at DC only (design document "Mismatch of the
   driver's cells"). Main and pre are steered in both data states and every mux in both clock
   phases, with the driver's figures in the odd phase taken to first order from the gates'
-  difference between the phases. Mismatch is not run in transient, so the dips of the main
-  tail and of the pads at the edges are stated from the predriver bench at the nominal circuit.
+  difference between the phases. Mismatch is not run in transient, so the main tail's dip at
+  the edges is stated from the predriver bench and the lowest pad from the lane, both at the
+  nominal circuit.
 * The crossed corners (doc/corners.rst) are run outside CI, and their misses are listed in
   ``signoff/pending``.
 * The lane bench launches ``d8`` from FinFET flops whose clock is ``clk2`` through an ideal

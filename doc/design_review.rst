@@ -911,16 +911,12 @@ named otherwise.
      - The mismatch bench's output-low rows are DC levels and miss the pads' undershoot after
        each edge, which the tail capacitor deepened.
      - medium
-     - The ``predriver`` bench's main case at code 63 prints the low pad's undershoot
-       (``output_dip_v``, low pad between edges less its lowest: 0.0213, 0.0139 and
-       0.0215 V at tt, ss and ff), stated rounded up to 5 mV, and the mismatch bench takes
-       it off its DC output low in both data states of main. At 3 sigma the output low less
-       its undershoot is 0.356, 0.384 and 0.341 V (mismatch document, section "Results").
-       The lane's lowest pad, undershoot and reflections included, was 0.357, 0.362 and
-       0.355 V in the clean-clone CI run of commit e1903f9.
-     - ``predriver`` bench, own row ``predriver_output_dip_stated``; ``mismatch`` bench, own
-       rows ``mismatch_output_low_3sigma`` and ``_seed``; ``lane`` bench, locked row
-       ``lane_output_low``.
+     - The mismatch bench's output-low rows take the lane's own lowest pad, stated at each
+       corner, moved with the bench's DC output low (finding 76). The ``predriver`` bench
+       prints the low pad's undershoot at main 63 (``output_dip_v``: 0.0213, 0.0139 and
+       0.0215 V at tt, ss and ff) as a figure.
+     - ``lane`` bench, own row ``lane_output_low_stated`` and locked row ``lane_output_low``;
+       ``mismatch`` bench, own rows ``mismatch_output_low_3sigma`` and ``_seed``.
    * - 70
      - The stated dip is typed at nominal wire loads and passives, so a doubled-wire run
        reads a mismatch headroom that is too high.
@@ -970,4 +966,61 @@ named otherwise.
      - low
      - 0.352 V at ff.
      - ``lane`` bench, locked row ``lane_output_low`` at every corner.
+
+Review of the slices deck and the stated edges
+----------------------------------------------
+
+The mismatch bench gained a slices deck that holds every tap slice in both mux clock phases,
+with each slice device chained to the driver states through a 1 mV step of each driver gate,
+main and pre in both data states, and an output low that takes the edges into account; the
+predriver bench gained the pads' undershoot. One fresh reviewer with the specification, the
+plan, the kit notes and a summary of the change worked cases through the runs and the code,
+with one ngspice job of its own at a time, and reported three faults. Runs are ``signoff sim``
+runs of the schematic on the working tree after commit 179c3d4 unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 76
+     - The output low less the predriver bench's undershoot sits 21, 35 and 13 mV above the
+       lane's lowest pad at tt, ss and ff (0.3773 against 0.3565 V at tt): the bench's DC
+       level has no channel, whose DC resistance lowers it by 9.7 mV at ss, and an isolated
+       edge into a bare far end misses the channel's reflections and the pattern (a run of
+       the main case at ss with ``pad_esd``, the channel and the far end undershot by
+       15.4 mV against 13.8 mV stated as 15 mV).
+     - medium
+     - The lane's lowest pad is stated at each corner (0.355, 0.360 and 0.355 V, rounded
+       down to 5 mV from the clean-clone CI run of commit e1903f9), the mismatch bench moves
+       it with its DC output low by the ratio of the DC drops from vdd, and a lane row holds
+       the lane's own lowest pad at or above it. The predriver bench's undershoot stays a
+       figure without a row.
+     - ``lane`` bench, own row ``lane_output_low_stated``; ``mismatch`` bench, own rows
+       ``mismatch_output_low_3sigma`` and ``_seed`` (mismatch document, section "Headroom at
+       the edges").
+   * - 77
+     - The de-emphasis range took the largest de-emphasis over both clock phases, so an odd
+       phase at 9.0 dB beside an even phase at 10.4 dB passed the range rows at 10.4 dB.
+     - medium
+     - The range is the smaller of the two phases' largest de-emphasis, at 3 sigma and at
+       each seed. The phases differ by at most 0.0018 dB today, so no figure moved.
+     - ``tests/test_mismatch.py`` (the worse phase in either order); own rows
+       ``mismatch_deemphasis_range_3sigma`` and ``_seed``.
+   * - 78
+     - The predriver document gave the two pads' lows within 0.4 mV of each other, while at
+       ff they are 0.46 mV apart.
+     - low
+     - Corrected to 0.5 mV.
+     - ``predriver`` bench at ff (``output_low_min_v``).
+
+The reviewer found the driver gates to draw no DC current (the ``g_*`` and ``s_*`` nodes agree
+to seven digits in every deck), the chained and directly shifted slice devices to agree at tt
+and ss within 4e-5 dB and 1.4e-7 V of sigma with the chained steering lower by at most
+0.0072 %, the odd phase chained from the even within 1.5e-5 dB of the directly run odd phase
+for every seed at tt, and the CPU to follow the counts of operating points.
 

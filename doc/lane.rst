@@ -134,7 +134,9 @@ and the far-end termination rail over the compared bits, over 16 Gb/s, and is br
 the section "Energy" describes. The bench also
 prints the launch swing, the lowest pad voltage and the lowest main tail voltage over the
 compared bits, the peak-to-peak of ``v(vdd)`` over the same time (``supply_ripple_mvpp``),
-and the cost of the run (section "Cost"). It prints
+and the cost of the run (section "Cost"). At a locked corner it prints the lowest pad less
+the value stated for the mismatch bench in ``benches/stated.py`` (``output_low_over_stated_v``,
+held at or above 0 by ``lane_output_low_stated``). It prints
 the codes it ran, the model's eye at the same codes over the same bits, and
 ``model_error_pct``, the difference of the two eye heights over the lane's. The figures of the
 chain (training, duty-cycle loop, block runs) are printed with the prefix ``chain_``.

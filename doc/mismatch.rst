@@ -181,48 +181,61 @@ Headroom at the edges
 ---------------------
 
 ``lane_driver_tail`` holds the lowest main tail over the lane's compared bits and
-``lane_output_low`` its lowest pad, and this bench sees only their DC levels. It takes off
-the dip of the main tail and the undershoot of the low pad at main 63 during the edges, the
-code at which it takes the DC levels: the ``predriver`` bench's main case at code 63 prints
-both (``tail_dip_v``, its tail between edges less its lowest, and ``output_dip_v``, its low pad
-between edges less its lowest), and its rows ``predriver_tail_dip_stated`` and
-``predriver_output_dip_stated`` hold them to the values stated here, which both benches read
-from ``benches/predriver_post.py``. The stated values are the measured ones rounded up to
-5 mV, so the headroom figures err on the low side, and a change that deepens a dip past them
-fails its row, so they cannot go stale.
+``lane_output_low`` its lowest pad, and this bench sees only their DC levels at main 63, the
+code at which the three taps of the lane's trained codes add on one side for an isolated bit.
 
-.. list-table:: Dips at main 63 (``predriver`` bench, ``signoff sim`` on the working tree after commit 179c3d4, schematic)
+The main tail is taken less its dip during the edges. The ``predriver`` bench's main case at
+code 63 prints that dip (``tail_dip_v``, its tail between edges less its lowest), and its row
+``predriver_tail_dip_stated`` holds it to the value stated in ``benches/stated.py``, the
+measured dip rounded up to 5 mV, so the headroom figure errs on the low side and a change
+that deepens the dip past it fails that row.
+
+The pad is taken from the lane itself, since what takes the lane's lowest pad under the DC
+level is mostly outside the driver: the channel's DC resistance lowers the DC level by about
+10 mV, and its reflections and the pattern take the pad further than an isolated edge into a
+bare far end does. ``benches/stated.py`` states the lane's lowest pad at each corner, rounded
+down to 5 mV, and this bench moves it with its own DC output low: a figure at 3 sigma or at a
+seed is vdd less the lane's drop from vdd scaled by the DC drop at that figure over the
+nominal DC drop, since a change of the tap current scales both. The lane's row
+``lane_output_low_stated`` holds the lane's own lowest pad at or above the stated value.
+
+.. list-table:: Stated figures (schematic)
    :header-rows: 1
 
    * - corner
-     - main tail between edges / lowest (V)
+     - main tail between edges / lowest, at main 63 (V)
      - tail dip, stated (V)
-     - low pad between edges / lowest (V)
-     - undershoot, stated (V)
+     - lane's lowest pad, stated (V)
+     - DC output low at main 63 (V)
    * - tt
      - 0.1764 / 0.1384
      - 0.0380, 0.040
-     - 0.4023 / 0.3810
-     - 0.0213, 0.025
+     - 0.3565, 0.355
+     - 0.4023
    * - ss
      - 0.1460 / 0.1205
      - 0.0255, 0.030
-     - 0.4119 / 0.3980
-     - 0.0139, 0.015
+     - 0.3623, 0.360
+     - 0.4119
    * - ff
      - 0.2027 / 0.1543
      - 0.0484, 0.050
-     - 0.3933 / 0.3718
-     - 0.0215, 0.025
+     - 0.3552, 0.355
+     - 0.3933
 
-The lane at its trained codes (main 43 to 45) has a higher static tail and dips less: its
-lowest main tail was 0.166, 0.147 and 0.188 V at tt, ss and ff (``lane`` bench, clean-clone CI
-run of commit e1903f9, schematic). Its lowest pad, 0.357, 0.362 and 0.355 V in the same run,
-also holds the channel's reflections, which the predriver bench's far end of 50 ohm and
-150 fF does not have. Without the main tail capacitor the dip at main 63 is 0.084, 0.059 and
-0.098 V at tt, ss and ff (lowest tail 0.092, 0.088 and 0.104 V, ``predriver`` bench on the
-two-unit replicas, schematic). Before them the bench took off dips from lane runs at the
-trained codes, typed in from another bench (design review finding 62).
+The dips come from ``signoff sim`` runs of the ``predriver`` bench on the working tree after
+commit 179c3d4, the lane's lowest pads from the clean-clone CI run of commit e1903f9 on the
+same circuits, and the DC output low from this bench (section "Results"). The lane's pad thus
+sits 46, 50 and 38 mV under the DC level. An isolated edge into the predriver bench's bare
+pads and 50 ohm far end undershoots by 21, 14 and 22 mV only (``output_dip_v``, predriver
+document), and with ``pad_esd``, the channel and the far end behind it the undershoot at ss
+was 15.4 mV on a DC level 9.7 mV lower (a run outside the project's benches, from the review
+of this bench, finding 76). At its trained codes the lane's static main tail is higher and
+dips less: its lowest main tail was 0.166, 0.147 and 0.188 V at tt, ss and ff in the same CI
+run. Without the main tail capacitor the dip at main 63 is 0.084, 0.059 and 0.098 V at tt, ss
+and ff (lowest tail 0.092, 0.088 and 0.104 V, ``predriver`` bench on the two-unit replicas,
+schematic). Before them the bench took off dips from lane runs at the trained codes, typed in
+from another bench (design review finding 62).
 
 Rows
 ----
@@ -249,7 +262,7 @@ figures), at every corner.
      - ``tail_headroom_v``, static main tail less the dip
      - at least 0.1 V
    * - ``mismatch_output_low_3sigma``, ``_seed``
-     - ``output_low_edges_v``, output low less the undershoot
+     - ``output_low_edges_v``, the lane's stated lowest pad moved with the DC output low
      - at least 0.32 V
    * - ``mismatch_mux_swing_3sigma``, ``_seed``
      - ``mux_swing_v``
@@ -276,11 +289,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/arkpeak.toml mismatch --corner tt`` (and
-ss, ff) on the working tree after commit 179c3d4, with the two-unit mux and predriver replicas,
+ss, ff) on the working tree after commit d5fc2af, with the two-unit mux and predriver replicas,
 the bias and slice devices chained, both data states of main and pre and both clock phases
 (schematic). Each cell gives the nominal figure, the 3-sigma figure and the worst of seeds 1
-to 8 with its seed. The tail and output-low headroom are taken with the stated dips of the
-section above.
+to 8 with its seed. The tail and output-low headroom are taken with the stated figures of
+the section above.
 
 .. list-table::
    :header-rows: 1
@@ -301,14 +314,14 @@ section above.
      - 0.136; 0.121; 0.135 (5)
      - 0.116; 0.105; 0.114 (7)
      - 0.153; 0.133; 0.151 (5)
-   * - output low at main 63 (V)
+   * - DC output low at main 63 (V)
      - 0.402; 0.381; 0.401 (1)
      - 0.412; 0.399; 0.408 (3)
      - 0.393; 0.366; 0.391 (1)
-   * - output low less the undershoot at main 63 (V)
-     - 0.377; 0.356; 0.376 (1)
-     - 0.397; 0.384; 0.393 (3)
-     - 0.368; 0.341; 0.366 (1)
+   * - lane's lowest pad moved with the output low (V)
+     - 0.355; 0.331; 0.353 (1)
+     - 0.360; 0.344; 0.355 (3)
+     - 0.355; 0.324; 0.353 (1)
    * - de-emphasis range (dB)
      - 10.24; 9.83; 10.11 (7)
      - 10.12; 9.81; 10.04 (7)
@@ -344,8 +357,8 @@ section above.
 
 Every row holds at tt, ss and ff, at 3 sigma and at the worst seed. The narrowest are the
 predriver swing at 3 sigma at ss (0.337 V against 0.33), the tail headroom at 3 sigma at ss
-(0.105 V against 0.1), the mux swing at 3 sigma at ss (0.309 V against 0.3) and the output low
-less its undershoot at 3 sigma at ff (0.341 V against 0.32). The replica tails still carry the
+(0.105 V against 0.1), the mux swing at 3 sigma at ss (0.309 V against 0.3) and the lane's
+lowest pad moved with the output low at 3 sigma at ff (0.324 V against 0.32). The replica tails still carry the
 largest share of each swing's variance (``Nmrep``, 128 fins, 56 to 64 %; ``Nprep``, 80 fins,
 51 to 61 %) and the consumer's own tail most of the rest (22 to 27 %). In its second data
 state (``r15n``) pre steers 99.55 % at 3 sigma at ss, against 99.73 % in the first on commit
@@ -362,8 +375,9 @@ bias gives 5.2 to 8.0 % of it against 0.7 to 1.3 % from the DACs and under 0.8 %
 slices and driver. The DAC replica ``Ndrep`` (two 16-fin unit cells) carries half to 85 % of
 the variance and the 256-fin amplifier pair and mirror most of the rest.
 
-The bench took 52, 51 and 58 CPU seconds at tt, ss and ff in these runs (its own ``cpu_s``,
-the three corners side by side, 1434 to 1550 operating points), against 130, 129 and 153 on
+The bench took 52, 51 and 58 CPU seconds at tt, ss and ff (its own ``cpu_s``, the three
+corners side by side on the working tree after commit 179c3d4, before the lane's stated pad
+came in, which moves no operating point; 1434 to 1550 operating points), against 130, 129 and 153 on
 commit 8064816 before the slices deck, and 162, 156 and 189 in the clean-clone CI run of
 commit e1903f9, where some forty simulations share the eight cores.
 

@@ -334,9 +334,9 @@ beyond their name are these:
      - undershoot of the low pad in the edges, main at code 63 with its fai: the lower pad in
        the 0.2 ns before the fall edge (``output_low_v``) less the lowest of the lower pad in
        the window of ``tail_min_v`` (``output_low_min_v``). Each pad falls at one of the two
-       edges, so the lower pad at each time point holds both undershoots. The own row
-       ``predriver_output_dip_stated`` holds it to the value stated for the corner in
-       ``benches/predriver_post.py``, which the mismatch bench takes off its DC output low
+       edges, so the lower pad at each time point holds both undershoots. No row holds it,
+       since the lane's lowest pad also holds the channel (mismatch document, section
+       "Headroom at the edges")
    * - ``predriver.current_ma``
      - predriver tails and every fai tail (``N1ta``, ``N1tb``, ``Nr``, ``N2ta``, ``N2tb``) of
        main, post and pre at their highest codes, before the first kick
@@ -469,10 +469,10 @@ capacitors (driver document, section "Driver").
 
 At main 63 the low pad sits at 0.4023, 0.4119 and 0.3933 V between the edges at tt, ss and ff
 and falls to 0.3810, 0.3980 and 0.3718 V in them, an undershoot (``output_dip_v``) of 0.0213,
-0.0139 and 0.0215 V, stated as 0.025, 0.015 and 0.025 V (``signoff sim`` on the working tree
-after commit 179c3d4, schematic). Each
+0.0139 and 0.0215 V (``signoff sim`` on the working tree after commit 179c3d4, schematic). Each
 pad reaches its lowest 60 to 80 ps after it falls, and the lows of the two pads agree within
-0.4 mV.
+0.5 mV. The lane's lowest pad lies 38 to 50 mV under the DC level, because the channel lowers
+the DC level and its reflections add to the undershoot.
 
 Before the replica bias, figures are from the schematic, bench ``predriver`` run by
 ``signoff sim`` at each corner on the older sizes, when one deck still held the cases with and

@@ -431,6 +431,32 @@ def test_the_worse_clock_phase_is_judged_either_way(odd):
     assert row["steering_main_pct"] == pytest.approx(99.9)
 
 
+@pytest.mark.parametrize("odd", [True, False])
+def test_the_range_is_that_of_the_worse_phase(odd):
+    values = ideal_values()
+    suffix = mismatch.ODD if odd else ""
+    for post in mismatch.POST_CODES:
+        values[f"txp_q{post}t{suffix}"] -= 0.15 * (values[f"txp_q{post}t{suffix}"] - values[f"txn_q{post}t{suffix}"])
+    result = mismatch.figures(values)
+    assert result[f"db_22{suffix}"] == pytest.approx(9.0, abs=0.02)
+    zero = {key: 0.0 for key in result}
+    assert mismatch.summary(result, zero)["max_db"] == pytest.approx(result[f"db_22{suffix}"])
+    worst, _, _ = mismatch.worst_seed(result, {1: result})
+    assert worst["max_db"] == pytest.approx(result[f"db_22{suffix}"])
+
+
+def test_lane_output_low_moves_with_the_dc_drop():
+    # lane 0.38 V below a 0.7 V supply against a DC drop of 0.30 V: a DC drop 10 % larger
+    # takes the lane 38 mV lower
+    assert mismatch.lane_output_low(0.32, 0.40, 0.37, 0.70) == pytest.approx(0.70 - 0.38 * 1.1)
+    assert mismatch.lane_output_low(0.32, 0.40, 0.40, 0.70) == pytest.approx(0.32)
+    assert mismatch.lane_output_low(0.32, 0.40, 0.43, 0.70) == pytest.approx(0.70 - 0.38 * 0.9)
+    with pytest.raises(MismatchError):
+        mismatch.lane_output_low(0.42, 0.40, 0.37, 0.70)
+    with pytest.raises(MismatchError):
+        mismatch.lane_output_low(0.32, 0.40, 0.71, 0.70)
+
+
 def test_a_missing_odd_phase_probe_fails():
     values = ideal_values()
     del values[f"txp_q3t{mismatch.ODD}"]

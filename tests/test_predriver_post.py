@@ -205,36 +205,6 @@ def test_output_dip_of_main_at_its_highest_code_only():
     assert summary["output_dip_v"] == pytest.approx(0.023)
 
 
-@pytest.mark.parametrize("name, table", [("tail_dip", "STATED_TAIL_DIP_V"),
-                                         ("output_dip", "STATED_OUTPUT_DIP_V")])
-@pytest.mark.parametrize("dip, over", [(0.030, -0.006), (0.042, 0.006)])
-def test_stated_dip_signed_against_the_corner(monkeypatch, name, table, dip, over):
-    monkeypatch.setitem(getattr(post, table), "ss", 0.036)
-    monkeypatch.setitem(getattr(post, table), "tt", 0.050)
-    figures = post.stated_dip(name, dip, "ss")
-    assert figures == {f"{name}_stated_v": 0.036, f"{name}_over_stated_v": pytest.approx(over)}
-
-
-def test_stated_dips_kept_apart(monkeypatch):
-    monkeypatch.setitem(post.STATED_TAIL_DIP_V, "ss", 0.030)
-    monkeypatch.setitem(post.STATED_OUTPUT_DIP_V, "ss", 0.020)
-    assert post.stated_dip("tail_dip", 0.025, "ss")["tail_dip_over_stated_v"] == \
-        pytest.approx(-0.005)
-    assert post.stated_dip("output_dip", 0.025, "ss")["output_dip_over_stated_v"] == \
-        pytest.approx(0.005)
-
-
-@pytest.mark.parametrize("name", ["tail_dip", "output_dip"])
-def test_stated_dip_absent_at_a_corner_with_none(name):
-    assert post.stated_dip(name, 0.03, "nocorner") == {}
-    assert post.stated_dip(name, 0.03, None) == {}
-
-
-def test_stated_dips_at_every_locked_corner():
-    for table in (post.STATED_TAIL_DIP_V, post.STATED_OUTPUT_DIP_V):
-        assert all(table[corner] > 0 for corner in ("tt", "ss", "ff"))
-
-
 def test_summary_needs_a_case_with_tail_current():
     with pytest.raises(post.MeasurementError):
         post.summarize({0: case(20.0, 0.01, 0.35, None)})
