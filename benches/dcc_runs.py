@@ -294,11 +294,14 @@ def detector_offsets(cfg, folder, netlist, vcm, span=0.04, resolution=20e-6):
 
 # Clock path with its real loads
 
-# Each segment holds one input duty and code. The code pins switch a quarter period before an
-# input rising edge, in the low phase of ck_mux at any code, so no measured crossing moves with
-# the switch. After each switch SETTLE_PERIODS whole periods are dropped and the next
-# MEASURE_PERIODS are measured, and one spare period keeps the last measured crossing clear of
-# the next switch.
+# Each segment holds one input duty and code. The code pins switch a quarter period before a
+# rising edge of the bench clock, 84 ps after the edge before it. The clock path delays a
+# rising edge by 31 to 84 ps (ff to ss), so at ss a rising crossing of ck_mux can land on the
+# switch, and a count from the switch time would begin a period early or end on the next
+# switch. The periods of a segment are therefore counted from the crossing that the first clock
+# edge after its switch launches. SETTLE_PERIODS whole periods are dropped and the next
+# MEASURE_PERIODS are measured, and the spare period leaves the last measured crossing launched
+# 84 ps ahead of the next switch.
 SETTLE_PERIODS = 2
 MEASURE_PERIODS = 1
 # The adjuster bias (vbd) settles slowly from the operating point. Six periods kept code 0,
@@ -370,19 +373,46 @@ def segment_starts(count, settle=SETTLE_PERIODS):
     return [first + k * length * PERIOD for k in range(count)]
 
 
-def segment_windows(t, p, n, starts, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
-    """(start, stop) of the measured periods of each segment, from the rising crossings of p - n."""
+def launched_rises(t, p, n, clock):
+    """Rising crossings of p - n, checked to pair one for one with the rising crossings of the
+    bench clock in clock, the k-th crossing of the pair launched by the k-th of the clock."""
     rise, _ = pair_crossings(t, p, n)
+    clock = _trace(clock, "clock")
+    if np.any(np.diff(clock) <= 0):
+        raise MeasureError("clock: the rising crossings of the bench clock do not ascend")
+    if rise.size == 0 or rise.size > clock.size:
+        raise MeasureError(f"{rise.size} rising crossings of the pair against {clock.size} "
+                           f"of the bench clock")
+    delay = rise - clock[:rise.size]
+    if not 0 < delay[0] < PERIOD:
+        raise MeasureError(f"the pair first rises {delay[0]:g} s after the bench clock, "
+                           f"not within a period")
+    # a lost or added crossing moves the delay by a whole period
+    jumps = np.nonzero(np.abs(np.diff(delay)) > PERIOD / 2)[0]
+    if jumps.size:
+        raise MeasureError(f"a rising crossing of the pair is lost or added near {rise[jumps[0] + 1]:g} s")
+    return rise
+
+
+def segment_windows(t, p, n, clock, starts, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
+    """(start, stop) of the measured periods of each segment at the pair p, n.
+
+    clock holds the rising crossings of the bench clock. A segment's periods start at the
+    crossing that the first clock edge after its switch launched, and the last measured
+    crossing must be launched before the next switch.
+    """
+    rise = launched_rises(t, p, n, clock)
+    clock = np.asarray(clock, dtype=float)
     windows = []
     for index, start in enumerate(starts):
-        after = rise[rise > start]
-        if after.size < settle + measure + 1:
-            raise MeasureError(f"segment {index} has {after.size} rising crossings, "
+        first = int(np.searchsorted(clock, start, side="right"))
+        last = first + settle + measure
+        if last >= rise.size:
+            raise MeasureError(f"segment {index} has {max(rise.size - first, 0)} rising crossings, "
                                f"{settle + measure + 1} needed")
-        window = (after[settle], after[settle + measure])
-        if index + 1 < len(starts) and window[1] > starts[index + 1]:
+        if index + 1 < len(starts) and clock[last] >= starts[index + 1]:
             raise MeasureError(f"segment {index}: the measured periods run past the next switch")
-        windows.append(window)
+        windows.append((rise[first + settle], rise[last]))
     return windows
 
 
@@ -669,8 +699,9 @@ def clock_run(cfg, folder, segments, seed=None, settle=SETTLE_PERIODS, nominal_o
     if t[-1] < 0.999 * stop:
         raise DccError(f"the clock run stopped at {t[-1]:g} s of {stop:g} s")
     starts = segment_starts(len(segments), settle)
-    mux = segment_windows(t, waves["v(ck_mux)"], waves["v(ck_muxb)"], starts, settle)
-    det = segment_windows(t, waves["v(ck_det)"], waves["v(ck_detb)"], starts, settle)
+    clock, _ = pair_crossings(t, waves["v(ckp)"], waves["v(ckn)"])
+    mux = segment_windows(t, waves["v(ck_mux)"], waves["v(ck_muxb)"], clock, starts, settle)
+    det = segment_windows(t, waves["v(ck_det)"], waves["v(ck_detb)"], clock, starts, settle)
     rows = []
     for (mux_start, mux_stop), (det_start, det_stop) in zip(mux, det):
         # the window ends on a crossing, so widen it a little to keep that crossing
@@ -718,16 +749,34 @@ def adjuster(cfg, folder, seed=None, codes=STEPPED_CODES, others=OTHER_INPUTS, o
 def duty_at_average(adjuster_data, average_mv):
     """ck_det duty (%) at which the pair's mean ck_det - ck_detb equals average_mv.
 
-    Interpolates over every point of the stepped run and the other inputs, and extends the
-    end slopes beyond them.
+    Interpolates over the stepped run and extends its end slopes beyond it. The other inputs
+    are held only to rise with the input duty at their own code.
     """
-    points = sorted(zip(adjuster_data["average_det_mv"], adjuster_data["duty_det_pct"]))
-    points += [(row["average_det_mv"], row["duty_det_pct"]) for row in adjuster_data["inputs"]]
-    points = sorted(points)
-    averages = np.array([a for a, _ in points])
-    duties = np.array([d for _, d in points])
+    averages = np.asarray(adjuster_data["average_det_mv"], dtype=float)
+    duties = np.asarray(adjuster_data["duty_det_pct"], dtype=float)
+    codes = np.asarray(adjuster_data["codes"], dtype=float)
+    if averages.ndim != 1 or averages.shape != duties.shape or averages.shape != codes.shape:
+        raise DccError("the stepped run needs one mean and one duty for each code")
+    if not (np.all(np.isfinite(averages)) and np.all(np.isfinite(duties))):
+        raise DccError("NaN or inf in the ck_det mean or duty of the stepped run")
+
+    # The other inputs stay off the curve. At equal ck_det duty their mean sits up to 2.4 mV
+    # (0.18 % of duty) from the stepped run's, at ss with mismatch, so where one of their
+    # points lies closer than that to a stepped point the two can come in either order.
+    order = np.lexsort((duties, averages))
+    averages, duties = averages[order], duties[order]
     if averages.size < 2 or np.any(np.diff(averages) <= 0) or np.any(np.diff(duties) <= 0):
         raise DccError("the ck_det mean does not rise with the duty over the stepped run")
+    for code in sorted({row["code"] for row in adjuster_data["inputs"]}):
+        column = [(adjuster_data["input_pct"],
+                   float(np.interp(code, codes, adjuster_data["duty_det_pct"])),
+                   float(np.interp(code, codes, adjuster_data["average_det_mv"])))]
+        column += [(row["input_pct"], row["duty_det_pct"], row["average_det_mv"])
+                   for row in adjuster_data["inputs"] if row["code"] == code]
+        column = np.array(sorted(column), dtype=float)
+        if not np.all(np.isfinite(column)) or np.any(np.diff(column, axis=0) <= 0):
+            raise DccError(f"the ck_det mean and duty do not rise with the input duty at code {code}")
+
     if average_mv < averages[0]:
         slope = (duties[1] - duties[0]) / (averages[1] - averages[0])
         return float(duties[0] + slope * (average_mv - averages[0]))

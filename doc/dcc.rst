@@ -154,7 +154,9 @@ Stepped-code run
    and no duty that the bench reads is taken on their clocks. The clock benches keep the
    cells themselves. One transient steps through codes 0, 11, 21, 32, 42, 53 and 63 at a 50 %
    input, then holds code 32 at 42 % and 58 %. Each code is switched a quarter period before an
-   input edge, in the low phase of ``ck_mux``, two periods are dropped and one is measured.
+   input rising edge, and its periods are counted from the crossing that the first input edge
+   after the switch launches, so a clock-path delay near a quarter period at ss cannot put a
+   crossing on the switch. Two periods are dropped and one is measured.
    The duty of the ``ck_mux`` and ``ck_det`` pairs is taken at their crossings, and the mean
    and common mode of the ``ck_det`` pair are kept for the trip points. The detector's
    averages start at vdd/2, where the running loop keeps them. The run uses a 2 ps maximum

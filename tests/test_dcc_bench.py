@@ -8,11 +8,30 @@ from benches.measure import MeasureError
 # Trip duty from the clocked ck_det mean
 
 ADJUSTER = {
+    "input_pct": 50.0,
+    "codes": [0, 16, 32, 48, 63],
     "average_det_mv": [-140.0, -70.0, 0.0, 70.0, 140.0],
     "duty_det_pct": [40.0, 45.0, 50.0, 55.0, 60.0],
-    "inputs": [{"average_det_mv": -112.0, "duty_det_pct": 42.0},
-               {"average_det_mv": 112.0, "duty_det_pct": 58.0}],
+    "inputs": [{"input_pct": 42.0, "code": 32, "average_det_mv": -112.0, "duty_det_pct": 42.0},
+               {"input_pct": 58.0, "code": 32, "average_det_mv": 112.0, "duty_det_pct": 58.0}],
 }
+
+# stepped run of seed 9 at tt, whose 58 % input at code 32 has a lower duty but a higher mean
+# than code 53
+SEED9_TT = {
+    "input_pct": 50.0,
+    "codes": [0, 11, 21, 32, 42, 53, 63],
+    "average_det_mv": [-160.993, -92.261, -38.468, 23.151, 77.359, 136.887, 200.777],
+    "duty_det_pct": [38.2797, 43.2794, 47.1589, 51.6641, 55.6348, 59.9370, 64.5926],
+    "inputs": [{"input_pct": 42.0, "code": 32, "average_det_mv": -88.746, "duty_det_pct": 43.4612},
+               {"input_pct": 58.0, "code": 32, "average_det_mv": 137.072, "duty_det_pct": 59.9315}],
+}
+
+
+def with_input(adjuster, index, **values):
+    inputs = [dict(row) for row in adjuster["inputs"]]
+    inputs[index].update(values)
+    return {**adjuster, "inputs": inputs}
 
 
 def test_duty_at_average_interpolates():
@@ -20,21 +39,48 @@ def test_duty_at_average_interpolates():
     assert dcc_runs.duty_at_average(ADJUSTER, -7.0) == pytest.approx(49.5)
 
 
-def test_duty_at_average_uses_the_other_inputs():
-    bent = {**ADJUSTER, "inputs": [{"average_det_mv": -112.0, "duty_det_pct": 41.0},
-                                   {"average_det_mv": 112.0, "duty_det_pct": 58.0}]}
-    assert dcc_runs.duty_at_average(bent, -112.0) == pytest.approx(41.0)
-
-
 def test_duty_at_average_extends_the_end_slopes():
     assert dcc_runs.duty_at_average(ADJUSTER, 168.0) == pytest.approx(62.0)
     assert dcc_runs.duty_at_average(ADJUSTER, -168.0) == pytest.approx(38.0)
+
+
+def test_duty_at_average_reads_the_stepped_run_only():
+    # a 42 % input 36 mV above the stepped curve, inside the interval of the trip
+    off = with_input(ADJUSTER, 0, average_det_mv=-20.0, duty_det_pct=46.0)
+    assert dcc_runs.duty_at_average(off, -14.0) == pytest.approx(49.0)
+
+
+def test_duty_at_average_takes_another_input_on_either_side_of_a_stepped_point():
+    assert dcc_runs.duty_at_average(SEED9_TT, 0.0) == pytest.approx(49.9714, abs=1e-4)
+    assert dcc_runs.duty_at_average(SEED9_TT, 150.0) == pytest.approx(60.8925, abs=1e-4)
+    swapped = with_input(SEED9_TT, 1, average_det_mv=136.702, duty_det_pct=59.9425)
+    assert dcc_runs.duty_at_average(swapped, 0.0) == pytest.approx(49.9714, abs=1e-4)
 
 
 def test_duty_at_average_refuses_a_falling_mean():
     broken = {**ADJUSTER, "average_det_mv": [-140.0, -70.0, 80.0, 70.0, 140.0]}
     with pytest.raises(DccError, match="does not rise"):
         dcc_runs.duty_at_average(broken, 0.0)
+
+
+def test_duty_at_average_refuses_inputs_that_do_not_rise_with_the_input():
+    for broken in (with_input(ADJUSTER, 1, duty_det_pct=49.0),
+                   with_input(ADJUSTER, 0, average_det_mv=10.0),
+                   with_input(with_input(ADJUSTER, 0, input_pct=58.0), 1, input_pct=42.0)):
+        with pytest.raises(DccError, match="input duty at code 32"):
+            dcc_runs.duty_at_average(broken, 0.0)
+
+
+def test_duty_at_average_refuses_a_garbled_run():
+    with pytest.raises(DccError, match="one mean and one duty"):
+        dcc_runs.duty_at_average({**ADJUSTER, "duty_det_pct": [40.0, 45.0, 50.0, 55.0]}, 0.0)
+    with pytest.raises(DccError, match="NaN"):
+        dcc_runs.duty_at_average({**ADJUSTER, "average_det_mv": [-140.0, float("nan"), 0.0, 70.0, 140.0]},
+                                 0.0)
+    with pytest.raises(DccError, match="input duty at code 32"):
+        dcc_runs.duty_at_average(with_input(ADJUSTER, 1, duty_det_pct=float("nan")), 0.0)
+    with pytest.raises(KeyError):
+        dcc_runs.duty_at_average({key: value for key, value in ADJUSTER.items() if key != "inputs"}, 0.0)
 
 
 # Strobe phase brackets

@@ -56,27 +56,68 @@ def test_pair_average_follows_duty():
 
 # Segments of the stepped run
 
-def test_segment_windows_skip_settle_periods():
-    t, p, n = clock_pair(0.5, periods=40)
-    starts = [1000 * PS, 2000 * PS, 3000 * PS]
-    windows = dcc_runs.segment_windows(t, p, n, starts, settle=2, measure=1)
-    rise, _ = dcc_runs.pair_crossings(t, p, n)
-    for start, (first, last) in zip(starts, windows):
-        after = rise[rise > start]
-        assert first == pytest.approx(after[2])
-        assert last - first == pytest.approx(PERIOD, abs=0.1 * PS)
+CLOCK_EDGE = 60 * PS
+
+
+def bench_clock(periods=40):
+    """Rising crossings of the bench clock."""
+    return CLOCK_EDGE + PERIOD * np.arange(periods)
+
+
+def delayed_pair(delay, duty=0.3, periods=40):
+    """Pair whose k-th rising crossing comes delay after the k-th edge of the bench clock."""
+    return clock_pair(duty, periods=periods, delay=CLOCK_EDGE + delay)
+
+
+def switches(count=2, length=4):
+    """A quarter period before clock edges 7, 7 + length, ..."""
+    return [CLOCK_EDGE + (7 + k * length - 0.25) * PERIOD for k in range(count)]
+
+
+def test_segment_windows_count_from_the_clock_edge_after_the_switch():
+    # the pair's crossing from edge 6 lands just before, on, or just after the switch
+    for delay in (0.75 * PERIOD - 0.1 * PS, 0.75 * PERIOD, 0.75 * PERIOD + 0.1 * PS, 40 * PS):
+        t, p, n = delayed_pair(delay)
+        windows = dcc_runs.segment_windows(t, p, n, bench_clock(), switches(), settle=2, measure=1)
+        for first_edge, (start, stop) in zip((7, 11), windows):
+            assert start == pytest.approx(CLOCK_EDGE + (first_edge + 2) * PERIOD + delay, abs=0.05 * PS)
+            assert stop == pytest.approx(CLOCK_EDGE + (first_edge + 3) * PERIOD + delay, abs=0.05 * PS)
+
+
+def test_segment_windows_read_rising_crossings_only():
+    t, p, n = delayed_pair(40 * PS, duty=0.3)
+    windows = dcc_runs.segment_windows(t, n, p, bench_clock(), switches(), settle=2, measure=1)
+    # swapped, the pair rises where p falls, 0.3 of a period after p rises
+    assert windows[0][0] == pytest.approx(CLOCK_EDGE + 9.3 * PERIOD + 40 * PS, abs=0.05 * PS)
 
 
 def test_segment_windows_refuse_overlap():
-    t, p, n = clock_pair(0.5, periods=40)
+    t, p, n = delayed_pair(40 * PS)
     with pytest.raises(MeasureError, match="past the next switch"):
-        dcc_runs.segment_windows(t, p, n, [1000 * PS, 1200 * PS], settle=2, measure=1)
+        dcc_runs.segment_windows(t, p, n, bench_clock(), switches(length=3), settle=2, measure=1)
 
 
 def test_segment_windows_refuse_a_cut_run():
-    t, p, n = clock_pair(0.5, periods=10)
+    t, p, n = delayed_pair(40 * PS, periods=10)
     with pytest.raises(MeasureError, match="rising crossings"):
-        dcc_runs.segment_windows(t, p, n, [1100 * PS], settle=2, measure=1)
+        dcc_runs.segment_windows(t, p, n, bench_clock(10), switches(1), settle=2, measure=1)
+
+
+def test_segment_windows_refuse_a_lost_crossing():
+    t, p, n = delayed_pair(40 * PS)
+    gone = (t > CLOCK_EDGE + 8.2 * PERIOD) & (t < CLOCK_EDGE + 9.2 * PERIOD)
+    p[gone], n[gone] = 0.0, VDD
+    with pytest.raises(MeasureError, match="lost or added"):
+        dcc_runs.segment_windows(t, p, n, bench_clock(), switches(), settle=2, measure=1)
+
+
+def test_segment_windows_refuse_a_garbled_clock():
+    t, p, n = delayed_pair(40 * PS)
+    clock = bench_clock()
+    for bad, message in ((clock[::-1], "do not ascend"), (np.append(clock[:-1], np.nan), "NaN"),
+                         (clock + 0.5 * PERIOD, "first rises"), (clock[:5], "rising crossings of the pair")):
+        with pytest.raises(MeasureError, match=message):
+            dcc_runs.segment_windows(t, p, n, bad, switches(), settle=2, measure=1)
 
 
 # Trip point from decisions
