@@ -79,11 +79,12 @@ cpu-table: setup
 
 # crossed corners, outside CI: each block's shortest bench at ss and ff over 0 and 105 C,
 # 0.665 and 0.735 V and both passive spreads, one signoff sim a combination, then
-# doc/corners.rst; make crossed BENCHES="driver_op bias_startup"
+# doc/corners.rst; make crossed BENCHES="driver_op bias_startup" (CROSSED_DOC for another file)
 CROSSED_CONFIG := benches/design.toml
 CROSSED_BENCHES := dcc_strobe predriver predriver_bare clk_tree divider_reset bias_startup bias cmos_path driver_op decap_q
 BENCHES ?= $(CROSSED_BENCHES)
 CROSSED_OUT ?= build/crossed
+CROSSED_DOC ?= doc/corners.rst
 CROSSED_JOBS ?= 3
 CROSSED_CORNERS := tt $(foreach p,ss ff,$(foreach t,0 105,$(foreach v,665 735,$(foreach r,85 115,\
   $(foreach c,85 115,$(p)_t$(t)_v$(v)_r$(r)_c$(c))))))
@@ -96,7 +97,7 @@ crossed: setup
 	      $(SIGNOFF) sim $(CROSSED_CONFIG) $$0 --corner $$1 -j 1 --out $(CROSSED_OUT)/$$0/$$1 \
 	      > $(CROSSED_OUT)/$$0/$$1.log 2>&1; \
 	    status=$$?; echo "exit = $$status" > $(CROSSED_OUT)/$$0/$$1.exit; echo "$$0 $$1 exit $$status"'
-	$(PYTHON) benches/crossed_table.py $(CROSSED_OUT) --config $(CROSSED_CONFIG) --output doc/corners.rst
+	$(PYTHON) benches/crossed_table.py $(CROSSED_OUT) --config $(CROSSED_CONFIG) --output $(CROSSED_DOC)
 
 # wire study, outside CI: the whole sign-off at 1x and 2x tap-slice wire loads side by side
 # (about 140 CPU minutes each), then doc/margins.rst
