@@ -479,7 +479,11 @@ end. It prints the operating point of every line, replica and tail, each tail's 
 the device's own gm and gds, the room of each amplifier output to its common source and to vdd,
 the threshold spread, the start-up from a 1 ns supply ramp and the ring ratio after current
 kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 88c9ab8 through
-``signoff sim``, the crossings through ``benches/design.toml``.
+``signoff sim``, the crossings through ``benches/design.toml``. At all 32 crossings of
+``make crossed`` on commit 4d9c701 (``doc/corners_bias.rst``, schematic) every bias row holds:
+the lowest tail gm/gds is 3.97 and the lowest mux swing 0.338 V, both at ss, 105 C, 0.665 V,
+passives -15 %, the lowest amplifier margin 0.058 V at the same crossing, and the largest ring
+ratio 0.068 at ff, 0 C, 0.735 V, res +15 %, cap -15 %.
 
 .. list-table:: Bias lines into the three tap slices, the DACs and the driver (``bias`` bench, schematic)
    :header-rows: 1

@@ -154,7 +154,9 @@ writes [doc/cpu.rst](doc/cpu.rst) from a finished run, and `make results` writes
 table of rows, [doc/results.rst](doc/results.rst).
 Three longer sweeps run outside CI and write generated tables: `make crossed` runs each block's
 shortest bench at the 32 crossed corners and at tt into [doc/corners.rst](doc/corners.rst)
-(`BENCHES="driver_op bias_startup"` for a few), `make margins` runs the whole sign-off at
+(`BENCHES="driver_op bias_startup"` for a few; the bias bench's crossings on the replica bias
+are in [doc/corners_bias.rst](doc/corners_bias.rst), made with `BENCHES=bias
+CROSSED_DOC=doc/corners_bias.rst`), `make margins` runs the whole sign-off at
 1x and 2x tap-slice wire loads side by side into [doc/margins.rst](doc/margins.rst), and
 `make mismatch` runs the mismatch bench with 32 seeds and the duty-cycle bench with seeds 1 to
 16 at tt, ss and ff into the seeded section of [doc/mismatch.rst](doc/mismatch.rst)
