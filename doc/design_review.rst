@@ -217,8 +217,8 @@ alone, by hand arithmetic and a few operating-point checks.
        already prints its own at each corner.
      - The supply bench keeps 65 lead-in and 127 compared bits and runs its two lanes side
        by side (``doc/supply.rst``); the CPU of every bench of the closing clean-clone CI run
-       is in ``doc/cpu.rst``. The timed two-core run was stopped before its end and stays on
-       the pending list.
+       is in ``doc/cpu.rst``. The timed two-core run of commit 98f20e9 took 71 min 21 s
+       (``doc/cpu.rst``, generated from it).
 
 Review of the changed plan
 --------------------------
@@ -344,8 +344,8 @@ and a cycle-by-cycle model of the loop.
      - low
      - The table gives the measured cost (model bench about 7 CPU minutes a corner, lane
        about 15). Benches share no results, so each makes its own block runs.
-     - The CPU of every bench in the whole run (``doc/cpu.rst``); the timed two-core run was
-       stopped before its end and stays on the pending list.
+     - The CPU of every bench in the whole run (``doc/cpu.rst``); the timed two-core run of
+       commit 98f20e9, 71 min 21 s.
    * - 27
      - ``dcc_max_steps`` had no reset value in the plan; below about 40 it fails clocks that
        could be corrected.
@@ -508,8 +508,8 @@ left out and are answered by correcting the plan, and the rest are mended or rec
        unit tests keep numpy on one thread.
      - ``doc/cpu.rst``: 204 CPU minutes of benches in the clean-clone CI run whose ``.ci/run``
        took 38 min 25 s. The clean-clone CI run of commit 9872f5b took 29 min 6 s on 8 cores,
-       within the aim (design note "CI over its 30 minutes"). The timed two-core run was
-       stopped before its end.
+       within the aim (design note "CI over its 30 minutes"). The timed two-core run of commit
+       98f20e9 took 71 min 21 s.
    * - 36
      - The supply bench sent exactly 24 words and compared up to the last bit sent, so the
        last compared bits had no PRBS7 neighbour on the pre tap.
