@@ -378,8 +378,9 @@ the variance and the 256-fin amplifier pair and mirror most of the rest.
 The bench took 52, 51 and 58 CPU seconds at tt, ss and ff (its own ``cpu_s``, the three
 corners side by side on the working tree after commit 179c3d4, before the lane's stated pad
 came in, which moves no operating point; 1434 to 1550 operating points), against 130, 129 and 153 on
-commit 8064816 before the slices deck, and 162, 156 and 189 in the clean-clone CI run of
-commit e1903f9, where some forty simulations share the eight cores.
+commit 8064816 before the slices deck. In the clean-clone CI runs, where some forty simulations
+share the eight cores, it took 45, 43 and 56 CPU seconds (commit 9cde4a6) against 162, 156 and
+189 before the slices deck (commit e1903f9).
 
 The section below comes from ``make mismatch``, the mismatch bench with 32 seeds and the
 duty-cycle bench's seeds 1 to 16 at tt, ss and ff, on commit a5707ef. Every mismatch row holds

@@ -214,3 +214,26 @@ in the run of commit 3243861, before the chaining. The model bench at ff took 82
 seconds against 607 at tt, since two of its three pulse runs fall back from KLU to Sparse 1.3
 (design note "Lane operating point under KLU"). No other change was made for the run time,
 and ``ci_wall_time`` stays on the pending list.
+
+The two-core run
+----------------
+
+The timed two-core run of commit 98f20e9 (``make two-core``, ``signoff run -j 2`` pinned to
+two of the eight cores, the other six left to short bench runs) ended SIGNOFF OPEN with the two
+listed failures in 71 min 21 s: spec check 3675 s, faults check 606 s, 139 CPU minutes for the
+whole run. Its benches add up to 119 CPU minutes (``doc/cpu.rst``, generated from it), against
+207 in the clean-clone CI run of commit e1903f9 on the same benches but the mismatch bench.
+Every bench took about half the CPU seconds there that it took in CI, where some forty
+simulations share the eight cores, so the CPU figures of a CI run measure the load as much as
+the benches. The cause (shared caches and memory bandwidth, or the host under the eight
+virtual cores, which report one thread each) was not measured.
+The mismatch bench, now with its slice devices chained through the driver gates, took 41 to
+48 CPU seconds a corner there.
+
+The closing clean-clone CI run of commit 9cde4a6, with nothing else on the machine, was green
+in 19 min 8 s: spec check 918 s, faults check 228 s. Its benches ran at about the CPU seconds
+of the two-core run (the lane 290 to 344 CPU seconds a corner against 522 to 603 in the run of
+commit e1903f9, the mismatch bench 43 to 56), although the benches differ from those of commit
+e1903f9 only by the mismatch bench's slices deck, which saved about 5 CPU minutes. The
+30-minute aim is met in this run, but the earlier runs on the same kind of machine show that it
+is not met with margin, so ``ci_wall_time`` stays on the pending list.

@@ -46,9 +46,9 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 ## Results
 
 The figures below come from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in
-a clean clone of commit e1903f9 (empty HOME, 8 cores, 35 min 40 s of wall time for the whole of
-`.ci/run`): SIGNOFF OPEN, spec 84 of 86 items with the two failures on the pending list,
-faults 4 of 4 caught. Lane,
+a clean clone of commit 9cde4a6 (empty HOME, 8 cores, 19 min 8 s of wall time for the whole of
+`.ci/run`): SIGNOFF OPEN, spec 85 of 87 items with the two failures on the pending list,
+faults 4 of 4 caught, 943 unit tests passed. Lane,
 supply, predriver and the other transistor figures come from the schematic (transistors with
 0.15 fF wire loads, no layout), model figures from the model built in the model bench on
 transistor pulse runs of that corner, flow figures from the routed logic. The lane carries 272
@@ -89,6 +89,7 @@ datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 | pre and post per unit against main (%), main current spread at 3 sigma (%) | model, mismatch | 9.7, 7.0 | 8.7, 5.3 | 9.3, 8.1 | within 5 (own, listed miss), at most 10 (own) |
 | mux swing a side (V), its 3 sigma; predriver swing at 3 sigma | predriver, mismatch | 0.366, 0.323; 0.351 | 0.342, 0.310; 0.337 | 0.385, 0.338; 0.363 | at least 0.3; 0.33 (own) |
 | main tail at 3 sigma less the dip at main 63 (V) | mismatch | 0.121 | 0.105 | 0.133 | at least 0.1 (own) |
+| lowest pad of the lane moved to 3 sigma of the DC output low (V) | mismatch | 0.331 | 0.344 | 0.324 | at least 0.32 (own) |
 
 Rows marked "own" are the project's own, from the design review. The flow figures sit in the tt
 column because the flow runs once and times the kit's slow and fast corners itself. The two
@@ -173,10 +174,13 @@ and fault of the specification that is not built yet. CI (`.ci/run`) starts the 
 (`make signoff`, two jobs a core and four more, so that the flow starts with the first) and
 runs `make test` and `make lint synth-check` beside it,
 and passes on `SIGNOFF OPEN` or `SIGNOFF PASS` when those pass too.
-It took 35 min 40 s on 8 cores in its closing run (commit e1903f9), and 31 min 36 s and
-36 min 25 s in the clean-clone runs of commits 3243861 and 4033410, over the 30-minute aim
-that the run of commit 9872f5b met before the mismatch and bias benches came in (pending list,
-`ci_wall_time`, and the design note "CI over its 30 minutes").
+It took 19 min 8 s on 8 cores in its closing run (commit 9cde4a6, spec check 918 s, faults
+check 228 s), against 31 min 36 s to 36 min 25 s in the clean-clone runs of commits 3243861,
+4033410 and e1903f9 on nearly the same benches. The machine made the difference, and the aim
+stays listed until it holds with margin (pending list, `ci_wall_time`, and the design note "CI
+over its 30 minutes"). The timed
+run on two cores (`make two-core`, commit 98f20e9) took 71 min 21 s, and the CPU of every bench
+from it is in [doc/cpu.rst](doc/cpu.rst).
 
 Four planted faults, each a patch under `tests/faults/` that the sign-off applies to a copy,
 show that the rows catch a designer's slip: a post tap with its drains swapped in the driver
