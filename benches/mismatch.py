@@ -1052,30 +1052,33 @@ def main(argv=None):
         spread = three_sigma(nominal, sigma)
         worst, which, _ = worst_seed(nominal, seeds)
         shares = block_shares(nominal, shifted, devices, "i_main_ma")
+        dc_low = summary(nominal, {key: 0.0 for key in nominal})["output_low_v"]
+        lane_lows = {kind: lane_output_low(LANE_OUTPUT_LOW_V[corner], dc_low, low, cfg["vdd"])
+                     for kind, low in (("nominal", dc_low), ("three_sigma", spread["output_low_v"]),
+                                       ("seed", worst["output_low_v"]))}
     except (MismatchError, dcc_runs.DccError, spice.SpiceError, KeyError, OSError) as error:
         print(f"mismatch: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    dip, lane_low, vdd = TAIL_DIP_V[corner], LANE_OUTPUT_LOW_V[corner], cfg["vdd"]
+    dip = TAIL_DIP_V[corner]
     printed = {"devices": len(devices), "seeds": len(seeds), "tail_dip_v": dip,
-               "lane_output_low_stated_v": lane_low,
+               "lane_output_low_stated_v": LANE_OUTPUT_LOW_V[corner],
                "operating_points": operating_points, "idle_pairs_skipped": skipped,
                "bias_devices_chained": len(line_shifts), "slice_devices_chained": len(chained_slices)}
     for key, value in summary(nominal, {key: 0.0 for key in nominal}).items():
         printed[f"nominal_{key}"] = value
     printed["nominal_tail_headroom_v"] = printed["nominal_tail_main_v"] - dip
-    dc_low = printed["nominal_output_low_v"]
-    printed["nominal_output_low_edges_v"] = lane_output_low(lane_low, dc_low, dc_low, vdd)
+    printed["nominal_output_low_edges_v"] = lane_lows["nominal"]
     for key, value in spread.items():
         printed[f"three_sigma_{key}"] = value
     printed["three_sigma_tail_headroom_v"] = spread["tail_main_v"] - dip
-    printed["three_sigma_output_low_edges_v"] = lane_output_low(lane_low, dc_low, spread["output_low_v"], vdd)
+    printed["three_sigma_output_low_edges_v"] = lane_lows["three_sigma"]
     for block, value in sorted(shares.items()):
         printed[f"three_sigma_main_current_{block}_pct"] = 100.0 * value / nominal["i_main_ma"]
     for key, value in worst.items():
         printed[f"seed_{key}"] = value
     printed["seed_tail_headroom_v"] = worst["tail_main_v"] - dip
-    printed["seed_output_low_edges_v"] = lane_output_low(lane_low, dc_low, worst["output_low_v"], vdd)
+    printed["seed_output_low_edges_v"] = lane_lows["seed"]
     for key in worst:
         printed[f"seed_number_{key}"] = which[key]
     for key in ELEMENTARY_PRINTED + [f"step_{post}" for post in POST_CODES[:-1]]:
