@@ -41,7 +41,7 @@ Attempts (``model`` bench, ``signoff sim``, schematic, with the two-unit replica
 
 Without the capacitor the main tail at code 63 dips 0.059 V at ss, and the mismatch bench's
 tail headroom at 3 sigma falls to about 0.075 V, under its 0.1 V (mismatch document, section
-"Main tail headroom"), so the capacitor stays and ``tap_weight_deviation`` is listed. What is
+"Headroom at the edges"), so the capacitor stays and ``tap_weight_deviation`` is listed. What is
 left to try: 32 fF in each DAC unit cell, on the cell's side of its switch, so that the tail
 capacitance and its charge grow with the code and an idle tap's tail carries none; a solve
 that takes main's pulse per unit at each code from a run of its own; or a main pair whose
