@@ -931,8 +931,8 @@ named otherwise.
      - The stated dips are rounded up to 5 mV (0.040, 0.030 and 0.050 V). A case without an
        edge fails that case's edge bandwidth, and a window without samples fails the tail
        minimum.
-     - ``tests/test_predriver_post.py`` (edges, tail minimum, stated dip both ways);
-       ``predriver`` bench.
+     - ``tests/test_predriver_post.py`` (edges, tail minimum), ``tests/test_stated.py``
+       (stated figure both ways); ``predriver`` bench.
    * - 72
      - The Sparse fallback could settle on another DC solution of the bias loops, and its
        cost is not stated.
