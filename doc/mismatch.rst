@@ -10,7 +10,8 @@ mismatch is not modelled, and the pad clamps keep their nominal threshold.
 The bench gives each figure twice. A DC sensitivity shifts one transistor at a time by its
 sigma and sums the effects in quadrature, which gives a 3-sigma figure. Eight fixed seeds
 shift every transistor at once and give the worst seed. Eight seeds show headroom rather than
-3 sigma (the worst of eight lies near 1.6 sigma), so both are held by rows.
+3 sigma (the expected largest of eight normal draws is about 1.42 sigma), so both are held by
+rows.
 
 Circuit
 -------
