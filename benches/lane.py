@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, prbs, spice, stated  # noqa: E402
+from model import patterns  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1.0 / UI
@@ -31,6 +32,18 @@ SOLVER = ".options klu"
 # so such a deck runs again on Sparse 1.3, and the failed log is kept beside it.
 OP_FAILED = ("op failed", "operating point could not")
 CLK2_PERIOD = 8 * UI
+CLOCK_PERIOD = 2 * UI
+CLOCK_RAMP = 20e-12
+
+# The bench clock moves every edge by its own Gaussian draw from one fixed seed. At ss and ff
+# its input duty (ckp above ckn) is off 50 %, one duty a corner because a lane run costs
+# minutes, and the logic loads the duty-cycle code that it finds on the model for that input.
+JITTER_RMS = 0.2e-12
+JITTER_SEED = 1
+INPUT_DUTY_PCT = {"tt": 50.0, "ss": 42.0, "ff": 58.0}
+
+# the worst-case patterns follow the PRBS7 bits where the eye binds
+PATTERN_PROCESSES = ("ss",)
 
 # Register defaults, chosen by hand until the model picks the taps
 REGISTER_DEFAULTS = {"pre": 0, "main": 45, "post": 18, "dcc": 32}
@@ -258,6 +271,36 @@ def d8_arrivals(t, clk2, d8, vdd, start, stop):
     return result
 
 
+def clock_edges(tstop, duty_pct, seed=JITTER_SEED, rms=JITTER_RMS):
+    """Middle of every bench clock edge up to tstop, ideal and jittered, ckp falling first.
+
+    The falls keep the times of a 50 % clock, and each rise follows its fall by the low
+    share of the period."""
+    duty = float(duty_pct) / 100
+    if not 0.3 <= duty <= 0.7:
+        raise LaneError(f"input duty {duty_pct!r} % lies outside 30 to 70 %")
+    if not (np.isfinite(rms) and rms >= 0):
+        raise LaneError(f"jitter of {rms!r} s rms is not a number of at least 0")
+    first = CLOCK_DELAY + CLOCK_RAMP / 2
+    count = int(np.ceil((tstop - first) / CLOCK_PERIOD)) + 1
+    falls = first + CLOCK_PERIOD * np.arange(count)
+    ideal = np.column_stack((falls, falls + (1 - duty) * CLOCK_PERIOD)).ravel()
+    jittered = ideal + np.random.default_rng(seed).normal(0.0, rms, ideal.size)
+    if np.any(np.diff(jittered) <= CLOCK_RAMP):
+        raise LaneError("two bench clock edges overlap")
+    return ideal, jittered
+
+
+def clock_pwl(edges, high, low):
+    """PWL text of ckp over the edge middles, high first, each edge a full-swing ramp."""
+    points = [(0.0, high)]
+    level, other = high, low
+    for middle in edges:
+        points += [(middle - CLOCK_RAMP / 2, level), (middle + CLOCK_RAMP / 2, other)]
+        level, other = other, level
+    return " ".join(f"{time:.12g} {volt:.6g}" for time, volt in points)
+
+
 def data_sources(lanes, vdd, clock_delays=None):
     """Bench flops onto d8, clocked from clk2 itself or, given clock delays in s, through a
     digital delay for each distinct value."""
@@ -301,11 +344,14 @@ def data_sources(lanes, vdd, clock_delays=None):
     return lines
 
 
-def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=None):
+def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=None,
+               clock=None):
     """The lane deck sending bits, on d8 as prbs.d8_lanes maps them unless lanes are given.
 
     Without clock delays the bench flops run straight from clk2. With them, in s and d8_0
-    first, each flop clock follows clk2 through a digital delay."""
+    first, each flop clock follows clk2 through a digital delay. Given clock as (input duty
+    in %, seed, rms jitter in s), the bench clock is a PWL with those edges, otherwise a
+    jitter-free pulse at 50 %."""
     vdd = corner["vdd"]
     if lanes is None:
         lanes = prbs.d8_lanes(bits)
@@ -355,11 +401,21 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=
         lines += ["Lpkg vdd_board vdd_pkg 0.5n", "Rpkg vdd_pkg vdd 0.2"]
     lines += ["Vlogic vdd_logic 0 {vdd}", "", "* supply group meters"]
     lines += [f"Vsense_{group} vdd {port} 0" for group, port in SUPPLY_GROUPS.items()]
+    lines += ["", "* 8 GHz clock, 50 ohm a side, 20 ps edges"]
+    if clock is None:
+        lines += [
+            f"Vckp ckp_src 0 PULSE({vdd} {vdd - 0.3} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
+            f"Vckn ckn_src 0 PULSE({vdd - 0.3} {vdd} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
+        ]
+    else:
+        duty, seed, rms = clock
+        _, edges = clock_edges(tstop, duty, seed, rms)
+        lines += [
+            f"* input duty {duty:g} %, {rms * 1e12:g} ps rms of jitter from seed {seed}",
+            f"Vckp ckp_src 0 PWL({clock_pwl(edges, vdd, vdd - 0.3)})",
+            f"Vckn ckn_src 0 PWL({clock_pwl(edges, vdd - 0.3, vdd)})",
+        ]
     lines += [
-        "",
-        "* 8 GHz clock, 50 ohm a side, 20 ps edges",
-        f"Vckp ckp_src 0 PULSE({vdd} {vdd - 0.3} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
-        f"Vckn ckn_src 0 PULSE({vdd - 0.3} {vdd} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
         "Rckp ckp_src ckp 50",
         "Rckn ckn_src ckn 50",
         "",
@@ -414,7 +470,8 @@ def check_clock(t, clk2, vdd):
     if len(rising) < 4:
         raise LaneError("clk2 does not run")
     edges = t[rising]
-    changes = DATA_START - CLK2_PERIOD / 2 + CLK2_PERIOD * np.arange(0, 64)
+    periods = max(64, int(np.ceil((t[-1] - DATA_START) / CLK2_PERIOD)) + 2)
+    changes = DATA_START - CLK2_PERIOD / 2 + CLK2_PERIOD * np.arange(0, periods)
     for edge in edges:
         if np.min(np.abs(changes - edge)) < SETUP_GUARD:
             raise LaneError(f"clk2 edge at {edge * 1e12:.0f} ps falls within "
@@ -498,9 +555,10 @@ def energy_breakdown(waves, start, stop):
 
 
 def measure_lane(folder, bits, vdd, tstop, lead_in=LEAD_IN_BITS, compared=COMPARED_BITS,
-                 arrivals=None):
+                 arrivals=None, spans=None):
     """Figures of a finished lane run. Given the launch times, the d8 edges are measured
-    against them."""
+    against them. Given the (first bit, bit count) of the top and bottom worst-case patterns,
+    their bits are compared too and their eye is taken at the phase that decides the rest."""
     waves = read_waves(folder, WAVES + (D8_WAVES if arrivals is not None else []))
     t = waves["time"]
     if t[-1] < tstop * 0.999:
@@ -538,6 +596,17 @@ def measure_lane(folder, bits, vdd, tstop, lead_in=LEAD_IN_BITS, compared=COMPAR
     figures.update({f"energy_{name}_pj_bit": value for name, value in items.items()})
     figures["energy_sum_error_pj_bit"] = energy_error
     figures["supply_ripple_mvpp"] = ripple_mvpp(t, waves["v(vdd)"], start, stop)
+    figures["sampling_phase_ui"] = alignment.phase
+
+    if spans is not None:
+        figures.update(pattern_figures(t, vdiff, sent, alignment, spans))
+        figures["errors"] += figures["pattern_errors"]
+        (first, _), (last, count) = spans
+        low_p, _ = measure.window_extremes(t, waves["v(txp)"], alignment.bit_start(first),
+                                           alignment.bit_start(last + count))
+        low_n, _ = measure.window_extremes(t, waves["v(txn)"], alignment.bit_start(first),
+                                           alignment.bit_start(last + count))
+        figures["pattern_output_low_v"] = min(low_p, low_n)
 
     # d8 edges against their launch times
     if arrivals is not None:
@@ -553,6 +622,35 @@ def measure_lane(folder, bits, vdd, tstop, lead_in=LEAD_IN_BITS, compared=COMPAR
         figures["d8_arrival_min_ps"] = min(early for early, _ in measured) * 1e12
         figures["d8_arrival_max_ps"] = max(late for _, late in measured) * 1e12
     return figures
+
+
+def pattern_figures(t, vdiff, sent, alignment, spans):
+    """Errors, eye and width of the worst-case patterns at the aligned phase."""
+    (first, _), (last, count) = spans
+    window = dict(first_bit=first, n_bits=last + count - first)
+    errors, _ = measure.compare_bits(t, vdiff, sent, UI, alignment, **window)
+    eye = measure.pattern_eye(t, vdiff, sent, UI, alignment, *spans)
+    return {
+        "pattern_errors": errors,
+        "worst_pattern_eye_mv": eye.height_mv,
+        "worst_pattern_one_mv": eye.lowest_one_mv,
+        "worst_pattern_zero_mv": eye.highest_zero_mv,
+        "worst_pattern_eye_width_ui": measure.eye_width_ui(t, vdiff, sent, UI, alignment, **window),
+    }
+
+
+def worst_patterns(model, taps, bits):
+    """Peak distortion's worst one and worst zero for the taps as patterns after the bits.
+
+    The decision time is the one at which the model decides its own PRBS7 bits."""
+    _, _, alignment = model.aligned(taps, bits)
+    delay_ui = alignment.latency / UI + alignment.phase
+    cursors, first, levels = model.cursors(taps, delay_ui)
+    return patterns.build(cursors, first, levels, start=len(bits))
+
+
+def spans_of(found):
+    return tuple((pattern.start, pattern.length) for pattern in (found.top, found.bottom))
 
 
 def launch_setup(corner, path):
@@ -598,6 +696,16 @@ def model_error_pct(model_height, lane_height):
     return abs(model_height - lane_height) / lane_height * 100
 
 
+def worst_pattern_error_pct(model_height, lane_height):
+    """The lane's worst-pattern eye height against the model's, as a share of the model's."""
+    for name, value in (("model", model_height), ("lane", lane_height)):
+        if not np.isfinite(value):
+            raise LaneError(f"the {name} worst-pattern eye height is not a number")
+    if model_height <= 0:
+        raise LaneError(f"the model's worst-pattern eye is closed ({model_height:.4g} mV)")
+    return abs(lane_height - model_height) / model_height * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stiff-supply", action="store_true",
@@ -628,37 +736,72 @@ def main(argv=None):
         folder = Path(corner["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
         reference = prbs.prbs7(LEAD_IN_BITS + COMPARED_BITS)
+        process = corner_process(corner["SIGNOFF_HEADER"])
+        spans = None
 
         if args.taps:
             codes = dict(REGISTER_DEFAULTS)
             codes.update(zip(("pre", "main", "post"), args.taps))
             bits, lanes, trained = reference, None, None
+            # no loop to find a duty-cycle code for another input
+            clock = (50.0, JITTER_SEED, JITTER_RMS)
         else:
             corner["name"] = corner["SIGNOFF_CORNER"]
+            clock = (INPUT_DUTY_PCT[process], JITTER_SEED, JITTER_RMS)
             trained = model_bench.train(corner, folder / "chain",
-                                        blocks=model_blocks.committed_data(corner))
+                                        blocks=model_blocks.committed_data(corner),
+                                        input_pct=clock[0])
             codes = dict(trained.codes, dcc=trained.result.dcc_code)
+            taps = {tap: codes[tap] for tap in ("pre", "main", "post")}
             bits = np.asarray(trained.bits, dtype=np.uint8)
             lanes = rtl_lanes(trained.result.d8_words[:len(bits) // 8])
             figures.update({f"chain_{name}": value for name, value in trained.figures.items()})
             figures["rtl_stream_errors"] = int(np.count_nonzero(bits != reference))
 
+            # worst-case patterns from the same flops after the logic's words
+            if process in PATTERN_PROCESSES:
+                found = worst_patterns(trained.model, taps, bits)
+                spans = spans_of(found)
+                bits = np.concatenate((bits, found.bits))
+                lanes = np.concatenate((lanes, prbs.d8_lanes(found.bits)), axis=1)
+                reference = np.concatenate((reference, found.bits))
+                for name, pattern in (("top", found.top), ("bottom", found.bottom)):
+                    figures[f"pattern_{name}_bits"] = pattern.length
+                    figures[f"pattern_{name}_post"] = pattern.post
+                    figures[f"pattern_{name}_pre"] = pattern.pre
+                    figures[f"pattern_{name}_outside_mv"] = pattern.outside_mv
+                    print(f"lane: {name} pattern, {pattern.length} bits from bit {pattern.start}: "
+                          + "".join(str(bit) for bit in pattern.bits), file=sys.stderr)
+                figures["pattern_bits"] = found.bits.size
+                figures["pattern_limit_mv"] = found.limit_mv
+                figures["model_pd_eye_mv"] = found.eye_mv
+
         deck = folder / "lane.cir"
-        tstop = write_deck(corner, bits, codes, args.stiff_supply, deck, lanes, clock_delays)
+        tstop = write_deck(corner, bits, codes, args.stiff_supply, deck, lanes, clock_delays,
+                           clock)
         cpu = run_deck(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
 
         # the far end is held to the standard sequence, whatever the logic sent
-        figures.update(measure_lane(folder, reference, corner["vdd"], tstop, arrivals=arrivals))
+        figures.update(measure_lane(folder, reference, corner["vdd"], tstop, arrivals=arrivals,
+                                    spans=spans))
         figures.update(stated.beside("output_low", figures["output_low_v"], stated.LANE_OUTPUT_LOW_V,
                                      corner["SIGNOFF_CORNER"]))
         if trained is not None:
-            model_eye = trained.model.eye({tap: codes[tap] for tap in ("pre", "main", "post")},
-                                          bits=bits)
+            model_eye = trained.model.eye(taps, bits=bits)
             figures["model_eye_height_mv"] = model_eye.height_mv
             figures["model_eye_width_ui"] = model_eye.width_ui
             figures["model_error_pct"] = model_error_pct(model_eye.height_mv,
                                                          figures["eye_height_mv"])
+        if spans is not None:
+            t_s, v, alignment = trained.model.aligned(taps, bits)
+            worst = pattern_figures(t_s, v, bits, alignment, spans)
+            figures["model_sampling_phase_ui"] = alignment.phase
+            figures["model_pattern_errors"] = worst["pattern_errors"]
+            figures["model_worst_pattern_eye_mv"] = worst["worst_pattern_eye_mv"]
+            figures["model_worst_pattern_eye_width_ui"] = worst["worst_pattern_eye_width_ui"]
+            figures["worst_pattern_model_error_pct"] = worst_pattern_error_pct(
+                worst["worst_pattern_eye_mv"], figures["worst_pattern_eye_mv"])
     except (LaneError, spice.SpiceError, measure.MeasureError, prbs.PrbsError,
             model_bench.ChainError, model_blocks.BlocksError, logic_run.LogicRunError,
             ModelError) as error:
@@ -668,6 +811,9 @@ def main(argv=None):
     figures["code_main"] = codes["main"]
     figures["code_post"] = codes["post"]
     figures["dcc_code"] = codes["dcc"]
+    figures["input_duty_pct"] = clock[0]
+    figures["jitter_rms_ps"] = clock[2] * 1e12
+    figures["jitter_seed"] = clock[1]
     figures.update(cost_figures(cpu, iterations, timepoints, len(bits)))
     if trained is not None:
         figures["chain_cpu_s"] = trained.cpu_s

@@ -365,6 +365,38 @@ def eye_width_ui(t, vdiff, sent_bits, ui, alignment, first_bit, n_bits=None, ste
     return float(max(right.min() - left.max(), 0.0))
 
 
+@dataclass(frozen=True)
+class PatternEye:
+    height_mv: float
+    lowest_one_mv: float
+    highest_zero_mv: float
+
+
+def pattern_eye(t, vdiff, sent_bits, ui, alignment, top, bottom):
+    """Worst-pattern eye in mV at the aligned phase: the lowest sample of a one of the top
+    pattern less the highest sample of a zero of the bottom pattern.
+
+    top and bottom are (first bit, bit count) of each pattern in sent_bits, and each must
+    hold a bit of its own level.
+    """
+    t = _time(t)
+    vdiff = _trace(vdiff, "vdiff", t.size)
+    bits = _bits(sent_bits)
+    picked = {}
+    for name, span, level in (("top", top, 1), ("bottom", bottom, 0)):
+        try:
+            first, count = span
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name}: expected (first bit, bit count), got {span!r}") from None
+        n = _compared(t, bits, ui, alignment, first, count)
+        n = n[bits[n] == level]
+        if n.size == 0:
+            raise MeasureError(f"the {name} pattern holds no {level}")
+        picked[name] = np.interp(alignment.bit_start(n + alignment.phase), t, vdiff)
+    low, high = float(picked["top"].min()), float(picked["bottom"].max())
+    return PatternEye((low - high) * 1e3, low * 1e3, high * 1e3)
+
+
 # Windows
 
 def _window(t, t_start, t_stop):

@@ -66,12 +66,12 @@ def dac_codes(result):
         raise ChainError(f"the logic gave no tap codes at its ports: {ports!r}") from None
 
 
-def train(corner, folder, workers=model_blocks.WORKERS, blocks=None):
+def train(corner, folder, workers=model_blocks.WORKERS, blocks=None, input_pct=50.0):
     """Block runs, the model, and the RTL bring-up with its loops closed on the model.
 
     The logic's training and duty-cycle loop run on the model of this corner, and its PRBS7
     serialiser gives the d8 words that the lane sends. Given blocks data, the model is built on
-    them and no block is run."""
+    them and no block is run. The duty-cycle loop sees the adjuster at the given input duty."""
     folder = Path(folder)
     start = child_cpu() + own_cpu()
     if blocks is None:
@@ -86,7 +86,7 @@ def train(corner, folder, workers=model_blocks.WORKERS, blocks=None):
         data, run_figures = blocks, {}
     model = lane_model.LaneModel(data)
     loaded = model.data
-    plant = dcc.DutyPlant(loaded.adjuster, loaded.trip_pct, input_pct=50.0)
+    plant = dcc.DutyPlant(loaded.adjuster, loaded.trip_pct, input_pct=input_pct)
     eyes = {}
 
     def partner(codes):

@@ -399,17 +399,66 @@ class LaneModel:
     def eye(self, codes, bits=None, first_bit=LEAD_IN_BITS, n_bits=COMPARED_BITS, history=None):
         """PRBS eye at the far end, measured exactly as the lane measures its own."""
         bits = self._default_bits if bits is None else _bits(bits)
-        t_s, v_mv = self.waveform(codes, bits, history)
-        v = v_mv * 1e-3
+        t_s, v, alignment = self.aligned(codes, bits, first_bit, n_bits, history)
         window = dict(first_bit=first_bit, n_bits=n_bits)
         try:
-            alignment = measure.align_bits(t_s, v, bits, self.ui_s, t0=self.t0_s,
-                                           max_latency_ui=MAX_LATENCY_UI, **window)
             height = measure.eye_height_mv(t_s, v, bits, self.ui_s, alignment, **window)
             width = measure.eye_width_ui(t_s, v, bits, self.ui_s, alignment, **window)
         except measure.MeasureError as error:
             raise ModelError(f"eye at {blocks.tap_codes(codes)}: {error}") from None
         return Eye(height, width)
+
+    def aligned(self, codes, bits, first_bit=LEAD_IN_BITS, n_bits=COMPARED_BITS, history=None):
+        """Far end in V over the bits, with the alignment that the lane takes on its own."""
+        bits = _bits(bits)
+        t_s, v_mv = self.waveform(codes, bits, history)
+        v = v_mv * 1e-3
+        try:
+            alignment = measure.align_bits(t_s, v, bits, self.ui_s, t0=self.t0_s,
+                                           max_latency_ui=MAX_LATENCY_UI, first_bit=first_bit,
+                                           n_bits=n_bits)
+        except measure.MeasureError as error:
+            raise ModelError(f"eye at {blocks.tap_codes(codes)}: {error}") from None
+        return t_s, v, alignment
+
+    def pattern_eye(self, codes, bits, top, bottom):
+        """Worst-pattern eye over the bits at the phase where the PRBS7 bits are decided.
+
+        top and bottom are (first bit, bit count) of the two patterns. Returns the
+        measure.PatternEye and the alignment."""
+        bits = _bits(bits)
+        t_s, v, alignment = self.aligned(codes, bits)
+        try:
+            eye = measure.pattern_eye(t_s, v, bits, self.ui_s, alignment, top, bottom)
+        except measure.MeasureError as error:
+            raise ModelError(f"worst-pattern eye at {blocks.tap_codes(codes)}: {error}") from None
+        return eye, alignment
+
+    def cursors(self, codes, delay_ui):
+        """Cursors and all-zero level seen by a bit decided delay_ui after it leaves d8.
+
+        Returns (cursors, first, levels): cursors[p][i] is what bit n - j adds to a decided
+        bit n of parity p, j = first + i, and levels[p] the all-zero level at its decision."""
+        delay = float(delay_ui)
+        if not math.isfinite(delay) or delay <= PULSE_WINDOW_UI[0]:
+            raise ModelError(f"decision time {delay_ui!r} UI lies before the pulse window")
+        S = self.samples_per_ui
+        vector = self._code_vector(codes)
+        pulses = np.einsum("t,qtk->qk", vector, self.far_unit)
+        first = math.ceil(PULSE_WINDOW_UI[0] - delay)
+        last = math.floor((pulses.shape[1] - 1) / S + PULSE_WINDOW_UI[0] - delay)
+        j = np.arange(first, last + 1)
+        positions = (delay + j - PULSE_WINDOW_UI[0]) * S
+        samples = np.arange(pulses.shape[1])
+        sampled = np.array([np.interp(positions, samples, pulse) for pulse in pulses])
+        cursors = np.array([sampled[(parity - j) % 2, np.arange(j.size)] for parity in (0, 1)])
+
+        period = LEVEL_PERIOD_UI * S
+        level = vector @ self.far_level_unit
+        wrapped = np.append(level, level[0])
+        levels = np.array([np.interp(((parity + delay) * S) % period, np.arange(period + 1),
+                                     wrapped) for parity in (0, 1)])
+        return cursors, int(first), levels
 
     def _worst_case(self, codes):
         """Worst-case one and zero at every decision time, for the peak-distortion eye.
