@@ -29,6 +29,9 @@ adjuster's duty and the detector's raw decision for any code.
    * - ``model/ber.py``
      - ``StatisticalEye`` and ``ber_eye``: the eye at a bit error ratio of 1e-12 with
        Gaussian noise and jitter, and its bathtub
+   * - ``model/patterns.py``
+     - the worst one and the worst zero of peak distortion at one decision time, as bit
+       patterns for the lane bench
    * - ``model/dcc.py``
      - ``DutyPlant``
 
@@ -214,6 +217,34 @@ For example, a main-only pulse with cursors 0.1, 1, 0.4 and -0.1 (x 10 mV a unit
 between whole UIs) at main 63 has a peak-distortion height of 63 x (10 - 1 - 4 - 1) =
 252 mV at the main cursor. Sampling later loses 1.0 (x 10 mV x 63) a UI and closes at 0.4 UI,
 sampling earlier closes at 0.3 UI, so the width is 0.7 UI. The tests check these figures.
+
+Worst-case patterns
+-------------------
+
+Peak distortion names the bits that make its worst one and worst zero, and the lane bench
+sends them after its PRBS7 bits at ss. ``cursors(codes, d)`` gives, for a bit decided d UI
+after it leaves d8, the cursor of every bit n - j for each parity of n, and the all-zero
+level at that time. ``patterns.build`` then sets the bits of the worst one (a one on the
+decided bit, a one wherever the cursor is negative) and of the worst zero (a one wherever it
+is positive), for the parity that is worse for each.
+
+A pattern covers the cursors from j = -pre to j = post, the shortest window whose cursors
+left outside add up, in magnitude, to less than 1 % of the eye that the two make
+(``OUTSIDE_SHARE``), ties going to fewer pre-cursors. Bits sent before the pattern therefore
+reach its decided bit only through cursors outside the window. The post side is long,
+because the channel's tail keeps every cursor from the fourth on positive. At ss with the
+committed blocks data and codes pre 1, main 43, post 19, the window takes 2 pre-cursors and
+133 post-cursors, and the 1 % is about 1 mV. Where the decided bit would land on the other
+parity, the pattern takes one more bit ahead of it. The top pattern comes first, the bottom
+one straight after it, then zeros up to a whole ``d8`` word, and one more zero word if the
+last word holds a one, because the lane holds its last word once the data ends and the model
+sends zeros.
+
+``pattern_eye(codes, bits, top, bottom)`` takes the worst-pattern eye of the model over
+the bits with the lane's own measurement (``measure.pattern_eye``), at the phase where
+``align_bits`` decides the PRBS7 bits. The tests check the window rule on a tail of known sum,
+the patterns of hand-set cursors, and that on the knot pulse above the patterns give exactly
+the 252 mV of peak distortion in the model's own waveform.
 
 Budget
 ------

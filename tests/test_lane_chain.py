@@ -51,6 +51,21 @@ def test_model_error_refuses_closed_or_garbled_eyes(model, lane_height):
         lane.model_error_pct(model, lane_height)
 
 
+def test_worst_pattern_error_against_the_model():
+    # a share of the model's height, so the two orders differ
+    assert lane.worst_pattern_error_pct(100.0, 80.0) == pytest.approx(20.0)
+    assert lane.worst_pattern_error_pct(80.0, 100.0) == pytest.approx(25.0)
+    # a closed lane eye is a figure, not an error
+    assert lane.worst_pattern_error_pct(50.0, -5.0) == pytest.approx(110.0)
+
+
+@pytest.mark.parametrize("model, lane_height", [(0.0, 50.0), (-3.0, 50.0), (math.nan, 90.0),
+                                                (90.0, math.inf)])
+def test_worst_pattern_error_refuses_closed_or_garbled_eyes(model, lane_height):
+    with pytest.raises(lane.LaneError):
+        lane.worst_pattern_error_pct(model, lane_height)
+
+
 class _Result:
     def __init__(self, ports):
         self.taps_ports = ports

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches.measure import (Alignment, MeasureError, align_bits, compare_bits, energy_pj_bit,
-                             eye_height_mv, eye_width_ui, read_wrdata, resample)
+                             eye_height_mv, eye_width_ui, pattern_eye, read_wrdata, resample)
 from benches.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
@@ -435,3 +435,68 @@ def test_energy_rejects_garbled():
         energy_pj_bit(t, {}, 0, 1.9e-9, 16e9)
     with pytest.raises(MeasureError, match="bit_rate"):
         energy_pj_bit(t, [good], 0, 1.9e-9, 0)
+
+
+# Worst-pattern eye
+
+def _held_levels(levels):
+    """A waveform that holds each bit's level over its UI from t = 0, bits on a 1 ps grid."""
+    t = np.arange(0.0, (len(levels) + 2) * UI, 1e-12)
+    index = np.minimum((t / UI).astype(int), len(levels) - 1)
+    return t, np.asarray(levels, dtype=float)[index]
+
+
+# Bits 0-7 hold a lower one and a higher zero than either pattern, bits 8-11 are the top
+# pattern and bits 12-15 the bottom one, then idle
+PATTERN_BITS = [1, 0, 1, 0, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1, 0, 0]
+PATTERN_LEVELS = [0.01, -0.01, 0.3, -0.3, 0.3, -0.3, 0.3, -0.3,
+                  -0.2, 0.25, 0.18, -0.35, 0.4, -0.12, -0.05, 0.22, -0.3, -0.3]
+TOP, BOTTOM = (8, 4), (12, 4)
+
+
+def _pattern_alignment(phase=0.5):
+    return Alignment(latency=0.0, phase=phase, ui=UI, t0=0.0, errors=0, bits=16)
+
+
+def test_pattern_eye_of_known_levels():
+    t, v = _held_levels(PATTERN_LEVELS)
+    eye = pattern_eye(t, v, PATTERN_BITS, UI, _pattern_alignment(), TOP, BOTTOM)
+    # lowest one of the top is bit 10 (0.18), highest zero of the bottom bit 14 (-0.05)
+    assert eye.lowest_one_mv == pytest.approx(180.0)
+    assert eye.highest_zero_mv == pytest.approx(-50.0)
+    assert eye.height_mv == pytest.approx(230.0)
+
+
+def test_pattern_eye_with_top_and_bottom_swapped_differs():
+    t, v = _held_levels(PATTERN_LEVELS)
+    swapped = pattern_eye(t, v, PATTERN_BITS, UI, _pattern_alignment(), BOTTOM, TOP)
+    # lowest one of bits 12-15 (0.22) less the highest zero of bits 8-11 (-0.2)
+    assert swapped.height_mv == pytest.approx(420.0)
+
+
+def test_pattern_eye_samples_at_the_aligned_phase():
+    # A ramp inside bit 10 only: 0.18 V at the middle, 0.1 V a quarter UI in
+    t, v = _held_levels(PATTERN_LEVELS)
+    inside = (t >= 10 * UI) & (t < 11 * UI)
+    v = v.copy()
+    v[inside] = 0.02 + 0.32 * (t[inside] / UI - 10)
+    assert pattern_eye(t, v, PATTERN_BITS, UI, _pattern_alignment(0.5), TOP,
+                       BOTTOM).lowest_one_mv == pytest.approx(180.0, abs=0.5)
+    assert pattern_eye(t, v, PATTERN_BITS, UI, _pattern_alignment(0.25), TOP,
+                       BOTTOM).lowest_one_mv == pytest.approx(100.0, abs=0.5)
+
+
+@pytest.mark.parametrize("top, bottom, message", [
+    ((8, 1), BOTTOM, "top pattern holds no 1"),
+    (TOP, (15, 1), "bottom pattern holds no 0"),
+    (None, BOTTOM, "top"),
+    (TOP, (12,), "bottom"),
+    (TOP, (12, 40), "window ends"),
+])
+def test_pattern_eye_rejects_missing_or_garbled(top, bottom, message):
+    t, v = _held_levels(PATTERN_LEVELS)
+    with pytest.raises(MeasureError, match=message):
+        pattern_eye(t, v, PATTERN_BITS, UI, _pattern_alignment(), top, bottom)
+    v[3] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        pattern_eye(t, v, PATTERN_BITS, UI, _pattern_alignment(), TOP, BOTTOM)
