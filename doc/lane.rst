@@ -29,12 +29,13 @@ duty-cycle codes on the committed data as on those runs, and ``blocks_committed_
 of the lane are therefore the ones the logic finds on the model of that run's own block runs.
 The
 lane then runs with the tap codes at the logic's DAC ports and the duty-cycle code that the
-loop loaded, and sends the ``d8`` words that the RTL's PRBS7 serialiser produced from its
-reseed on. Port ``d8_o[i]`` of the logic drives ``d8_i`` of the lane, so the lane's ``d8``
+loop loaded for the corner's input duty (section "Bench clock"), and sends the ``d8`` words
+that the RTL's PRBS7 serialiser produced from its reseed on, followed at ss by the worst-case
+patterns of section "Worst-case patterns". Port ``d8_o[i]`` of the logic drives ``d8_i`` of the lane, so the lane's ``d8``
 mapping is the RTL's port order.
 
 Sources stay at the lane's boundary. The 8 GHz clock enters through 50 ohm a side with 20 ps
-edges. The eight ``d8`` lanes come from bench flip-flops (``circuits/bench/data_flop.sp``,
+edges, jittered and at the corner's input duty (section "Bench clock"). The eight ``d8`` lanes come from bench flip-flops (``circuits/bench/data_flop.sp``,
 transistors) clocked from the lane's own ``clk2`` through a bench delay that places their
 output edges at the routed logic's arrival time (section "Routed d8 delays"). Their D inputs
 are PWL levels that change half a clk2 period away from the flop clock's capture edges. The
@@ -119,11 +120,46 @@ corner without eight positive numbers in each bound or a clock latency, has a ``
 above its ``d8_max_ps``, or has no corner for the process. ``--delays PATH`` reads another
 file in place of the flow's.
 
+Bench clock
+-----------
+
+The bench clock is a PWL pair that moves every edge by its own Gaussian draw of 0.2 ps rms,
+from numpy's ``default_rng`` with the fixed seed 1 (``JITTER_RMS`` and ``JITTER_SEED`` in
+``benches/lane.py``). The same seed gives the same edges on every run. The falling edges of
+``ckp`` keep the times of the former 50 % pulse, and each rising edge follows its fall by the
+low share of the 125 ps period, so the input duty is the share of the period that ``ckp`` sits
+above ``ckn``, as in the duty-cycle benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - input duty
+     - duty-cycle code
+   * - tt
+     - 50 %
+     - loaded by the logic's loop on the model at 50 %
+   * - ss
+     - 42 %
+     - loaded by the logic's loop on the model at 42 %
+   * - ff
+     - 58 %
+     - loaded by the logic's loop on the model at 58 %
+
+The duty-cycle plant of the model (``model/dcc.py``) shifts the adjuster's curve to the input
+duty from the stepped runs at 42, 50 and 58 % that every blocks data holds, and the chain
+closes the logic's loop on that plant (``model_bench.train(..., input_pct=...)``). The lane
+therefore runs with the code that the logic finds for its own input, and the corrected clock
+is what its clock tree, divider and serialiser see. Each of ss and ff runs one input duty and
+not both, because a lane run costs minutes and a second duty would double it. A crossed corner
+takes the duty of its process. With ``--taps`` the bench has no loop to find a code, so the
+clock stays at 50 % with duty-cycle code 32, jittered.
+
 Bits and measurements
 ---------------------
 
-The bench sends 272 bits, 34 words of the RTL's PRBS7 serialiser, ``word[0]`` first, and
-compares the last 256 at the far end with the standard x^7 + x^6 + 1 sequence seeded with all
+The bench sends 272 bits, 34 words of the RTL's PRBS7 serialiser, ``word[0]`` first (at ss
+the worst-case patterns follow), and compares the last 256 at the far end with the standard x^7 + x^6 + 1 sequence seeded with all
 ones (``benches/prbs.py``), not with what the RTL sent, so a wrong bit order anywhere from the
 generator to the pad shows as errors. ``rtl_stream_errors`` counts the RTL's bits that differ
 from that sequence before any transistor runs. ``benches/measure.py`` finds the latency and the
@@ -141,6 +177,11 @@ the codes it ran, the model's eye at the same codes over the same bits, and
 ``model_error_pct``, the difference of the two eye heights over the lane's. The figures of the
 chain (training, duty-cycle loop, block runs) are printed with the prefix ``chain_``.
 
+The sampling phase (``sampling_phase_ui``) is the one at which ``align_bits`` decides the
+PRBS7 bits, half a UI from the mean zero crossing. Every error of the bench is counted at that
+phase, while the best-height phase of the PRBS7 eye can lie anywhere along a flat eye top and
+differs between lane and model.
+
 The script fails with a message, and no figures, on a missing or garbled netlist, an ngspice
 run that exits non-zero or whose log reports an abort, a run that stops short, a missing
 vector, a clk2 edge within 100 ps of a data change, an energy breakdown that does not add
@@ -148,6 +189,96 @@ up, a delays file or a ``d8`` arrival that the section "Routed d8 delays" refuse
 run or model that can't be made, or a logic run that can't be read. A logic
 that ends in a fault is not an error of the bench: the lane then runs with the codes at the
 DAC ports, which are zero, and fails its rows.
+
+Worst-case patterns
+-------------------
+
+PRBS7 never sends the bit sequences that close the eye most through the channel's long tail.
+At ss, the corner where the far-end eye binds, the bench therefore sends the two patterns
+that the model's peak distortion finds worst for the trained codes after the 272 PRBS7 bits
+(model page, section "Worst-case patterns"). The top pattern makes the lowest one and the
+bottom pattern the highest zero, at the time at which the model decides its own PRBS7 bits.
+Each covers the cursors until those left outside add up to less than 1 % of the eye, so the
+bits ahead of it reach its decided bit only through cursors outside the window. Zeros follow
+up to a whole ``d8`` word and an all-zero last word. The bench prints each pattern to its
+log with its length (``pattern_top_bits``, ``pattern_bottom_bits``), its pre- and
+post-cursors and the ISI left outside, and ``pattern_bits`` for all the bits added. A crossed
+corner of process ss sends them too, and tt and ff send their PRBS7 bits alone.
+
+The patterns go onto the same bench PWL sources and flops as the logic's words, after its 34
+words, and so take the same launch time and the whole CMOS path. The RTL's serialiser can send
+only its PRBS generators and the core word, and the chain's logic run records PRBS7 alone.
+
+The bench compares every pattern bit like the others and adds them to ``errors``
+(``pattern_errors`` on its own), but ``bits`` counts the 256 compared PRBS7 bits alone. The
+worst-pattern eye (``worst_pattern_eye_mv``) is the lowest sampled one of the top pattern less
+the highest sampled zero of the bottom pattern, at the sampling phase of the PRBS7 bits. The
+model takes the same figure over exactly the bits that the lane sends, with its own alignment
+by the same rule, and ``worst_pattern_model_error_pct``, the difference over the model's
+figure, is held to at most 10 % by the own row ``lane_worst_pattern_model``. The widths of
+both are printed (``worst_pattern_eye_width_ui``, ``model_worst_pattern_eye_width_ui``) and
+are not compared, because two patterns chosen at one phase are more open at every other phase.
+The lowest pad over the patterns is printed as ``pattern_output_low_v`` without a row.
+
+The figures below come from ``signoff sim signoff/arkpeak.toml lane`` on commit 9ef2191
+(``/work/runs/pattern/ss1`` and ``/work/runs/pattern/ff1``, schematic, committed blocks
+data, 1x wire loads). The ss patterns are both 136 bits long, 2 pre-cursors and 133
+post-cursors, and with 8 zeros they add 280 bits to the 272. The top pattern is 130 zeros
+followed by ``110101`` and the bottom pattern is 130 ones followed by ``001010``, the decided
+bit the third from the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - ff
+   * - input duty, duty-cycle code
+     - 42 %, 47
+     - 58 %, 7
+   * - tap codes pre, main, post
+     - 1, 43, 19
+     - 2, 44, 17
+   * - PRBS7 eye, lane (mVppd, UI)
+     - 125.4, 0.909
+     - 166.1, 0.913
+   * - PRBS7 eye, model (mVppd, UI)
+     - 122.2, 0.879
+     - 168.1, 0.917
+   * - peak-distortion eye of the model at its decision time (mVppd)
+     - 100.8
+     -
+   * - worst-pattern eye, lane (mVppd, UI)
+     - 106.5, 0.820
+     -
+   * - worst-pattern eye, model on the same bits (mVppd, UI)
+     - 102.2, 0.827
+     -
+   * - ``worst_pattern_model_error_pct``
+     - 4.19
+     -
+   * - errors (pattern errors), bits
+     - 0 (0), 256
+     - 0, 256
+   * - sampling phase, lane and model (UI)
+     - 0.535, 0.537
+     - 0.510
+   * - bits sent
+     - 552
+     - 272
+   * - ngspice CPU seconds (a bit)
+     - 642.5 (1.16)
+     - 390.1 (1.43)
+
+At ss the model's worst-pattern eye is 1.4 mV above its peak-distortion eye, within the 2 mV
+that the two patterns leave outside their windows. The lane's worst-pattern eye is 18.9 mV
+under its PRBS7 eye, and the model's 20.0 mV under its own.
+
+The lane runs of ``build/two_core`` in the main tree (commit 87f1a5d, the same circuits and
+codes, schematic) had the clock at 50 % without jitter and duty-cycle code 32. Against them the
+280 added bits cost about 350 CPU seconds at ss, where the 272-bit lane took 294. The PRBS7 eye
+there was 127.2 mVppd and 0.917 UI at ss and 167.7 mVppd and 0.922 UI at ff, so the jittered
+clock at 42 and 58 % with its own duty-cycle code took 1.8 and 1.6 mV and 0.009 UI off it.
 
 Settings
 --------
@@ -167,7 +298,12 @@ Settings
      - trained by the logic on the model, from the TAPS register defaults (pre 0, main 45,
        post 18)
    * - duty-cycle code
-     - loaded by the logic's loop on the model, 50 % input clock
+     - loaded by the logic's loop on the model for the input duty
+   * - bench clock
+     - 0.2 ps rms Gaussian jitter on every edge, seed 1; input duty 50, 42 and 58 % at tt, ss
+       and ff
+   * - worst-case patterns
+     - at ss, after the PRBS7 bits, cursors left outside under 1 % of the eye
 
 The register defaults came from a sweep of post codes on the behavioural lane with the real
 channel (post 0, 8, 12 and 18 gave far-end eyes of 19, 70, 96 and 134 mV there). For design
@@ -291,8 +427,9 @@ Cost
 A time in seconds moves with the host, so the lane's cost is also given as counts from its own
 ngspice log (``rusage all``). The bench prints ``newton_iterations`` and ``time_points`` of the
 transient, both divided by the sent bits (``newton_iterations_per_bit`` and
-``time_points_per_bit``, 272 bits), and ``cpu_s`` and ``cpu_s_per_bit`` for the same run. The
-rows ``lane_time_points`` and ``lane_newton_iterations`` hold the two counts a bit.
+``time_points_per_bit``, 272 bits, 552 at ss with the patterns), and ``cpu_s`` and
+``cpu_s_per_bit`` for the same run. The rows ``lane_time_points`` and
+``lane_newton_iterations`` hold the two counts a bit.
 
 .. list-table::
    :header-rows: 1
