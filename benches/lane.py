@@ -403,10 +403,9 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=
     lines += [f"Vsense_{group} vdd {port} 0" for group, port in SUPPLY_GROUPS.items()]
     lines += ["", "* 8 GHz clock, 50 ohm a side, 20 ps edges"]
     if clock is None:
-        lines += [
-            f"Vckp ckp_src 0 PULSE({vdd} {vdd - 0.3} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
-            f"Vckn ckn_src 0 PULSE({vdd - 0.3} {vdd} {CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half})",
-        ]
+        timing = f"{CLOCK_DELAY} 20p 20p {half - 20e-12} {2 * half}"
+        lines += [f"Vckp ckp_src 0 PULSE({vdd} {vdd - 0.3} {timing})",
+                  f"Vckn ckn_src 0 PULSE({vdd - 0.3} {vdd} {timing})"]
     else:
         duty, seed, rms = clock
         _, edges = clock_edges(tstop, duty, seed, rms)

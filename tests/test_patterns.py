@@ -134,6 +134,19 @@ def test_model_cursors_at_the_main_cursor(knot_model):
         knot_model.cursors(codes, 5.0)
 
 
+def test_model_cursor_levels_follow_the_clock_ripple():
+    # the ripple repeats every 2 UI, so even and odd decided bits see it half a period apart
+    shapes = synthetic.tap_shapes([1.0, 10.0, 4.0, -1.0], ripple_mv=0.5)
+    model = lane_model.LaneModel(synthetic.blocks_dict(shapes), bench=unity)
+    codes = {"pre": 0, "main": 63, "post": 0}
+    delay = synthetic.LATENCY_UI + 0.25
+    _, _, levels = model.cursors(codes, delay)
+    for parity in (0, 1):
+        phase = (parity + delay) % 2
+        assert levels[parity] == pytest.approx(63 * (-7.0 + synthetic.ripple(phase, 0.5)), abs=1e-6)
+    assert abs(levels[0] - levels[1]) > 10
+
+
 def test_model_worst_pattern_eye_is_peak_distortion(knot_model):
     # The pulse ends inside the window, so the patterns leave nothing out and their eye
     # in the model's waveform is the peak-distortion one, 63 * (10 - 1 - 4 - 1) mV
