@@ -159,9 +159,9 @@ Bits and measurements
 ---------------------
 
 The bench sends 272 bits, 34 words of the RTL's PRBS7 serialiser, ``word[0]`` first (at ss
-the worst-case patterns follow), and compares the last 256 at the far end with the standard x^7 + x^6 + 1 sequence seeded with all
-ones (``benches/prbs.py``), not with what the RTL sent, so a wrong bit order anywhere from the
-generator to the pad shows as errors. ``rtl_stream_errors`` counts the RTL's bits that differ
+the worst-case patterns follow), and compares the last 256 at the far end with the standard
+x^7 + x^6 + 1 sequence seeded with all ones (``benches/prbs.py``), not with what the RTL sent,
+so a wrong bit order anywhere from the generator to the pad shows as errors. ``rtl_stream_errors`` counts the RTL's bits that differ
 from that sequence before any transistor runs. ``benches/measure.py`` finds the latency and the
 sampling phase by correlating the far-end difference with the sent bits, decides each bit by
 its sign, and takes the eye height (inner opening at the best phase) and width (the span of
@@ -300,8 +300,8 @@ Settings
    * - duty-cycle code
      - loaded by the logic's loop on the model for the input duty
    * - bench clock
-     - 0.2 ps rms Gaussian jitter on every edge, seed 1; input duty 50, 42 and 58 % at tt, ss
-       and ff
+     - 0.2 ps rms Gaussian jitter on every edge from seed 1, input duty 50, 42 and 58 % at
+       tt, ss and ff
    * - worst-case patterns
      - at ss, after the PRBS7 bits, cursors left outside under 1 % of the eye
 
