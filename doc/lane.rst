@@ -281,8 +281,8 @@ there was 127.2 mVppd and 0.917 UI at ss and 167.7 mVppd and 0.922 UI at ff, so 
 clock at 42 and 58 % with its own duty-cycle code took 1.8 and 1.6 mV and 0.009 UI off it.
 At tt the jitter alone, at 50 % and code 32, took 1.5 mV and 0.008 UI off the 143.7 mVppd and
 0.927 UI there (142.2 mVppd and 0.918 UI, commit 0f64171, ``/work/runs/pattern/tt1``,
-schematic, 356 CPU seconds), so most of the loss at ss and ff comes from the jitter and
-little from the corrected duty.
+schematic, 356 CPU seconds). This suggests that most of the loss at ss and ff comes from the
+jitter and little from the corrected duty, though no run at ss or ff separates the two.
 
 Settings
 --------
