@@ -553,6 +553,14 @@ def energy_breakdown(waves, start, stop):
     return total, items, error
 
 
+def own_energy(items):
+    """Energy per bit that the IP draws from its own supply: every item but the far end's
+    termination, which the partner's receiver would carry."""
+    if "termination" not in items or len(items) < 2:
+        raise LaneError("no own energy without the supply items and the termination")
+    return sum(value for name, value in items.items() if name != "termination")
+
+
 def measure_lane(folder, bits, vdd, tstop, lead_in=LEAD_IN_BITS, compared=COMPARED_BITS,
                  arrivals=None, spans=None):
     """Figures of a finished lane run. Given the launch times, the d8 edges are measured
@@ -594,6 +602,7 @@ def measure_lane(folder, bits, vdd, tstop, lead_in=LEAD_IN_BITS, compared=COMPAR
     }
     figures.update({f"energy_{name}_pj_bit": value for name, value in items.items()})
     figures["energy_sum_error_pj_bit"] = energy_error
+    figures["energy_own_pj_bit"] = own_energy(items)
     figures["supply_ripple_mvpp"] = ripple_mvpp(t, waves["v(vdd)"], start, stop)
     figures["sampling_phase_ui"] = alignment.phase
 

@@ -49,6 +49,20 @@ def test_items_of_known_currents():
     assert set(items) == set(GROUP_MA) | {"package", "termination"}
 
 
+def test_own_energy_leaves_out_the_far_end():
+    total, items, _ = lane.energy_breakdown(waves(), START, STOP)
+    # 28 mA from the 0.7 V board supply over 16 Gb/s, the 4 mA of termination left out
+    assert lane.own_energy(items) == pytest.approx(1.225, rel=1e-9)
+    assert lane.own_energy(items) == pytest.approx(total - items["termination"], rel=1e-9)
+
+
+def test_own_energy_needs_the_termination_item():
+    _, items, _ = lane.energy_breakdown(waves(), START, STOP)
+    del items["termination"]
+    with pytest.raises(lane.LaneError):
+        lane.own_energy(items)
+
+
 def test_package_loss_takes_the_ripple():
     # mean of R*i^2 holds the ripple's R*a^2/2, which mean(v)*mean(i) would drop
     total, items, error = lane.energy_breakdown(waves(ripple_ma=10.0), START, STOP)
