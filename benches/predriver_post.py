@@ -16,6 +16,9 @@ from benches import stated  # noqa: E402
 CASES = ("xmain_lo", "xmain_hi", "xpost_lo", "xpost_hi", "xpre_lo", "xpre_hi")
 HIGHEST_CODES = ("xmain_hi", "xpost_hi", "xpre_hi")
 
+# cases that the predriver bench also runs without their fai, as CASE_bare, for the edge gain
+BARE_BESIDE = ("xmain_hi", "xpre_lo")
+
 # stimulus times of both benches, after their start-up time T0
 T0 = 150e-9
 DM_KICKS = (T0 + 2e-9, T0 + 4e-9)
@@ -248,8 +251,9 @@ def slice_figures(folder, case):
     ac_bandwidth, peaking = ac_figures(ac["x"], np.abs(response))
     result["ac_bandwidth_ghz"] = ac_bandwidth / 1e9
     edge_bandwidths = []
-    for edge in (FALL_EDGE, RISE_EDGE):
+    for edge, name in ((FALL_EDGE, "fall_ps"), (RISE_EDGE, "rise_ps")):
         output_time = transition_time(t, out, edge, edge + SETTLE)
+        result[name] = output_time * 1e12
         grid, predicted = linear_response(t, into, ac["x"], response,
                                           edge - LEVEL_SPAN, edge + SETTLE)
         predicted_time = transition_time(grid, predicted, edge, edge + SETTLE - 1e-12)
@@ -308,6 +312,23 @@ def gate_levels(result, vdd):
         result["bandwidth_ghz"] = 0.0
         result["dm_ring_ratio"] = result["cm_ring_ratio"] = 1.0
     return result
+
+
+def fai_edge_gains(results, bare):
+    """10-90 % edge time of each case without its fai over the time with it, the smaller of the
+    fall and rise ratios. A case whose levels failed with the fai gets a gain of 0."""
+    missing = [case for case in BARE_BESIDE if case not in bare or case not in results]
+    if missing:
+        raise MeasurementError(f"no run of {', '.join(missing)} with and without its fai")
+    gains = {}
+    for case in BARE_BESIDE:
+        with_fai, without = results[case], bare[case]
+        if not with_fai["levels_ok"]:
+            gains[case] = 0.0
+            continue
+        gains[case] = min(without["fall_ps"] / with_fai["fall_ps"],
+                          without["rise_ps"] / with_fai["rise_ps"])
+    return gains
 
 
 def summarize(results):
@@ -387,9 +408,15 @@ def main(argv=None):
     else:
         results = {case: measure_case(folder, case, vdd) for case in CASES}
         names, summary = CASE_FIGURES, summarize(results)
+        bare = {case: measure_bare(folder, f"{case}_bare", vdd) for case in BARE_BESIDE}
+        gains = fai_edge_gains(results, bare)
+        summary["fai_edge_gain"] = min(gains.values())
     for case, result in results.items():
         for key in names:
             print(f"{case[1:]}_{key} = {result[key]:.4g}")
+    if not args.bare:
+        for case, gain in gains.items():
+            print(f"{case[1:]}_fai_edge_gain = {gain:.4g}")
     if not args.bare:
         summary.update(stated.beside("tail_dip", summary["tail_dip_v"], stated.TAIL_DIP_V,
                                      os.environ.get("SIGNOFF_CORNER")))

@@ -368,12 +368,12 @@ def write_slice(folder, name, t, gp, gn, inp, inn, columns=None):
                header="frequency hr hi", comments="")
 
 
-def bare_slice_waveforms(swing, depth, vdd=0.7):
+def bare_slice_waveforms(swing, depth, vdd=0.7, tau=16e-12):
     t = np.arange(post.T0, post.T0 + 12e-9, 1e-12)
     state = np.where((t >= post.FALL_EDGE) & (t < post.RISE_EDGE), -1.0, 1.0)
     into = 0.3 * state
     out = np.zeros_like(into)
-    alpha = 1e-12 / (16e-12 + 1e-12)
+    alpha = 1e-12 / (tau + 1e-12)
     out[0] = into[0]
     for i in range(1, t.size):
         out[i] = out[i - 1] + alpha * (into[i] - out[i - 1])
@@ -436,3 +436,60 @@ def test_bare_bench_prints_each_case_under_the_name_of_the_fai_bench(tmp_path, m
     assert float(printed["pre_hi_swing_v"]) == pytest.approx(0.41, rel=0.01)
     assert float(printed["swing_v"]) == pytest.approx(0.36, rel=0.01)
     assert float(printed["swing_high_v"]) == pytest.approx(0.41, rel=0.01)
+
+
+def edges(fall_ps, rise_ps, levels_ok=True):
+    return {"fall_ps": fall_ps, "rise_ps": rise_ps, "levels_ok": levels_ok}
+
+
+@pytest.mark.parametrize("tau_bare, tau_fai", [(16e-12, 12e-12), (12e-12, 16e-12)])
+def test_fai_edge_gain_of_single_pole_edges(tmp_path, tau_bare, tau_fai):
+    for name, tau, swing in (("xmain_hi_bare", tau_bare, 0.40), ("xmain_hi", tau_fai, 0.36)):
+        t, gp, gn, inp, inn = bare_slice_waveforms(swing=swing, depth=0.22, tau=tau)
+        write_slice(tmp_path, name, t, gp, gn, inp, inn)
+    bare = post.measure_bare(str(tmp_path), "xmain_hi_bare", 0.7)
+    sampled_tau = 1e-12 / math.log(1 + 1e-12 / tau_bare)
+    assert bare["fall_ps"] == pytest.approx(sampled_tau * math.log(9) * 1e12, rel=0.01)
+    assert bare["rise_ps"] == pytest.approx(bare["fall_ps"], rel=0.01)
+    _, _, _, with_fai = post.slice_figures(str(tmp_path), "xmain_hi")
+    with_fai["levels_ok"] = True
+    others = {"xpre_lo": edges(30.0, 30.0)}
+    gains = post.fai_edge_gains({"xmain_hi": with_fai, **others},
+                                {"xmain_hi": bare, **others})
+    assert gains["xmain_hi"] == pytest.approx(tau_bare / tau_fai, rel=0.02)
+    assert gains["xpre_lo"] == 1.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fai_edge_gain_takes_the_worse_edge_and_case(order):
+    gains_by_case = dict(zip(post.BARE_BESIDE, [(1.3, 2.0), (1.6, 1.15)][::order]))
+    results = {case: edges(10.0, 20.0) for case in post.BARE_BESIDE}
+    bare = {case: edges(10.0 * fall, 20.0 * rise) for case, (fall, rise) in gains_by_case.items()}
+    gains = post.fai_edge_gains(results, bare)
+    assert gains == pytest.approx({case: min(pair) for case, pair in gains_by_case.items()})
+    assert min(gains.values()) == pytest.approx(1.15)
+
+
+def test_fai_edge_gain_of_a_case_off_its_levels_is_zero():
+    results = {case: edges(10.0, 10.0) for case in post.BARE_BESIDE}
+    results["xmain_hi"]["levels_ok"] = False
+    bare = {case: edges(13.0, 13.0) for case in post.BARE_BESIDE}
+    gains = post.fai_edge_gains(results, bare)
+    assert gains["xmain_hi"] == 0.0
+    assert gains["xpre_lo"] == pytest.approx(1.3)
+
+
+def test_fai_edge_gain_needs_both_runs_of_every_case(tmp_path):
+    results = {case: edges(10.0, 10.0) for case in post.BARE_BESIDE}
+    bare = {case: edges(13.0, 13.0) for case in post.BARE_BESIDE}
+    del bare["xpre_lo"]
+    with pytest.raises(post.MeasurementError, match="xpre_lo"):
+        post.fai_edge_gains(results, bare)
+    with pytest.raises(post.MeasurementError):
+        post.measure_bare(str(tmp_path), "xmain_hi_bare", 0.7)
+    t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.40, depth=0.22)
+    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn)
+    garbled = tmp_path / "tran_xmain_hi_bare.dat"
+    garbled.write_text(garbled.read_text().replace("0.", "x.", 50))
+    with pytest.raises(post.MeasurementError):
+        post.measure_bare(str(tmp_path), "xmain_hi_bare", 0.7)
