@@ -44,11 +44,9 @@ xpre_lo de_s deb_s high_s kp kn vbn_mux vbn_pd vbn_dac vdd pre_lo_gp pre_lo_gn
 xpre_hi de_s deb_s high_s kp kn vbn_mux vbn_pd vbn_dac vdd pre_hi_gp pre_hi_gn
 + 0 0 pre_hi_gp pre_hi_gn 0 0 0 pre_hi_tail 0 pre_hi_tail vdd vdd vdd vdd 0 0 pdcase size=2
 
-* Main at code 63 and pre at code 0 again without a fai, for the fai's gain on edges: the
-* heaviest gate load, and the lightest, where the gain was smallest at tt. As in the bare
-* bench, the kick capacitors go to ground.
-xmain_hi_bare de_s deb_s high_s 0 0 vbn_mux vbn_pd vbn_dac vdd main_hi_bare_gp main_hi_bare_gn
-+ main_hi_bare_gp main_hi_bare_gn 0 0 0 0 main_hi_bare_tail 0 0 main_hi_bare_tail vdd vdd vdd vdd vdd vdd pdcase size=5
+* Pre at code 0 again without its fai, for the fai's gain on edges. Its gate load is the
+* lightest, and its gain was the smallest of the six at tt. As in the bare bench, the kick
+* capacitors go to ground.
 xpre_lo_bare de_s deb_s high_s 0 0 vbn_mux vbn_pd vbn_dac vdd pre_lo_bare_gp pre_lo_bare_gn
 + 0 0 pre_lo_bare_gp pre_lo_bare_gn 0 0 0 pre_lo_bare_tail 0 pre_lo_bare_tail 0 0 0 0 0 0 pdcase size=2
 
@@ -66,7 +64,7 @@ set wr_vecnames
 option rshunt=1e12
 save none
 save vdd v(vbn_mux) v(vbn_pd) v(vbn_fai) v(vbn_dac)
-foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_hi_bare pre_lo_bare
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi pre_lo_bare
   save v({$k}_gp) v({$k}_gn) v(x{$k}.inp) v(x{$k}.inn) v({$k}_tail) v(x{$k}.txp) v(x{$k}.txn)
   save @n.x{$k}.xpd.ntail[ids] @n.x{$k}.xmux.ntail[ids]
   save @n.x{$k}.xdrv.nmainp[ids] @n.x{$k}.xdrv.nmainn[ids] @n.x{$k}.xdrv.npostp[ids]
@@ -82,7 +80,7 @@ tran 1p 162n 0 50p uic
 
 * One file a case, with the names that the post script expects. The post script picks
 * the pair of the tap under test, and takes the pads' undershoot from main at code 63.
-foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_hi_bare pre_lo_bare
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi pre_lo_bare
   let gp = v({$k}_gp)
   let gn = v({$k}_gn)
   let inp = v(x{$k}.inp)
@@ -110,7 +108,7 @@ end
 
 save all
 ac dec 20 100meg 1t
-foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi main_hi_bare pre_lo_bare
+foreach k main_lo main_hi post_lo post_hi pre_lo pre_hi pre_lo_bare
   let h = (v({$k}_gp)-v({$k}_gn))/(v(x{$k}.inp)-v(x{$k}.inn))
   let hr = real(h)
   let hi = imag(h)

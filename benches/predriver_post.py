@@ -17,7 +17,7 @@ CASES = ("xmain_lo", "xmain_hi", "xpost_lo", "xpost_hi", "xpre_lo", "xpre_hi")
 HIGHEST_CODES = ("xmain_hi", "xpost_hi", "xpre_hi")
 
 # cases that the predriver bench also runs without their fai, as CASE_bare, for the edge gain
-BARE_BESIDE = ("xmain_hi", "xpre_lo")
+BARE_BESIDE = ("xpre_lo",)
 
 # stimulus times of both benches, after their start-up time T0
 T0 = 150e-9
@@ -314,14 +314,14 @@ def gate_levels(result, vdd):
     return result
 
 
-def fai_edge_gains(results, bare):
+def fai_edge_gains(results, bare, cases=BARE_BESIDE):
     """10-90 % edge time of each case without its fai over the time with it, the smaller of the
     fall and rise ratios. A case whose levels failed with the fai gets a gain of 0."""
-    missing = [case for case in BARE_BESIDE if case not in bare or case not in results]
+    missing = [case for case in cases if case not in bare or case not in results]
     if missing:
         raise MeasurementError(f"no run of {', '.join(missing)} with and without its fai")
     gains = {}
-    for case in BARE_BESIDE:
+    for case in cases:
         with_fai, without = results[case], bare[case]
         if not with_fai["levels_ok"]:
             gains[case] = 0.0

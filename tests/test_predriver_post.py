@@ -442,54 +442,57 @@ def edges(fall_ps, rise_ps, levels_ok=True):
     return {"fall_ps": fall_ps, "rise_ps": rise_ps, "levels_ok": levels_ok}
 
 
+TWO_CASES = ("xmain_hi", "xpre_lo")
+
+
 @pytest.mark.parametrize("tau_bare, tau_fai", [(16e-12, 12e-12), (12e-12, 16e-12)])
 def test_fai_edge_gain_of_single_pole_edges(tmp_path, tau_bare, tau_fai):
-    for name, tau, swing in (("xmain_hi_bare", tau_bare, 0.40), ("xmain_hi", tau_fai, 0.36)):
+    for name, tau, swing in (("xpre_lo_bare", tau_bare, 0.40), ("xpre_lo", tau_fai, 0.36)):
         t, gp, gn, inp, inn = bare_slice_waveforms(swing=swing, depth=0.22, tau=tau)
         write_slice(tmp_path, name, t, gp, gn, inp, inn)
-    bare = post.measure_bare(str(tmp_path), "xmain_hi_bare", 0.7)
+    bare = post.measure_bare(str(tmp_path), "xpre_lo_bare", 0.7)
     sampled_tau = 1e-12 / math.log(1 + 1e-12 / tau_bare)
     assert bare["fall_ps"] == pytest.approx(sampled_tau * math.log(9) * 1e12, rel=0.01)
     assert bare["rise_ps"] == pytest.approx(bare["fall_ps"], rel=0.01)
-    _, _, _, with_fai = post.slice_figures(str(tmp_path), "xmain_hi")
+    _, _, _, with_fai = post.slice_figures(str(tmp_path), "xpre_lo")
     with_fai["levels_ok"] = True
-    others = {"xpre_lo": edges(30.0, 30.0)}
-    gains = post.fai_edge_gains({"xmain_hi": with_fai, **others},
-                                {"xmain_hi": bare, **others})
-    assert gains["xmain_hi"] == pytest.approx(tau_bare / tau_fai, rel=0.02)
-    assert gains["xpre_lo"] == 1.0
+    gains = post.fai_edge_gains({"xpre_lo": with_fai}, {"xpre_lo": bare})
+    assert list(gains) == list(post.BARE_BESIDE)
+    assert gains["xpre_lo"] == pytest.approx(tau_bare / tau_fai, rel=0.02)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_fai_edge_gain_takes_the_worse_edge_and_case(order):
-    gains_by_case = dict(zip(post.BARE_BESIDE, [(1.3, 2.0), (1.6, 1.15)][::order]))
-    results = {case: edges(10.0, 20.0) for case in post.BARE_BESIDE}
+    gains_by_case = dict(zip(TWO_CASES, [(1.3, 2.0), (1.6, 1.15)][::order]))
+    results = {case: edges(10.0, 20.0) for case in TWO_CASES}
     bare = {case: edges(10.0 * fall, 20.0 * rise) for case, (fall, rise) in gains_by_case.items()}
-    gains = post.fai_edge_gains(results, bare)
+    gains = post.fai_edge_gains(results, bare, TWO_CASES)
     assert gains == pytest.approx({case: min(pair) for case, pair in gains_by_case.items()})
     assert min(gains.values()) == pytest.approx(1.15)
 
 
 def test_fai_edge_gain_of_a_case_off_its_levels_is_zero():
-    results = {case: edges(10.0, 10.0) for case in post.BARE_BESIDE}
+    results = {case: edges(10.0, 10.0) for case in TWO_CASES}
     results["xmain_hi"]["levels_ok"] = False
-    bare = {case: edges(13.0, 13.0) for case in post.BARE_BESIDE}
-    gains = post.fai_edge_gains(results, bare)
+    bare = {case: edges(13.0, 13.0) for case in TWO_CASES}
+    gains = post.fai_edge_gains(results, bare, TWO_CASES)
     assert gains["xmain_hi"] == 0.0
     assert gains["xpre_lo"] == pytest.approx(1.3)
 
 
 def test_fai_edge_gain_needs_both_runs_of_every_case(tmp_path):
-    results = {case: edges(10.0, 10.0) for case in post.BARE_BESIDE}
-    bare = {case: edges(13.0, 13.0) for case in post.BARE_BESIDE}
+    results = {case: edges(10.0, 10.0) for case in TWO_CASES}
+    bare = {case: edges(13.0, 13.0) for case in TWO_CASES}
     del bare["xpre_lo"]
     with pytest.raises(post.MeasurementError, match="xpre_lo"):
-        post.fai_edge_gains(results, bare)
+        post.fai_edge_gains(results, bare, TWO_CASES)
+    with pytest.raises(post.MeasurementError, match="xpre_lo"):
+        post.fai_edge_gains(results, {})
     with pytest.raises(post.MeasurementError):
-        post.measure_bare(str(tmp_path), "xmain_hi_bare", 0.7)
+        post.measure_bare(str(tmp_path), "xpre_lo_bare", 0.7)
     t, gp, gn, inp, inn = bare_slice_waveforms(swing=0.40, depth=0.22)
-    write_slice(tmp_path, "xmain_hi_bare", t, gp, gn, inp, inn)
-    garbled = tmp_path / "tran_xmain_hi_bare.dat"
+    write_slice(tmp_path, "xpre_lo_bare", t, gp, gn, inp, inn)
+    garbled = tmp_path / "tran_xpre_lo_bare.dat"
     garbled.write_text(garbled.read_text().replace("0.", "x.", 50))
     with pytest.raises(post.MeasurementError):
-        post.measure_bare(str(tmp_path), "xmain_hi_bare", 0.7)
+        post.measure_bare(str(tmp_path), "xpre_lo_bare", 0.7)
