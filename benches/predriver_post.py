@@ -414,14 +414,15 @@ def main(argv=None):
     for case, result in results.items():
         for key in names:
             print(f"{case[1:]}_{key} = {result[key]:.4g}")
+    # The edge gain gets five digits, so that a gain just under its 1.1 does not print as 1.1.
     if not args.bare:
         for case, gain in gains.items():
-            print(f"{case[1:]}_fai_edge_gain = {gain:.4g}")
+            print(f"{case[1:]}_fai_edge_gain = {gain:.5g}")
     if not args.bare:
         summary.update(stated.beside("tail_dip", summary["tail_dip_v"], stated.TAIL_DIP_V,
                                      os.environ.get("SIGNOFF_CORNER")))
     for key, value in summary.items():
-        print(f"{key} = {value:.4g}")
+        print(f"{key} = {value:.5g}" if key == "fai_edge_gain" else f"{key} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -496,3 +496,17 @@ def test_fai_edge_gain_needs_both_runs_of_every_case(tmp_path):
     garbled.write_text(garbled.read_text().replace("0.", "x.", 50))
     with pytest.raises(post.MeasurementError):
         post.measure_bare(str(tmp_path), "xpre_lo_bare", 0.7)
+
+
+def test_edge_gain_just_under_its_limit_does_not_print_as_the_limit(monkeypatch, capsys):
+    figures = {key: 1.0 for key in post.CASE_FIGURES}
+    monkeypatch.setattr(post, "measure_case",
+                        lambda folder, case, vdd: {**figures, **edges(10.0, 10.0)})
+    monkeypatch.setattr(post, "measure_bare", lambda folder, case, vdd: edges(10.998, 11.5))
+    monkeypatch.setattr(post, "summarize", lambda results: {"tail_dip_v": 0.03})
+    monkeypatch.setattr(post.stated, "beside", lambda *args: {})
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    post.main([])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["fai_edge_gain"] == "1.0998"
+    assert printed["pre_lo_fai_edge_gain"] == "1.0998"
