@@ -272,7 +272,11 @@ code. ``benches/predriver.sp`` (bench ``predriver``) runs them with their fai an
 ``benches/predriver_bare.sp`` (bench ``predriver_bare``) without it. The fai's planted fault
 reruns the bench that holds ``predriver_bandwidth`` at tt, ss and ff, and the bare cases play
 no part in that row, so they are kept in a deck of their own and the fault reruns only the
-cases with the fai.
+cases with the fai. The fai's gain on edges compares a case with and without its fai at the
+same corner, so the ``predriver`` deck runs one bare case beside its six, pre at code 0,
+with its kick capacitors to ground as in the bare bench. Its gate load is the lightest, and
+its gain was the smallest of the six at tt (``signoff sim`` runs ``base_tt`` and ``bare_tt``
+of both benches on commit 22e80e8, schematic: 1.161 against 1.166 to 1.235 for the others).
 
 Each case is a slice (mux, predriver and the tap slice's wire loads), its own ``tap_dac`` at
 the case's code and a whole ``driver``, loaded by 150 fF of pad and a far end of 50 ohm and
@@ -327,6 +331,11 @@ beyond their name are these:
      - smallest ratio of a case's bandwidth with the fai to the same case's bandwidth without
        it, over the six cases. No bench prints it. ``make figures`` takes it from the
        per-case bandwidths of both benches at each corner.
+   * - ``predriver.fai_edge_gain``
+     - 10-90 % edge time of pre at code 0 without its fai over that with it, the smaller of
+       the fall and rise ratios (also printed as ``pre_lo_fai_edge_gain``). Own row
+       ``predriver_fai_edge_gain``, at least 1.1. If the case with the fai is off its levels,
+       the gain is 0
    * - ``predriver.tail_min_v``
      - lowest main tail voltage of the driver from 0.2 ns before the fall edge to 0.8 ns after
        the rise edge, main at code 63 with its fai
@@ -605,17 +614,77 @@ worst differential one from 1.24e-5 to 1.36e-5). Every corner of both benches th
 closing clean-clone CI run of commit e436846 (doc/results.rst), with the same bandwidths with
 and without the fai as the combined deck at ss and ff to the printed digit.
 
+Edges
+~~~~~
+
+The full-swing edge of every case is faster than its ac response predicts, by 1.27 to 1.41
+at the locked corners. The design note "Predriver edge faster than its ac response" splits
+this for main at code 63 in a bench of its own (``predriver_edge`` in ``benches/design.toml``,
+schematic, runs ``edge_tt``, ``edge_ss`` and ``edge_ff``). On a linear 34 fF load in place of
+the driver gates the bare predriver reads 1.20 to 1.23, because the pair steers its whole
+tail within part of the mux edge. The driver's gate load, heavier at the balanced point than
+over the swing, multiplies this by 1.14 to 1.18. Both parts are needed to reach the 1.36 to
+1.43 of the bare predriver with the driver (1.32 to 1.39 with the fai), and a small step of 5 % of the mux swing gives
+1.01 to 1.03, as a linear stage must. The ratio is therefore a property of a switching stage
+and not a sign of a fault, and ``predriver_edge_ac_high`` carries an ``out_of_reach`` record.
+
+The fai's own gain on edges is held instead, as 10-90 % time of pre at code 0 without its fai
+over that with it (``predriver_fai_edge_gain``, at least 1.1). The runs below are ``signoff
+sim`` runs of commit 99e90b7 with the five-digit print of commit 98a42d9, schematic, on the
+circuits of commit 22e80e8.
+
+.. list-table:: Fai gain on edges, pre at code 0 (schematic)
+   :header-rows: 1
+
+   * - corner
+     - run
+     - gain
+     - CPU (s)
+   * - tt
+     - ``pd1_tt``
+     - 1.1681
+     - 162
+   * - ss
+     - ``pd1_ss``
+     - 1.1254
+     - 154
+   * - ff
+     - ``pd1_ff``
+     - 1.1769
+     - 162
+   * - ff, 0 C, 0.735 V, passives +15 %
+     - ``pd1_ff_t0_v735_r115_c115``
+     - 1.2858
+     - 150
+   * - ss, 0 C, 0.665 V, passives -15 %
+     - ``pd2_ss_t0_v665_r85_c85``
+     - 1.0998
+     - 165
+
+The gain misses its 1.1 at the cold, low-supply ss crossing with low passives (design note
+"Fai edge gain short with passives 15 % low"), and the other crossings were not run. Main at
+code 63, whose gate load the fai is sized for, reads 1.26, 1.20 and 1.27 at tt, ss and ff
+(runs ``pd_tt``, ``pd_ss``, ``pd_ff`` of commit 1ad67bf, which ran it without its fai as a
+second case), 1.42 at ff, 0 C, 0.735 V with passives at +15 % and 1.18 at the ss crossing
+above. That second case cost 37 to 56 CPU seconds a corner on a shared host and never set
+the figure, so the bench keeps pre at code 0 alone. The six cases of the unchanged bench took
+148 CPU seconds at tt on the same host (run ``old_tt``), 14 fewer than with the bare case.
+The extra case moves the other cases' figures a little, as the edge of main shortens with the
+number of cases on the one bias (design note "Predriver edge faster than its ac response").
+Against the unchanged bench at tt (run ``base_tt``) the highest edge over ac went from 1.374 to
+1.376, and the worst ring ratios from 1.26e-4 to 1.38e-4 (differential) and from 1.64e-4 to
+1.78e-4 (common mode).
+
 Open points
 -----------
 
-* The edge comes out 23 to 42 % faster than the ac response predicts, so the test that the
-  two bandwidths agree within 10 % does not pass (``predriver_edge_ac_high`` stays a listed
-  miss, at 1.29 to 1.42 against 1.39 to 1.53 before the resizing). The ac run is taken at the
-  balanced point, where the driver pair has gain and its differential gate capacitance is
-  about 50 fF a side, against about 34 fF averaged over a full swing (ff, 0 C, 0.735 V with
-  passives at +15 %). The mux edge itself is fast enough. An edge slower than the ac response,
-  which is what a clipping fai would cause, was not seen. Three attempts to close the row are
-  in the design note "Predriver edge faster than its ac response".
+* The edge comes out 27 to 41 % faster than the ac response predicts at the locked corners,
+  and 24 to 44 % at ff, 0 C, 0.735 V with passives at +15 %, so the test that the two
+  bandwidths agree within 10 % does not pass. ``predriver_edge_ac_high`` stays printed and
+  unmet, with the three attempts of the design note "Predriver edge faster than its ac
+  response" as its ``out_of_reach`` records and the analysis under "Edges" above.
+* ``predriver_fai_edge_gain`` misses at ss, 0 C, 0.665 V with passives at -15 % (1.0998), and
+  the other crossings were not run (design note "Fai edge gain short with passives 15 % low").
 * No planted fault aims at ``predriver_stable_common_mode``. A stabiliser wired as positive
   feedback cannot move ``cm_ring_ratio`` here, because the common mode has no loop through the
   fai. With the cross-coupled pair moved from the integrating nodes onto the ports, the bench
