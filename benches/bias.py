@@ -25,6 +25,17 @@ LINES = ("vbn_mux", "vbn_pd", "vbn_fai", "vbn_dac")
 LOOPS = {"mux": ("mamp", "mcom"), "pd": ("pamp", "pcom"), "fai": ("tamp", "tcom"),
          "dac": ("damp", "dcom")}
 
+# node that each loop holds on the reference
+LOOP_TAPS = {"mux": "mtap", "pd": "ptap", "fai": "trep", "dac": "drep"}
+LOOP_LINES = {"mux": "vbn_mux", "pd": "vbn_pd", "fai": "vbn_fai", "dac": "vbn_dac"}
+
+# main DAC codes of the unit-current sweep. Every operating point of the sweep costs a second or
+# more, so the codes are a sample that holds each bit's step and 63 last.
+CODES = (10, 15, 20, 25, 30, 31, 32, 36, 42, 47, 50, 55, 60, 63)
+CODE_BITS = 6
+DAC_BITS = range(CODE_BITS)
+LOOP_FILE = "bias_loop_{loop}.txt"
+
 # replica tails, as (figure name, device inside xbias, drain node inside xbias)
 REPLICA_TAILS = (("mux_replica", "nmrep", "mtail"), ("pd_replica", "nprep", "ptail"))
 
@@ -159,6 +170,94 @@ def spread_3sigma(nominal, shifted):
     return 300 * float(np.sqrt(sum(effect ** 2 for effect in effects.values()))), largest
 
 
+def unit_deviation(currents):
+    """Largest deviation in % of the current a unit at any code from that at the top code, with
+    the code where it occurs. currents maps code to tail current."""
+    if not currents:
+        raise MeasureError("no code currents")
+    top = max(currents)
+    if top < 2 or not np.isfinite(currents[top]) or currents[top] <= 0:
+        raise MeasureError(f"top code {top} carries {currents[top]!r}")
+    unit = currents[top] / top
+    deviations = {}
+    for code, current in currents.items():
+        if code < 1 or not np.isfinite(current):
+            raise MeasureError(f"code {code} carries {current!r}")
+        deviations[code] = 100 * (current / code / unit - 1)
+    worst = max(deviations, key=lambda code: abs(deviations[code]))
+    return deviations[worst], worst
+
+
+def loop_response(frequency, real, imag):
+    """DC gain in dB and phase margin in degrees of a loop gain T(f) = real + j imag, positive at
+    DC. The phase margin is None when the gain never reaches 1."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if frequency.size < 2 or gain.size != frequency.size or not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain needs at least two finite points, one a frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    if gain[0].real <= 0:
+        raise MeasureError(f"loop gain {gain[0]:.3g} at {frequency[0]:.3g} Hz is not positive")
+    magnitude = np.abs(gain)
+    dc_db = 20 * float(np.log10(magnitude[0]))
+    if magnitude[0] <= 1:
+        return dc_db, None
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError(f"loop gain still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    share = np.log(magnitude[index - 1]) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
+    crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return dc_db, 180 + float(crossing)
+
+
+def open_loop_subckt(netlist):
+    """The bias subcircuit as bias_open, each loop broken between its amplifier output and the
+    PMOS source's gate by 1 GH, the gate driven from a port inj_LOOP through 1 F."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    body, inside, done = [], False, False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split("$")[0].split()
+        if not inside:
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "bias":
+                inside = True
+                ports = " ".join(words[2:] + [f"inj_{loop}" for loop in LOOPS])
+                body.append(f".subckt bias_open {ports}")
+            continue
+        if words and words[0].lower() == ".ends":
+            done = True
+            break
+        if words and words[0].startswith("+"):
+            raise BenchError(f"{path}: continuation lines in bias are not handled")
+        if words and words[0].lower().startswith("n") and len(words) >= 4:
+            for loop, (amplifier, _) in LOOPS.items():
+                if words[2].lower() == amplifier:
+                    words[2] = f"{amplifier}_open"
+            body.append(" ".join(words))
+        else:
+            body.append(line)
+    if not done:
+        raise BenchError(f"{path}: no complete subcircuit bias")
+    for loop, (amplifier, _) in LOOPS.items():
+        if not any(line.split()[2:3] == [f"{amplifier}_open"] for line in body[1:] if line.split()):
+            raise BenchError(f"{path}: no device has its gate on {amplifier}")
+        body += [f"Lopen_{loop} {amplifier} {amplifier}_open 1G",
+                 f"Copen_{loop} {amplifier}_open inj_{loop} 1"]
+    body.append(".ends bias_open")
+    return "\n".join(body) + "\n"
+
+
+def code_levels(code, vdd):
+    """Code line voltages of the main DAC, bit 0 first."""
+    if not 0 <= code < 2 ** CODE_BITS:
+        raise BenchError(f"code {code} out of range")
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(CODE_BITS)]
+
+
 def sensitivity_names(devices):
     return [f"shift_{device}_{figure}" for device in devices for figure in SPREAD_FIGURES]
 
@@ -184,8 +283,15 @@ def op_names():
     for prefix, _, _ in tail_devices():
         names += [f"{prefix}_tail_v", f"{prefix}_tail_gm", f"{prefix}_tail_gds"]
     for loop in LOOPS:
-        names += [f"{loop}_amp_out_v", f"{loop}_amp_common_v"]
+        names += [f"{loop}_amp_out_v", f"{loop}_amp_common_v", f"{loop}_loop_error_mv",
+                  f"{loop}_source_drop_v"]
+    for bit in DAC_BITS:
+        names += [f"dac_cell{bit}_gm", f"dac_cell{bit}_gds"]
     return names
+
+
+def code_names():
+    return [f"main_ma_code{code}" for code in CODES]
 
 
 def kick_source(index, line):
@@ -198,16 +304,25 @@ def kick_source(index, line):
     return f"Ikick_{line} 0 {line} pwl({' '.join(pieces)})"
 
 
-def circuit_lines(corner):
+def circuit_lines(corner, open_subckt=None):
+    """The bench circuit, with the loops of the bias block broken for their loop gain when
+    open_subckt names the file of bias_open, the main DAC then on code sources."""
     lines = ["* bias lines into their consumers"]
     lines += corner["header"]
+    if open_subckt is not None:
+        lines.append(f".include {open_subckt}")
     lines += [f".include {TAP_SLICE}", ".param wire_c=0.15f start=vdd", "",
               "* supplies, the bias on its own",
               f"Vsupply vdd 0 pwl(0 {{start}} {RAMP:g} {{vdd}})",
               f"Vbias vdd_bias 0 pwl(0 {{start}} {RAMP:g} {{vdd}})",
               f"Vterm vterm 0 pwl(0 {{start}} {RAMP:g} {{vdd}})",
-              "Rbias_en vdd_bias bias_en 1k", "",
-              "Xbias bias_en " + " ".join(LINES) + " vdd_bias 0 bias"]
+              "Rbias_en vdd_bias bias_en 1k", ""]
+    if open_subckt is None:
+        lines.append("Xbias bias_en " + " ".join(LINES) + " vdd_bias 0 bias")
+    else:
+        injections = " ".join(f"inj_{loop}" for loop in LOOPS)
+        lines.append("Xbias bias_en " + " ".join(LINES) + f" vdd_bias 0 {injections} bias_open")
+        lines += [f"Vinj_{loop} inj_{loop} 0 dc 0 ac 0" for loop in LOOPS]
     lines += [f"Cw_{line} {line} 0 {{wire_c}}" for line in LINES]
     lines += ["", "* current kicks of both signs, one line at a time"]
     lines += [kick_source(index, line) for index, line in enumerate(LINES)]
@@ -221,7 +336,12 @@ def circuit_lines(corner):
         lines += [f"Xslice_{tap} d db d db ck ckb g{tap}_p g{tap}_n vbn_mux vbn_pd vbn_fai vdd 0 "
                   f"tap_slice size={size}",
                   f"Cw_g{tap}_p g{tap}_p 0 {{wire_slice}}", f"Cw_g{tap}_n g{tap}_n 0 {{wire_slice}}"]
-    lines += ["Xdac_main vdd vdd vdd vdd vdd vdd dac_main vbn_dac vdd 0 tap_dac",
+    if open_subckt is None:
+        codes = ["vdd"] * CODE_BITS
+    else:
+        codes = [f"code{bit}" for bit in range(CODE_BITS)]
+        lines += [f"Vcode{bit} code{bit} 0 {{vdd}}" for bit in range(CODE_BITS)]
+    lines += ["Xdac_main " + " ".join(codes) + " dac_main vbn_dac vdd 0 tap_dac",
               "Vimain tail_main dac_main 0",
               "Xdac_post 0 0 0 0 0 0 tail_post vbn_dac vdd 0 tap_dac",
               "Xdac_pre 0 0 0 0 0 0 tail_pre vbn_dac vdd 0 tap_dac",
@@ -256,6 +376,11 @@ def op_values():
     for loop, (out, common) in LOOPS.items():
         values[f"{loop}_amp_out_v"] = f"v(xbias.{out})"
         values[f"{loop}_amp_common_v"] = f"v(xbias.{common})"
+        values[f"{loop}_loop_error_mv"] = f"(v(xbias.{LOOP_TAPS[loop]}) - v(xbias.ref))*1000"
+        values[f"{loop}_source_drop_v"] = f"v(vdd_bias) - v({LOOP_LINES[loop]})"
+    for bit in DAC_BITS:
+        values[f"dac_cell{bit}_gm"] = f"@n.xdac_main.ncell{bit}[gm]"
+        values[f"dac_cell{bit}_gds"] = f"@n.xdac_main.ncell{bit}[gds]"
     if sorted(values) != sorted(op_names()):
         raise BenchError("the deck's operating-point figures differ from op_names()")
     return values
@@ -277,6 +402,70 @@ def write_deck(corner, path):
               "wrdata bias_tran.txt " + " ".join(vectors), "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
     return names, vectors
+
+
+def write_loop_deck(corner, path, open_subckt, nodes):
+    """Loop gain of each loop in turn, then the main current at every code of CODES, every
+    operating point started from the nominal one."""
+    lines = circuit_lines(corner, open_subckt)
+    lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8 rshunt=1e12",
+              "op"]
+    for loop, (amplifier, _) in LOOPS.items():
+        lines += [f"alter @vinj_{loop}[acmag] = 1", "ac dec 10 1 1e10",
+                  f"let gain = -v(xbias.{amplifier})/v(xbias.{amplifier}_open)",
+                  "let gain_re = real(gain)", "let gain_im = imag(gain)",
+                  f"wrdata {LOOP_FILE.format(loop=loop)} gain_re gain_im",
+                  f"alter @vinj_{loop}[acmag] = 0"]
+    for code in CODES:
+        for bit, level in enumerate(code_levels(code, corner["vdd"])):
+            lines.append(f"alter vcode{bit} dc = {level:g}")
+        lines += ["op", f"let main_ma_code{code} = i(vimain)*1000", f"print main_ma_code{code}"]
+    lines += ["quit", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return code_names()
+
+
+def read_loop_gain(path):
+    """Frequency and the real and imaginary loop gain from a wrdata file of the loop deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or [name.lower() for name in lines[0]] != ["frequency", "gain_re", "gain_im"]:
+        raise MeasureError(f"{path}: expected the columns frequency, gain_re, gain_im")
+    try:
+        table = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a line that is not numeric") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3:
+        raise MeasureError(f"{path}: too few rows or a short row")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def loop_figures(folder, op):
+    """Loop gains and phase margins from the loop files, errors, source drops and the unit
+    current against code from the operating points."""
+    figures, gains, margins = {}, [], []
+    for loop in LOOPS:
+        dc_db, margin = loop_response(*read_loop_gain(Path(folder) / LOOP_FILE.format(loop=loop)))
+        figures[f"{loop}_loop_gain_db"] = dc_db
+        gains.append(dc_db)
+        if margin is not None:
+            figures[f"{loop}_phase_margin_deg"] = margin
+            margins.append(margin)
+    figures["loop_gain_min_db"] = min(gains)
+    if margins:
+        figures["phase_margin_min_deg"] = min(margins)
+    figures["loop_error_max_mv"] = max(abs(op[f"{loop}_loop_error_mv"]) for loop in LOOPS)
+    figures["source_drop_min_v"] = min(op[f"{loop}_source_drop_v"] for loop in LOOPS)
+    currents = {code: op[f"main_ma_code{code}"] for code in CODES}
+    deviation, code = unit_deviation(currents)
+    figures["main_unit_deviation_pct"] = deviation
+    figures["main_unit_deviation_code"] = code
+    for code in CODES:
+        figures[f"main_unit_ua_code{code}"] = 1000 * currents[code] / code
+    return figures
 
 
 def read_nodes(path):
@@ -337,6 +526,12 @@ def analyse(folder, logs, names, vectors):
         figures[f"{prefix}_tail_gm_gds"] = ratio
         ratios.append(ratio)
     figures["tail_gm_gds_min"] = min(ratios)
+    cells = []
+    for bit in DAC_BITS:
+        ratio = gain_ratio(op[f"dac_cell{bit}_gm"], op[f"dac_cell{bit}_gds"])
+        figures[f"dac_cell{bit}_gm_gds"] = ratio
+        cells.append(ratio)
+    figures["dac_cell_gm_gds_min"] = min(cells)
 
     margins = []
     for loop in LOOPS:
@@ -391,8 +586,16 @@ def run(corner_name, folder):
     shift_deck = folder / "bias_shift.cir"
     shifts = write_shift_deck(corner, shift_deck, devices, read_nodes(folder / NODES_FILE))
     cpu += spice.run(folder, shift_deck)
-    figures = analyse(folder, [folder / "bias.log", folder / "bias_shift.log"], names + shifts,
-                      vectors)
+    open_subckt = folder / "bias_open.sp"
+    open_subckt.write_text(open_loop_subckt(netlist))
+    loop_deck = folder / "bias_loop.cir"
+    codes = write_loop_deck(corner, loop_deck, open_subckt, read_nodes(folder / NODES_FILE))
+    cpu += spice.run(folder, loop_deck)
+    logs = [folder / "bias.log", folder / "bias_shift.log"]
+    figures = analyse(folder, logs, names + shifts, vectors)
+    op = read_figures(folder / "bias.log", op_names())
+    op.update(read_figures(folder / "bias_loop.log", codes))
+    figures.update(loop_figures(folder, op))
     figures["cpu_s"] = cpu
     return figures
 

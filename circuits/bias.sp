@@ -1,11 +1,13 @@
 * Replica bias for the CML stages, the fai tails and the tap DACs
 .subckt bias bias_en vbn_mux vbn_pd vbn_fai vbn_dac vdd vss
 
-* The mux and predriver loops servo a one-unit copy of their half-circuit, load resistor, on
+* The mux and predriver loops servo a two-unit copy of their half-circuit, load resistor, on
 * devices and tail, so that its swing is a fixed share of vdd and every consumer tail, at the
 * same drain voltage, copies its current. Their replica resistors are tapped so that every
 * amplifier compares with the same 0.6 vdd reference and keeps the input common mode that
 * gives it room. The amplifier tails are resistors, so no loop has a zero-current state.
+* Each PMOS source runs at its mirror's current density, so the amplifier output rests at the
+* mirror's own voltage and the loop holds its tap on the reference within a millivolt or two.
 
 * enable
 Nenp enb bias_en vdd vdd pmos_lvt l=20n nfin=2 $ logic inverter
@@ -20,7 +22,7 @@ Cref ref vss {wire_c}
 Crefsw refsw vss {wire_c}
 
 * mux loop amplifier
-Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 2.2 mV of pair offset at 1 sigma, 0.8 % of the swing
+Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 3.1 mV of offset at 1 sigma with the mirror, 1.1 % of the swing
 Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256 $ matches Nma
 Nmma mmir mmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load, in subthreshold as the pair, so sized alike
 Nmmb mamp mmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Nmma
@@ -33,7 +35,7 @@ Cmcom mcom vss {wire_c}
 Cmtsw mtsw vss {wire_c}
 
 * mux loop output
-Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=40 $ diode current with under 0.1 V across it
+Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=1792 $ 7 mirror devices, as the diode draws 7 times the mirror current
 Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a kick from the tails dies in 1 ns
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
@@ -64,7 +66,7 @@ Cpcom pcom vss {wire_c}
 Cptsw ptsw vss {wire_c}
 
 * predriver loop output
-Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=40 $ as in the mux loop
+Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=1792 $ as in the mux loop
 Npdio vbn_pd vbn_pd vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in the mux loop
 Npclamp vbn_pd enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnpd vbn_pd vss {0.1p*cap_scale}
@@ -81,7 +83,7 @@ Cprep prep vss {wire_c}
 Cptail ptail vss {wire_c}
 
 * fai loop amplifier
-Nta tmir ref tcom vss nmos_lvt l=20n nfin=32 $ 6 mV of pair offset at 1 sigma
+Nta tmir ref tcom vss nmos_lvt l=20n nfin=32 $ 6 mV of pair offset at 1 sigma, 8.5 mV with the mirror
 Ntb tamp trep tcom vss nmos_lvt l=20n nfin=32 $ matches Nta
 Ntma tmir tmir vdd vdd pmos_lvt l=20n nfin=32 $ mirror load
 Ntmb tamp tmir vdd vdd pmos_lvt l=20n nfin=32 $ matches Ntma
@@ -94,39 +96,47 @@ Ctcom tcom vss {wire_c}
 Cttsw ttsw vss {wire_c}
 
 * fai loop output and replica, a plain current reference
-Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=80 $ the 4-fin diode's current with vbn_fai 0.06 V under vdd at ss, 105 C, 0.665 V
-Ntdio vbn_fai vbn_fai vss vss nmos_lvt l=20n nfin=4 $ sets the line impedance
+Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=256 $ 8 mirror devices for the diode's 8 times the mirror current
+Ntdio vbn_fai vbn_fai vss vss nmos_lvt l=20n nfin=8 $ sets the line impedance
 Ntclamp vbn_fai enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnfai vbn_fai vss {0.1p*cap_scale}
 Rtrep vdd trep {2.8k*res_scale}
-Ntrep trep vbn_fai vss vss nmos_lvt l=20n nfin=4 $ 100 uA at tt with its drain at 0.6 vdd, 4 fins for its offset
+Ntrep trep vbn_fai vss vss nmos_lvt l=20n nfin=8 $ 100 uA at tt at the fai tails' 12 uA a fin, so vbn_fai leaves the source 0.2 V at ss, 105 C, 0.665 V
 Ctrep trep vss {wire_c}
 
 * DAC loop amplifier
-Nda dmir ref dcom vss nmos_lvt l=20n nfin=256 $ 2.2 mV of pair offset, 0.8 % of the main current
+Nda dmir ref dcom vss nmos_lvt l=20n nfin=256 $ 3.1 mV of offset at 1 sigma with the mirror, 1.1 % of the main current
 Ndb damp drep dcom vss nmos_lvt l=20n nfin=256 $ matches Nda
 Ndma dmir dmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load
 Ndmb damp dmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Ndma
 Rdtail dcom dtsw {12k*res_scale}
 Ndtsw dtsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Ndoff damp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Ndsrc off when disabled
-Cdcomp damp vdd {5p*cap_scale}
+Cdcomp damp vdd {10p*cap_scale} $ twice the others, for the larger gate load of the cells on vbn_dac
 Cdmir dmir vss {wire_c}
 Cdcom dcom vss {wire_c}
 Cdtsw dtsw vss {wire_c}
 
 * DAC loop output and replica
-Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=160 $ the 8-fin diode's current at ss with its gate well above the amplifier's common source
-Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in the mux loop
+Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=1536 $ 6 mirror devices, as in the mux loop
+Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=64 $ low line impedance under the gates of the larger cells
 Ndclamp vbn_dac enb vss vss nmos_lvt l=20n nfin=2 $ no DAC current when disabled
 Cvbndac vbn_dac vss {0.1p*cap_scale}
-* 683 ohm instead of the nominal 735 puts the main tail near 12 mA at tt. The predriver
-* holds the on gate about 40 mV under vdd, so the driver's tail settles below the replica's
-* and the unit cells lose current there.
-Rdrep vdd drep {683*res_scale}
-Ndcas drep vdd dsrc vss nmos_lvt l=20n nfin=24 $ two units of the 12-fin driver pair, gate high as when on
-Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=32 $ two unit cells, 0.38 mA at tt, for its own offset
+
+* The replica is two unit cells under two units of the driver pair, whose gate sits at a copy
+* of the predriver's high level rather than vdd. The on gate of the driver hangs under vdd by
+* the predriver load times the current of its off input device and of the fai's output pair,
+* and the copy draws both through two units of that load.
+Rdrep vdd drep {735*res_scale} $ the nominal load of two unit currents at 0.4 vdd
+Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=24 $ two units of the 12-fin driver pair
+Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=512 $ two unit cells
 Cdrep drep vss {wire_c}
 Cdsrc dsrc vss {wire_c}
+
+* predriver high level
+Rdhigh vdd dhigh {750*res_scale} $ two units of the predriver load
+Ndhoff dhigh mrep ptail vss nmos_lvt l=20n nfin=104 $ two units of the off input device, gate at the mux low level
+Ndhfai dhigh vbn_fai vss vss nmos_lvt l=20n nfin=6 $ the fai's port current of two units, 1.5 of its output tails
+Cdhigh dhigh vss {wire_c}
 
 .ends bias

@@ -5,8 +5,8 @@
 N1p xa p s1a vss nmos_lvt l=20n nfin={4*size}  $ low density, keeps the source above the tail's headroom
 N1n xb n s1b vss nmos_lvt l=20n nfin={4*size}
 Rdeg1 s1a s1b {32k/size*res_scale}
-N1ta s1a vbn vss vss nmos_lvt l=20n nfin={size}  $ 22 uA a side per size unit at tt
-N1tb s1b vbn vss vss nmos_lvt l=20n nfin={size}
+N1ta s1a vbn vss vss nmos_lvt l=20n nfin={2*size}  $ 22 uA a side per size unit at tt, 2 fins so that vbn_fai stays 0.2 V under vdd at ss
+N1tb s1b vbn vss vss nmos_lvt l=20n nfin={2*size}
 
 * integrating nodes (the C of L = C/(gm1*gm2))
 Rxa vdd xa {4k/size*res_scale}
@@ -23,8 +23,8 @@ Nr cc vdd vss vss nmos_lvt l=20n nfin={size}  $ triode, gate at vdd as Vb3
 N2p p xb s2a vss nmos_lvt l=20n nfin={4*size}
 N2n n xa s2b vss nmos_lvt l=20n nfin={4*size}
 Rdeg2 s2a s2b {9k/size*res_scale}  $ holds the peak port current under 0.8 of the tails at ff, 0 C, 0.735 V with resistors 15 % high (0.82 with 8k)
-N2ta s2a vbn vss vss nmos_lvt l=20n nfin={size}  $ one fin a unit, the peak port current reaches 0.64 of it at ff
-N2tb s2b vbn vss vss nmos_lvt l=20n nfin={size}
+N2ta s2a vbn vss vss nmos_lvt l=20n nfin={2*size}  $ two fins a unit, the peak port current reaches 0.64 of it at ff
+N2tb s2b vbn vss vss nmos_lvt l=20n nfin={2*size}
 
 Cs1a s1a vss {wire_slice}
 Cs1b s1b vss {wire_slice}

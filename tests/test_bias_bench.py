@@ -120,6 +120,11 @@ def synthetic_run(folder, ring=0.0):
         values[f"{prefix}_tail_gm"] = 4e-3
         values[f"{prefix}_tail_gds"] = 1e-3
     values["main_mux_tail_gds"] = 2e-3
+    for bit in bias.DAC_BITS:
+        values[f"dac_cell{bit}_gm"] = 3e-3
+        values[f"dac_cell{bit}_gds"] = 1e-3
+    values["dac_cell4_gds"] = 0.6e-3
+    values["dac_cell2_gds"] = 1.5e-3
     (folder / "bias.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
 
     t = np.arange(0, bias.run_stop() + 1e-9, 10e-12)
@@ -143,6 +148,8 @@ def test_analyse_known_run(tmp_path):
     names, vectors = synthetic_run(tmp_path)
     figures = bias.analyse(tmp_path, [tmp_path / "bias.log"], names, vectors)
     assert figures["tail_gm_gds_min"] == pytest.approx(2.0)
+    assert figures["dac_cell_gm_gds_min"] == pytest.approx(2.0)
+    assert figures["dac_cell4_gm_gds"] == pytest.approx(5.0)
     assert figures["main_pd_tail_gm_gds"] == pytest.approx(4.0)
     assert figures["amp_margin_min_v"] == pytest.approx(0.06)
     assert figures["vbn_dac_settle_ns"] == pytest.approx(8 * math.log(50), rel=0.01)
@@ -242,3 +249,175 @@ def test_shift_deck_moves_one_device_at_a_time(tmp_path):
     assert "alter @n.xbias.ndrep[delvtrand] = 0.00625" in text
     assert text.index("alter @n.xbias.nma[delvtrand] = 0\n") < text.index("alter @n.xbias.ndrep")
     assert names == bias.sensitivity_names(["nma", "ndrep"])
+
+
+# Unit current against code
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unit_deviation_takes_the_largest_of_either_sign(order):
+    currents = dict(list({10: 2.2, 31: 6.2 * 0.97, 63: 12.6}.items())[::order])
+    deviation, code = bias.unit_deviation(currents)
+    assert code == 10
+    assert deviation == pytest.approx(10.0)
+    currents[31] = 6.2 * 0.85
+    deviation, code = bias.unit_deviation(currents)
+    assert (code, deviation) == (31, pytest.approx(-15.0))
+
+
+def test_unit_deviation_fails_on_a_missing_or_garbled_current():
+    with pytest.raises(MeasureError):
+        bias.unit_deviation({})
+    with pytest.raises(MeasureError):
+        bias.unit_deviation({10: 2.0, 63: 0.0})
+    with pytest.raises(MeasureError):
+        bias.unit_deviation({10: float("nan"), 63: 12.6})
+
+
+def test_code_levels_bit_zero_first():
+    assert bias.code_levels(42, 0.7) == [0.0, 0.7, 0.0, 0.7, 0.0, 0.7]
+    assert bias.code_levels(63, 0.665) == [0.665] * 6
+    with pytest.raises(bias.BenchError):
+        bias.code_levels(64, 0.7)
+
+
+# Loop gain
+
+def poles(gain, order, pole=1e6):
+    frequency = np.logspace(0, 10, 2001)
+    response = gain / (1 + 1j * frequency / pole) ** order
+    return frequency, response.real, response.imag
+
+
+@pytest.mark.parametrize("gain, order, margin", [(2.0, 2, 90.0), (4.0, 2, 60.0), (8.0, 3, 0.0),
+                                                 (100.0, 1, 180 - math.degrees(math.atan(math.sqrt(9999))))])
+def test_loop_response_of_known_poles(gain, order, margin):
+    dc_db, phase_margin = bias.loop_response(*poles(gain, order))
+    assert dc_db == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    assert phase_margin == pytest.approx(margin, abs=0.5)
+
+
+def test_loop_response_below_unity_has_no_margin():
+    dc_db, phase_margin = bias.loop_response(*poles(0.3, 2))
+    assert dc_db == pytest.approx(20 * math.log10(0.3), abs=1e-3)
+    assert phase_margin is None
+
+
+def test_loop_response_fails_on_a_bad_sweep():
+    frequency, real, imag = poles(1e6, 1)
+    with pytest.raises(MeasureError, match="still"):
+        bias.loop_response(frequency, real, imag)
+    frequency, real, imag = poles(10, 1)
+    with pytest.raises(MeasureError, match="not positive"):
+        bias.loop_response(frequency, -real, -imag)
+    with pytest.raises(MeasureError):
+        bias.loop_response(frequency[::-1], real, imag)
+    with pytest.raises(MeasureError):
+        bias.loop_response(frequency, np.where(frequency > 1e5, np.nan, real), imag)
+
+
+def write_loop_file(path, frequency, real, imag):
+    rows = "".join(f"{f:.10e} {r:.10e} {i:.10e}\n" for f, r, i in zip(frequency, real, imag))
+    path.write_text(" frequency gain_re gain_im\n" + rows)
+
+
+def test_read_loop_gain(tmp_path):
+    path = tmp_path / "loop.txt"
+    write_loop_file(path, *poles(10, 1))
+    frequency, real, imag = bias.read_loop_gain(path)
+    assert real[0] == pytest.approx(10, rel=1e-6)
+    path.write_text(" frequency gain\n1 2\n2 3\n")
+    with pytest.raises(MeasureError, match="columns"):
+        bias.read_loop_gain(path)
+    path.write_text(" frequency gain_re gain_im\n1 2 0\n2 x 0\n")
+    with pytest.raises(MeasureError, match="numeric"):
+        bias.read_loop_gain(path)
+    with pytest.raises(MeasureError, match="missing"):
+        bias.read_loop_gain(tmp_path / "absent.txt")
+
+
+def test_loop_figures_from_files(tmp_path):
+    gains = {"mux": 40.0, "pd": 30.0, "fai": 0.5, "dac": 20.0}
+    for loop, gain in gains.items():
+        write_loop_file(tmp_path / bias.LOOP_FILE.format(loop=loop), *poles(gain, 1))
+    op = {f"main_ma_code{code}": 0.19 * code for code in bias.CODES}
+    op["main_ma_code10"] = 0.19 * 10 * 1.05
+    errors = {"mux": 0.5, "pd": -2.5, "fai": 1.0, "dac": 2.0}
+    drops = {"mux": 0.3, "pd": 0.25, "fai": 0.12, "dac": 0.4}
+    for loop in bias.LOOPS:
+        op[f"{loop}_loop_error_mv"] = errors[loop]
+        op[f"{loop}_source_drop_v"] = drops[loop]
+    figures = bias.loop_figures(tmp_path, op)
+    assert figures["loop_gain_min_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert figures["pd_loop_gain_db"] == pytest.approx(20 * math.log10(30), abs=1e-3)
+    assert "fai_phase_margin_deg" not in figures
+    assert figures["phase_margin_min_deg"] == pytest.approx(
+        180 - math.degrees(math.atan(math.sqrt(40 ** 2 - 1))), abs=0.5)
+    assert figures["loop_error_max_mv"] == pytest.approx(2.5)
+    assert figures["source_drop_min_v"] == pytest.approx(0.12)
+    assert figures["main_unit_deviation_pct"] == pytest.approx(5.0)
+    assert figures["main_unit_ua_code63"] == pytest.approx(190.0)
+    (tmp_path / bias.LOOP_FILE.format(loop="dac")).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        bias.loop_figures(tmp_path, op)
+
+
+# Loop break
+
+BIAS_TEXT = """.subckt other a
+Nx a a 0 0 nmos_lvt l=20n nfin=9
+.ends other
+.subckt bias bias_en vbn_mux vbn_pd vbn_fai vbn_dac vdd vss
+Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256 $ pair
+Nmoff mamp bias_en vdd vdd pmos_lvt l=20n nfin=2
+Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=1792 $ source
+Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=1792
+Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=256
+Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=1536
+Cmcomp mamp vdd {5p*cap_scale}
+.ends bias
+"""
+
+
+def test_open_loop_subckt_breaks_each_source_gate(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BIAS_TEXT)
+    text = bias.open_loop_subckt(netlist)
+    lines = text.splitlines()
+    assert lines[0] == (".subckt bias_open bias_en vbn_mux vbn_pd vbn_fai vbn_dac vdd vss "
+                        "inj_mux inj_pd inj_fai inj_dac")
+    assert lines[-1] == ".ends bias_open"
+    assert "Nmsrc vbn_mux mamp_open vdd vdd pmos_lvt l=20n nfin=1792" in lines
+    assert "Nmoff mamp bias_en vdd vdd pmos_lvt l=20n nfin=2" in lines
+    assert "Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256" in lines
+    assert "Cmcomp mamp vdd {5p*cap_scale}" in lines
+    assert "Lopen_dac damp damp_open 1G" in lines
+    assert "Copen_dac damp_open inj_dac 1" in lines
+    assert "Nx" not in text
+
+
+def test_open_loop_subckt_needs_every_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BIAS_TEXT.replace("Ntsrc vbn_fai tamp", "Ntsrc vbn_fai vdd"))
+    with pytest.raises(bias.BenchError, match="tamp"):
+        bias.open_loop_subckt(netlist)
+    netlist.write_text(BIAS_TEXT.replace(".ends bias\n", ""))
+    with pytest.raises(bias.BenchError):
+        bias.open_loop_subckt(netlist)
+    with pytest.raises(bias.BenchError):
+        bias.open_loop_subckt(tmp_path / "absent.spice")
+
+
+def test_loop_deck_injects_one_loop_at_a_time(tmp_path):
+    corner = {"header": ["* header"], "vdd": 0.7}
+    path = tmp_path / "loop.cir"
+    names = bias.write_loop_deck(corner, path, tmp_path / "bias_open.sp", {"vbn_dac": 0.3})
+    text = path.read_text()
+    assert names == [f"main_ma_code{code}" for code in bias.CODES]
+    assert "bias_open" in text and "Vinj_dac inj_dac 0 dc 0 ac 0" in text
+    assert ".nodeset v(vbn_dac)=0.3" in text
+    for loop in bias.LOOPS:
+        on = text.index(f"alter @vinj_{loop}[acmag] = 1")
+        off = text.index(f"alter @vinj_{loop}[acmag] = 0")
+        assert on < text.index(bias.LOOP_FILE.format(loop=loop)) < off
+    assert text.index("ac dec") < text.index("alter vcode0 dc")
+    assert "Xdac_main code0 code1 code2 code3 code4 code5 dac_main" in text
