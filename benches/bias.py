@@ -304,9 +304,9 @@ def kick_source(index, line):
     return f"Ikick_{line} 0 {line} pwl({' '.join(pieces)})"
 
 
-def circuit_lines(corner, open_subckt=None):
+def circuit_lines(corner, open_subckt=None, code_sources=False):
     """The bench circuit, with the loops of the bias block broken for their loop gain when
-    open_subckt names the file of bias_open, the main DAC then on code sources."""
+    open_subckt names the file of bias_open, and the main DAC on DC code sources if asked."""
     lines = ["* bias lines into their consumers"]
     lines += corner["header"]
     if open_subckt is not None:
@@ -336,7 +336,7 @@ def circuit_lines(corner, open_subckt=None):
         lines += [f"Xslice_{tap} d db d db ck ckb g{tap}_p g{tap}_n vbn_mux vbn_pd vbn_fai vdd 0 "
                   f"tap_slice size={size}",
                   f"Cw_g{tap}_p g{tap}_p 0 {{wire_slice}}", f"Cw_g{tap}_n g{tap}_n 0 {{wire_slice}}"]
-    if open_subckt is None:
+    if not code_sources:
         codes = ["vdd"] * CODE_BITS
     else:
         codes = [f"code{bit}" for bit in range(CODE_BITS)]
@@ -405,8 +405,7 @@ def write_deck(corner, path):
 
 
 def write_loop_deck(corner, path, open_subckt, nodes):
-    """Loop gain of each loop in turn, then the main current at every code of CODES, every
-    operating point started from the nominal one."""
+    """Loop gain of each loop in turn about the nominal operating point."""
     lines = circuit_lines(corner, open_subckt)
     lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8 rshunt=1e12",
@@ -417,13 +416,8 @@ def write_loop_deck(corner, path, open_subckt, nodes):
                   "let gain_re = real(gain)", "let gain_im = imag(gain)",
                   f"wrdata {LOOP_FILE.format(loop=loop)} gain_re gain_im",
                   f"alter @vinj_{loop}[acmag] = 0"]
-    for code in CODES:
-        for bit, level in enumerate(code_levels(code, corner["vdd"])):
-            lines.append(f"alter vcode{bit} dc = {level:g}")
-        lines += ["op", f"let main_ma_code{code} = i(vimain)*1000", f"print main_ma_code{code}"]
     lines += ["quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-    return code_names()
 
 
 def read_loop_gain(path):
@@ -487,10 +481,11 @@ def read_nodes(path):
 
 
 def write_shift_deck(corner, path, devices, nodes):
-    """One operating point for each bias device with its threshold one sigma up. Each starts
-    from the nominal point, since a point solved from zero was lost at some corners."""
+    """One operating point for each bias device with its threshold one sigma up, then one for
+    each main code of CODES. Each starts from the nominal point, since a point solved from zero
+    was lost at some corners."""
     values = op_values()
-    lines = circuit_lines(corner)
+    lines = circuit_lines(corner, code_sources=True)
     lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
     lines += ["", ".control", "option numdgt=8 rshunt=1e12"]
     for device, fins in devices.items():
@@ -499,9 +494,13 @@ def write_shift_deck(corner, path, devices, nodes):
             lines += [f"let shift_{device}_{figure} = {values[source]}",
                       f"print shift_{device}_{figure}"]
         lines.append(f"alter @n.xbias.{device}[delvtrand] = 0")
+    for code in CODES:
+        for bit, level in enumerate(code_levels(code, corner["vdd"])):
+            lines.append(f"alter vcode{bit} dc = {level:g}")
+        lines += ["op", f"let main_ma_code{code} = i(vimain)*1000", f"print main_ma_code{code}"]
     lines += ["quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-    return sensitivity_names(devices)
+    return sensitivity_names(devices) + code_names()
 
 
 def analyse(folder, logs, names, vectors):
@@ -585,16 +584,18 @@ def run(corner_name, folder):
     cpu = spice.run(folder, deck)
     shift_deck = folder / "bias_shift.cir"
     shifts = write_shift_deck(corner, shift_deck, devices, read_nodes(folder / NODES_FILE))
+    codes = code_names()
+    shifts = [name for name in shifts if name not in codes]
     cpu += spice.run(folder, shift_deck)
     open_subckt = folder / "bias_open.sp"
     open_subckt.write_text(open_loop_subckt(netlist))
     loop_deck = folder / "bias_loop.cir"
-    codes = write_loop_deck(corner, loop_deck, open_subckt, read_nodes(folder / NODES_FILE))
+    write_loop_deck(corner, loop_deck, open_subckt, read_nodes(folder / NODES_FILE))
     cpu += spice.run(folder, loop_deck)
     logs = [folder / "bias.log", folder / "bias_shift.log"]
     figures = analyse(folder, logs, names + shifts, vectors)
     op = read_figures(folder / "bias.log", op_names())
-    op.update(read_figures(folder / "bias_loop.log", codes))
+    op.update(read_figures(folder / "bias_shift.log", codes))
     figures.update(loop_figures(folder, op))
     figures["cpu_s"] = cpu
     return figures

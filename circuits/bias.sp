@@ -35,7 +35,7 @@ Cmcom mcom vss {wire_c}
 Cmtsw mtsw vss {wire_c}
 
 * mux loop output
-Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=1792 $ 7 mirror devices, as the diode draws 7 times the mirror current
+Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=1280 $ 5 mirror devices for 7 times the mirror current, since its drain sits lower
 Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a kick from the tails dies in 1 ns
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
@@ -66,7 +66,7 @@ Cpcom pcom vss {wire_c}
 Cptsw ptsw vss {wire_c}
 
 * predriver loop output
-Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=1792 $ as in the mux loop
+Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=1280 $ as in the mux loop
 Npdio vbn_pd vbn_pd vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in the mux loop
 Npclamp vbn_pd enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnpd vbn_pd vss {0.1p*cap_scale}
@@ -96,7 +96,7 @@ Ctcom tcom vss {wire_c}
 Cttsw ttsw vss {wire_c}
 
 * fai loop output and replica, a plain current reference
-Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=256 $ 8 mirror devices for the diode's 8 times the mirror current
+Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=384 $ 12 mirror devices for 14 times the mirror current
 Ntdio vbn_fai vbn_fai vss vss nmos_lvt l=20n nfin=8 $ sets the line impedance
 Ntclamp vbn_fai enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnfai vbn_fai vss {0.1p*cap_scale}
@@ -118,7 +118,7 @@ Cdcom dcom vss {wire_c}
 Cdtsw dtsw vss {wire_c}
 
 * DAC loop output and replica
-Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=1536 $ 6 mirror devices, as in the mux loop
+Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=1024 $ 4 mirror devices for 6 times the mirror current, as in the mux loop
 Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=64 $ low line impedance under the gates of the larger cells
 Ndclamp vbn_dac enb vss vss nmos_lvt l=20n nfin=2 $ no DAC current when disabled
 Cvbndac vbn_dac vss {0.1p*cap_scale}

@@ -240,7 +240,7 @@ def test_read_nodes_for_the_nodeset(tmp_path):
 
 
 def test_shift_deck_moves_one_device_at_a_time(tmp_path):
-    corner = {"header": ["* header"]}
+    corner = {"header": ["* header"], "vdd": 0.7}
     path = tmp_path / "shift.cir"
     names = bias.write_shift_deck(corner, path, {"nma": 64, "ndrep": 16}, {"vbn_mux": 0.35})
     text = path.read_text()
@@ -248,7 +248,12 @@ def test_shift_deck_moves_one_device_at_a_time(tmp_path):
     assert "alter @n.xbias.nma[delvtrand] = 0.003125" in text
     assert "alter @n.xbias.ndrep[delvtrand] = 0.00625" in text
     assert text.index("alter @n.xbias.nma[delvtrand] = 0\n") < text.index("alter @n.xbias.ndrep")
-    assert names == bias.sensitivity_names(["nma", "ndrep"])
+    assert names == bias.sensitivity_names(["nma", "ndrep"]) + bias.code_names()
+    assert "Xdac_main code0 code1 code2 code3 code4 code5 dac_main" in text
+    assert text.index("alter @n.xbias.ndrep[delvtrand] = 0\n") < text.index("alter vcode0 dc")
+    sweep = text[text.index("alter vcode0 dc"):]
+    assert "alter vcode0 dc = 0\nalter vcode1 dc = 0.7\nalter vcode2 dc = 0\nalter vcode3 dc = 0.7" in sweep
+    assert sweep.index("main_ma_code42") < sweep.index("main_ma_code63")
 
 
 # Unit current against code
@@ -410,14 +415,12 @@ def test_open_loop_subckt_needs_every_source(tmp_path):
 def test_loop_deck_injects_one_loop_at_a_time(tmp_path):
     corner = {"header": ["* header"], "vdd": 0.7}
     path = tmp_path / "loop.cir"
-    names = bias.write_loop_deck(corner, path, tmp_path / "bias_open.sp", {"vbn_dac": 0.3})
+    bias.write_loop_deck(corner, path, tmp_path / "bias_open.sp", {"vbn_dac": 0.3})
     text = path.read_text()
-    assert names == [f"main_ma_code{code}" for code in bias.CODES]
     assert "bias_open" in text and "Vinj_dac inj_dac 0 dc 0 ac 0" in text
     assert ".nodeset v(vbn_dac)=0.3" in text
     for loop in bias.LOOPS:
         on = text.index(f"alter @vinj_{loop}[acmag] = 1")
         off = text.index(f"alter @vinj_{loop}[acmag] = 0")
         assert on < text.index(bias.LOOP_FILE.format(loop=loop)) < off
-    assert text.index("ac dec") < text.index("alter vcode0 dc")
-    assert "Xdac_main code0 code1 code2 code3 code4 code5 dac_main" in text
+    assert "Xdac_main vdd vdd vdd vdd vdd vdd dac_main" in text
