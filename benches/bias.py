@@ -481,11 +481,10 @@ def read_nodes(path):
 
 
 def write_shift_deck(corner, path, devices, nodes):
-    """One operating point for each bias device with its threshold one sigma up, then one for
-    each main code of CODES. Each starts from the nominal point, since a point solved from zero
-    was lost at some corners."""
+    """One operating point for each bias device with its threshold one sigma up. Each starts
+    from the nominal point, since a point solved from zero was lost at some corners."""
     values = op_values()
-    lines = circuit_lines(corner, code_sources=True)
+    lines = circuit_lines(corner)
     lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
     lines += ["", ".control", "option numdgt=8 rshunt=1e12"]
     for device, fins in devices.items():
@@ -494,13 +493,37 @@ def write_shift_deck(corner, path, devices, nodes):
             lines += [f"let shift_{device}_{figure} = {values[source]}",
                       f"print shift_{device}_{figure}"]
         lines.append(f"alter @n.xbias.{device}[delvtrand] = 0")
+    lines += ["quit", ".endc", ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    return sensitivity_names(devices)
+
+
+def code_nodeset(nodes):
+    """The nominal node voltages less those of the main DAC, its tail and the outputs, which
+    move with the code."""
+    moving = ("xdac_main.", "code", "xdriver.", "xpad_")
+    fixed = {node: value for node, value in nodes.items()
+             if not node.startswith(moving) and node not in ("tail_main", "dac_main", "txp", "txn")}
+    if "vbn_dac" not in fixed:
+        raise MeasureError("no vbn_dac among the nominal node voltages")
+    return fixed
+
+
+def write_code_deck(corner, path, nodes):
+    """One operating point for each main code of CODES. The nominal point of the main DAC's
+    own nodes is left out of the nodeset, since from it code 10 was lost at ff."""
+    lines = circuit_lines(corner, code_sources=True)
+    lines += [f".nodeset v({node})={value:.8g}" for node, value in code_nodeset(nodes).items()]
+    # 300 iterations rather than 100 before gmin stepping, without which code 10 was lost at
+    # ff, 0 C, 0.735 V, res +15 %
+    lines += ["", ".control", "option numdgt=8 rshunt=1e12 itl1=300"]
     for code in CODES:
         for bit, level in enumerate(code_levels(code, corner["vdd"])):
             lines.append(f"alter vcode{bit} dc = {level:g}")
         lines += ["op", f"let main_ma_code{code} = i(vimain)*1000", f"print main_ma_code{code}"]
     lines += ["quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-    return sensitivity_names(devices) + code_names()
+    return code_names()
 
 
 def analyse(folder, logs, names, vectors):
@@ -583,19 +606,21 @@ def run(corner_name, folder):
     names, vectors = write_deck(corner, deck)
     cpu = spice.run(folder, deck)
     shift_deck = folder / "bias_shift.cir"
-    shifts = write_shift_deck(corner, shift_deck, devices, read_nodes(folder / NODES_FILE))
-    codes = code_names()
-    shifts = [name for name in shifts if name not in codes]
+    nodes = read_nodes(folder / NODES_FILE)
+    shifts = write_shift_deck(corner, shift_deck, devices, nodes)
     cpu += spice.run(folder, shift_deck)
+    code_deck = folder / "bias_codes.cir"
+    codes = write_code_deck(corner, code_deck, nodes)
+    cpu += spice.run(folder, code_deck)
     open_subckt = folder / "bias_open.sp"
     open_subckt.write_text(open_loop_subckt(netlist))
     loop_deck = folder / "bias_loop.cir"
-    write_loop_deck(corner, loop_deck, open_subckt, read_nodes(folder / NODES_FILE))
+    write_loop_deck(corner, loop_deck, open_subckt, nodes)
     cpu += spice.run(folder, loop_deck)
     logs = [folder / "bias.log", folder / "bias_shift.log"]
     figures = analyse(folder, logs, names + shifts, vectors)
     op = read_figures(folder / "bias.log", op_names())
-    op.update(read_figures(folder / "bias_shift.log", codes))
+    op.update(read_figures(folder / "bias_codes.log", codes))
     figures.update(loop_figures(folder, op))
     figures["cpu_s"] = cpu
     return figures

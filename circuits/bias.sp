@@ -1,7 +1,7 @@
 * Replica bias for the CML stages, the fai tails and the tap DACs
 .subckt bias bias_en vbn_mux vbn_pd vbn_fai vbn_dac vdd vss
 
-* The mux and predriver loops servo a two-unit copy of their half-circuit, load resistor, on
+* The mux and predriver loops servo a one-unit copy of their half-circuit, load resistor, on
 * devices and tail, so that its swing is a fixed share of vdd and every consumer tail, at the
 * same drain voltage, copies its current. Their replica resistors are tapped so that every
 * amplifier compares with the same 0.6 vdd reference and keeps the input common mode that
@@ -40,13 +40,12 @@ Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a 
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
 
-* mux replica, two size units of mux2_cml with its even data and clock switch on; two units
-* halve the share of the swing's variance that its tail's offset carries
-Rmrept vdd mtap {481*res_scale} $ the tap sits at 0.6 vdd when the replica swings 0.54 vdd
-Rmrepb mtap mrep {169*res_scale} $ with Rmrept, the 650 ohm load of two units
-Nmdata mrep vdd mse vss nmos_lvt l=20n nfin=104 $ two units of the data device
-Nmck mse vdd mtail vss nmos_lvt l=20n nfin=64 $ two units of the clock switch
-Nmrep mtail vbn_mux vss vss nmos_lvt l=20n nfin=128 $ two units of the tail, 0.58 mA at tt
+* mux replica, one size unit of mux2_cml with its even data and clock switch on
+Rmrept vdd mtap {963*res_scale} $ the tap sits at 0.6 vdd when the replica swings 0.54 vdd
+Rmrepb mtap mrep {337*res_scale} $ with Rmrept, the 1.3 kohm load of one unit
+Nmdata mrep vdd mse vss nmos_lvt l=20n nfin=52 $ one unit of the data device
+Nmck mse vdd mtail vss nmos_lvt l=20n nfin=32 $ one unit of the clock switch
+Nmrep mtail vbn_mux vss vss nmos_lvt l=20n nfin=64 $ one unit of the tail, 0.29 mA at tt
 Cmtap mtap vss {wire_c}
 Cmrep mrep vss {wire_c}
 Cmse mse vss {wire_c}
@@ -71,13 +70,13 @@ Npdio vbn_pd vbn_pd vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in th
 Npclamp vbn_pd enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnpd vbn_pd vss {0.1p*cap_scale}
 
-* predriver replica, two size units of predriver with its input device on. The replica drops
+* predriver replica, one size unit of predriver with its input device on. The replica drops
 * 0.64 vdd: the fai across the consumers' outputs and their input gate under vdd leave them
 * about 0.87 of it, 0.37 V a side at ss, so that 3 sigma of the offsets stays above 0.33 V.
-Rprept vdd ptap {469*res_scale} $ the tap sits at 0.6 vdd when the replica drops 0.64 vdd
-Rprepb ptap prep {281*res_scale} $ with Rprept, the 750 ohm load of two units
-Npin prep vdd ptail vss nmos_lvt l=20n nfin=104 $ two units of the input device
-Nprep ptail vbn_pd vss vss nmos_lvt l=20n nfin=80 $ two units of the tail, 0.60 mA at tt
+Rprept vdd ptap {938*res_scale} $ the tap sits at 0.6 vdd when the replica drops 0.64 vdd
+Rprepb ptap prep {562*res_scale} $ with Rprept, the 1.5 kohm load of one unit
+Npin prep vdd ptail vss nmos_lvt l=20n nfin=52 $ one unit of the input device
+Nprep ptail vbn_pd vss vss nmos_lvt l=20n nfin=40 $ one unit of the tail, 0.30 mA at tt
 Cptap ptap vss {wire_c}
 Cprep prep vss {wire_c}
 Cptail ptail vss {wire_c}
@@ -136,7 +135,9 @@ Cdsrc dsrc vss {wire_c}
 * predriver high level
 Rdhigh vdd dhigh {750*res_scale} $ two units of the predriver load
 Ndhoff dhigh mrep ptail vss nmos_lvt l=20n nfin=104 $ two units of the off input device, gate at the mux low level
-Ndhfai dhigh vbn_fai vss vss nmos_lvt l=20n nfin=6 $ the fai's port current of two units, 1.5 of its output tails
+Ndhout dhigh vdd dhs vss nmos_lvt l=20n nfin=12 $ the fai's output device of three units, gate high as on the high port
+Ndhfai dhs vbn_fai vss vss nmos_lvt l=20n nfin=6 $ the fai's port current of two units, 1.5 of its output tails
+Cdhs dhs vss {wire_c}
 Cdhigh dhigh vss {wire_c}
 
 .ends bias

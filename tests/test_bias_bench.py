@@ -248,12 +248,26 @@ def test_shift_deck_moves_one_device_at_a_time(tmp_path):
     assert "alter @n.xbias.nma[delvtrand] = 0.003125" in text
     assert "alter @n.xbias.ndrep[delvtrand] = 0.00625" in text
     assert text.index("alter @n.xbias.nma[delvtrand] = 0\n") < text.index("alter @n.xbias.ndrep")
-    assert names == bias.sensitivity_names(["nma", "ndrep"]) + bias.code_names()
+    assert names == bias.sensitivity_names(["nma", "ndrep"])
+
+
+def test_code_deck_steps_the_main_code_from_a_partial_nodeset(tmp_path):
+    corner = {"header": ["* header"], "vdd": 0.7}
+    path = tmp_path / "codes.cir"
+    nodes = {"vbn_dac": 0.25, "tail_main": 0.17, "xdac_main.g3": 0.25, "xbias.damp": 0.55,
+             "txp": 0.6}
+    names = bias.write_code_deck(corner, path, nodes)
+    text = path.read_text()
+    assert names == bias.code_names()
     assert "Xdac_main code0 code1 code2 code3 code4 code5 dac_main" in text
-    assert text.index("alter @n.xbias.ndrep[delvtrand] = 0\n") < text.index("alter vcode0 dc")
+    assert ".nodeset v(vbn_dac)=0.25" in text and ".nodeset v(xbias.damp)=0.55" in text
+    assert "tail_main)=" not in text and "xdac_main.g3" not in text and "v(txp)" not in text
     sweep = text[text.index("alter vcode0 dc"):]
-    assert "alter vcode0 dc = 0\nalter vcode1 dc = 0.7\nalter vcode2 dc = 0\nalter vcode3 dc = 0.7" in sweep
+    assert sweep.startswith("alter vcode0 dc = 0\nalter vcode1 dc = 0.7\nalter vcode2 dc = 0\n"
+                            "alter vcode3 dc = 0.7\nalter vcode4 dc = 0\nalter vcode5 dc = 0\nop")
     assert sweep.index("main_ma_code42") < sweep.index("main_ma_code63")
+    with pytest.raises(MeasureError):
+        bias.code_nodeset({"tail_main": 0.17})
 
 
 # Unit current against code
