@@ -128,14 +128,14 @@ Cvbndac vbn_dac vss {0.1p*cap_scale}
 * and the copy draws both through two units of that load.
 Rdrep vdd drep {735*res_scale} $ the nominal load of two unit currents at 0.4 vdd
 Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=24 $ two units of the 12-fin driver pair
-Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=512 $ two unit cells
+Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=512 $ two unit cells, 0.38 mA at tt
 Cdrep drep vss {wire_c}
 Cdsrc dsrc vss {wire_c}
 
 * predriver high level
 Rdhigh vdd dhigh {750*res_scale} $ two units of the predriver load
 Ndhoff dhigh mrep ptail vss nmos_lvt l=20n nfin=104 $ two units of the off input device, gate at the mux low level
-Ndhout dhigh vdd dhs vss nmos_lvt l=20n nfin=12 $ the fai's output device of three units, gate high as on the high port
+Ndhout dhigh vdd dhs vss nmos_lvt l=20n nfin=12 $ the fai output device of three units, so that its source sits near the fai tails' drain
 Ndhfai dhs vbn_fai vss vss nmos_lvt l=20n nfin=6 $ the fai's port current of two units, 1.5 of its output tails
 Cdhs dhs vss {wire_c}
 Cdhigh dhigh vss {wire_c}

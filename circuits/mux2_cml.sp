@@ -1,7 +1,7 @@
 * Half-rate CML 2:1 mux, even input while ck is high
 .subckt mux2_cml de deb do dob ck ckb outp outn vbn vdd vss size=5
 
-Rp vdd outp {1.3k/size*res_scale}  $ the bias replica holds I*R at 0.52 vdd, 0.35 V a side at ss
+Rp vdd outp {1.3k/size*res_scale}  $ the bias replica holds I*R at 0.54 vdd, 0.36 V a side at ss
 Rn vdd outn {1.3k/size*res_scale}
 
 * even data pair
