@@ -29,12 +29,13 @@ LOOPS = {"mux": ("mamp", "mcom"), "pd": ("pamp", "pcom"), "fai": ("tamp", "tcom"
 LOOP_TAPS = {"mux": "mtap", "pd": "ptap", "fai": "trep", "dac": "drep"}
 LOOP_LINES = {"mux": "vbn_mux", "pd": "vbn_pd", "fai": "vbn_fai", "dac": "vbn_dac"}
 
-# main DAC codes of the unit-current sweep. Every operating point of the sweep costs a second or
-# more, so the codes are a sample that holds each bit's step and 63 last.
+# main DAC codes of the unit-current sweep. Every point of the sweep costs a second or more, so
+# the codes are a sample that holds each bit's step.
 CODES = (10, 15, 20, 25, 30, 31, 32, 36, 42, 47, 50, 55, 60, 63)
 CODE_BITS = 6
 DAC_BITS = range(CODE_BITS)
 LOOP_FILE = "bias_loop_{loop}.txt"
+CODE_FILE = "bias_codes.txt"
 
 # replica tails, as (figure name, device inside xbias, drain node inside xbias)
 REPLICA_TAILS = (("mux_replica", "nmrep", "mtail"), ("pd_replica", "nprep", "ptail"))
@@ -251,13 +252,6 @@ def open_loop_subckt(netlist):
     return "\n".join(body) + "\n"
 
 
-def code_levels(code, vdd):
-    """Code line voltages of the main DAC, bit 0 first."""
-    if not 0 <= code < 2 ** CODE_BITS:
-        raise BenchError(f"code {code} out of range")
-    return [vdd if code >> bit & 1 else 0.0 for bit in range(CODE_BITS)]
-
-
 def sensitivity_names(devices):
     return [f"shift_{device}_{figure}" for device in devices for figure in SPREAD_FIGURES]
 
@@ -290,10 +284,6 @@ def op_names():
     return names
 
 
-def code_names():
-    return [f"main_ma_code{code}" for code in CODES]
-
-
 def kick_source(index, line):
     pieces = ["0 0"]
     for sign, start in zip((1, -1), kick_times(index)):
@@ -306,7 +296,8 @@ def kick_source(index, line):
 
 def circuit_lines(corner, open_subckt=None, code_sources=False):
     """The bench circuit, with the loops of the bias block broken for their loop gain when
-    open_subckt names the file of bias_open, and the main DAC on DC code sources if asked."""
+    open_subckt names the file of bias_open, and the main DAC on code lines code0 to code5
+    if asked."""
     lines = ["* bias lines into their consumers"]
     lines += corner["header"]
     if open_subckt is not None:
@@ -340,7 +331,6 @@ def circuit_lines(corner, open_subckt=None, code_sources=False):
         codes = ["vdd"] * CODE_BITS
     else:
         codes = [f"code{bit}" for bit in range(CODE_BITS)]
-        lines += [f"Vcode{bit} code{bit} 0 {{vdd}}" for bit in range(CODE_BITS)]
     lines += ["Xdac_main " + " ".join(codes) + " dac_main vbn_dac vdd 0 tap_dac",
               "Vimain tail_main dac_main 0",
               "Xdac_post 0 0 0 0 0 0 tail_post vbn_dac vdd 0 tap_dac",
@@ -437,9 +427,9 @@ def read_loop_gain(path):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
-def loop_figures(folder, op):
-    """Loop gains and phase margins from the loop files, errors, source drops and the unit
-    current against code from the operating points."""
+def loop_figures(folder, op, currents):
+    """Loop gains and phase margins from the loop files, errors and source drops from the
+    operating point, and the unit current against code from currents (code to mA)."""
     figures, gains, margins = {}, [], []
     for loop in LOOPS:
         dc_db, margin = loop_response(*read_loop_gain(Path(folder) / LOOP_FILE.format(loop=loop)))
@@ -453,7 +443,6 @@ def loop_figures(folder, op):
         figures["phase_margin_min_deg"] = min(margins)
     figures["loop_error_max_mv"] = max(abs(op[f"{loop}_loop_error_mv"]) for loop in LOOPS)
     figures["source_drop_min_v"] = min(op[f"{loop}_source_drop_v"] for loop in LOOPS)
-    currents = {code: op[f"main_ma_code{code}"] for code in CODES}
     deviation, code = unit_deviation(currents)
     figures["main_unit_deviation_pct"] = deviation
     figures["main_unit_deviation_code"] = code
@@ -498,32 +487,49 @@ def write_shift_deck(corner, path, devices, nodes):
     return sensitivity_names(devices)
 
 
-def code_nodeset(nodes):
-    """The nominal node voltages less those of the main DAC, its tail and the outputs, which
-    move with the code."""
-    moving = ("xdac_main.", "code", "xdriver.", "xpad_")
-    fixed = {node: value for node, value in nodes.items()
-             if not node.startswith(moving) and node not in ("tail_main", "dac_main", "txp", "txn")}
-    if "vbn_dac" not in fixed:
-        raise MeasureError("no vbn_dac among the nominal node voltages")
-    return fixed
+def code_table():
+    """pwl arguments that map a sweep index to the codes of CODES, 63 first."""
+    order = sorted(CODES, reverse=True)
+    return ", ".join(f"{index}, {code}" for index, code in enumerate(order))
 
 
 def write_code_deck(corner, path, nodes):
-    """One operating point for each main code of CODES. The nominal point of the main DAC's
-    own nodes is left out of the nodeset, since from it code 10 was lost at ff."""
+    """The main current at every code of CODES in one DC sweep from 63 down, so that every
+    point starts from the one before. Operating points solved one by one from the nominal point
+    were lost at some codes at ff, 0 C, 0.735 V, res +15 %."""
     lines = circuit_lines(corner, code_sources=True)
-    lines += [f".nodeset v({node})={value:.8g}" for node, value in code_nodeset(nodes).items()]
-    # 300 iterations rather than 100 before gmin stepping, without which code 10 was lost at
-    # ff, 0 C, 0.735 V, res +15 %
-    lines += ["", ".control", "option numdgt=8 rshunt=1e12 itl1=300"]
-    for code in CODES:
-        for bit, level in enumerate(code_levels(code, corner["vdd"])):
-            lines.append(f"alter vcode{bit} dc = {level:g}")
-        lines += ["op", f"let main_ma_code{code} = i(vimain)*1000", f"print main_ma_code{code}"]
-    lines += ["quit", ".endc", ".end"]
+    lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
+    lines += ["", "* sweep index to code, and code to its bits",
+              "Vcodeindex codeindex 0 0", f"Bcode code 0 v=pwl(v(codeindex), {code_table()})"]
+    lines += [f"Bcode{bit} code{bit} 0 v={{vdd}}*(floor(v(code)/{2 ** bit}+0.01)"
+              f" - 2*floor(v(code)/{2 ** (bit + 1)}+0.01))" for bit in range(CODE_BITS)]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=8 rshunt=1e12", f"dc vcodeindex 0 {len(CODES) - 1} 1",
+              "let main_ma = i(vimain)*1000", f"wrdata {CODE_FILE} v(code) main_ma",
+              "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
-    return code_names()
+
+
+def read_code_currents(path):
+    """Main current in mA at each code of CODES from the code sweep's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not rows or [name.lower() for name in rows[0]] != ["v-sweep", "v(code)", "main_ma"]:
+        raise MeasureError(f"{path}: expected the columns v-sweep, v(code), main_ma")
+    currents = {}
+    for row in rows[1:]:
+        try:
+            code, current = float(row[1]), float(row[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: unreadable row {' '.join(row)[:60]!r}") from None
+        if abs(code - round(code)) > 1e-3 or round(code) in currents or not np.isfinite(current):
+            raise MeasureError(f"{path}: code {code!r} repeated, not whole or without a current")
+        currents[round(code)] = current
+    if sorted(currents) != sorted(CODES):
+        raise MeasureError(f"{path}: codes {sorted(currents)} against {sorted(CODES)}")
+    return currents
 
 
 def analyse(folder, logs, names, vectors):
@@ -610,7 +616,7 @@ def run(corner_name, folder):
     shifts = write_shift_deck(corner, shift_deck, devices, nodes)
     cpu += spice.run(folder, shift_deck)
     code_deck = folder / "bias_codes.cir"
-    codes = write_code_deck(corner, code_deck, nodes)
+    write_code_deck(corner, code_deck, nodes)
     cpu += spice.run(folder, code_deck)
     open_subckt = folder / "bias_open.sp"
     open_subckt.write_text(open_loop_subckt(netlist))
@@ -620,8 +626,7 @@ def run(corner_name, folder):
     logs = [folder / "bias.log", folder / "bias_shift.log"]
     figures = analyse(folder, logs, names + shifts, vectors)
     op = read_figures(folder / "bias.log", op_names())
-    op.update(read_figures(folder / "bias_codes.log", codes))
-    figures.update(loop_figures(folder, op))
+    figures.update(loop_figures(folder, op, read_code_currents(folder / CODE_FILE)))
     figures["cpu_s"] = cpu
     return figures
 

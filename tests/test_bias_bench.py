@@ -251,23 +251,54 @@ def test_shift_deck_moves_one_device_at_a_time(tmp_path):
     assert names == bias.sensitivity_names(["nma", "ndrep"])
 
 
-def test_code_deck_steps_the_main_code_from_a_partial_nodeset(tmp_path):
+def test_code_deck_sweeps_the_codes_from_63_down(tmp_path):
     corner = {"header": ["* header"], "vdd": 0.7}
     path = tmp_path / "codes.cir"
-    nodes = {"vbn_dac": 0.25, "tail_main": 0.17, "xdac_main.g3": 0.25, "xbias.damp": 0.55,
-             "txp": 0.6}
-    names = bias.write_code_deck(corner, path, nodes)
+    bias.write_code_deck(corner, path, {"vbn_dac": 0.25})
     text = path.read_text()
-    assert names == bias.code_names()
     assert "Xdac_main code0 code1 code2 code3 code4 code5 dac_main" in text
-    assert ".nodeset v(vbn_dac)=0.25" in text and ".nodeset v(xbias.damp)=0.55" in text
-    assert "tail_main)=" not in text and "xdac_main.g3" not in text and "v(txp)" not in text
-    sweep = text[text.index("alter vcode0 dc"):]
-    assert sweep.startswith("alter vcode0 dc = 0\nalter vcode1 dc = 0.7\nalter vcode2 dc = 0\n"
-                            "alter vcode3 dc = 0.7\nalter vcode4 dc = 0\nalter vcode5 dc = 0\nop")
-    assert sweep.index("main_ma_code42") < sweep.index("main_ma_code63")
+    assert ".nodeset v(vbn_dac)=0.25" in text
+    assert f"dc vcodeindex 0 {len(bias.CODES) - 1} 1" in text
+    table = bias.code_table().split(", ")
+    assert table[:4] == ["0", "63", "1", "60"] and table[-2:] == [str(len(bias.CODES) - 1), "10"]
+    assert "Bcode5 code5 0 v={vdd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))" in text
+
+
+@pytest.mark.parametrize("code", [10, 42, 63])
+def test_code_bits_of_the_sweep(tmp_path, code):
+    path = tmp_path / "codes.cir"
+    bias.write_code_deck({"header": ["* header"], "vdd": 0.7}, path, {"vbn_dac": 0.25})
+    bits = []
+    for line in path.read_text().splitlines():
+        if line.startswith("Bcode") and not line.startswith("Bcode code"):
+            expression = line.split("v=", 1)[1].replace("{vdd}", "1").replace("v(code)", str(code))
+            bits.append(eval(expression, {"floor": math.floor}))
+    assert len(bits) == bias.CODE_BITS
+    assert sum(int(bit) << index for index, bit in enumerate(bits)) == code
+
+
+def write_code_file(path, currents):
+    rows = "".join(f"{index:.8e} {code:.8e} {current:.8e}\n"
+                   for index, (code, current) in enumerate(currents.items()))
+    path.write_text(" v-sweep v(code) main_ma\n" + rows)
+
+
+def test_read_code_currents(tmp_path):
+    path = tmp_path / "codes.txt"
+    currents = {code: 0.19 * code for code in sorted(bias.CODES, reverse=True)}
+    write_code_file(path, currents)
+    assert bias.read_code_currents(path) == pytest.approx(currents)
+    write_code_file(path, {code: current for code, current in currents.items() if code != 42})
+    with pytest.raises(MeasureError, match="against"):
+        bias.read_code_currents(path)
+    write_code_file(path, {**currents, 42: float("nan")})
     with pytest.raises(MeasureError):
-        bias.code_nodeset({"tail_main": 0.17})
+        bias.read_code_currents(path)
+    path.write_text(" v-sweep main_ma\n0 12\n")
+    with pytest.raises(MeasureError, match="columns"):
+        bias.read_code_currents(path)
+    with pytest.raises(MeasureError, match="missing"):
+        bias.read_code_currents(tmp_path / "absent.txt")
 
 
 # Unit current against code
@@ -290,13 +321,6 @@ def test_unit_deviation_fails_on_a_missing_or_garbled_current():
         bias.unit_deviation({10: 2.0, 63: 0.0})
     with pytest.raises(MeasureError):
         bias.unit_deviation({10: float("nan"), 63: 12.6})
-
-
-def test_code_levels_bit_zero_first():
-    assert bias.code_levels(42, 0.7) == [0.0, 0.7, 0.0, 0.7, 0.0, 0.7]
-    assert bias.code_levels(63, 0.665) == [0.665] * 6
-    with pytest.raises(bias.BenchError):
-        bias.code_levels(64, 0.7)
 
 
 # Loop gain
@@ -358,14 +382,15 @@ def test_loop_figures_from_files(tmp_path):
     gains = {"mux": 40.0, "pd": 30.0, "fai": 0.5, "dac": 20.0}
     for loop, gain in gains.items():
         write_loop_file(tmp_path / bias.LOOP_FILE.format(loop=loop), *poles(gain, 1))
-    op = {f"main_ma_code{code}": 0.19 * code for code in bias.CODES}
-    op["main_ma_code10"] = 0.19 * 10 * 1.05
+    currents = {code: 0.19 * code for code in bias.CODES}
+    currents[10] = 0.19 * 10 * 1.05
+    op = {}
     errors = {"mux": 0.5, "pd": -2.5, "fai": 1.0, "dac": 2.0}
     drops = {"mux": 0.3, "pd": 0.25, "fai": 0.12, "dac": 0.4}
     for loop in bias.LOOPS:
         op[f"{loop}_loop_error_mv"] = errors[loop]
         op[f"{loop}_source_drop_v"] = drops[loop]
-    figures = bias.loop_figures(tmp_path, op)
+    figures = bias.loop_figures(tmp_path, op, currents)
     assert figures["loop_gain_min_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
     assert figures["pd_loop_gain_db"] == pytest.approx(20 * math.log10(30), abs=1e-3)
     assert "fai_phase_margin_deg" not in figures
@@ -377,7 +402,7 @@ def test_loop_figures_from_files(tmp_path):
     assert figures["main_unit_ua_code63"] == pytest.approx(190.0)
     (tmp_path / bias.LOOP_FILE.format(loop="dac")).unlink()
     with pytest.raises(MeasureError, match="missing"):
-        bias.loop_figures(tmp_path, op)
+        bias.loop_figures(tmp_path, op, currents)
 
 
 # Loop break
