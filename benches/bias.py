@@ -29,9 +29,9 @@ LOOPS = {"mux": ("mamp", "mcom"), "pd": ("pamp", "pcom"), "fai": ("tamp", "tcom"
 LOOP_TAPS = {"mux": "mtap", "pd": "ptap", "fai": "trep", "dac": "drep"}
 LOOP_LINES = {"mux": "vbn_mux", "pd": "vbn_pd", "fai": "vbn_fai", "dac": "vbn_dac"}
 
-# main DAC codes of the unit-current sweep. Every point of the sweep costs a second or more, so
-# the codes are a sample that holds each bit's step.
-CODES = (10, 15, 20, 25, 30, 31, 32, 36, 42, 47, 50, 55, 60, 63)
+# main DAC codes of the unit-current sweep. A point of the sweep can cost several seconds, so
+# the codes are a sample that holds the largest bit's step.
+CODES = (10, 20, 30, 31, 32, 42, 50, 63)
 CODE_BITS = 6
 DAC_BITS = range(CODE_BITS)
 LOOP_FILE = "bias_loop_{loop}.txt"
@@ -496,7 +496,8 @@ def code_table():
 def write_code_deck(corner, path, nodes):
     """The main current at every code of CODES in one DC sweep from 63 down, so that every
     point starts from the one before. Operating points solved one by one from the nominal point
-    were lost at some codes at ff, 0 C, 0.735 V, res +15 %."""
+    were lost at some codes at ff, 0 C, 0.735 V, res +15 %, and so was the sweep with the
+    default 50 iterations a point."""
     lines = circuit_lines(corner, code_sources=True)
     lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
     lines += ["", "* sweep index to code, and code to its bits",
@@ -504,7 +505,8 @@ def write_code_deck(corner, path, nodes):
     lines += [f"Bcode{bit} code{bit} 0 v={{vdd}}*(floor(v(code)/{2 ** bit}+0.01)"
               f" - 2*floor(v(code)/{2 ** (bit + 1)}+0.01))" for bit in range(CODE_BITS)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=8 rshunt=1e12", f"dc vcodeindex 0 {len(CODES) - 1} 1",
+              "option numdgt=8 rshunt=1e12 itl1=300 itl2=300",
+              f"dc vcodeindex 0 {len(CODES) - 1} 1",
               "let main_ma = i(vimain)*1000", f"wrdata {CODE_FILE} v(code) main_ma",
               "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")

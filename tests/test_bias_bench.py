@@ -260,7 +260,7 @@ def test_code_deck_sweeps_the_codes_from_63_down(tmp_path):
     assert ".nodeset v(vbn_dac)=0.25" in text
     assert f"dc vcodeindex 0 {len(bias.CODES) - 1} 1" in text
     table = bias.code_table().split(", ")
-    assert table[:4] == ["0", "63", "1", "60"] and table[-2:] == [str(len(bias.CODES) - 1), "10"]
+    assert table[:4] == ["0", "63", "1", "50"] and table[-2:] == [str(len(bias.CODES) - 1), "10"]
     assert "Bcode5 code5 0 v={vdd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))" in text
 
 
