@@ -26,16 +26,16 @@ Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 3.1 mV of offset at 1 sigma with
 Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256 $ matches Nma
 Nmma mmir mmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load, in subthreshold as the pair, so sized alike
 Nmmb mamp mmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Nmma
-Rmtail mcom mtsw {12k*res_scale}
+Rmtail mcom mtsw {6k*res_scale} $ twice the DAC amplifier's current, so that Nmsrc is half the size at its mirror's density
 Nmtsw mtsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Nmoff mamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Nmsrc off when disabled
-Cmcomp mamp vdd {5p*cap_scale} $ loop well under the line's own pole at ff, 0 C, 0.735 V, res +15 %
+Cmcomp mamp vdd {10p*cap_scale} $ loop well under the line's own pole at ff, 0 C, 0.735 V, res +15 %, for the doubled tail
 Cmmir mmir vss {wire_c}
 Cmcom mcom vss {wire_c}
 Cmtsw mtsw vss {wire_c}
 
 * mux loop output
-Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=1280 $ 5 mirror devices for 7 times the mirror current, since its drain sits lower
+Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=768 $ 3 mirror devices for 3.5 times the mirror current, since its drain sits lower. Its drain adds to the line, so it is kept this small
 Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a kick from the tails dies in 1 ns
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
@@ -56,16 +56,16 @@ Npa pmir ref pcom vss nmos_lvt l=20n nfin=256 $ as in the mux loop
 Npb pamp ptap pcom vss nmos_lvt l=20n nfin=256 $ matches Npa
 Npma pmir pmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load
 Npmb pamp pmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Npma
-Rptail pcom ptsw {12k*res_scale}
+Rptail pcom ptsw {6k*res_scale} $ as in the mux loop
 Nptsw ptsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Npoff pamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Npsrc off when disabled
-Cpcomp pamp vdd {5p*cap_scale}
+Cpcomp pamp vdd {10p*cap_scale} $ as in the mux loop
 Cpmir pmir vss {wire_c}
 Cpcom pcom vss {wire_c}
 Cptsw ptsw vss {wire_c}
 
 * predriver loop output
-Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=1280 $ as in the mux loop
+Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=768 $ as in the mux loop
 Npdio vbn_pd vbn_pd vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in the mux loop
 Npclamp vbn_pd enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnpd vbn_pd vss {0.1p*cap_scale}
