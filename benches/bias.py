@@ -32,6 +32,7 @@ LOOP_LINES = {"mux": "vbn_mux", "pd": "vbn_pd", "fai": "vbn_fai", "dac": "vbn_da
 # main DAC codes of the unit-current sweep. A point of the sweep can cost several seconds, so
 # the codes are a sample that holds the largest bit's step.
 CODES = (10, 20, 30, 31, 32, 42, 50, 63)
+CODE_SUBSTEPS = 5
 CODE_BITS = 6
 DAC_BITS = range(CODE_BITS)
 LOOP_FILE = "bias_loop_{loop}.txt"
@@ -487,26 +488,28 @@ def write_shift_deck(corner, path, devices, nodes):
     return sensitivity_names(devices)
 
 
-def code_table():
-    """pwl arguments that map a sweep index to the codes of CODES, 63 first."""
+def code_table(bit=None):
+    """pwl arguments that map a sweep index to the codes of CODES, 63 first, or to one bit of
+    them (0 or 1)."""
     order = sorted(CODES, reverse=True)
-    return ", ".join(f"{index}, {code}" for index, code in enumerate(order))
+    values = order if bit is None else [code >> bit & 1 for code in order]
+    return ", ".join(f"{index}, {value}" for index, value in enumerate(values))
 
 
 def write_code_deck(corner, path, nodes):
-    """The main current at every code of CODES in one DC sweep from 63 down, so that every
-    point starts from the one before. Operating points solved one by one from the nominal point
-    were lost at some codes at ff, 0 C, 0.735 V, res +15 %, and so was the sweep with the
-    default 50 iterations a point."""
+    """The main current at every code of CODES in one DC sweep from 63 down. Between two codes
+    the bit lines that change ramp over CODE_SUBSTEPS points, so that every point starts from a
+    near one. Operating points solved one by one were lost at some codes at ff, 0 C, 0.735 V,
+    res +15 %, and a sweep that switched the bits in one step lost code 31 after 32 at tt."""
     lines = circuit_lines(corner, code_sources=True)
     lines += [f".nodeset v({node})={value:.8g}" for node, value in nodes.items()]
-    lines += ["", "* sweep index to code, and code to its bits",
+    lines += ["", "* sweep index to code, and to each bit line",
               "Vcodeindex codeindex 0 0", f"Bcode code 0 v=pwl(v(codeindex), {code_table()})"]
-    lines += [f"Bcode{bit} code{bit} 0 v={{vdd}}*(floor(v(code)/{2 ** bit}+0.01)"
-              f" - 2*floor(v(code)/{2 ** (bit + 1)}+0.01))" for bit in range(CODE_BITS)]
+    lines += [f"Bcode{bit} code{bit} 0 v={{vdd}}*pwl(v(codeindex), {code_table(bit)})"
+              for bit in range(CODE_BITS)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=8 rshunt=1e12 itl1=300 itl2=300",
-              f"dc vcodeindex 0 {len(CODES) - 1} 1",
+              f"dc vcodeindex 0 {len(CODES) - 1} {1 / CODE_SUBSTEPS:g}",
               "let main_ma = i(vimain)*1000", f"wrdata {CODE_FILE} v(code) main_ma",
               "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
@@ -523,9 +526,11 @@ def read_code_currents(path):
     currents = {}
     for row in rows[1:]:
         try:
-            code, current = float(row[1]), float(row[2])
+            index, code, current = float(row[0]), float(row[1]), float(row[2])
         except (ValueError, IndexError):
             raise MeasureError(f"{path}: unreadable row {' '.join(row)[:60]!r}") from None
+        if abs(index - round(index)) > 0.01:
+            continue
         if abs(code - round(code)) > 1e-3 or round(code) in currents or not np.isfinite(current):
             raise MeasureError(f"{path}: code {code!r} repeated, not whole or without a current")
         currents[round(code)] = current

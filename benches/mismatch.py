@@ -513,7 +513,7 @@ def deck_head(title, header, cells_path):
     # 1 Tohm from every node to ground (under 1 pA) lets the operating point of a deck whose
     # pre tap is off converge at ss on the wider mux devices, where gmin and source stepping fail
     return [title] + list(header) + [f".include {cells_path}", ".param wire_c=0.15f",
-                                     ".options klu rshunt=1e12", "", "Vsupply vdd 0 {vdd}"]
+                                     KLU_OPTIONS, "", "Vsupply vdd 0 {vdd}"]
 
 
 def nodeset_lines(nodesets):
@@ -815,6 +815,26 @@ def chunks(items, count):
     return [items[k::count] for k in range(count) if items[k::count]]
 
 
+KLU_OPTIONS = ".options klu rshunt=1e12"
+
+
+def run_deck(folder, deck):
+    """Run a deck on KLU and, if its operating point fails there, again on Sparse 1.3, keeping
+    the failed log. The bias alone at tt lost its operating point on KLU after gmin and source
+    stepping, and solved on Sparse."""
+    try:
+        spice.run(folder, deck)
+    except spice.SpiceError:
+        text = deck.read_text()
+        log = folder / (deck.stem + ".log")
+        lost = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+        if KLU_OPTIONS not in text or not lost:
+            raise
+        log.replace(folder / (deck.stem + "_klu_failed.log"))
+        deck.write_text(text.replace(KLU_OPTIONS, ".options rshunt=1e12"))
+        spice.run(folder, deck)
+
+
 def run_cases(folder, make_deck, names, currents, cases, every_pair=False):
     """Nominal run of one deck for its node voltages and device currents, then every case
     from there on, less the shifts of devices idle in that deck.
@@ -829,7 +849,7 @@ def run_cases(folder, make_deck, names, currents, cases, every_pair=False):
     start.write_text(make_deck([("nominal", {})], None, "nodes.txt", flat))
     path = folder / "mismatch.sp"
     try:
-        spice.run(folder, start)
+        run_deck(folder, start)
         first = parse_cases((folder / "nominal.log").read_text(errors="replace"),
                             list(dict.fromkeys(names + flat)))
         nodesets = parse_nodes((folder / "nodes.txt").read_text())
@@ -838,7 +858,7 @@ def run_cases(folder, make_deck, names, currents, cases, every_pair=False):
              for index, copies in currents.items()})
         kept = [case for case in cases if device_index(case[0]) not in idle]
         path.write_text(make_deck(kept, nodesets, None, ()))
-        spice.run(folder, path)
+        run_deck(folder, path)
     except (spice.SpiceError, OSError) as error:
         raise MismatchError(f"{folder.name}: {error}") from None
     return parse_cases((folder / "mismatch.log").read_text(errors="replace"), names), len(kept)

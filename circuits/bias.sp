@@ -122,13 +122,13 @@ Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=64 $ low line impedance under 
 Ndclamp vbn_dac enb vss vss nmos_lvt l=20n nfin=2 $ no DAC current when disabled
 Cvbndac vbn_dac vss {0.1p*cap_scale}
 
-* The replica is two unit cells under two units of the driver pair, whose gate sits at a copy
+* The replica is four unit cells under four units of the driver pair, whose gate sits at a copy
 * of the predriver's high level rather than vdd. The on gate of the driver hangs under vdd by
 * the predriver load times the current of its off input device and of the fai's output pair,
 * and the copy draws both through two units of that load.
-Rdrep vdd drep {735*res_scale} $ the nominal load of two unit currents at 0.4 vdd
-Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=24 $ two units of the 12-fin driver pair
-Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=512 $ two unit cells, 0.38 mA at tt
+Rdrep vdd drep {367.5*res_scale} $ the nominal load of four unit currents at 0.4 vdd
+Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=48 $ four units of the 12-fin driver pair
+Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=1024 $ four unit cells, 0.75 mA at tt. At 0.8 uA a fin its threshold weighs more, and two cells left the main current 9.2 % apart at 3 sigma at ff
 Cdrep drep vss {wire_c}
 Cdsrc dsrc vss {wire_c}
 

@@ -258,28 +258,27 @@ def test_code_deck_sweeps_the_codes_from_63_down(tmp_path):
     text = path.read_text()
     assert "Xdac_main code0 code1 code2 code3 code4 code5 dac_main" in text
     assert ".nodeset v(vbn_dac)=0.25" in text
-    assert f"dc vcodeindex 0 {len(bias.CODES) - 1} 1" in text
+    assert f"dc vcodeindex 0 {len(bias.CODES) - 1} {1 / bias.CODE_SUBSTEPS:g}" in text
     table = bias.code_table().split(", ")
     assert table[:4] == ["0", "63", "1", "50"] and table[-2:] == [str(len(bias.CODES) - 1), "10"]
-    assert "Bcode5 code5 0 v={vdd}*(floor(v(code)/32+0.01) - 2*floor(v(code)/64+0.01))" in text
+    assert bias.code_table(5).split(", ")[:6] == ["0", "1", "1", "1", "2", "1"]
+    assert "Bcode5 code5 0 v={vdd}*pwl(v(codeindex), 0, 1, 1, 1, 2, 1" in text
 
 
-@pytest.mark.parametrize("code", [10, 42, 63])
-def test_code_bits_of_the_sweep(tmp_path, code):
-    path = tmp_path / "codes.cir"
-    bias.write_code_deck({"header": ["* header"], "vdd": 0.7}, path, {"vbn_dac": 0.25})
-    bits = []
-    for line in path.read_text().splitlines():
-        if line.startswith("Bcode") and not line.startswith("Bcode code"):
-            expression = line.split("v=", 1)[1].replace("{vdd}", "1").replace("v(code)", str(code))
-            bits.append(eval(expression, {"floor": math.floor}))
-    assert len(bits) == bias.CODE_BITS
-    assert sum(int(bit) << index for index, bit in enumerate(bits)) == code
+def test_code_bits_of_the_sweep():
+    order = sorted(bias.CODES, reverse=True)
+    bits = [[int(value) for value in bias.code_table(bit).split(", ")[1::2]]
+            for bit in range(bias.CODE_BITS)]
+    for index, code in enumerate(order):
+        assert sum(bits[bit][index] << bit for bit in range(bias.CODE_BITS)) == code
 
 
 def write_code_file(path, currents):
-    rows = "".join(f"{index:.8e} {code:.8e} {current:.8e}\n"
-                   for index, (code, current) in enumerate(currents.items()))
+    """Rows at each whole index and a point between, as the ramped sweep writes them."""
+    rows = ""
+    for index, (code, current) in enumerate(currents.items()):
+        rows += f"{index:.8e} {code:.8e} {current:.8e}\n"
+        rows += f"{index + 0.2:.8e} {code - 0.6:.8e} {current * 0.9:.8e}\n"
     path.write_text(" v-sweep v(code) main_ma\n" + rows)
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -617,3 +618,36 @@ def test_bias_deck_prints_the_lines_and_shifts_the_bias():
 def test_bias_run_needs_a_bias_device(tmp_path):
     with pytest.raises(MismatchError, match="bias"):
         mismatch.run_bias(tmp_path, ["* header"], "cells.sp", [("driver", "nmainp", 756, "nmos_lvt")])
+
+
+def test_run_deck_falls_back_to_sparse_on_a_lost_operating_point(tmp_path, monkeypatch):
+    deck = tmp_path / "nominal.sp"
+    deck.write_text("title\n" + mismatch.KLU_OPTIONS + "\n.end\n")
+    seen = []
+
+    def fake_run(folder, path):
+        text = Path(path).read_text()
+        seen.append(text)
+        if "klu" in text:
+            (Path(folder) / "nominal.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise mismatch.spice.SpiceError("ngspice exited 1")
+        (Path(folder) / "nominal.log").write_text("log\n")
+        return 1.0
+
+    monkeypatch.setattr(mismatch.spice, "run", fake_run)
+    mismatch.run_deck(tmp_path, deck)
+    assert len(seen) == 2 and "klu" not in seen[1] and ".options rshunt=1e12" in seen[1]
+    assert (tmp_path / "nominal_klu_failed.log").is_file()
+
+
+def test_run_deck_keeps_other_failures(tmp_path, monkeypatch):
+    deck = tmp_path / "nominal.sp"
+    deck.write_text("title\n" + mismatch.KLU_OPTIONS + "\n.end\n")
+
+    def fake_run(folder, path):
+        (Path(folder) / "nominal.log").write_text("Error: unknown subckt x\n")
+        raise mismatch.spice.SpiceError("ngspice reported: unknown subckt")
+
+    monkeypatch.setattr(mismatch.spice, "run", fake_run)
+    with pytest.raises(mismatch.spice.SpiceError, match="unknown subckt"):
+        mismatch.run_deck(tmp_path, deck)
