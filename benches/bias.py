@@ -515,6 +515,25 @@ def write_code_deck(corner, path, nodes):
     path.write_text("\n".join(lines) + "\n")
 
 
+def run_code_deck(corner, folder, nodes):
+    """The code sweep from the nominal point, and again from no nodeset if that is lost, with
+    the failed log kept. At ss, 0 C, 0.665 V, passives -15 % the first point was lost from the
+    nodeset and solved from zero. Returns the CPU seconds of both."""
+    deck = Path(folder) / "bias_codes.cir"
+    write_code_deck(corner, deck, nodes)
+    try:
+        return spice.run(folder, deck)
+    except spice.SpiceError as error:
+        cpu = error.cpu_s
+        log = Path(folder) / "bias_codes.log"
+        if log.is_file():
+            log.replace(Path(folder) / "bias_codes_nodeset_failed.log")
+        print(f"bias: code sweep lost from the nominal point, run again without it ({error})",
+              file=sys.stderr)
+    write_code_deck(corner, deck, {})
+    return cpu + spice.run(folder, deck)
+
+
 def read_code_currents(path):
     """Main current in mA at each code of CODES from the code sweep's wrdata file."""
     path = Path(path)
@@ -622,9 +641,7 @@ def run(corner_name, folder):
     nodes = read_nodes(folder / NODES_FILE)
     shifts = write_shift_deck(corner, shift_deck, devices, nodes)
     cpu += spice.run(folder, shift_deck)
-    code_deck = folder / "bias_codes.cir"
-    write_code_deck(corner, code_deck, nodes)
-    cpu += spice.run(folder, code_deck)
+    cpu += run_code_deck(corner, folder, nodes)
     open_subckt = folder / "bias_open.sp"
     open_subckt.write_text(open_loop_subckt(netlist))
     loop_deck = folder / "bias_loop.cir"

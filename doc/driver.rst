@@ -72,8 +72,12 @@ passives at -15 % the trials of that note found that only a 16-fin unit with 3 p
 Tap DAC
 -------
 
-Each DAC has 63 unit cells of 16 fins, grouped so that bit ``ck`` drives 2^k of them through
-one shared gate line. The DAC is monotonic by construction because the cells are identical and
+Each DAC has 63 unit cells of 256 fins, grouped so that bit ``ck`` drives 2^k of them through
+one shared gate line. The unit current is about 190 uA at tt and 210 uA at ss with passives at
+-15 %, so a cell runs at 0.8 uA a fin. At ss, 105 C, 0.665 V with passives at -15 % the main
+tail at code 63 sits at 0.076 V, and the cells must stay current sources there (gm/gds at least
+3, row ``bias_dac_cell_gain``). Cells of 16 fins at 12 uA a fin read 0.24 there, and cells of
+96 fins 1.65 (design note "DAC unit cells that were not current sources"). The DAC is monotonic by construction because the cells are identical and
 a larger code only adds cells. A cell is switched at its gate rather than in its drain: a
 transmission gate connects the gate line to ``vbn_dac`` when the bit is high, and a small NMOS
 pulls it to vss when the bit is low. The gate line draws no DC current, so every on cell sees
@@ -84,28 +88,34 @@ The post DAC ties ``c5`` low and the pre DAC ties ``c4`` and ``c5`` low. Their u
 off and only add drain capacitance to their tails.
 
 A code change settles within a few nanoseconds. When the main code steps from 31 to 32 (five
-cell groups off, the 32-cell group on), ``vbn_dac`` dips by 30 mV while the new gate line
-charges, since the line carries only 0.1 pF besides the cell gates, and its 8-fin diode brings
-it back. The tail current is within 1 % of its new value 2.3 ns after the register edge at tt
-(``driver_code_step``, schematic). Codes are loaded by the sequencer while the driver is idle,
-so this is far inside the time the logic allows.
+cell groups off, the 32-cell group on), ``vbn_dac`` dipped by 30 mV with the 16-fin cells while
+the new gate line charged, and the line's 8-fin diode brought it back. The tail current was
+within 1 % of its new value 2.3 ns after the register edge at tt (``driver_code_step``,
+schematic). These figures are of the 16-fin cells. The 256-fin cells load the gate lines 16
+times as much and the line now has a 64-fin diode, and ``driver_code_step`` has not been rerun.
+Codes are loaded by the sequencer while the driver is idle, so a step many times slower would
+still be inside the time the logic allows.
 
 Note that the unit current is not constant with code. A tail carrying fewer units sits
-higher, and the cells have a finite output resistance at 0.2 to 0.3 V of drain voltage. At tt
-(``driver_op``, gates at vdd) the main tail carries 6.52 mA at code 31 and 12.32 mA at code 63,
-that is 210 uA and 196 uA a unit. This shrinks the de-emphasis a little (10.24 dB at post code
-22 against the ideal 10.41 dB) but keeps it monotonic.
+higher, and the cells have a finite output resistance. The ``bias`` bench steps the main code
+with the real predriver on the gates and reads the current a unit against that at 63.
+
+UNITTABLE
+
+This shrinks the de-emphasis a little (DEEMPH dB at post code 22 at tt against the ideal
+10.41 dB) but keeps it monotonic.
 
 Tap weights
 -----------
 
-Every tap is built from the same unit, 12 fins of pair and a 16-fin DAC cell, so the taps
+Every tap is built from the same unit, 12 fins of pair and a 256-fin DAC cell, so the taps
 deliver the same level per unit when their pairs run at the same current density. The unit
 current is not constant with code, though. A tap's tail sits one pair gate-source voltage
 under the predriver's high level, so it falls as the pair carries more units, and below about
 0.25 V at ss the unit cells leave saturation. The first table gives each tap on its own
 (``benches/tap_levels.py --corner C``, DC, tap slices, driver, DACs, bias, pads, channel and
-far end, schematic).
+far end, schematic). The tables of this section are of the 16-fin cells and the bias before its
+loops held their targets, and they have not been rerun with the 256-fin cells.
 
 .. list-table:: Far-end level per unit, each tap on its own at DC (mV)
    :header-rows: 1
@@ -177,34 +187,47 @@ design note "Pre and post taps weighed under main at ss".
 Bias
 ----
 
-The bias block holds four loops of one structure. A divider sets a reference at 0.6 vdd. An amplifier compares it with a node on a replica resistor and drives a PMOS source
-into a diode-connected NMOS whose gate is the output line, and the line sets the replica's
-tail. The loop therefore holds a fixed share of vdd across the replica resistor, and since
-that resistor is an IP resistor the current follows vdd and the resistor corner.
+The bias block holds four loops of one structure. A divider sets a reference at 0.6 vdd. An
+amplifier compares it with a node on a replica resistor and drives a PMOS source into a
+diode-connected NMOS whose gate is the output line, and the line sets the replica's tail. The
+loop therefore holds a fixed share of vdd across the replica resistor, and since that resistor
+is an IP resistor the current follows vdd and the resistor corner.
 
-The ``vbn_mux`` and ``vbn_pd`` replicas are two size units of the half-circuit that they bias:
+The ``vbn_mux`` and ``vbn_pd`` replicas are one size unit of the half-circuit that they bias:
 the load resistor, the data device with its gate at vdd, the clock switch closed for the mux,
 and the tail. Each replica tail therefore sits at its consumers' own drain voltage, and every
 consumer tail copies the replica's current even where the stack leaves it little room. The
 swing that a loop sets is the consumers' swing. The replica resistor is tapped so that all
 amplifiers compare with the same 0.6 vdd and keep the input common mode that gives them room
-(design note "Bias amplifier out of headroom"). The tap sits at 481 of the mux replica's
-650 ohm, so the mux swings 0.54 vdd a side, and at 469 of the predriver replica's 750 ohm, so
+(design note "Bias amplifier out of headroom"). The tap sits at 963 of the mux replica's
+1.3 kohm, so the mux swings 0.54 vdd a side, and at 938 of the predriver replica's 1.5 kohm, so
 the predriver replica's I·R is 0.64 vdd. The fai across the consumers' outputs and their input
-gates under vdd leave the predrivers about 0.9 of that, 0.39, 0.36 and 0.41 V a side at tt, ss
-and ff. Both targets are set by the swing rows at 3 sigma of the mismatch bench (document "Mismatch
-of the driver's cells"): one-unit replicas at 0.52 and 0.6 vdd left 0.291 V for the mux
-and 0.308 V for the predriver at ss against 0.3 and 0.33 V, and two units alone would leave the
-predriver near 0.315 V, since its own tail and the loop amplifier keep a third of the variance.
+gates under vdd leave the predrivers about 0.9 of that, 0.400, 0.380 and 0.417 V a side at tt,
+ss and ff. Both targets are set by the swing rows at 3 sigma of the mismatch bench (document
+"Mismatch of the driver's cells"). Two-unit replicas were needed while the loop amplifiers held
+their taps 7 to 12 mV off the reference. With that error gone (see below) one-unit replicas
+leave 0.319 V for the mux and 0.351 V for the predriver at 3 sigma at ss, against 0.3 and
+0.33 V (``mismatch`` bench, run folder ``/work/runs/cells/f1_mismatch_ss``, schematic).
 
-``vbn_fai`` stays a plain current reference. Its replica is a 4-fin tail at 0.6 vdd of drain,
-whose current times 2.8 kohm is held at 0.4 vdd, and the fai tails copy its gate voltage. The
-DAC loop holds two unit cells under two units of the driver pair (24 fins, gate at vdd, as an
-on device) with their drop across 683 ohm at 0.4 vdd. The real on gate sits 40 to 50 mV under
-vdd, which puts the main tail about 30 mV under the replica's drain at tt, so the resistor is
-683 ohm instead of the nominal 735 ohm.
+``vbn_fai`` stays a plain current reference. Its replica is an 8-fin tail at 0.6 vdd of drain,
+whose current times 2.8 kohm is held at 0.4 vdd, and the fai tails, 2 fins a unit, copy its gate
+voltage at the same density. At one fin a unit the line sat 32 mV under vdd at ss, 105 C,
+0.665 V with passives at -15 %, and its loop lost its gain (design note "DAC and fai loops out of
+regulation at ss with resistors low").
 
-.. list-table:: Replicas (``bias`` bench at tt, schematic)
+The DAC loop holds four unit cells under four units of the driver pair (48 fins) with their
+drop across the nominal 367.5 ohm at 0.4 vdd. The pair's gate is not at vdd. It comes from a
+copy of the predriver's high level, the level of the driver's on gate, which hangs under vdd by
+the predriver load times the current of the off input device and of the fai's output pair on
+that side. The copy is two predriver loads (750 ohm) carrying two units of the off input device,
+with its gate on the mux replica's low output and its source on the predriver replica's tail,
+and the port current of two fai units, 6 fins on ``vbn_fai`` under a 12-fin copy of the fai's
+output device that holds their drain near the fai tails' own. It sits within 0.4, 2.3 and
+4.9 mV of the on gate at tt, ss and ss, 105 C, 0.665 V, passives -15 %, so the replica's cells
+run at the main tail's drain voltage and the main cells copy them (design note "DAC unit cells
+that were not current sources").
+
+.. list-table:: Replicas (``bias`` bench at tt, run folder ``/work/runs/cells/f1_bias_tt``, schematic)
    :header-rows: 1
 
    * - output
@@ -213,88 +236,67 @@ vdd, which puts the main tail about 30 mV under the replica's drain at tt, so th
      - current at tt
      - consumers
    * - ``vbn_mux``
-     - 104-fin data device, 64-fin clock switch, 128-fin tail, 650 ohm
-     - two mux units (main is 5)
-     - 0.563 mA
+     - 52-fin data device, 32-fin clock switch, 64-fin tail, 1.3 kohm
+     - one mux unit (main is 5)
+     - MUXMA mA
      - 10 units of mux tail (640 fins)
    * - ``vbn_pd``
-     - 104-fin input device, 80-fin tail, 750 ohm
-     - two predriver units
-     - 0.576 mA
+     - 52-fin input device, 40-fin tail, 1.5 kohm
+     - one predriver unit
+     - PDMA mA
      - 10 units of predriver tail (400 fins)
    * - ``vbn_fai``
-     - 4-fin tail, 2.8 kohm
-     - 4 fai tail fins
-     - 0.097 mA
-     - fai tails, 40 fins
+     - 8-fin tail, 2.8 kohm
+     - 8 fai tail fins
+     - FAIMA mA
+     - fai tails, 80 fins
    * - ``vbn_dac``
-     - two 16-fin unit cells under a 24-fin copy of the driver pair, 683 ohm
-     - two DAC units of 63 a tap
-     - 0.399 mA
+     - four 256-fin unit cells under a 48-fin copy of the driver pair, 367.5 ohm, gate at the
+       copy of the predriver's high level
+     - four DAC units of 63 a tap
+     - DACMA mA
      - the three tap DACs
 
-The lines carry 0.1 pF each, and the amplifier outputs 5 pF. The diodes have 12 fins on
-``vbn_mux``, 8 on ``vbn_pd`` and ``vbn_dac`` and 4 on ``vbn_fai``, which keeps the lines' own
-impedance low enough that a current kick from the consumers dies out within 1 ns, while the
-loop around the replica stays slow enough not to ring (design note "Bias lines ringing after a
-kick"). The loops are compensated at ff, 0 C, 0.735 V with resistors at +15 %, where the gain
-from tail gate to replica drop is highest.
+The lines carry 0.1 pF each. The diodes have 12 fins on ``vbn_mux``, 8 on ``vbn_pd`` and
+``vbn_fai`` and 64 on ``vbn_dac``, which keeps the lines' own impedance low enough that a current
+kick from the consumers dies out within 1 ns, while the loop around the replica stays slow
+enough not to ring (design note "Bias lines ringing after a kick"). The mux, predriver and DAC
+amplifier outputs carry 10 pF and the fai amplifier's 5 pF. The loops are compensated at ff,
+0 C, 0.735 V with resistors at +15 %, where the gain from tail gate to replica drop is highest.
+
+Each PMOS source runs at the current density of its amplifier's mirror devices, so the
+amplifier output rests at the mirror diode's voltage and the tap sits on the reference to
+within the amplifier's offset. Sources of 40 fins ran at 30 to 40 times the mirror's density,
+the outputs sat 120 to 170 mV under the mirror, and the taps were 5 to 19 mV off (design note
+"Systematic error of the bias loop amplifiers"). A source at the mirror's density is large
+(768 fins for the mux and predriver lines, 384 for the fai line and 1024 for the DAC line), and
+its drain adds to the line, so the mux and predriver amplifiers run at twice the tail current of
+the others (6 kohm tails) with 10 pF, which halves their sources. Every source keeps at least
+0.19 V across it at the worst crossing, well out of triode.
+
+The ``bias`` bench breaks each loop at its amplifier output with 1 GH and drives the source's
+gate through 1 F, then runs an ac analysis about the closed loop's operating point. The DC gain
+is the loop gain at 1 Hz, and the phase margin is read where the gain falls through 1.
+
+LOOPTABLE
 
 The amplifiers are sized for their offset at 25 mV/sqrt(nfin). An amplifier offset Vos moves a
-loop's current by about Vos over the voltage it servoes (0.27 V across the DAC replica resistor
+loop's current by about Vos over the voltage it servoes (0.28 V across the DAC replica resistor
 at tt), and the replica's own threshold error moves every copy by gm/I times that error, so the
-replica's fin count weighs as much as the amplifier's. The DAC, mux and predriver amplifiers
-have 256-fin pairs and mirrors, the fai amplifier 32. The ``bias`` bench
+replica's fin count weighs as much as the amplifier's. At 0.8 uA a fin the DAC cells run near
+their threshold, where gm/I is about 24 /V, and a replica of two cells (512 fins) moved the main
+current by 2.7 % at 1 sigma at tt on its own, against 2.1 % for the two 16-fin cells before. The
+replica therefore has four cells. The DAC, mux and predriver amplifiers have 256-fin pairs and
+mirrors (3.1 mV of offset at 1 sigma with the mirror), the fai amplifier 32. The ``bias`` bench
 moves each bias device's threshold by its sigma in turn and sums the effects in quadrature.
 
-.. list-table:: 3 sigma spread from the bias devices' thresholds (``bias`` bench, commit 88c9ab8, schematic)
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss
-     - ff
-     - largest single device at tt (1 sigma)
-   * - main tap current (%)
-     - 6.9
-     - 5.2
-     - 8.0
-     - ``Ndrep``, -2.1 %
-   * - mux swing (%)
-     - 8.5
-     - 7.0
-     - 9.0
-     - ``Nmrep``, -2.6 %
-   * - predriver swing (%)
-     - 7.6
-     - 5.8
-     - 8.2
-     - ``Nprep``, -2.3 %
-
-The launch swing follows the main tap current, so it stays within ±10 % of its tt value at
-3 sigma of the bias offsets at the three locked corners. At ff, 0 C, 0.735 V with resistors at
-+15 % the unit cells run nearest their threshold and the spread is 12.0 %, over the ±10 %
-there. A one-unit DAC replica and 64-fin amplifiers gave 11.6 % at tt (design note "Bias loop
-offsets"). A four-unit replica gave 8.8 % at that crossing and 5.3 % at tt for 0.40 mA more at
-tt, about 0.018 pJ/bit (``bias`` bench on a scratch copy, schematic). It is not fitted, since
-the locked corners hold with two units and the energy is already over its target.
+SPREADTABLE
 
 The amplifier tails are resistors, so each loop has no stable state at zero current and starts
 from the supply ramp without a separate start-up circuit. With ``bias_en`` low the divider and
 amplifier tails are cut, the PMOS sources are turned off and every line is clamped to vss.
 
-The block draws 2.04 mA at tt (``bias`` bench, commit 88c9ab8, schematic), against 0.23 mA for the bias with a 2-fin tail replica and a
-quarter-unit DAC replica that it replaced and 1.44 mA with one-unit mux and predriver
-replicas. The two-unit replicas cost 0.58 mA of that at tt, and their higher targets make the
-three muxes draw about 4 % more and the predrivers with their fais 3.85 mA instead of 3.70
-(``predriver`` bench, ``signoff sim`` on commit 88c9ab8 against commit 5328687, schematic). In the lane at tt (``signoff sim`` on commit 88c9ab8,
-schematic) the driver group, which holds the bias, went from 0.343 to 0.369 pJ/bit and the CML
-group from 0.274 to 0.285 pJ/bit against the clean-clone CI run of commit 3243861, so the lane
-draws 0.983 pJ/bit against 0.946, over the 0.9 target (printed, not gated; listed,
-``energy_target_after_bias``). Replicas of one unit with the higher targets would save
-0.57 mA, about 0.025 pJ/bit; scaled from the variance shares of the one-unit runs (an
-estimate, not run) they would leave the predriver swing near 0.324 V at 3 sigma at ss, under
-its 0.33 V (mismatch document, section "Results").
+SUPPLYTEXT
 
 Pad and decap
 -------------

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -462,3 +463,26 @@ def test_loop_deck_injects_one_loop_at_a_time(tmp_path):
         off = text.index(f"alter @vinj_{loop}[acmag] = 0")
         assert on < text.index(bias.LOOP_FILE.format(loop=loop)) < off
     assert "Xdac_main vdd vdd vdd vdd vdd vdd dac_main" in text
+
+
+def test_code_sweep_runs_again_without_the_nodeset(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, deck):
+        text = Path(deck).read_text()
+        decks.append(text)
+        (Path(folder) / "bias_codes.log").write_text("log\n")
+        if ".nodeset" in text:
+            raise bias.spice.SpiceError("ngspice reported: Transient op failed", cpu_s=2.0)
+        return 3.0
+
+    monkeypatch.setattr(bias.spice, "run", fake_run)
+    corner = {"header": ["* header"], "vdd": 0.7}
+    assert bias.run_code_deck(corner, tmp_path, {"vbn_dac": 0.25}) == pytest.approx(5.0)
+    assert len(decks) == 2 and ".nodeset" not in decks[1]
+    assert (tmp_path / "bias_codes_nodeset_failed.log").is_file()
+
+
+def test_code_sweep_from_the_nodeset_runs_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(bias.spice, "run", lambda folder, deck: 3.0)
+    assert bias.run_code_deck({"header": ["* header"], "vdd": 0.7}, tmp_path, {"vbn_dac": 0.25}) == 3.0
