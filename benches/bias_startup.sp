@@ -36,7 +36,7 @@ Npd_off pd_off_d vbn_pd_off 0 0 nmos_lvt l=20n nfin=2
 Vipd_off vdd pd_off_d 0
 Nfai_off fai_off_d vbn_fai_off 0 0 nmos_lvt l=20n nfin=2
 Vifai_off vdd fai_off_d 0
-Ncell_off cell_off_d vbn_dac_off 0 0 nmos_lvt l=20n nfin=256
+Ncell_off cell_off_d vbn_dac_off 0 0 nmos_lvt l=20n nfin=256 $ one DAC unit cell
 Vicell vdd cell_off_d 0
 
 .control

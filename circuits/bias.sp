@@ -26,7 +26,7 @@ Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 3.1 mV of offset at 1 sigma with
 Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256 $ matches Nma
 Nmma mmir mmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load, in subthreshold as the pair, so sized alike
 Nmmb mamp mmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Nmma
-Rmtail mcom mtsw {6k*res_scale} $ twice the DAC amplifier's current, so that Nmsrc is half the size at its mirror's density
+Rmtail mcom mtsw {6k*res_scale} $ twice the current of the others, which halves Nmsrc and its load on the line
 Nmtsw mtsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Nmoff mamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Nmsrc off when disabled
 Cmcomp mamp vdd {10p*cap_scale} $ loop well under the line's own pole at ff, 0 C, 0.735 V, res +15 %, for the doubled tail
@@ -35,7 +35,7 @@ Cmcom mcom vss {wire_c}
 Cmtsw mtsw vss {wire_c}
 
 * mux loop output
-Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=768 $ 3 mirror devices for 3.5 times the mirror current, since its drain sits lower. Its drain adds to the line, so it is kept this small
+Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=768 $ 3 mirror devices for 3.5 times the mirror current, since its drain sits lower
 Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a kick from the tails dies in 1 ns
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
@@ -128,7 +128,7 @@ Cvbndac vbn_dac vss {0.1p*cap_scale}
 * and the copy draws both through two units of that load.
 Rdrep vdd drep {367.5*res_scale} $ the nominal load of four unit currents at 0.4 vdd
 Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=48 $ four units of the 12-fin driver pair
-Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=1024 $ four unit cells, 0.75 mA at tt. At 0.8 uA a fin its threshold weighs more, and two cells left the main current 9.2 % apart at 3 sigma at ff
+Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=1024 $ four unit cells, 0.75 mA at tt, for its own offset at 0.8 uA a fin
 Cdrep drep vss {wire_c}
 Cdsrc dsrc vss {wire_c}
 

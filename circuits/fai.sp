@@ -5,7 +5,7 @@
 N1p xa p s1a vss nmos_lvt l=20n nfin={4*size}  $ low density, keeps the source above the tail's headroom
 N1n xb n s1b vss nmos_lvt l=20n nfin={4*size}
 Rdeg1 s1a s1b {32k/size*res_scale}
-N1ta s1a vbn vss vss nmos_lvt l=20n nfin={2*size}  $ 22 uA a side per size unit at tt, 2 fins so that vbn_fai stays 0.2 V under vdd at ss
+N1ta s1a vbn vss vss nmos_lvt l=20n nfin={2*size}  $ 22 uA a side per size unit at tt, 2 fins so that vbn_fai stays about 0.2 V under vdd at ss
 N1tb s1b vbn vss vss nmos_lvt l=20n nfin={2*size}
 
 * integrating nodes (the C of L = C/(gm1*gm2))

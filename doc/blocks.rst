@@ -125,8 +125,8 @@ together.
 
 ``vbn_mux`` and ``vbn_pd`` bias the tails of ``mux2_cml`` and ``predriver`` (the ``vbn`` port
 of each), ``vbn_fai`` the tails of ``fai``, and ``vbn_dac`` the tap DAC unit cells. The mux and
-predriver lines come from loops around a two-unit copy of their own half-circuit, which holds
+predriver lines come from loops around a one-unit copy of their own half-circuit, which holds
 that stage's swing at a fixed share of vdd. ``vbn_fai`` biases an ``nmos_lvt`` tail of
-``nfin=1`` at 24 uA at tt and ``vbn_dac`` a unit cell at 196 uA, each from a replica whose
-current times its resistor is held at 0.4 vdd. Every current therefore moves with
+``nfin=2`` at about 24 uA at tt and ``vbn_dac`` a 256-fin unit cell at 188 uA, each from a
+replica whose current times its resistor is held at 0.4 vdd. Every current therefore moves with
 ``res_scale`` and vdd over corners (the driver document, section "Bias").

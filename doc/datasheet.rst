@@ -263,37 +263,37 @@ logic is excluded, as the specification's energy row says.
 The bias block is counted with the driver. Its replicas are scaled copies of the stages that
 they bias, and they make up most of its current.
 
-.. list-table:: Bias block at tt (``bias`` bench, ``signoff sim`` on the circuits of commit 88c9ab8, schematic)
+.. list-table:: Bias block at tt (``bias`` bench, ``signoff sim``, run folder ``/work/runs/cells/f1_bias_tt``, schematic)
    :header-rows: 1
 
    * - part
      - scale
      - current
    * - mux replica (``vbn_mux``)
-     - two mux size units
-     - 0.563 mA
+     - one mux size unit
+     - 0.288 mA
    * - predriver replica (``vbn_pd``)
-     - two predriver size units
-     - 0.576 mA
+     - one predriver size unit
+     - 0.296 mA
    * - fai reference (``vbn_fai``)
-     - 4 fai tail fins
-     - 0.098 mA
+     - 8 fai tail fins
+     - 0.099 mA
    * - DAC replica (``vbn_dac``)
-     - two DAC unit cells under two units of the driver pair
-     - 0.399 mA
-   * - diodes, amplifiers and reference divider
+     - four DAC unit cells under four units of the driver pair
+     - 0.755 mA
+   * - diodes, amplifiers, reference divider and the copy of the predriver's high level
      -
-     - 0.408 mA
+     - 0.442 mA
    * - whole block
      -
-     - 2.04 mA, about 0.089 pJ/bit
+     - 1.88 mA, about 0.082 pJ/bit
 
-Against the bias that it replaced (0.23 mA) the block costs 1.81 mA more at tt. Two-unit mux
-and predriver replicas with swing targets of 0.54 and 0.64 vdd hold the swings at 3 sigma of
-threshold mismatch; against one-unit replicas at 0.52 and 0.6 vdd they add 0.037 pJ/bit to the
-lane at tt, 0.026 of it in the bias and 0.011 in the CML stages (lane bench, ``signoff sim`` on
-commit 88c9ab8 against the clean-clone CI run of commit 3243861, schematic; driver document,
-section "Bias").
+The block drew 2.04 mA at tt with two-unit mux and predriver replicas and a two-cell DAC
+replica (``bias`` bench on the circuits of commit 22e80e8, run folder
+``/work/runs/cells/old_bias_tt``, schematic). With the loop amplifiers' error gone, one-unit
+replicas with swing targets of 0.54 and 0.64 vdd hold the swings at 3 sigma of threshold
+mismatch (``mismatch`` bench, run folders ``/work/runs/cells/f1_mismatch_*``). The lane's energy
+has not been rerun on this bias (driver document, section "Bias").
 
 Eye at 1e-12
 ------------

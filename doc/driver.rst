@@ -102,7 +102,7 @@ with the real predriver on the gates and reads the current a unit against that a
 
 UNITTABLE
 
-This shrinks the de-emphasis a little (DEEMPH dB at post code 22 at tt against the ideal
+This shrinks the de-emphasis a little (10.30 dB at post code 22 at tt against the ideal
 10.41 dB) but keeps it monotonic.
 
 Tap weights
@@ -238,23 +238,23 @@ that were not current sources").
    * - ``vbn_mux``
      - 52-fin data device, 32-fin clock switch, 64-fin tail, 1.3 kohm
      - one mux unit (main is 5)
-     - MUXMA mA
+     - 0.288 mA
      - 10 units of mux tail (640 fins)
    * - ``vbn_pd``
      - 52-fin input device, 40-fin tail, 1.5 kohm
      - one predriver unit
-     - PDMA mA
+     - 0.296 mA
      - 10 units of predriver tail (400 fins)
    * - ``vbn_fai``
      - 8-fin tail, 2.8 kohm
      - 8 fai tail fins
-     - FAIMA mA
+     - 0.099 mA
      - fai tails, 80 fins
    * - ``vbn_dac``
      - four 256-fin unit cells under a 48-fin copy of the driver pair, 367.5 ohm, gate at the
        copy of the predriver's high level
      - four DAC units of 63 a tap
-     - DACMA mA
+     - 0.755 mA
      - the three tap DACs
 
 The lines carry 0.1 pF each. The diodes have 12 fins on ``vbn_mux``, 8 on ``vbn_pd`` and
@@ -290,13 +290,26 @@ replica therefore has four cells. The DAC, mux and predriver amplifiers have 256
 mirrors (3.1 mV of offset at 1 sigma with the mirror), the fai amplifier 32. The ``bias`` bench
 moves each bias device's threshold by its sigma in turn and sums the effects in quadrature.
 
-SPREADTABLE
+The main tap current then spreads by 6.6, 5.6 and 6.8 % at 3 sigma of the bias offsets at tt,
+ss and ff and by 7.5 % at ff, 0 C, 0.735 V with resistors at +15 %, where two 16-fin cells gave
+12.0 % (``bias`` bench, run folders ``/work/runs/cells/f1_bias_*``, schematic). The launch swing
+follows the main tap current, so it stays within ±10 % of its tt value there too. The one-unit
+replicas spread the mux swing by 11.2, 8.7 and 11.9 % and the predriver swing by 9.7, 6.7 and
+10.6 % at tt, ss and ff, against 8.5 and 7.6 % at tt with two units. The swing rows at 3 sigma,
+which add every device of the slices, hold at all three corners (``mismatch`` bench, run folders
+``/work/runs/cells/f1_mismatch_*``).
 
 The amplifier tails are resistors, so each loop has no stable state at zero current and starts
 from the supply ramp without a separate start-up circuit. With ``bias_en`` low the divider and
 amplifier tails are cut, the PMOS sources are turned off and every line is clamped to vss.
 
-SUPPLYTEXT
+The block draws 1.88 mA at tt (``bias`` bench, run folder ``/work/runs/cells/f1_bias_tt``,
+schematic) against 2.04 mA with two-unit mux and predriver replicas, a two-cell DAC replica and
+40-fin sources (``bias`` bench on the circuits of commit 22e80e8, run folder
+``/work/runs/cells/old_bias_tt``). The one-unit replicas save 0.555 mA of replica current at tt
+(0.584 mA against 1.139 mA). The four-cell DAC replica costs 0.356 mA of that back (0.755 mA
+against 0.399 mA). The rest, 0.03 mA net, is the doubled mux and predriver amplifier tails,
+the copy of the predriver's high level and the lower current of the DAC line's diode.
 
 Pad and decap
 -------------
@@ -396,7 +409,7 @@ from a supply ramp. Its main case at code 63 gives the following.
      - 99.62
      - 99.99
 
-.. list-table:: De-emphasis at the pad from DC levels (``deemphasis`` bench, tap slices into the driver, post 0 to 22, main 63 - post, schematic)
+.. list-table:: De-emphasis at the pad from DC levels (``deemphasis`` bench, tap slices into the driver, post 0 to 22, main 63 - post, run folders ``/work/runs/cells/f1_deemphasis_*``, schematic)
    :header-rows: 1
 
    * - figure
@@ -404,17 +417,17 @@ from a supply ramp. Its main case at code 63 gives the following.
      - ss
      - ff
    * - max_db
-     - 10.24
-     - 10.12
-     - 10.25
+     - 10.30
+     - 10.34
+     - 10.27
    * - largest_step_db
-     - 0.78
-     - 0.69
+     - 0.81
+     - 0.79
      - 0.81
    * - smallest_step_db
      - 0.31
-     - 0.35
-     - 0.30
+     - 0.32
+     - 0.31
 
 The ``deemphasis`` bench (``benches/deemphasis.py``) drives the three tap slices (mux, predriver
 and fai) with static CMOS data, the mux clocks held high, into the driver, the tap DACs, the
@@ -423,7 +436,7 @@ bit equal to the main bit) over the transition swing (post bit opposite), both r
 largest step is the last one (post 21 to 22), whose ideal value is 0.87 dB. A first version of
 the bench drove the driver gates from bench sources and gave nearly the same figures.
 
-.. list-table:: Bias start-up from a 1 ns supply ramp with ``bias_en`` high (``bias_startup``)
+.. list-table:: Bias start-up from a 1 ns supply ramp with ``bias_en`` high (``bias_startup``, run folders ``/work/runs/cells/f1_bias_startup_*``, schematic)
    :header-rows: 1
 
    * - figure
@@ -431,45 +444,49 @@ the bench drove the driver gates from bench sources and gave nearly the same fig
      - ss
      - ff
    * - ``vbn_mux`` settled (V)
-     - 0.330
-     - 0.324
-     - 0.328
+     - 0.334
+     - 0.331
+     - 0.332
    * - ``vbn_pd`` settled (V)
-     - 0.364
-     - 0.362
-     - 0.361
+     - 0.374
+     - 0.377
+     - 0.370
    * - ``vbn_fai`` settled (V)
-     - 0.537
-     - 0.559
-     - 0.524
+     - 0.420
+     - 0.427
+     - 0.414
    * - ``vbn_dac`` settled (V)
-     - 0.435
-     - 0.456
-     - 0.425
+     - 0.249
+     - 0.229
+     - 0.251
    * - ``vbn_mux`` within 2 % (ns)
-     - 48
-     - 65
-     - 33
+     - 37
+     - 42
+     - 26
    * - ``vbn_pd`` within 2 % (ns)
-     - 50
-     - 68
-     - 34
-   * - ``vbn_fai`` within 2 % (ns)
-     - 58
-     - 89
      - 39
-   * - ``vbn_dac`` within 2 % (ns)
-     - 43
-     - 62
-     - 30
-   * - main tail current within 2 % (ns)
      - 45
-     - 66
-     - 31
+     - 27
+   * - ``vbn_fai`` within 2 % (ns)
+     - 42
+     - 53
+     - 29
+   * - ``vbn_dac`` within 2 % (ns)
+     - 52
+     - 52
+     - 39
+   * - main tail current within 2 % (ns)
+     - 58
+     - 64
+     - 42
    * - 2-fin tail on a disabled bias, worst line (nA)
      - 0.28
-     - 2.67
+     - 3.40
      - 0.15
+   * - 256-fin DAC cell on a disabled bias (nA)
+     - 36.1
+     - 475.2
+     - 19.8
 
 The settled values are the operating point at full supply. The main tail current must be
 within 2 % in at most 200 ns at every corner, which is the bring-up wait (``bias_settle``)
@@ -477,159 +494,22 @@ that the sequencer should allow.
 
 The ``bias`` bench (``benches/bias.py``) feeds the three tap slices, at static data with the
 mux clocks high, the three tap DACs (main at 63) and the driver into its pads and a 50 ohm far
-end. It prints the operating point of every line, replica and tail, each tail's gm/gds from
-the device's own gm and gds, the room of each amplifier output to its common source and to vdd,
-the threshold spread, the start-up from a 1 ns supply ramp and the ring ratio after current
-kicks of 50 uA for 30 ps of either sign on each line. Runs of commit 88c9ab8 through
-``signoff sim``, the crossings through ``benches/design.toml``. At all 32 crossings of
-``make crossed`` on commit 4d9c701 (``doc/corners_bias.rst``, schematic) every bias row holds:
-the lowest tail gm/gds is 3.97 and the lowest mux swing 0.338 V, both at ss, 105 C, 0.665 V,
-passives -15 %, the lowest amplifier margin 0.058 V at the same crossing, and the largest ring
-ratio 0.068 at ff, 0 C, 0.735 V, res +15 %, cap -15 %.
+end. It prints the operating point of every line, replica and tail, each tail's and each DAC
+cell group's gm/gds from the device's own gm and gds, the room of each amplifier output to its
+common source and to vdd, each loop's tap minus the reference and its PMOS source's drop, the
+threshold spread, the settling and the ring ratio after current kicks of 50 uA for 30 ps of
+either sign on each line. A second deck breaks the loops for their DC gain and phase margin,
+and a third sweeps the main code (design note "Main current against code lost at ff, 0 C").
+The bench's own rows hold the DC loop gain at 20 dB or more, the DAC cells' gm/gds at 3 or
+more and the largest tap error at 2 mV or less. Runs of the committed circuits through
+``signoff sim``, the crossings through ``benches/design.toml``, each about 60 to 100 CPU
+seconds. ``make crossed`` has not been rerun on these circuits. At ss, 105 C, 0.665 V with
+passives at -15 % (both cap spreads) ``bias_tail_gain`` is missed at 2.76 on the mux tails
+(design note "Tails lower once the bias holds its targets").
 
-.. list-table:: Bias lines into the three tap slices, the DACs and the driver (``bias`` bench, schematic)
-   :header-rows: 1
+OPTABLE
 
-   * - figure
-     - tt
-     - ss
-     - ff
-     - ff, 0 C, 0.735 V, res +15 %
-     - ss, 105 C, 0.665 V, res -15 %
-   * - ``vbn_mux`` (V)
-     - 0.333
-     - 0.327
-     - 0.330
-     - 0.312
-     - 0.359
-   * - ``vbn_pd`` (V)
-     - 0.371
-     - 0.370
-     - 0.367
-     - 0.343
-     - 0.407
-   * - ``vbn_fai`` (V)
-     - 0.537
-     - 0.559
-     - 0.524
-     - 0.468
-     - 0.633
-   * - ``vbn_dac`` (V)
-     - 0.435
-     - 0.456
-     - 0.425
-     - 0.388
-     - 0.608
-   * - mux replica swing (V)
-     - 0.366
-     - 0.342
-     - 0.385
-     - 0.387
-     - 0.338
-   * - main mux swing a side (V)
-     - 0.366
-     - 0.342
-     - 0.385
-     - 0.387
-     - 0.338
-   * - predriver replica I·R (V)
-     - 0.432
-     - 0.403
-     - 0.455
-     - 0.457
-     - 0.400
-   * - main predriver swing a side (V)
-     - 0.390
-     - 0.364
-     - 0.407
-     - 0.401
-     - 0.365
-   * - DAC replica drop (V)
-     - 0.272
-     - 0.255
-     - 0.287
-     - 0.288
-     - 0.247
-   * - main mux tail (V)
-     - 0.209
-     - 0.178
-     - 0.235
-     - 0.261
-     - 0.140
-   * - main mux tail gm/gds
-     - 21.8
-     - 11.6
-     - 27.1
-     - 34.9
-     - 4.0
-   * - main predriver tail (V)
-     - 0.216
-     - 0.203
-     - 0.232
-     - 0.242
-     - 0.191
-   * - main predriver tail gm/gds
-     - 14.8
-     - 9.6
-     - 18.2
-     - 25.0
-     - 5.1
-   * - lowest tail gm/gds (row ``bias_tail_gain``)
-     - 14.8
-     - 9.6
-     - 18.2
-     - 25.0
-     - 4.0
-   * - lowest amplifier margin to a rail (V)
-     - 0.148
-     - 0.126
-     - 0.163
-     - 0.173
-     - 0.058
-   * - worst ring ratio (row ``bias_line_ring``)
-     - 0.054
-     - 0.031
-     - 0.066
-     - 0.068
-     - 0.025
-   * - slowest line within 2 % after the ramp (ns)
-     - 58
-     - 89
-     - 39
-     - 45
-     - 138
-   * - main tail current, DAC at 63 (mA)
-     - 11.91
-     - 9.48
-     - 14.88
-     - 11.25
-     - 12.03
-   * - main current, 3 sigma (%)
-     - 6.9
-     - 5.2
-     - 8.0
-     - 12.0
-     - 2.1
-   * - mux swing, 3 sigma (%)
-     - 8.5
-     - 7.0
-     - 9.0
-     - 10.5
-     - 5.0
-   * - predriver swing, 3 sigma (%)
-     - 7.6
-     - 5.8
-     - 8.2
-     - 10.4
-     - 4.3
-   * - bias block supply (mA)
-     - 2.04
-     - 1.68
-     - 2.53
-     - 1.87
-     - 2.30
-
-.. list-table:: Tap code step, main 31 to 32 (``driver_code_step``)
+.. list-table:: Tap code step, main 31 to 32, 16-fin cells (``driver_code_step``, not rerun)
    :header-rows: 1
 
    * - figure
@@ -655,8 +535,8 @@ ratio 0.068 at ff, 0 C, 0.735 V, res +15 %, cap -15 %.
    * - tap DACs (code inverters)
      - 6 nA
    * - bias
-     - 1.44 mA with one-unit mux and predriver replicas (0.23 mA before the replica bias);
-       2.04 mA with two-unit replicas (``bias`` bench, commit 88c9ab8; ``driver_op`` not rerun)
+     - 1.88 mA (``bias`` bench, run folder ``/work/runs/cells/f1_bias_tt``; ``driver_op`` not
+       rerun for it), 2.04 mA with the two-unit replicas before
    * - pad_esd, both pads
      - 29 nA
    * - decap
