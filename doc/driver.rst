@@ -100,7 +100,86 @@ Note that the unit current is not constant with code. A tail carrying fewer unit
 higher, and the cells have a finite output resistance. The ``bias`` bench steps the main code
 with the real predriver on the gates and reads the current a unit against that at 63.
 
-UNITTABLE
+.. list-table:: Main current a unit against code (``bias`` bench, run folders ``/work/runs/cells/f1_bias_*`` and ``/work/runs/cells/f2_bias_*``, schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff, 0 C, 0.735 V, res +15 %
+     - ss, 105 C, 0.665 V, res -15 %
+     - ss, 0 C, 0.665 V, res -15 %
+   * - code 10 (uA)
+     - 209.1
+     - 178.7
+     - 257.5
+     - 187.8
+     - 273.7
+     - 249.2
+   * - code 20 (uA)
+     - 204.3
+     - 173.6
+     - 251.6
+     - 183.9
+     - 264.3
+     - 242.6
+   * - code 30 (uA)
+     - 200.5
+     - 169.7
+     - 246.9
+     - 180.9
+     - 255.6
+     - 236.7
+   * - code 31 (uA)
+     - 200.1
+     - 169.3
+     - 246.4
+     - 180.7
+     - 254.7
+     - 236.1
+   * - code 32 (uA)
+     - 199.7
+     - 168.9
+     - 246.0
+     - 180.4
+     - 253.7
+     - 235.4
+   * - code 42 (uA)
+     - 196.2
+     - 165.2
+     - 241.6
+     - 177.8
+     - 242.9
+     - 229.0
+   * - code 50 (uA)
+     - 193.4
+     - 162.1
+     - 238.1
+     - 175.8
+     - 231.6
+     - 222.8
+   * - code 63 (uA)
+     - 188.4
+     - 156.1
+     - 231.8
+     - 172.5
+     - 208.8
+     - 209.3
+   * - largest deviation from code 63 (%)
+     - 11.0
+     - 14.5
+     - 11.1
+     - 8.9
+     - 31.1
+     - 19.1
+   * - lowest DAC cell gm/gds at code 63
+     - 35.58
+     - 17.85
+     - 41.76
+     - 47.73
+     - 4.18
+     - 10.53
 
 This shrinks the de-emphasis a little (10.30 dB at post code 22 at tt against the ideal
 10.41 dB) but keeps it monotonic.
@@ -223,9 +302,9 @@ that side. The copy is two predriver loads (750 ohm) carrying two units of the o
 with its gate on the mux replica's low output and its source on the predriver replica's tail,
 and the port current of two fai units, 6 fins on ``vbn_fai`` under a 12-fin copy of the fai's
 output device that holds their drain near the fai tails' own. It sits within 0.4, 2.3 and
-4.9 mV of the on gate at tt, ss and ss, 105 C, 0.665 V, passives -15 %, so the replica's cells
-run at the main tail's drain voltage and the main cells copy them (design note "DAC unit cells
-that were not current sources").
+4.9 mV of the on gate at tt, ss and ss, 105 C, 0.665 V, passives -15 % (scratch runs of the
+bench's operating point, schematic), so the replica's cells run at the main tail's drain voltage
+and the main cells copy them (design note "DAC unit cells that were not current sources").
 
 .. list-table:: Replicas (``bias`` bench at tt, run folder ``/work/runs/cells/f1_bias_tt``, schematic)
    :header-rows: 1
@@ -278,7 +357,128 @@ The ``bias`` bench breaks each loop at its amplifier output with 1 GH and drives
 gate through 1 F, then runs an ac analysis about the closed loop's operating point. The DC gain
 is the loop gain at 1 Hz, and the phase margin is read where the gain falls through 1.
 
-LOOPTABLE
+.. list-table:: Bias loops (``bias`` bench, run folders ``/work/runs/cells/f1_bias_*`` and ``/work/runs/cells/f2_bias_*``, schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff, 0 C, 0.735 V, res +15 %
+     - ss, 105 C, 0.665 V, res -15 %
+     - ss, 0 C, 0.665 V, res -15 %
+   * - mux loop DC gain (dB)
+     - 42.4
+     - 34.9
+     - 43.3
+     - 43.7
+     - 31.7
+     - 41.4
+   * - predriver loop DC gain (dB)
+     - 41.2
+     - 33.7
+     - 42.1
+     - 42.7
+     - 32.3
+     - 41.3
+   * - fai loop DC gain (dB)
+     - 42.7
+     - 38.6
+     - 43.2
+     - 43.7
+     - 37.9
+     - 43.4
+   * - DAC loop DC gain (dB)
+     - 43.3
+     - 34.2
+     - 44.3
+     - 44.6
+     - 30.9
+     - 42.2
+   * - mux loop phase margin (degrees)
+     - 84.9
+     - 88.2
+     - 82.4
+     - 81.7
+     - 89.6
+     - 86.7
+   * - predriver loop phase margin (degrees)
+     - 85.8
+     - 88.8
+     - 83.6
+     - 83.1
+     - 89.4
+     - 86.5
+   * - fai loop phase margin (degrees)
+     - 87.9
+     - 88.9
+     - 87.3
+     - 87.4
+     - 89.0
+     - 88.0
+   * - DAC loop phase margin (degrees)
+     - 75.7
+     - 83.2
+     - 70.3
+     - 70.0
+     - 87.2
+     - 80.8
+   * - mux tap minus reference (mV)
+     - 0.12
+     - 0.21
+     - -0.04
+     - -0.27
+     - 1.03
+     - 0.66
+   * - predriver tap minus reference (mV)
+     - 0.34
+     - 0.61
+     - 0.19
+     - -0.05
+     - 1.25
+     - 0.79
+   * - fai tap minus reference (mV)
+     - 0.10
+     - 0.06
+     - -0.02
+     - -0.22
+     - 0.46
+     - 0.56
+   * - DAC tap minus reference (mV)
+     - -0.03
+     - -0.23
+     - -0.20
+     - -0.35
+     - 0.71
+     - 0.53
+   * - mux PMOS source drop (V)
+     - 0.366
+     - 0.334
+     - 0.403
+     - 0.422
+     - 0.297
+     - 0.289
+   * - predriver PMOS source drop (V)
+     - 0.326
+     - 0.288
+     - 0.365
+     - 0.390
+     - 0.246
+     - 0.245
+   * - fai PMOS source drop (V)
+     - 0.280
+     - 0.238
+     - 0.321
+     - 0.353
+     - 0.190
+     - 0.190
+   * - DAC PMOS source drop (V)
+     - 0.451
+     - 0.436
+     - 0.484
+     - 0.494
+     - 0.416
+     - 0.384
 
 The amplifiers are sized for their offset at 25 mV/sqrt(nfin). An amplifier offset Vos moves a
 loop's current by about Vos over the voltage it servoes (0.28 V across the DAC replica resistor
@@ -507,7 +707,177 @@ seconds. ``make crossed`` has not been rerun on these circuits. At ss, 105 C, 0.
 passives at -15 % (both cap spreads) ``bias_tail_gain`` is missed at 2.76 on the mux tails
 (design note "Tails lower once the bias holds its targets").
 
-OPTABLE
+.. list-table:: Bias lines into the three tap slices, the DACs and the driver (``bias`` bench, run folders ``/work/runs/cells/f1_bias_*`` and ``/work/runs/cells/f2_bias_*``, schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff, 0 C, 0.735 V, res +15 %
+     - ss, 105 C, 0.665 V, res -15 %
+     - ss, 0 C, 0.665 V, res -15 %
+   * - ``vbn_mux`` (V)
+     - 0.334
+     - 0.331
+     - 0.332
+     - 0.313
+     - 0.368
+     - 0.376
+   * - ``vbn_pd`` (V)
+     - 0.374
+     - 0.377
+     - 0.370
+     - 0.345
+     - 0.419
+     - 0.420
+   * - ``vbn_fai`` (V)
+     - 0.420
+     - 0.427
+     - 0.414
+     - 0.382
+     - 0.475
+     - 0.475
+   * - ``vbn_dac`` (V)
+     - 0.249
+     - 0.229
+     - 0.251
+     - 0.241
+     - 0.249
+     - 0.281
+   * - mux replica swing (V)
+     - 0.374
+     - 0.355
+     - 0.393
+     - 0.395
+     - 0.352
+     - 0.354
+   * - main mux swing a side (V)
+     - 0.374
+     - 0.355
+     - 0.393
+     - 0.395
+     - 0.352
+     - 0.354
+   * - predriver replica I·R (V)
+     - 0.443
+     - 0.420
+     - 0.466
+     - 0.467
+     - 0.417
+     - 0.419
+   * - main predriver swing a side (V)
+     - 0.400
+     - 0.380
+     - 0.417
+     - 0.410
+     - 0.380
+     - 0.384
+   * - DAC replica drop (V)
+     - 0.277
+     - 0.263
+     - 0.292
+     - 0.292
+     - 0.261
+     - 0.262
+   * - main mux tail (V)
+     - 0.202
+     - 0.166
+     - 0.227
+     - 0.253
+     - 0.127
+     - 0.140
+   * - main mux tail gm/gds
+     - 20.0
+     - 9.3
+     - 25.6
+     - 33.7
+     - 2.8
+     - 6.2
+   * - main predriver tail (V)
+     - 0.204
+     - 0.184
+     - 0.220
+     - 0.232
+     - 0.171
+     - 0.176
+   * - main predriver tail gm/gds
+     - 12.6
+     - 6.7
+     - 16.0
+     - 23.0
+     - 3.2
+     - 5.9
+   * - lowest tail gm/gds (row ``bias_tail_gain``)
+     - 12.57
+     - 6.68
+     - 16.02
+     - 23.02
+     - 2.76
+     - 5.88
+   * - lowest amplifier margin to a rail (V)
+     - 0.157
+     - 0.093
+     - 0.174
+     - 0.166
+     - 0.110
+     - 0.193
+   * - worst ring ratio (row ``bias_line_ring``)
+     - 0.064
+     - 0.042
+     - 0.077
+     - 0.079
+     - 0.032
+     - 0.055
+   * - slowest line within 2 % after the ramp (ns)
+     - 58
+     - 63
+     - 42
+     - 50
+     - 47
+     - 63
+   * - main tail current, DAC at 63 (mA)
+     - 11.87
+     - 9.84
+     - 14.61
+     - 10.87
+     - 13.15
+     - 13.18
+   * - main current, 3 sigma (%)
+     - 6.6
+     - 5.6
+     - 6.8
+     - 7.5
+     - 4.6
+     - 5.4
+   * - mux swing, 3 sigma (%)
+     - 11.2
+     - 8.7
+     - 11.9
+     - 14.2
+     - 5.3
+     - 7.9
+   * - predriver swing, 3 sigma (%)
+     - 9.7
+     - 6.7
+     - 10.6
+     - 13.7
+     - 4.7
+     - 7.4
+   * - bias block supply (mA)
+     - 1.88
+     - 1.56
+     - 2.32
+     - 1.73
+     - 2.11
+     - 2.08
+   * - CPU (s)
+     - 65
+     - 60
+     - 63
+     - 96
+     - 75
+     - 106
 
 .. list-table:: Tap code step, main 31 to 32, 16-fin cells (``driver_code_step``, not rerun)
    :header-rows: 1

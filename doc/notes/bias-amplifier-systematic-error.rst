@@ -19,5 +19,5 @@ ff rose to 0.097 (0.065 with a 40-fin source on a scratch copy). The mux and pre
 amplifiers now run at twice the tail current (6 kohm) with 10 pF, so that their sources are
 768 fins, and the ring ratio at ff is 0.077. The fai source has 384 fins and the DAC source
 1024. The largest error is now 1.25 mV (predriver loop at ss, 105 C, 0.665 V, passives -15 %)
-and at most 0.61 mV at the locked corners (``bias`` bench, run folders ``/work/runs/cells/b7_*``,
+and at most 0.61 mV at the locked corners (``bias`` bench, run folders ``/work/runs/cells/f1_bias_*``,
 schematic).

@@ -16,4 +16,4 @@ carried 22 uA a fin. The DAC cells are now 256 fins a unit (design note "DAC uni
 were not current sources"), and the fai tails and their reference run at half the density
 (2 fins a unit, an 8-fin reference). At the same crossing ``vbn_dac`` is 0.249 V and
 ``vbn_fai`` 0.475 V, the smallest PMOS source drop is 0.190 V (fai) and the lowest DC loop gain
-30.9 dB (``bias`` bench, run folder ``/work/runs/cells/b7_ss_t105_v665_r85_c85``, schematic).
+30.9 dB (``bias`` bench, run folder ``/work/runs/cells/f1_bias_ss_t105_v665_r85_c85``, schematic).
