@@ -6,6 +6,8 @@
 * same drain voltage, copies its current. Their replica resistors are tapped so that every
 * amplifier compares with the same 0.6 vdd reference and keeps the input common mode that
 * gives it room. The amplifier tails are resistors, so no loop has a zero-current state.
+* Each PMOS source runs at its mirror's current density, so the amplifier output rests at the
+* mirror's own voltage and the loop holds its tap on the reference within a millivolt or two.
 
 * enable
 Nenp enb bias_en vdd vdd pmos_lvt l=20n nfin=2 $ logic inverter
@@ -20,31 +22,30 @@ Cref ref vss {wire_c}
 Crefsw refsw vss {wire_c}
 
 * mux loop amplifier
-Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 2.2 mV of pair offset at 1 sigma, 0.8 % of the swing
+Nma mmir ref mcom vss nmos_lvt l=20n nfin=256 $ 3.1 mV of offset at 1 sigma with the mirror, 1.1 % of the swing
 Nmb mamp mtap mcom vss nmos_lvt l=20n nfin=256 $ matches Nma
 Nmma mmir mmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load, in subthreshold as the pair, so sized alike
 Nmmb mamp mmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Nmma
-Rmtail mcom mtsw {12k*res_scale}
+Rmtail mcom mtsw {6k*res_scale} $ twice the current of the others, which halves Nmsrc and its load on the line
 Nmtsw mtsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Nmoff mamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Nmsrc off when disabled
-Cmcomp mamp vdd {5p*cap_scale} $ loop well under the line's own pole at ff, 0 C, 0.735 V, res +15 %
+Cmcomp mamp vdd {10p*cap_scale} $ loop well under the line's own pole at ff, 0 C, 0.735 V, res +15 %, for the doubled tail
 Cmmir mmir vss {wire_c}
 Cmcom mcom vss {wire_c}
 Cmtsw mtsw vss {wire_c}
 
 * mux loop output
-Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=40 $ diode current with under 0.1 V across it
+Nmsrc vbn_mux mamp vdd vdd pmos_lvt l=20n nfin=768 $ 3 mirror devices for 3.5 times the mirror current, since its drain sits lower
 Nmdio vbn_mux vbn_mux vss vss nmos_lvt l=20n nfin=12 $ low line impedance, so a kick from the tails dies in 1 ns
 Nmclamp vbn_mux enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnmux vbn_mux vss {0.1p*cap_scale}
 
-* mux replica, two size units of mux2_cml with its even data and clock switch on; two units
-* halve the share of the swing's variance that its tail's offset carries
-Rmrept vdd mtap {481*res_scale} $ the tap sits at 0.6 vdd when the replica swings 0.54 vdd
-Rmrepb mtap mrep {169*res_scale} $ with Rmrept, the 650 ohm load of two units
-Nmdata mrep vdd mse vss nmos_lvt l=20n nfin=104 $ two units of the data device
-Nmck mse vdd mtail vss nmos_lvt l=20n nfin=64 $ two units of the clock switch
-Nmrep mtail vbn_mux vss vss nmos_lvt l=20n nfin=128 $ two units of the tail, 0.58 mA at tt
+* mux replica, one size unit of mux2_cml with its even data and clock switch on
+Rmrept vdd mtap {963*res_scale} $ the tap sits at 0.6 vdd when the replica swings 0.54 vdd
+Rmrepb mtap mrep {337*res_scale} $ with Rmrept, the 1.3 kohm load of one unit
+Nmdata mrep vdd mse vss nmos_lvt l=20n nfin=52 $ one unit of the data device
+Nmck mse vdd mtail vss nmos_lvt l=20n nfin=32 $ one unit of the clock switch
+Nmrep mtail vbn_mux vss vss nmos_lvt l=20n nfin=64 $ one unit of the tail, 0.29 mA at tt
 Cmtap mtap vss {wire_c}
 Cmrep mrep vss {wire_c}
 Cmse mse vss {wire_c}
@@ -55,33 +56,33 @@ Npa pmir ref pcom vss nmos_lvt l=20n nfin=256 $ as in the mux loop
 Npb pamp ptap pcom vss nmos_lvt l=20n nfin=256 $ matches Npa
 Npma pmir pmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load
 Npmb pamp pmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Npma
-Rptail pcom ptsw {12k*res_scale}
+Rptail pcom ptsw {6k*res_scale} $ as in the mux loop
 Nptsw ptsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Npoff pamp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Npsrc off when disabled
-Cpcomp pamp vdd {5p*cap_scale}
+Cpcomp pamp vdd {10p*cap_scale} $ as in the mux loop
 Cpmir pmir vss {wire_c}
 Cpcom pcom vss {wire_c}
 Cptsw ptsw vss {wire_c}
 
 * predriver loop output
-Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=40 $ as in the mux loop
+Npsrc vbn_pd pamp vdd vdd pmos_lvt l=20n nfin=768 $ as in the mux loop
 Npdio vbn_pd vbn_pd vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in the mux loop
 Npclamp vbn_pd enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnpd vbn_pd vss {0.1p*cap_scale}
 
-* predriver replica, two size units of predriver with its input device on. The replica drops
+* predriver replica, one size unit of predriver with its input device on. The replica drops
 * 0.64 vdd: the fai across the consumers' outputs and their input gate under vdd leave them
 * about 0.87 of it, 0.37 V a side at ss, so that 3 sigma of the offsets stays above 0.33 V.
-Rprept vdd ptap {469*res_scale} $ the tap sits at 0.6 vdd when the replica drops 0.64 vdd
-Rprepb ptap prep {281*res_scale} $ with Rprept, the 750 ohm load of two units
-Npin prep vdd ptail vss nmos_lvt l=20n nfin=104 $ two units of the input device
-Nprep ptail vbn_pd vss vss nmos_lvt l=20n nfin=80 $ two units of the tail, 0.60 mA at tt
+Rprept vdd ptap {938*res_scale} $ the tap sits at 0.6 vdd when the replica drops 0.64 vdd
+Rprepb ptap prep {562*res_scale} $ with Rprept, the 1.5 kohm load of one unit
+Npin prep vdd ptail vss nmos_lvt l=20n nfin=52 $ one unit of the input device
+Nprep ptail vbn_pd vss vss nmos_lvt l=20n nfin=40 $ one unit of the tail, 0.30 mA at tt
 Cptap ptap vss {wire_c}
 Cprep prep vss {wire_c}
 Cptail ptail vss {wire_c}
 
 * fai loop amplifier
-Nta tmir ref tcom vss nmos_lvt l=20n nfin=32 $ 6 mV of pair offset at 1 sigma
+Nta tmir ref tcom vss nmos_lvt l=20n nfin=32 $ 6 mV of pair offset at 1 sigma, 8.5 mV with the mirror
 Ntb tamp trep tcom vss nmos_lvt l=20n nfin=32 $ matches Nta
 Ntma tmir tmir vdd vdd pmos_lvt l=20n nfin=32 $ mirror load
 Ntmb tamp tmir vdd vdd pmos_lvt l=20n nfin=32 $ matches Ntma
@@ -94,39 +95,49 @@ Ctcom tcom vss {wire_c}
 Cttsw ttsw vss {wire_c}
 
 * fai loop output and replica, a plain current reference
-Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=80 $ the 4-fin diode's current with vbn_fai 0.06 V under vdd at ss, 105 C, 0.665 V
-Ntdio vbn_fai vbn_fai vss vss nmos_lvt l=20n nfin=4 $ sets the line impedance
+Ntsrc vbn_fai tamp vdd vdd pmos_lvt l=20n nfin=384 $ 12 mirror devices for 14 times the mirror current
+Ntdio vbn_fai vbn_fai vss vss nmos_lvt l=20n nfin=8 $ sets the line impedance
 Ntclamp vbn_fai enb vss vss nmos_lvt l=20n nfin=2 $ no tail current when disabled
 Cvbnfai vbn_fai vss {0.1p*cap_scale}
 Rtrep vdd trep {2.8k*res_scale}
-Ntrep trep vbn_fai vss vss nmos_lvt l=20n nfin=4 $ 100 uA at tt with its drain at 0.6 vdd, 4 fins for its offset
+Ntrep trep vbn_fai vss vss nmos_lvt l=20n nfin=8 $ 100 uA at tt at the fai tails' 12 uA a fin, so vbn_fai leaves the source 0.2 V at ss, 105 C, 0.665 V
 Ctrep trep vss {wire_c}
 
 * DAC loop amplifier
-Nda dmir ref dcom vss nmos_lvt l=20n nfin=256 $ 2.2 mV of pair offset, 0.8 % of the main current
+Nda dmir ref dcom vss nmos_lvt l=20n nfin=256 $ 3.1 mV of offset at 1 sigma with the mirror, 1.1 % of the main current
 Ndb damp drep dcom vss nmos_lvt l=20n nfin=256 $ matches Nda
 Ndma dmir dmir vdd vdd pmos_lvt l=20n nfin=256 $ mirror load
 Ndmb damp dmir vdd vdd pmos_lvt l=20n nfin=256 $ matches Ndma
 Rdtail dcom dtsw {12k*res_scale}
 Ndtsw dtsw bias_en vss vss nmos_lvt l=20n nfin=2 $ enable
 Ndoff damp bias_en vdd vdd pmos_lvt l=20n nfin=2 $ turns Ndsrc off when disabled
-Cdcomp damp vdd {5p*cap_scale}
+Cdcomp damp vdd {10p*cap_scale} $ twice the others, for the larger gate load of the cells on vbn_dac
 Cdmir dmir vss {wire_c}
 Cdcom dcom vss {wire_c}
 Cdtsw dtsw vss {wire_c}
 
 * DAC loop output and replica
-Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=160 $ the 8-fin diode's current at ss with its gate well above the amplifier's common source
-Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=8 $ low line impedance, as in the mux loop
+Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=1024 $ 4 mirror devices for 6 times the mirror current, as in the mux loop
+Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=64 $ low line impedance under the gates of the larger cells
 Ndclamp vbn_dac enb vss vss nmos_lvt l=20n nfin=2 $ no DAC current when disabled
 Cvbndac vbn_dac vss {0.1p*cap_scale}
-* 683 ohm instead of the nominal 735 puts the main tail near 12 mA at tt. The predriver
-* holds the on gate about 40 mV under vdd, so the driver's tail settles below the replica's
-* and the unit cells lose current there.
-Rdrep vdd drep {683*res_scale}
-Ndcas drep vdd dsrc vss nmos_lvt l=20n nfin=24 $ two units of the 12-fin driver pair, gate high as when on
-Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=32 $ two unit cells, 0.38 mA at tt, for its own offset
+
+* The replica is four unit cells under four units of the driver pair, whose gate sits at a copy
+* of the predriver's high level rather than vdd. The on gate of the driver hangs under vdd by
+* the predriver load times the current of its off input device and of the fai's output pair,
+* and the copy draws both through two units of that load.
+Rdrep vdd drep {367.5*res_scale} $ the nominal load of four unit currents at 0.4 vdd
+Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=48 $ four units of the 12-fin driver pair
+Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=1024 $ four unit cells, 0.75 mA at tt, for its own offset at 0.8 uA a fin
 Cdrep drep vss {wire_c}
 Cdsrc dsrc vss {wire_c}
+
+* predriver high level
+Rdhigh vdd dhigh {750*res_scale} $ two units of the predriver load
+Ndhoff dhigh mrep ptail vss nmos_lvt l=20n nfin=104 $ two units of the off input device, gate at the mux low level
+Ndhout dhigh vdd dhs vss nmos_lvt l=20n nfin=12 $ the fai output device of three units, so that its source sits near the fai tails' drain
+Ndhfai dhs vbn_fai vss vss nmos_lvt l=20n nfin=6 $ the fai's port current of two units, 1.5 of its output tails
+Cdhs dhs vss {wire_c}
+Cdhigh dhigh vss {wire_c}
 
 .ends bias
