@@ -209,15 +209,18 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
                         help="corner outside signoff")
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
+    parser.add_argument("--workers", type=int, default=model_blocks.WORKERS,
+                        help="ngspice processes at once for the block runs")
     args = parser.parse_args(argv)
     try:
         folder = args.folder or ROOT / "build" / "model_bench" / args.corner
         corner = model_blocks.corner_setup(args.corner, folder)
         if "SIGNOFF_DIR" in corner:
             folder = Path(corner["SIGNOFF_DIR"])
-        trained = train(corner, folder)
+        trained = train(corner, folder, args.workers)
         (folder / "blocks.json").write_text(model_blocks.blocks_text(trained.data))
         figures = dict(trained.figures)
+        figures["check_pulse_error_pct"] = max(trained.model.check_pulse_error_pct())
         figures.update(model_figures(trained))
         figures.update(ber_figures(trained, corner, folder / "ber"))
 

@@ -35,6 +35,10 @@ CODE_SETS = [
     {"pre": 15, "main": 48, "post": 0},
 ]
 
+# A fourth run, far from every code set above, that the solve never sees. The model's
+# prediction of its far end shows how well the taps superpose between the solve points.
+CHECK_CODES = {"pre": 12, "main": 30, "post": 21}
+
 # Pulse pattern. A bit reaches the pad about 13.5 UI after it leaves d8, and the pad pulse is
 # within 0.1 % of its peak 13 UI after the peak at tt.
 PATTERN_BITS = 48
@@ -93,20 +97,23 @@ def uniform_grid(t, traces, step, start):
     return [np.interp(grid, t, measure._trace(v, "trace", t.size)) for v in traces]
 
 
+def check_codes(codes):
+    """Register ranges and a sum of 63 units. Returns the codes as a pre, main, post row."""
+    if not isinstance(codes, dict) or set(codes) != set(TAPS):
+        raise BlocksError(f"code set {codes!r} does not name exactly pre, main and post")
+    for tap in TAPS:
+        value = codes[tap]
+        if isinstance(value, bool) or not isinstance(value, int) \
+                or not 0 <= value <= TAP_RANGE[tap]:
+            raise BlocksError(f"{tap} code {value!r} is outside 0..{TAP_RANGE[tap]}")
+    if sum(codes.values()) != lane.MAX_TAP_UNITS:
+        raise BlocksError(f"code set {codes} does not sum to {lane.MAX_TAP_UNITS}")
+    return [codes[tap] for tap in TAPS]
+
+
 def check_code_sets(code_sets):
     """Register ranges, a sum of 63 each, and three or more independent sets."""
-    matrix = []
-    for codes in code_sets:
-        if not isinstance(codes, dict) or set(codes) != set(TAPS):
-            raise BlocksError(f"code set {codes!r} does not name exactly pre, main and post")
-        for tap in TAPS:
-            value = codes[tap]
-            if isinstance(value, bool) or not isinstance(value, int) \
-                    or not 0 <= value <= TAP_RANGE[tap]:
-                raise BlocksError(f"{tap} code {value!r} is outside 0..{TAP_RANGE[tap]}")
-        if sum(codes.values()) != lane.MAX_TAP_UNITS:
-            raise BlocksError(f"code set {codes} does not sum to {lane.MAX_TAP_UNITS}")
-        matrix.append([codes[tap] for tap in TAPS])
+    matrix = [check_codes(codes) for codes in code_sets]
     if len(matrix) < 3 or np.linalg.matrix_rank(np.array(matrix, dtype=float)) < 3:
         raise BlocksError("the code sets are fewer than three or not linearly independent")
     return np.array(matrix, dtype=float)
@@ -257,9 +264,12 @@ def data_change(committed, fresh):
         check_blocks(data)
     if committed.get("setting") != fresh.get("setting"):
         raise BlocksError("the two blocks data are of different settings")
-    pairs = list(zip(committed["pulse_runs"], fresh["pulse_runs"]))
-    if len(committed["pulse_runs"]) != len(fresh["pulse_runs"]):
-        raise BlocksError("the two blocks data hold different numbers of pulse runs")
+    pairs = []
+    for part in ("pulse_runs", "check_runs"):
+        old_runs, new_runs = committed.get(part, []), fresh.get(part, [])
+        if len(old_runs) != len(new_runs):
+            raise BlocksError(f"the two blocks data hold different numbers of {part}")
+        pairs += zip(old_runs, new_runs)
     pulse = 0.0
     for old, new in pairs:
         for name in ("codes", "dcc_code", "bits", "t0_s", "dt_s", "start_s"):
@@ -347,11 +357,13 @@ def _pulse_job(job):
 
 
 def pulse_runs(corner, folder, workers=WORKERS):
-    """The pulse runs of every code set, side by side, one ngspice process and folder each."""
+    """The pulse runs of every code set and of the check codes, side by side, one ngspice
+    process and folder each. Returns the results of the code sets and those of the check."""
     check_code_sets(CODE_SETS)
+    check_codes(CHECK_CODES)
     bits = pulse_pattern(PATTERN_BITS, EVEN_ONE, ODD_ONE)
     jobs = []
-    for codes in CODE_SETS:
+    for codes in CODE_SETS + [CHECK_CODES]:
         name = f"pulse_{codes['pre']}_{codes['main']}_{codes['post']}"
         jobs.append((corner, codes, Path(folder) / name, bits))
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
@@ -359,7 +371,8 @@ def pulse_runs(corner, folder, workers=WORKERS):
     failures = [message for _, message in results if message]
     if failures:
         raise BlocksError("pulse run failed: " + "; ".join(failures))
-    return [result for result, _ in results]
+    results = [result for result, _ in results]
+    return results[:len(CODE_SETS)], results[len(CODE_SETS):]
 
 
 # Pulse figures
@@ -465,12 +478,15 @@ def settle_ui(pulse, step_ui, share=SETTLE_SHARE):
     return peak, (last - peak_index) * step_ui, (pulse.size - 1 - last) * step_ui
 
 
-def pulse_figures(records):
-    """Printed figures of the pulse runs. Fails if a pulse does not settle inside its window."""
+def pulse_figures(records, checks=()):
+    """Printed figures of the pulse runs. Fails if a pulse does not settle inside its window,
+    or if a run's lead-in, the check runs' included, has not settled."""
     figures = {}
     for index, record in enumerate(records):
         figures[f"run{index}_start_drift_mv"] = check_settled_start(record)
         figures[f"run{index}_zero_level_slope_mv_per_ui"] = zero_level(record)[0]
+    for index, record in enumerate(checks):
+        figures[f"check{index}_start_drift_mv"] = check_settled_start(record)
     step_ui = GRID_STEP / UI
     for (tap, parity), pulse in unit_pulses(records).items():
         name = f"{tap}_{'even' if parity == 0 else 'odd'}"
@@ -542,6 +558,22 @@ def _keys(mapping, names, where):
         raise BlocksError(f"{where} lacks " + ", ".join(missing))
 
 
+def _check_run(run, where):
+    _keys(run, ("codes", "dcc_code", "bits", "t0_s", "dt_s", "start_s", "pad_mv", "far_mv"), where)
+    for name in ("t0_s", "dt_s", "start_s"):
+        _number(run[name], f"{where}.{name}")
+    if not run["dt_s"] > 0:
+        raise BlocksError(f"{where}.dt_s must be positive")
+    if run["dcc_code"] not in range(64) or isinstance(run["dcc_code"], bool):
+        raise BlocksError(f"{where}.dcc_code must be an integer 0..63")
+    bits = run["bits"]
+    if not isinstance(bits, list) or not bits or any(bit not in (0, 1) or isinstance(bit, bool)
+                                                     for bit in bits):
+        raise BlocksError(f"{where}.bits must be a non-empty list of 0 and 1")
+    pad = _finite_list(run["pad_mv"], f"{where}.pad_mv")
+    _finite_list(run["far_mv"], f"{where}.far_mv", len(pad))
+
+
 def check_blocks(data):
     """Raise BlocksError unless data holds every part of the blocks format, well formed."""
     _keys(data, ("format", "generated_by", "run", "corner", "vdd", "ui_s", "pulse_runs",
@@ -558,22 +590,16 @@ def check_blocks(data):
     if not isinstance(runs, list):
         raise BlocksError("pulse_runs must be a list")
     for index, run in enumerate(runs):
-        where = f"pulse_runs[{index}]"
-        _keys(run, ("codes", "dcc_code", "bits", "t0_s", "dt_s", "start_s", "pad_mv", "far_mv"),
-              where)
-        for name in ("t0_s", "dt_s", "start_s"):
-            _number(run[name], f"{where}.{name}")
-        if not run["dt_s"] > 0:
-            raise BlocksError(f"{where}.dt_s must be positive")
-        if run["dcc_code"] not in range(64) or isinstance(run["dcc_code"], bool):
-            raise BlocksError(f"{where}.dcc_code must be an integer 0..63")
-        bits = run["bits"]
-        if not isinstance(bits, list) or not bits or any(bit not in (0, 1) or isinstance(bit, bool)
-                                                         for bit in bits):
-            raise BlocksError(f"{where}.bits must be a non-empty list of 0 and 1")
-        pad = _finite_list(run["pad_mv"], f"{where}.pad_mv")
-        _finite_list(run["far_mv"], f"{where}.far_mv", len(pad))
+        _check_run(run, f"pulse_runs[{index}]")
     check_code_sets([run["codes"] for run in runs])
+
+    # check runs, which older data lack
+    checks = data.get("check_runs", [])
+    if not isinstance(checks, list) or "check_runs" in data and not checks:
+        raise BlocksError("check_runs must be a non-empty list")
+    for index, run in enumerate(checks):
+        _check_run(run, f"check_runs[{index}]")
+        check_codes(run["codes"])
 
     adjuster = data["adjuster"]
     _keys(adjuster, ("input_pct", "codes", "duty_mux_pct", "duty_det_pct", "inputs"), "adjuster")
@@ -612,9 +638,10 @@ def blocks_data(corner, folder, command, workers=WORKERS):
         levels, levels_cpu = tap_levels.code_law(corner, folder / "dc", workers)
     except (tap_levels.LevelError, spice.SpiceError) as error:
         raise BlocksError(str(error)) from None
-    results = pulse_runs(corner, folder, workers)
+    results, checks = pulse_runs(corner, folder, workers)
     records = [record for record, _ in results]
-    figures = pulse_figures(records)
+    check_records = [record for record, _ in checks]
+    figures = pulse_figures(records, check_records)
     figures.update(duty_costs)
     figures["dc_levels_cpu_s"] = levels_cpu
     data = {
@@ -625,6 +652,7 @@ def blocks_data(corner, folder, command, workers=WORKERS):
         "vdd": corner["vdd"],
         "ui_s": UI,
         "pulse_runs": records,
+        "check_runs": check_records,
         "adjuster": adjuster,
         "detector": detector,
         "dc_levels_mv": levels,
@@ -633,7 +661,7 @@ def blocks_data(corner, folder, command, workers=WORKERS):
         if corner.get(key) is not None:
             data[key] = corner[key]
     data["setting"] = run_setting(corner)
-    return check_blocks(data), figures, [cost for _, cost in results]
+    return check_blocks(data), figures, [cost for _, cost in results + checks]
 
 
 def blocks_text(data):
@@ -644,8 +672,8 @@ def blocks_text(data):
     rest = [key for key in data if key not in head]
     for position, key in enumerate(rest):
         end = "," if position < len(rest) - 1 else ""
-        if key == "pulse_runs":
-            lines.append(' "pulse_runs": [')
+        if key in ("pulse_runs", "check_runs"):
+            lines.append(f' "{key}": [')
             for index, run in enumerate(data[key]):
                 lines.append("  " + json.dumps(run) + ("," if index < len(data[key]) - 1 else ""))
             lines.append(" ]" + end)
@@ -661,8 +689,8 @@ def blocks_text(data):
 
 def report(figures, costs):
     for index, cost in enumerate(costs):
-        codes = CODE_SETS[index]
-        name = f"run{index}"
+        codes = (CODE_SETS + [CHECK_CODES])[index]
+        name = f"run{index}" if index < len(CODE_SETS) else f"check{index - len(CODE_SETS)}"
         print(f"{name}_codes = {codes['pre']} {codes['main']} {codes['post']}")
         for key, value in cost.items():
             print(f"{name}_{key} = {value:.6g}")
@@ -694,9 +722,10 @@ def main(argv=None):
         if os.environ.get("SIGNOFF_HEADER"):
             command = f"{GENERATOR} under signoff"
         if args.pulses_only:
-            results = pulse_runs(corner, folder, args.workers)
-            report(pulse_figures([record for record, _ in results]),
-                   [cost for _, cost in results])
+            results, checks = pulse_runs(corner, folder, args.workers)
+            report(pulse_figures([record for record, _ in results],
+                                 [record for record, _ in checks]),
+                   [cost for _, cost in results + checks])
             return 0
         data, figures, costs = blocks_data(corner, folder, command, args.workers)
         text = blocks_text(data)

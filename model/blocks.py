@@ -69,6 +69,7 @@ class Blocks:
     res_scale: object = None
     cap_scale: object = None
     dc_levels_mv: object = None
+    check_runs: tuple = ()
 
 
 # Field checks
@@ -301,6 +302,13 @@ def _blocks(table, name):
         raise ModelError("pulse_runs: the code sets are not linearly independent, so the "
                          "pre, main and post pulses cannot be told apart")
 
+    # Runs that the solve leaves out, kept to check the model against
+    raw_checks = table.get("check_runs", [])
+    if not isinstance(raw_checks, (list, tuple)) or "check_runs" in table and not raw_checks:
+        raise ModelError("check_runs: expected a non-empty list of runs")
+    checks = tuple(_pulse_run(item, f"check_runs[{index}]", ui)
+                   for index, item in enumerate(raw_checks))
+
     adjust = _adjuster(_field(table, "adjuster", "top level"), "adjuster")
     detector = _field(table, "detector", "top level")
     trip = trip_points(_field(detector, "trip_pct", "detector"))
@@ -310,4 +318,4 @@ def _blocks(table, name):
               for key in ("res_scale", "cap_scale")}
     law = dc_levels(table["dc_levels_mv"]) if "dc_levels_mv" in table else None
     return Blocks(corner, vdd, ui, run, generated_by, runs, adjust, trip, name, **scales,
-                  dc_levels_mv=law)
+                  dc_levels_mv=law, check_runs=checks)

@@ -559,32 +559,38 @@ class LaneModel:
         START_UP_BITS bits before bit 0, in any amounts, are fitted to the difference and
         taken off. The rest is given as a share of the run's far-end pulse peak.
         """
+        return [self._run_mismatch_pct(run) for run in self.data.pulse_runs]
+
+    def check_pulse_error_pct(self):
+        """The same difference over each check run, whose codes the solve never saw."""
+        if not self.data.check_runs:
+            raise ModelError("the blocks data hold no check run")
+        return [self._run_mismatch_pct(run) for run in self.data.check_runs]
+
+    def _run_mismatch_pct(self, run):
         S = self.samples_per_ui
-        figures = []
-        for run in self.data.pulse_runs:
-            k, far = self._grid(run, run.far_mv)
-            vector = self._code_vector(run.codes)
-            level = (vector @ self.far_level_unit)[k % (LEVEL_PERIOD_UI * S)]
-            pulses = np.einsum("t,qtk->qk", vector, self.far_unit)
+        k, far = self._grid(run, run.far_mv)
+        vector = self._code_vector(run.codes)
+        level = (vector @ self.far_level_unit)[k % (LEVEL_PERIOD_UI * S)]
+        pulses = np.einsum("t,qtk->qk", vector, self.far_unit)
 
-            def bit(n):
-                offset = k - (n + PULSE_WINDOW_UI[0]) * S
-                inside = (offset >= 0) & (offset < pulses.shape[1])
-                return np.where(inside, pulses[n % 2, np.clip(offset, 0, pulses.shape[1] - 1)], 0.0)
+        def bit(n):
+            offset = k - (n + PULSE_WINDOW_UI[0]) * S
+            inside = (offset >= 0) & (offset < pulses.shape[1])
+            return np.where(inside, pulses[n % 2, np.clip(offset, 0, pulses.shape[1] - 1)], 0.0)
 
-            ones = np.nonzero(run.bits)[0]
-            model = level + sum(bit(n) for n in ones)
-            window = k >= (ones[0] + PULSE_WINDOW_UI[0]) * S
-            difference = far[window] - model[window]
-            columns = np.zeros((k.size, LEVEL_PERIOD_UI * S + START_UP_BITS))
-            columns[np.arange(k.size), k % (LEVEL_PERIOD_UI * S)] = 1.0
-            for n in range(1, START_UP_BITS + 1):
-                columns[:, LEVEL_PERIOD_UI * S + n - 1] = bit(-n)
-            columns = columns[window]
-            start_up = columns @ np.linalg.lstsq(columns, difference, rcond=None)[0]
-            peak = np.max(np.abs(far[window] - start_up - level[window]))
-            figures.append(float(np.max(np.abs(difference - start_up)) / peak * 100))
-        return figures
+        ones = np.nonzero(run.bits)[0]
+        model = level + sum(bit(n) for n in ones)
+        window = k >= (ones[0] + PULSE_WINDOW_UI[0]) * S
+        difference = far[window] - model[window]
+        columns = np.zeros((k.size, LEVEL_PERIOD_UI * S + START_UP_BITS))
+        columns[np.arange(k.size), k % (LEVEL_PERIOD_UI * S)] = 1.0
+        for n in range(1, START_UP_BITS + 1):
+            columns[:, LEVEL_PERIOD_UI * S + n - 1] = bit(-n)
+        columns = columns[window]
+        start_up = columns @ np.linalg.lstsq(columns, difference, rcond=None)[0]
+        peak = np.max(np.abs(far[window] - start_up - level[window]))
+        return float(np.max(np.abs(difference - start_up)) / peak * 100)
 
     def pad_residual_pct(self):
         """RMS misfit of each run's pad waveform by its level and pulses, % of its pulse peak."""

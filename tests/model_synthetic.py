@@ -17,6 +17,7 @@ DATA_TO_UI = RUN_BITS + 24
 RUN_CODES = ({"pre": 0, "main": 63, "post": 0},
              {"pre": 0, "main": 42, "post": 21},
              {"pre": 15, "main": 48, "post": 0})
+CHECK_CODES = {"pre": 12, "main": 30, "post": 21}
 TAPS = ("pre", "main", "post")
 LATENCY_UI = 14.0
 LEVEL_PERIOD_UI = 2.0
@@ -88,23 +89,27 @@ def run_bits():
     return bits
 
 
-def blocks_dict(shapes, far=None, codes=RUN_CODES, bits=None, start_ui=DATA_FROM_UI, drift=None):
+def blocks_dict(shapes, far=None, codes=RUN_CODES, bits=None, start_ui=DATA_FROM_UI, drift=None,
+                check=None, check_far=None):
     """Blocks data whose pulse runs are built by superposition from the shapes. far maps
     (codes, bits, tau) to the far end and defaults to the pad waveform itself. drift maps
-    tau to a start-up drift added to the pad."""
+    tau to a start-up drift added to the pad. Given check codes, a check run of them is added,
+    its far end from check_far, else from far."""
     bits = run_bits() if bits is None else np.asarray(bits)
     tau = start_ui + np.arange(int(round((DATA_TO_UI - start_ui) * SAMPLES_PER_UI)) + 1) / SAMPLES_PER_UI
-    runs = []
-    for code in codes:
+
+    def run(code, far):
         pad = shapes.waveform(code, bits, tau)
         if drift is not None:
             pad = pad + drift(tau)
         far_mv = pad if far is None else far(code, bits, tau)
-        runs.append({
+        return {
             "codes": dict(code), "dcc_code": 32, "bits": [int(b) for b in bits],
             "t0_s": T0, "dt_s": DT, "start_s": T0 + start_ui * UI,
-            "pad_mv": pad.tolist(), "far_mv": np.asarray(far_mv).tolist()})
-    return {
+            "pad_mv": pad.tolist(), "far_mv": np.asarray(far_mv).tolist()}
+
+    runs = [run(code, far) for code in codes]
+    data = {
         "format": "arkpeak-blocks-1",
         "generated_by": "tests/model_synthetic.py",
         "run": "synthetic pulses, corner tt",
@@ -113,6 +118,9 @@ def blocks_dict(shapes, far=None, codes=RUN_CODES, bits=None, start_ui=DATA_FROM
         "adjuster": adjuster_dict(),
         "detector": {"trip_pct": [49.0, 51.0]},
     }
+    if check is not None:
+        data["check_runs"] = [run(check, check_far or far)]
+    return data
 
 
 def adjuster_dict():

@@ -296,3 +296,42 @@ def test_dc_change_as_a_share_of_the_tap_level(tap, index, step, expected):
 def test_dc_change_only_where_both_hold_a_law():
     data = data_at(SS_SETTING)
     assert "dc_change_pct" not in model_blocks.data_change(data, dict(data, dc_levels_mv=LAW))
+
+
+# Check runs in the comparison
+
+def checked_at(setting):
+    data = data_at(setting)
+    shapes = synthetic.tap_shapes([2.0, 10.0, 4.0, 1.0])
+    data["check_runs"] = synthetic.blocks_dict(shapes, check=synthetic.CHECK_CODES)["check_runs"]
+    return data
+
+
+def test_check_run_change_is_counted():
+    data = checked_at(SS_SETTING)
+    peak = np.max(np.abs(data["check_runs"][0]["far_mv"]))
+
+    def nudge(copy):
+        copy["check_runs"][0]["far_mv"][40] += 0.03 * peak
+
+    change = model_blocks.data_change(data, synthetic.altered(data, nudge))
+    assert change["pulse_change_pct"] == pytest.approx(3.0, rel=0.02)
+    assert model_blocks.data_change(data, synthetic.altered(data, lambda d: None))[
+        "pulse_change_pct"] == 0.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_data_with_and_without_a_check_run_fail(order):
+    pair = [data_at(SS_SETTING), checked_at(SS_SETTING)]
+    with pytest.raises(BlocksError, match="check_runs"):
+        model_blocks.data_change(*pair[order:] + pair[:order])
+
+
+def test_check_runs_of_other_codes_fail():
+    data = checked_at(SS_SETTING)
+
+    def other(copy):
+        copy["check_runs"][0]["codes"] = {"pre": 10, "main": 32, "post": 21}
+
+    with pytest.raises(BlocksError, match="codes"):
+        model_blocks.data_change(data, synthetic.altered(data, other))

@@ -376,3 +376,71 @@ def test_corner_passive_spread_from_signoff_or_table(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CAP_SCALE", "1.15")
     crossed = spice.corner_settings("ss_t0_v665_r85_c115", [])
     assert (crossed["res_scale"], crossed["cap_scale"]) == (0.85, 1.15)
+
+
+# Check run
+
+def test_check_codes_lie_far_from_every_code_set():
+    row = np.array(model_blocks.check_codes(model_blocks.CHECK_CODES))
+    assert row.sum() == 63
+    distances = [np.abs(row - model_blocks.check_codes(codes)).sum()
+                 for codes in model_blocks.CODE_SETS]
+    assert min(distances) >= 20
+
+
+def test_pulse_runs_keep_the_check_apart(monkeypatch, tmp_path):
+    def run_pulse(corner, codes, folder, bits):
+        return {"codes": codes}, {"cpu_s": 1.0, "newton_iterations": 1, "time_points": 1}
+
+    monkeypatch.setattr(model_blocks, "run_pulse", run_pulse)
+    solve, check = model_blocks.pulse_runs({"name": "tt", "vdd": 0.7}, tmp_path, workers=2)
+    assert [record["codes"] for record, _ in solve] == model_blocks.CODE_SETS
+    assert [record["codes"] for record, _ in check] == [model_blocks.CHECK_CODES]
+
+
+def test_a_failed_check_run_fails_the_set(monkeypatch, tmp_path):
+    def run_pulse(corner, codes, folder, bits):
+        if codes == model_blocks.CHECK_CODES:
+            raise model_blocks.spice.SpiceError("ngspice reported: Error: timestep too small")
+        return {"codes": codes}, {"cpu_s": 1.0, "newton_iterations": 1, "time_points": 1}
+
+    monkeypatch.setattr(model_blocks, "run_pulse", run_pulse)
+    with pytest.raises(BlocksError, match="'pre': 12.*timestep too small"):
+        model_blocks.pulse_runs({"name": "tt", "vdd": 0.7}, tmp_path, workers=2)
+
+
+def with_check():
+    data = blocks()
+    data["check_runs"] = [synthetic_record(model_blocks.CHECK_CODES)]
+    return data
+
+
+def test_text_with_a_check_run_reads_back():
+    data = with_check()
+    assert json.loads(model_blocks.blocks_text(data)) == data
+
+
+@pytest.mark.parametrize("path, value", [
+    (("check_runs",), []),
+    (("check_runs",), {"codes": {"pre": 12, "main": 30, "post": 21}}),
+    (("check_runs", 0, "far_mv"), KeyError),
+    (("check_runs", 0, "pad_mv"), [1.0, math.nan]),
+    (("check_runs", 0, "codes"), {"pre": 12, "main": 31, "post": 21}),
+])
+def test_malformed_check_run_refused(path, value):
+    data = with_check()
+    corrupt(data, path, value)
+    with pytest.raises(BlocksError):
+        model_blocks.blocks_text(data)
+
+
+def test_figures_refuse_an_unsettled_check_lead_in():
+    records = [synthetic_record(codes) for codes in model_blocks.CODE_SETS]
+    check = synthetic_record(model_blocks.CHECK_CODES)
+    figures = model_blocks.pulse_figures(records, [check])
+    assert abs(figures["check0_start_drift_mv"]) < 0.1
+    pad = np.array(check["pad_mv"])
+    pad[:2 * PER_UI] += 20.0
+    check["pad_mv"] = list(pad)
+    with pytest.raises(BlocksError, match="not settled"):
+        model_blocks.pulse_figures(records, [check])

@@ -485,3 +485,32 @@ def test_far_end_transfer_against_ngspice(tmp_path):
     assert miss(channel.far_end_transfer(frequency)) < 0.003
     assert miss(channel.far_end_transfer(frequency, capacitance=0.0)) > 0.03
     assert miss(channel.far_end_transfer(frequency), shift=1e-12) > 0.01
+
+
+# Check runs, which the solve never sees
+
+def test_check_run_of_superposed_taps_agrees(shapes):
+    data = synthetic.blocks_dict(shapes, check=synthetic.CHECK_CODES)
+    model = lane_model.LaneModel(data, bench=unity)
+    reference = lane_model.LaneModel(synthetic.blocks_dict(shapes), bench=unity)
+    assert np.array_equal(model.far_unit, reference.far_unit)
+    assert max(model.check_pulse_error_pct()) < 1e-9
+
+
+def test_check_error_scales(shapes):
+    # A check run whose pulses are 10 % larger than the taps' sum, as in the mismatch figure
+    def far(codes, bits, tau):
+        level = shapes.waveform(codes, np.zeros_like(bits), tau)
+        return level + 1.1 * (shapes.waveform(codes, bits, tau) - level)
+
+    data = synthetic.blocks_dict(shapes, check=synthetic.CHECK_CODES, check_far=far)
+    model = lane_model.LaneModel(data, bench=unity)
+    assert max(model.far_end_mismatch_pct()) < 1e-9
+    # the start-up fit moves the figure by under 5 % of itself on these shapes
+    [figure] = model.check_pulse_error_pct()
+    assert figure == pytest.approx(100 * 0.1 / 1.1, rel=0.05)
+
+
+def test_check_error_needs_a_check_run(model):
+    with pytest.raises(ModelError, match="no check run"):
+        model.check_pulse_error_pct()

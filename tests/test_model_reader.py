@@ -131,3 +131,24 @@ def test_unreadable_sources(tmp_path):
         blocks.load(garbled)
     with pytest.raises(ModelError, match="path or a dict"):
         blocks.load(42)
+
+
+def test_reads_the_check_runs():
+    shapes = synthetic.tap_shapes([1.0, 10.0, 4.0, -1.0])
+    data = blocks.load(synthetic.blocks_dict(shapes, check=synthetic.CHECK_CODES))
+    assert len(data.pulse_runs) == 3
+    assert [run.codes for run in data.check_runs] == [synthetic.CHECK_CODES]
+    assert blocks.load(synthetic.blocks_dict(shapes)).check_runs == ()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.update(check_runs=[]), "check_runs"),
+    (lambda d: d.update(check_runs={"codes": synthetic.CHECK_CODES}), "check_runs"),
+    (lambda d: d["check_runs"][0].pop("far_mv"), r"check_runs\[0\]: missing key 'far_mv'"),
+    (lambda d: d["check_runs"][0]["codes"].update(main=31), r"check_runs\[0\].codes"),
+    (lambda d: d["check_runs"][0]["far_mv"].pop(), r"check_runs\[0\]: far_mv"),
+])
+def test_garbled_check_runs_fail(change, message):
+    shapes = synthetic.tap_shapes([1.0, 10.0, 4.0, -1.0])
+    good = synthetic.blocks_dict(shapes, check=synthetic.CHECK_CODES)
+    _fails(good, change, message)
