@@ -69,6 +69,16 @@ lower the predriver bandwidth (14.19 GHz at tt with and without it). At ss, 0 C,
 passives at -15 % the trials of that note found that only a 16-fin unit with 3 pF held 0.1 V
 (listed, ``driver_tail_crossing``).
 
+With the saturated DAC cells planned for the tap DAC (96 fins a unit) the capacitor costs
+less in tap weight. On a scratch copy of the circuits with those cells the model bench at tt
+gives a ``tap_weight_deviation_pct`` of 8.27 % with the capacitor and 7.67 % without it, and
+a ``check_pulse_error_pct`` of 2.32 and 2.57 % (Lane model, section "Model bench"). Without
+it the lowest main tail at code 63 is 0.104, 0.087 and 0.126 V at tt, ss and ff and 0.054 V
+at ss, 0 C, 0.665 V with passives at -15 %. A pair of 16 fins a unit, a predriver 4/3 as wide
+and predriver loads 7 % lower were tried without the capacitor. None reaches 0.1 V at the
+crossed corners within the predriver's bandwidth, current and energy figures, so the main
+tail keeps its 2 pF (design note "Main driver tail under 0.1 V during the edges at code 63").
+
 Tap DAC
 -------
 

@@ -327,8 +327,8 @@ Pulse runs for the model
 
 The model is built at each corner from pulse runs of the whole transistor lane.
 ``benches/model_blocks.py`` writes the lane deck of this page with a pulse pattern in place
-of PRBS7, once for each code set below, at duty-cycle code 32, and runs the three decks side
-by side, one ngspice process and folder each. Before them it makes the adjuster and detector
+of PRBS7, once for each code set below and once at the check codes, at duty-cycle code 32, and
+runs the four decks side by side, one ngspice process and folder each. Before them it makes the adjuster and detector
 parts of the blocks data with the nominal-device runs of ``benches/dcc_runs.py``, and it writes
 no file unless every part is complete. Inside signoff the script takes the corner's header
 and netlist as the lane bench does. Outside it, ``--corner`` picks a row of the corner table
@@ -360,7 +360,11 @@ checks at every corner (Lane bench).
      - 0
 
 Each set sums to 63 units, the register limit, and the three have full rank, so the pulse of
-one unit of each tap can be solved from them.
+one unit of each tap can be solved from them. The check run at pre 12, main 30 and post 21 (63
+units) lies at least 24 units from each set and is kept in the blocks data as ``check_runs``,
+apart from the solve. The model predicts its far end from the solved unit pulses, which shows
+how well the taps superpose at codes between the solve points (Lane model, section "Model
+bench").
 
 Pattern and data
 ~~~~~~~~~~~~~~~~
@@ -452,5 +456,5 @@ The settling figure is the largest of the six unit pulses, counted in UI from th
 
 Three code sets determine the three taps exactly, so these runs do not test superposition.
 At ss the unit pulse of main, which comes mostly from the 63-unit run, is 11 % below that of
-post, which points to compression of the driver at full swing there. No fourth code set has
-been run to check it.
+post, which points to compression of the driver at full swing there. The check run tests it.
+The committed data above were made before it and hold none.

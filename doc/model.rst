@@ -44,6 +44,8 @@ the fault. Extra keys are allowed. Optional top-level ``res_scale`` and ``cap_sc
 the corner table of ``benches/spice.py``. The optional ``dc_levels_mv`` holds each tap's code
 law (Code law), ``[code, level]`` pairs at ascending codes from 1 to the tap's full code, with
 levels finite, non-zero and of one sign. Data without it give a model linear in the codes.
+The optional ``check_runs`` holds pulse runs in the same form that the solve leaves out. Each
+must sum to 63 units, and a key that is present must hold at least one run.
 
 Pad pulses
 ----------
@@ -171,6 +173,8 @@ the far end through the channel's tail, so a clk8 ripple and the model's far-end
 the 32 bits before bit 0, in any amounts, are fitted to the difference and taken off first.
 A run is too short to show an error that only builds up over many bits, such as a missing
 tail, so this figure is no substitute for the comparison with the lane.
+``check_pulse_error_pct()`` gives the same figure for each check run. The solve never saw
+those codes, so there it measures superposition rather than the fit.
 
 Waveforms and eyes
 ------------------
@@ -528,6 +532,17 @@ each tap's code law (``dc_unit_level_*_mv``), the largest difference between the
 DC (``unit_level_dc_mismatch_pct``) and how much less main's unit delivers at 63 than at 1
 (``dc_main_compression_pct``).
 
+The fourth pulse run, at pre 12, main 30 and post 21, is kept out of the solve. The bench
+prints the model's error on its far end as ``check_pulse_error_pct`` (own row
+``check_pulse_error``, at most 5 %), measured as ``far_end_mismatch_pct`` is. At tt it reads
+2.32 % with the 2 pF main tail capacitor and 2.57 % without it, on a scratch copy of the
+circuits of commit 4fd19d2 with the saturated DAC cells of 96 fins a unit
+(``benches/model_bench.py --corner tt --workers 2``, run folders ``/work/runs/pulse/m_cap_tt``
+and ``m_nocap_tt``, model on transistor runs, 485 CPU seconds a run). So the taps superpose within 2.6 % at codes that the solve never saw, although the
+same runs put ``tap_weight_deviation_pct`` at 8.27 and 7.67 %. That points to main's
+full-code run, whose departure from its DC law the solve spreads onto pre, rather than to
+superposition in the middle of the code range.
+
 .. list-table:: Tap weights (``signoff sim signoff/arkpeak.toml model --corner C``, model on transistor runs; DC levels from the schematic)
    :header-rows: 1
 
@@ -587,6 +602,7 @@ Example
    model.budget(codes)
    model.search()                    # ({"pre": .., "main": .., "post": ..}, Eye(...))
    model.far_end_mismatch_pct()      # one figure a pulse run
+   model.check_pulse_error_pct()     # one figure a check run
    lane_model.fom(model.eye(codes).height_mv)
 
    plant = dcc.DutyPlant(data.adjuster, data.trip_pct, input_pct=42.0)

@@ -176,3 +176,201 @@ the capacitors on all three tails, schematic) the capacitor lifts the lowest mai
 ``lane_output_low``: with the tail held through the crossing both sides of the pair draw more,
 and both pads dip. At the locked corners the lowest pad is 0.350 V at tt and 0.353 V at ss
 (0.376 V at ss without the capacitor).
+
+Without the capacitor, on saturated DAC cells
+---------------------------------------------
+
+The saturated DAC cells planned for the tap DAC (96 fins a unit at about 2 uA a fin, with a
+replica ``Ndrep`` of 192 fins) keep their current when the tail dips, so the pair is pushed
+further down through the gate crossing than with the triode cells above.
+The runs below take ``Cmain`` out of a scratch copy of the circuits of commit 4fd19d2 with
+that DAC (``Ncell0`` to ``Ncell5`` at 96 to 3072 fins, ``Ndrep`` at 192 fins, ``Ndcas``
+unchanged). Each is the ``predriver`` bench itself (``signoff sim``, schematic, one corner a
+run, 119 to 172 CPU seconds), with the run folders under ``/work/runs/pulse/``. The lowest
+tail is ``tail_min_v`` and the bandwidth ``bandwidth_ghz``. The current is
+``current_ma``, the predriver and fai current of the three slices at their highest codes,
+which is 3.854 mA at tt without a change. ``x0`` and ``x105`` are ss at 0.665 V with
+passives at -15 %, at 0 and 105 C (``benches/design.toml``).
+
+.. list-table:: Main tail at code 63 without ``Cmain`` (``predriver`` bench, schematic)
+   :header-rows: 1
+
+   * - change
+     - corner
+     - between edges (V)
+     - lowest (V)
+     - bandwidth (GHz)
+     - current (mA)
+     - run folder
+   * - none
+     - tt
+     - 0.169
+     - 0.104
+     - 13.70
+     - 3.854
+     - ``a0_pd_tt``
+   * - none
+     - ss
+     - 0.135
+     - 0.087
+     - 13.61
+     - 3.087
+     - ``a0_pd_ss``
+   * - none
+     - ff
+     - 0.197
+     - 0.126
+     - 14.11
+     - 4.834
+     - ``a0_pd_ff``
+   * - none
+     - x0
+     - 0.092
+     - 0.054
+     - 16.97
+     - 4.099
+     - ``a0_pd_ss_t0_v665_r85_c85``
+   * - none
+     - x105
+     - 0.088
+     - 0.062
+     - 17.33
+     - 3.999
+     - ``a0_pd_ss_t105_v665_r85_c85``
+   * - 2 pF on the main tail (today's driver)
+     - x0
+     - 0.092
+     - 0.068
+     - 16.97
+     - 4.099
+     - ``mcap_pd_ss_t0_v665_r85_c85``
+   * - 1: main pair of 16 fins a unit (1008)
+     - tt
+     - 0.204
+     - 0.127
+     - 10.08
+     - 3.854
+     - ``a1_pd_tt``
+   * - 1
+     - ss
+     - 0.170
+     - 0.110
+     - 10.08
+     - 3.087
+     - ``a1_pd_ss``
+   * - 1
+     - ff
+     - 0.229
+     - 0.150
+     - 10.38
+     - 4.834
+     - ``a1_pd_ff``
+   * - 1
+     - x0
+     - 0.124
+     - 0.072
+     - 12.27
+     - 4.099
+     - ``a1_pd_ss_t0_v665_r85_c85``
+   * - 1
+     - x105
+     - 0.115
+     - 0.081
+     - 12.64
+     - 3.999
+     - ``a1_pd_ss_t105_v665_r85_c85``
+   * - 2: as 1, with the predriver 4/3 as wide (1.13 kohm, 69 and 53 fins a size unit)
+     - tt
+     - 0.212
+     - 0.133
+     - 12.55
+     - 4.797
+     - ``a2_pd_tt``
+   * - 2
+     - ss
+     - 0.178
+     - 0.116
+     - 12.67
+     - 3.854
+     - ``a2_pd_ss``
+   * - 2
+     - ff
+     - 0.237
+     - 0.155
+     - 12.87
+     - 6.002
+     - ``a2_pd_ff``
+   * - 2
+     - x0
+     - 0.130
+     - 0.076
+     - 15.51
+     - 5.150
+     - ``a2_pd_ss_t0_v665_r85_c85``
+   * - 2
+     - x105
+     - 0.119
+     - 0.084
+     - 16.12
+     - 5.028
+     - ``a2_pd_ss_t105_v665_r85_c85``
+   * - 3: predriver loads of 1.4 kohm a size unit instead of 1.5, main pair unchanged
+     - tt
+     - 0.172
+     - 0.117
+     - 14.21
+     - 3.899
+     - ``a3_pd_tt``
+   * - 3
+     - ss
+     - 0.138
+     - 0.097
+     - 14.15
+     - 3.127
+     - ``a3_pd_ss``
+   * - 3
+     - ff
+     - 0.200
+     - 0.141
+     - 14.58
+     - 4.889
+     - ``a3_pd_ff``
+   * - 3
+     - x0
+     - 0.093
+     - 0.062
+     - 17.72
+     - 4.157
+     - ``a3_pd_ss_t0_v665_r85_c85``
+   * - 3
+     - x105
+     - 0.090
+     - 0.068
+     - 18.10
+     - 4.060
+     - ``a3_pd_ss_t105_v665_r85_c85``
+
+With saturated cells and no capacitor the tail is under 0.1 V even between edges at ``x0``
+and ``x105`` (0.092 and 0.088 V), and the lowest point there is 0.054 V. The 2 pF capacitor
+of today's driver lifts the lowest point at ``x0`` only to 0.068 V, against 0.0786 V with the
+triode cells, because it cannot hold the tail above its level between edges.
+
+1. A pair of 16 fins a unit lowers the gate-source voltage and raises the tail by 27 to 35 mV
+   between edges and 18 to 24 mV at the lowest point, but its gate load takes the bandwidth
+   to 10.1 GHz at tt and ss, under the 12 GHz of ``predriver_bandwidth``.
+2. A predriver 4/3 as wide at the same current density keeps its swing on the same replica
+   (bias block unchanged), and its lower load drops less of the fai's DC port current. The bandwidth comes back to 12.55 GHz at tt and the lowest
+   tail rises a further 6 mV at tt and 4 mV at ``x0``. It still misses 0.1 V at ``x0`` and
+   ``x105`` (0.076 and 0.084 V), its current at ff (6.00 mA) is over the 5.2 mA of
+   ``predriver_current``, and the 0.94 mA more at tt costs 0.041 pJ/bit at 0.7 V and
+   16 Gb/s, which takes the lane's 0.9798 pJ/bit at tt (results of the closing CI run) over
+   the 0.980 pJ/bit allowed. The edge over ac ratio rises to 1.64 at tt.
+3. Loads 7 % lower at the same tail current shrink the swing and so raise the crossing level
+   by about 13 mV at tt at almost no cost in current (+0.045 mA), but the swing at ss falls
+   to 0.349 V and the lowest tail at ``x0`` moves only from 0.054 to 0.062 V.
+
+No attempt holds 0.1 V at ``x0`` and ``x105``, where the static tail of the saturated DAC
+is already below it, so the capacitor stays and no lane run was made. A pair large enough for
+those corners costs more predriver current than the energy figure leaves. What is left for the
+crossed corners is a DAC cell that saturates at a lower drain voltage, or a source that
+supplies the fai's DC port current so that the predriver's high level rises. Neither was run.

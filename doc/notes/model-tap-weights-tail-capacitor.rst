@@ -38,6 +38,16 @@ Attempts (``model`` bench, ``signoff sim``, schematic, with the two-unit replica
      - 8.7
      - 9.3
      - working tree after commit 581652d with the circuits of commit 679b50b, own block runs
+   * - none, saturated DAC cells of 96 fins a unit
+     - 7.7
+     -
+     -
+     - scratch copy of commit 4fd19d2 without ``Cmain``, ``/work/runs/pulse/m_nocap_tt``
+   * - 2 pF on main only, saturated DAC cells of 96 fins a unit
+     - 8.3
+     -
+     -
+     - scratch copy of commit 4fd19d2, ``/work/runs/pulse/m_cap_tt``
 
 Without the capacitor the main tail at code 63 dips 0.059 V at ss, and the mismatch bench's
 tail headroom at 3 sigma falls to about 0.075 V, under its 0.1 V (mismatch document, section
@@ -48,3 +58,9 @@ that takes main's pulse per unit at each code from a run of its own; or a main p
 static tail sits high enough without the capacitor (a 16-fin unit, which costs predriver
 bandwidth, design note "Main driver tail under 0.1 V during the edges at code 63"). None of
 these was run.
+
+With the saturated DAC cells the capacitor adds only 0.6 points at tt (8.3 against 7.7 %), so
+most of the deviation there comes from main's full-code run itself. The check run at pre 12,
+main 30, post 21, which the solve leaves out, agrees with the model within 2.3 % with the
+capacitor and 2.6 % without it in the same runs. The capacitor stays (design note "Main
+driver tail under 0.1 V during the edges at code 63").
