@@ -228,7 +228,8 @@ def main(argv=None):
         committed = model_blocks.committed_data(corner)
         if committed is None:
             print(f"model_bench: tests/cases holds no blocks data of corner {corner['name']} "
-                  f"made at this setting on these circuits, so none are compared", file=sys.stderr)
+                  f"made at this setting on these circuits with the check runs, so none are "
+                  f"compared", file=sys.stderr)
         else:
             change = model_blocks.data_change(committed, trained.data)
             figures.update({f"committed_{name}": value for name, value in change.items()})

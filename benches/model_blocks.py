@@ -238,9 +238,9 @@ def _check_setting(setting, where):
 
 
 def committed_data(corner, folder=COMMITTED):
-    """The committed blocks data of this corner when they were made at exactly its setting and
-    on the same circuits, else None. A committed file that cannot be read is an error, never a
-    miss."""
+    """The committed blocks data of this corner when they were made at exactly its setting, on
+    the same circuits and with the check runs, else None. A committed file that cannot be read
+    is an error, never a miss."""
     path = Path(folder) / f"blocks_{corner['name']}.json"
     if not path.is_file():
         return None
@@ -252,7 +252,7 @@ def committed_data(corner, folder=COMMITTED):
         raise BlocksError(f"{path}: {error}") from None
     if "setting" not in data:
         raise BlocksError(f"{path} states no setting")
-    if data["setting"] != run_setting(corner):
+    if data["setting"] != run_setting(corner) or "check_runs" not in data:
         return None
     return data
 

@@ -520,7 +520,7 @@ of a duty cycle or trip point (``committed_duty_change_pct``, own row
 ``blocks_committed_duty``, at most 0.05 points of duty). The code row is the one that binds,
 because a difference of the data within the simulator's own tolerance can still move a
 training decision. Where no committed file was made at the corner's setting on the same
-circuits the bench prints none of the three, so the rows fail there. The lane bench runs the same chain on the committed
+circuits, with the check run, the bench prints none of the three, so the rows fail there. The lane bench runs the same chain on the committed
 data before its transistor run (Lane bench).
 
 The bench also prints each tap's settled far-end level per unit at its full code from its

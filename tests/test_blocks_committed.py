@@ -30,9 +30,9 @@ SIGNOFF_HEADER = [
 ]
 
 
-def data_at(setting):
+def data_at(setting, check=None):
     shapes = synthetic.tap_shapes([2.0, 10.0, 4.0, 1.0])
-    data = synthetic.blocks_dict(shapes)
+    data = synthetic.blocks_dict(shapes, check=check)
     data["format"] = model_blocks.FORMAT
     data["setting"] = dict({"circuits": DIGEST}, **setting)
     return data
@@ -148,9 +148,14 @@ def setting_of(tmp_path, cells=CELLS):
 def test_committed_data_of_the_same_setting(tmp_path):
     setting = setting_of(tmp_path)
     assert {key: setting[key] for key in SS_SETTING} == SS_SETTING
-    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting)))
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting, synthetic.CHECK_CODES)))
     data = model_blocks.committed_data(corner_in(tmp_path, cells=CELLS_HANDED_OVER), tmp_path)
     assert data["setting"] == setting
+
+
+def test_committed_data_made_before_the_check_runs_are_not_taken(tmp_path):
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting_of(tmp_path))))
+    assert model_blocks.committed_data(corner_in(tmp_path), tmp_path) is None
 
 
 @pytest.mark.parametrize("key, value", [("wire", "2x"), ("temp", 0.0), ("vdd", 0.7),
@@ -301,10 +306,7 @@ def test_dc_change_only_where_both_hold_a_law():
 # Check runs in the comparison
 
 def checked_at(setting):
-    data = data_at(setting)
-    shapes = synthetic.tap_shapes([2.0, 10.0, 4.0, 1.0])
-    data["check_runs"] = synthetic.blocks_dict(shapes, check=synthetic.CHECK_CODES)["check_runs"]
-    return data
+    return data_at(setting, synthetic.CHECK_CODES)
 
 
 def test_check_run_change_is_counted():
