@@ -328,8 +328,8 @@ Pulse runs for the model
 The model is built at each corner from pulse runs of the whole transistor lane.
 ``benches/model_blocks.py`` writes the lane deck of this page with a pulse pattern in place
 of PRBS7, once for each code set below and once at the check codes, at duty-cycle code 32, and
-runs the four decks side by side, one ngspice process and folder each. Before them it makes the adjuster and detector
-parts of the blocks data with the nominal-device runs of ``benches/dcc_runs.py``, and it writes
+runs the four decks side by side, one ngspice process and folder each. Before them it makes
+the adjuster and detector parts of the blocks data with the nominal-device runs of ``benches/dcc_runs.py``, and it writes
 no file unless every part is complete. Inside signoff the script takes the corner's header
 and netlist as the lane bench does. Outside it, ``--corner`` picks a row of the corner table
 in ``benches/spice.py``, and ``make blocks-cases`` writes ``tests/cases/blocks_tt.json``,

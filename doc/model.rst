@@ -535,13 +535,14 @@ DC (``unit_level_dc_mismatch_pct``) and how much less main's unit delivers at 63
 The fourth pulse run, at pre 12, main 30 and post 21, is kept out of the solve. The bench
 prints the model's error on its far end as ``check_pulse_error_pct`` (own row
 ``check_pulse_error``, at most 5 %), measured as ``far_end_mismatch_pct`` is. At tt it reads
-2.32 % with the 2 pF main tail capacitor and 2.57 % without it, on a scratch copy of the
-circuits of commit 4fd19d2 with the saturated DAC cells of 96 fins a unit
-(``benches/model_bench.py --corner tt --workers 2``, run folders ``/work/runs/pulse/m_cap_tt``
-and ``m_nocap_tt``, model on transistor runs, 485 CPU seconds a run). So the taps superpose within 2.6 % at codes that the solve never saw, although the
-same runs put ``tap_weight_deviation_pct`` at 8.27 and 7.67 %. That points to main's
-full-code run, whose departure from its DC law the solve spreads onto pre, rather than to
-superposition in the middle of the code range.
+2.32 % with the 2 pF main tail capacitor and 2.57 % without it, and at ss 2.76 % with it, on
+a scratch copy of the circuits of commit 4fd19d2 with the saturated DAC cells of 96 fins a
+unit (``benches/model_bench.py --corner C --workers 2``, run folders ``m_cap_tt``,
+``m_nocap_tt`` and ``m_cap_ss`` under ``/work/runs/pulse/``, model on transistor runs, 379 to
+487 CPU seconds a run). So the taps superpose within 2.8 % at codes that the solve never saw,
+although the same runs put ``tap_weight_deviation_pct`` at 8.27, 7.67 and 5.00 %. That
+points to main's full-code run, whose departure from its DC law the solve spreads onto pre,
+rather than to superposition in the middle of the code range.
 
 .. list-table:: Tap weights (``signoff sim signoff/arkpeak.toml model --corner C``, model on transistor runs; DC levels from the schematic)
    :header-rows: 1

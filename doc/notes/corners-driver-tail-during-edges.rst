@@ -192,7 +192,7 @@ tail is ``tail_min_v`` and the bandwidth ``bandwidth_ghz``. The current is
 which is 3.854 mA at tt without a change. ``x0`` and ``x105`` are ss at 0.665 V with
 passives at -15 %, at 0 and 105 C (``benches/design.toml``).
 
-.. list-table:: Main tail at code 63 without ``Cmain`` (``predriver`` bench, schematic)
+.. list-table:: Main tail at code 63 on saturated DAC cells (``predriver`` bench, schematic)
    :header-rows: 1
 
    * - change
@@ -238,12 +238,40 @@ passives at -15 %, at 0 and 105 C (``benches/design.toml``).
      - 3.999
      - ``a0_pd_ss_t105_v665_r85_c85``
    * - 2 pF on the main tail (today's driver)
+     - tt
+     - 0.169
+     - 0.137
+     - 13.70
+     - 3.854
+     - ``mcap_pd_tt``
+   * - 2 pF
+     - ss
+     - 0.135
+     - 0.112
+     - 13.61
+     - 3.087
+     - ``mcap_pd_ss``
+   * - 2 pF
+     - ff
+     - 0.197
+     - 0.159
+     - 14.11
+     - 4.834
+     - ``mcap_pd_ff``
+   * - 2 pF
      - x0
      - 0.092
      - 0.068
      - 16.97
      - 4.099
      - ``mcap_pd_ss_t0_v665_r85_c85``
+   * - 2 pF
+     - x105
+     - 0.088
+     - 0.070
+     - 17.33
+     - 3.999
+     - ``mcap_pd_ss_t105_v665_r85_c85``
    * - 1: main pair of 16 fins a unit (1008)
      - tt
      - 0.204
@@ -352,22 +380,25 @@ passives at -15 %, at 0 and 105 C (``benches/design.toml``).
 
 With saturated cells and no capacitor the tail is under 0.1 V even between edges at ``x0``
 and ``x105`` (0.092 and 0.088 V), and the lowest point there is 0.054 V. The 2 pF capacitor
-of today's driver lifts the lowest point at ``x0`` only to 0.068 V, against 0.0786 V with the
-triode cells, because it cannot hold the tail above its level between edges.
+of today's driver holds the lowest point at 0.137, 0.112 and 0.159 V at tt, ss and ff (dips
+of 0.032, 0.023 and 0.038 V), but lifts it at ``x0`` only to 0.068 V, against 0.0786 V with
+the triode cells, because it cannot hold the tail above its level between edges.
 
 1. A pair of 16 fins a unit lowers the gate-source voltage and raises the tail by 27 to 35 mV
    between edges and 18 to 24 mV at the lowest point, but its gate load takes the bandwidth
    to 10.1 GHz at tt and ss, under the 12 GHz of ``predriver_bandwidth``.
 2. A predriver 4/3 as wide at the same current density keeps its swing on the same replica
-   (bias block unchanged), and its lower load drops less of the fai's DC port current. The bandwidth comes back to 12.55 GHz at tt and the lowest
-   tail rises a further 6 mV at tt and 4 mV at ``x0``. It still misses 0.1 V at ``x0`` and
+   (bias block unchanged), and its lower load drops less of the fai's DC port current. The
+   bandwidth comes back to 12.55 GHz at tt and the lowest tail rises a further 6 mV at tt and
+   4 mV at ``x0``. It still misses 0.1 V at ``x0`` and
    ``x105`` (0.076 and 0.084 V), its current at ff (6.00 mA) is over the 5.2 mA of
    ``predriver_current``, and the 0.94 mA more at tt costs 0.041 pJ/bit at 0.7 V and
    16 Gb/s, which takes the lane's 0.9798 pJ/bit at tt (results of the closing CI run) over
    the 0.980 pJ/bit allowed. The edge over ac ratio rises to 1.64 at tt.
-3. Loads 7 % lower at the same tail current shrink the swing and so raise the crossing level
-   by about 13 mV at tt at almost no cost in current (+0.045 mA), but the swing at ss falls
-   to 0.349 V and the lowest tail at ``x0`` moves only from 0.054 to 0.062 V.
+3. Loads 7 % lower at the same tail current shrink the swing and so raise the crossing level,
+   which lifts the lowest tail by 13 mV at tt at almost no cost in current (+0.045 mA), but
+   the swing at ss falls to 0.349 V and the lowest tail at ``x0`` moves only from 0.054 to
+   0.062 V.
 
 No attempt holds 0.1 V at ``x0`` and ``x105``, where the static tail of the saturated DAC
 is already below it, so the capacitor stays and no lane run was made. A pair large enough for
