@@ -38,7 +38,9 @@ therefore taken with that check reporting instead of stopping (``m_cap_ff_relaxe
 the pulse runs of ``m_cap_ff``). The lead-in on today's cells passes.
 
 Cause: not the capacitor, which moves the figure by 0.05 points. The saturated cells raise
-the tap weight deviation at ff by 1.3 to 2 points as well, so main's pulse per unit changes
-with its code more than the DC code law follows, and the check codes, with main at 30, lie
-furthest from the 63-unit run that sets most of main's pulse. Fix: none yet. The DAC cells'
-behaviour at ff is for the DAC redesign, and the row is listed until then.
+the tap weight deviation at ff by 1.3 to 2 points as well, which points to main's pulse per
+unit changing with its code more than the DC code law follows. The check codes, with main at
+30, lie furthest from the 63-unit run that sets most of main's pulse. Fix: none yet. The
+cells' behaviour at ff belongs to the DAC redesign, and the row needs listing if the cells
+are merged as they are. The check run was not made at tt and ss on the circuits of commit
+4fd19d2.
