@@ -534,15 +534,39 @@ DC (``unit_level_dc_mismatch_pct``) and how much less main's unit delivers at 63
 
 The fourth pulse run, at pre 12, main 30 and post 21, is kept out of the solve. The bench
 prints the model's error on its far end as ``check_pulse_error_pct`` (own row
-``check_pulse_error``, at most 5 %), measured as ``far_end_mismatch_pct`` is. At tt it reads
-2.32 % with the 2 pF main tail capacitor and 2.57 % without it, and at ss 2.76 % with it, on
-a scratch copy of the circuits of commit 4fd19d2 with the saturated DAC cells of 96 fins a
-unit (``benches/model_bench.py --corner C --workers 2``, run folders ``m_cap_tt``,
-``m_nocap_tt`` and ``m_cap_ss`` under ``/work/runs/pulse/``, model on transistor runs, 379 to
-487 CPU seconds a run). So the taps superpose within 2.8 % at codes that the solve never saw,
-although the same runs put ``tap_weight_deviation_pct`` at 8.27, 7.67 and 5.00 %. That
-points to main's full-code run, whose departure from its DC law the solve spreads onto pre,
-rather than to superposition in the middle of the code range.
+``check_pulse_error``, at most 5 %), measured as ``far_end_mismatch_pct`` is.
+
+.. list-table:: Check run (``benches/model_bench.py --corner C --workers 2``, run folders under ``/work/runs/pulse/``, model on transistor runs)
+   :header-rows: 1
+
+   * - circuits
+     - corner
+     - ``check_pulse_error_pct``
+     - ``tap_weight_deviation_pct``
+     - run folder
+   * - commit 4fd19d2
+     - tt / ss / ff
+     - 3.09 / 2.22 / 4.33
+     - 9.71 / 8.71 / 9.26
+     - ``m_base_tt``, ``m_base_ss``, ``m_base_ff``
+   * - saturated DAC cells, 2 pF main tail capacitor
+     - tt / ss / ff
+     - 2.32 / 2.76 / 5.23
+     - 8.27 / 5.00 / 10.52
+     - ``m_cap_tt``, ``m_cap_ss``, ``m_cap_ff_relaxed``
+   * - saturated DAC cells, no capacitor
+     - tt / ff
+     - 2.57 / 5.18
+     - 7.67 / 11.26
+     - ``m_nocap_tt``, ``m_nocap_ff``
+
+The saturated cells are those planned for the tap DAC (96 fins a unit), on scratch copies of
+the circuits of commit 4fd19d2. A run took 374 to 538 CPU seconds. The taps superpose within
+4.4 % at codes that the solve never saw on today's circuits, while the same runs put the tap
+weights 9 % apart. That points to main's full-code run, whose departure from its DC law the
+solve spreads onto pre, rather than to superposition in the middle of the code range. The ff
+figures on saturated cells are over the row and are taken with the lead-in check reporting
+rather than stopping (design note "Check pulse run over 5 % at ff on saturated DAC cells").
 
 .. list-table:: Tap weights (``signoff sim signoff/arkpeak.toml model --corner C``, model on transistor runs; DC levels from the schematic)
    :header-rows: 1

@@ -3,7 +3,8 @@ Check pulse run over 5 % at ff on saturated DAC cells
 
 The ``check_pulse_error`` row holds the model's far-end error on the pulse run at pre 12,
 main 30, post 21, which the solve leaves out, at 5 % of that run's pulse peak. On the
-circuits of commit 4fd19d2 it reads 4.33 % at ff. On a scratch copy with the saturated DAC
+circuits of commit 4fd19d2 it reads 3.09, 2.22 and 4.33 % at tt, ss and ff (run folders
+``m_base_tt``, ``m_base_ss`` and ``m_base_ff``, 396, 376 and 539 CPU seconds). On a scratch copy with the saturated DAC
 cells planned for the tap DAC (96 fins a unit, a 192-fin ``Ndrep``) it reads 2.32 % at tt and
 2.76 % at ss, but 5.23 % at ff with the 2 pF main tail capacitor and 5.18 % without it.
 
@@ -42,5 +43,4 @@ the tap weight deviation at ff by 1.3 to 2 points as well, which points to main'
 unit changing with its code more than the DC code law follows. The check codes, with main at
 30, lie furthest from the 63-unit run that sets most of main's pulse. Fix: none yet. The
 cells' behaviour at ff belongs to the DAC redesign, and the row needs listing if the cells
-are merged as they are. The check run was not made at tt and ss on the circuits of commit
-4fd19d2.
+are merged as they are.
