@@ -209,15 +209,18 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS),
                         help="corner outside signoff")
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
+    parser.add_argument("--workers", type=int, default=model_blocks.WORKERS,
+                        help="ngspice processes at once for the block runs")
     args = parser.parse_args(argv)
     try:
         folder = args.folder or ROOT / "build" / "model_bench" / args.corner
         corner = model_blocks.corner_setup(args.corner, folder)
         if "SIGNOFF_DIR" in corner:
             folder = Path(corner["SIGNOFF_DIR"])
-        trained = train(corner, folder)
+        trained = train(corner, folder, args.workers)
         (folder / "blocks.json").write_text(model_blocks.blocks_text(trained.data))
         figures = dict(trained.figures)
+        figures["check_pulse_error_pct"] = max(trained.model.check_pulse_error_pct())
         figures.update(model_figures(trained))
         figures.update(ber_figures(trained, corner, folder / "ber"))
 
@@ -225,7 +228,8 @@ def main(argv=None):
         committed = model_blocks.committed_data(corner)
         if committed is None:
             print(f"model_bench: tests/cases holds no blocks data of corner {corner['name']} "
-                  f"made at this setting on these circuits, so none are compared", file=sys.stderr)
+                  f"made at this setting on these circuits with the check runs, so none are "
+                  f"compared", file=sys.stderr)
         else:
             change = model_blocks.data_change(committed, trained.data)
             figures.update({f"committed_{name}": value for name, value in change.items()})

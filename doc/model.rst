@@ -47,6 +47,8 @@ the fault. Extra keys are allowed. Optional top-level ``res_scale`` and ``cap_sc
 the corner table of ``benches/spice.py``. The optional ``dc_levels_mv`` holds each tap's code
 law (Code law), ``[code, level]`` pairs at ascending codes from 1 to the tap's full code, with
 levels finite, non-zero and of one sign. Data without it give a model linear in the codes.
+The optional ``check_runs`` holds pulse runs in the same form that the solve leaves out. Each
+must sum to 63 units, and a key that is present must hold at least one run.
 
 Pad pulses
 ----------
@@ -174,6 +176,8 @@ the far end through the channel's tail, so a clk8 ripple and the model's far-end
 the 32 bits before bit 0, in any amounts, are fitted to the difference and taken off first.
 A run is too short to show an error that only builds up over many bits, such as a missing
 tail, so this figure is no substitute for the comparison with the lane.
+``check_pulse_error_pct()`` gives the same figure for each check run. The solve never saw
+those codes, so there it measures superposition rather than the fit.
 
 Waveforms and eyes
 ------------------
@@ -547,7 +551,7 @@ of a duty cycle or trip point (``committed_duty_change_pct``, own row
 ``blocks_committed_duty``, at most 0.05 points of duty). The code row is the one that binds,
 because a difference of the data within the simulator's own tolerance can still move a
 training decision. Where no committed file was made at the corner's setting on the same
-circuits the bench prints none of the three, so the rows fail there. The lane bench runs the same chain on the committed
+circuits, with the check run, the bench prints none of the three, so the rows fail there. The lane bench runs the same chain on the committed
 data before its transistor run (Lane bench).
 
 The bench also prints each tap's settled far-end level per unit at its full code from its
@@ -558,6 +562,42 @@ within 5 %). Beside them it prints the same levels read directly at DC, the last
 each tap's code law (``dc_unit_level_*_mv``), the largest difference between the solve and
 DC (``unit_level_dc_mismatch_pct``) and how much less main's unit delivers at 63 than at 1
 (``dc_main_compression_pct``).
+
+The fourth pulse run, at pre 12, main 30 and post 21, is kept out of the solve. The bench
+prints the model's error on its far end as ``check_pulse_error_pct`` (own row
+``check_pulse_error``, at most 5 %), measured as ``far_end_mismatch_pct`` is.
+
+.. list-table:: Check run (``benches/model_bench.py --corner C --workers 2``, run folders under ``/work/runs/pulse/``, model on transistor runs)
+   :header-rows: 1
+
+   * - circuits
+     - corner
+     - ``check_pulse_error_pct``
+     - ``tap_weight_deviation_pct``
+     - run folder
+   * - commit 4fd19d2
+     - tt / ss / ff
+     - 3.09 / 2.22 / 4.33
+     - 9.71 / 8.71 / 9.26
+     - ``m_base_tt``, ``m_base_ss``, ``m_base_ff``
+   * - saturated DAC cells, 2 pF main tail capacitor
+     - tt / ss / ff
+     - 2.32 / 2.76 / 5.23
+     - 8.27 / 5.00 / 10.52
+     - ``m_cap_tt``, ``m_cap_ss``, ``m_cap_ff_relaxed``
+   * - saturated DAC cells, no capacitor
+     - tt / ff
+     - 2.57 / 5.18
+     - 7.67 / 11.26
+     - ``m_nocap_tt``, ``m_nocap_ff``
+
+The saturated cells are those planned for the tap DAC (96 fins a unit), on scratch copies of
+the circuits of commit 4fd19d2. A run took 374 to 538 CPU seconds. The taps superpose within
+4.4 % at codes that the solve never saw on today's circuits, while the same runs put the tap
+weights 9 % apart. That points to main's full-code run, whose departure from its DC law the
+solve spreads onto pre, rather than to superposition in the middle of the code range. The ff
+figures on saturated cells are over the row and are taken with the lead-in check reporting
+rather than stopping (design note "Check pulse run over 5 % at ff on saturated DAC cells").
 
 .. list-table:: Tap weights (``signoff sim signoff/arkpeak.toml model --corner C``, model on transistor runs; DC levels from the schematic)
    :header-rows: 1
@@ -618,6 +658,7 @@ Example
    model.budget(codes)
    model.search()                    # ({"pre": .., "main": .., "post": ..}, Eye(...))
    model.far_end_mismatch_pct()      # one figure a pulse run
+   model.check_pulse_error_pct()     # one figure a check run
    lane_model.fom(model.eye(codes).height_mv)
 
    plant = dcc.DutyPlant(data.adjuster, data.trip_pct, input_pct=42.0)

@@ -30,9 +30,9 @@ SIGNOFF_HEADER = [
 ]
 
 
-def data_at(setting):
+def data_at(setting, check=None):
     shapes = synthetic.tap_shapes([2.0, 10.0, 4.0, 1.0])
-    data = synthetic.blocks_dict(shapes)
+    data = synthetic.blocks_dict(shapes, check=check)
     data["format"] = model_blocks.FORMAT
     data["setting"] = dict({"circuits": DIGEST}, **setting)
     return data
@@ -148,9 +148,14 @@ def setting_of(tmp_path, cells=CELLS):
 def test_committed_data_of_the_same_setting(tmp_path):
     setting = setting_of(tmp_path)
     assert {key: setting[key] for key in SS_SETTING} == SS_SETTING
-    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting)))
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting, synthetic.CHECK_CODES)))
     data = model_blocks.committed_data(corner_in(tmp_path, cells=CELLS_HANDED_OVER), tmp_path)
     assert data["setting"] == setting
+
+
+def test_committed_data_made_before_the_check_runs_are_not_taken(tmp_path):
+    (tmp_path / "blocks_ss.json").write_text(json.dumps(data_at(setting_of(tmp_path))))
+    assert model_blocks.committed_data(corner_in(tmp_path), tmp_path) is None
 
 
 @pytest.mark.parametrize("key, value", [("wire", "2x"), ("temp", 0.0), ("vdd", 0.7),
@@ -296,3 +301,39 @@ def test_dc_change_as_a_share_of_the_tap_level(tap, index, step, expected):
 def test_dc_change_only_where_both_hold_a_law():
     data = data_at(SS_SETTING)
     assert "dc_change_pct" not in model_blocks.data_change(data, dict(data, dc_levels_mv=LAW))
+
+
+# Check runs in the comparison
+
+def checked_at(setting):
+    return data_at(setting, synthetic.CHECK_CODES)
+
+
+def test_check_run_change_is_counted():
+    data = checked_at(SS_SETTING)
+    peak = np.max(np.abs(data["check_runs"][0]["far_mv"]))
+
+    def nudge(copy):
+        copy["check_runs"][0]["far_mv"][40] += 0.03 * peak
+
+    change = model_blocks.data_change(data, synthetic.altered(data, nudge))
+    assert change["pulse_change_pct"] == pytest.approx(3.0, rel=0.02)
+    assert model_blocks.data_change(data, synthetic.altered(data, lambda d: None))[
+        "pulse_change_pct"] == 0.0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_data_with_and_without_a_check_run_fail(order):
+    pair = [data_at(SS_SETTING), checked_at(SS_SETTING)]
+    with pytest.raises(BlocksError, match="check_runs"):
+        model_blocks.data_change(*pair[order:] + pair[:order])
+
+
+def test_check_runs_of_other_codes_fail():
+    data = checked_at(SS_SETTING)
+
+    def other(copy):
+        copy["check_runs"][0]["codes"] = {"pre": 10, "main": 32, "post": 21}
+
+    with pytest.raises(BlocksError, match="codes"):
+        model_blocks.data_change(data, synthetic.altered(data, other))
