@@ -127,7 +127,7 @@ Cvbndac vbn_dac vss {0.1p*cap_scale}
 * the predriver load times the current of its off input device and of the fai's output pair,
 * and the copy draws both through two units of that load.
 Rdrep vdd drep {367.5*res_scale} $ the nominal load of four unit currents at 0.4 vdd
-Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=48 $ four units of the 12-fin driver pair
+Ndcas drep dhigh dsrc vss nmos_lvt l=20n nfin=52 $ four units of the 13-fin driver pair
 Ndrep dsrc vbn_dac vss vss nmos_lvt l=20n nfin=1024 $ four unit cells, 0.75 mA at tt, for its own offset at 0.8 uA a fin
 Cdrep drep vss {wire_c}
 Cdsrc dsrc vss {wire_c}

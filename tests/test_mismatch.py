@@ -53,7 +53,7 @@ def test_bench_instances_cover_the_driver_cells():
     assert by_path[("slice_main", "xmux.nde")] == 260
     assert by_path[("slice_post", "xmux.nde")] == 156
     assert by_path[("slice_pre", "xmux.nde")] == 104
-    assert by_path[("driver", "nmainp")] == 756
+    assert by_path[("driver", "nmainp")] == 819
     assert {instance for instance, *_ in devices} == set(mismatch.INSTANCES)
 
 
