@@ -22,26 +22,32 @@ Driver
      - fins a side
      - units
    * - main pair
-     - 756
+     - 819
      - 63
    * - post pair
-     - 372
+     - 403
      - 31
    * - pre pair
-     - 180
+     - 195
      - 15
 
-Every pair has 12 fins a unit, so the three tails sit near the same voltage at full code and
-the DAC replica can copy the pair with a whole number of fins. The gates swing from near vdd
+Every pair has 13 fins a unit, so the three tails sit near the same voltage at full code and
+the DAC replica copies four units of the pair (52 fins). The gates swing from near vdd
 down to vdd - 0.35 V. The on device has its gate at the predriver's high level, which is 40 to
 50 mV under vdd, and the tail settles one gate-source voltage below that. With the real
-predriver this is 0.177 V at tt and 0.147 V at ss.
+predriver this is 0.187 V at tt and 0.148 V at ss (``predriver`` bench, run folders
+``/work/runs/tail/f13_predriver_*``, schematic).
 
 The pair size is set by the tail headroom at ss. There the on device needs 0.57 V of
 gate-source voltage at 21 uA a fin and 0.50 V at 13.5 uA a fin (``driver_op``, gates at vdd).
-Pairs of 7.6 fins a unit left the main tail at 0.080 V at ss with the real predriver. The
-next size that a quarter-unit replica can copy exactly is 12 fins a unit, and it gives the
-main predriver 1.6 times the gate load (its bandwidth goes from 27.9 to 17.6 GHz at tt).
+Pairs of 7.6 fins a unit left the main tail at 0.080 V at ss with the real predriver. Pairs
+of 12 fins a unit gave the main predriver 1.6 times the gate load (its bandwidth went from 27.9
+to 17.6 GHz at tt) and held the tail until the bias loops delivered their full current. The
+static main tail at ss then fell to 0.135 V, and its 3-sigma headroom after the edge dip to
+0.090 V. At 13 fins a unit the static tail is 0.148 V and the headroom 0.104 V at ss, and the
+predriver bandwidth falls from 13.8 and 13.9 GHz to 12.8 GHz at tt and ss (``mismatch`` and
+``predriver`` benches, schematic, runs listed in the design note "Tails lower once the bias
+holds its targets").
 
 The tail dips while the gates cross. Both gates are then half the swing under the high level
 (about 0.45 V at ss, 0 C, 0.665 V), and the pair cannot carry the whole tail current near
@@ -197,14 +203,14 @@ This shrinks the de-emphasis a little (10.30 dB at post code 22 at tt against th
 Tap weights
 -----------
 
-Every tap is built from the same unit, 12 fins of pair and a 256-fin DAC cell, so the taps
+Every tap is built from the same unit, 13 fins of pair and a 256-fin DAC cell, so the taps
 deliver the same level per unit when their pairs run at the same current density. The unit
 current is not constant with code, though. A tap's tail sits one pair gate-source voltage
 under the predriver's high level, so it falls as the pair carries more units, and below about
 0.25 V at ss the unit cells leave saturation. The first table gives each tap on its own
 (``benches/tap_levels.py --corner C``, DC, tap slices, driver, DACs, bias, pads, channel and
-far end, schematic). The tables of this section are of the 16-fin cells and the bias before its
-loops held their targets, and they have not been rerun with the 256-fin cells.
+far end, schematic). The tables of this section are of the 16-fin cells, the 12-fin pairs and
+the bias before its loops held their targets, and they have not been rerun since.
 
 .. list-table:: Far-end level per unit, each tap on its own at DC (mV)
    :header-rows: 1
@@ -536,15 +542,15 @@ to damp the package resonance.
 Results
 -------
 
-All figures come from the schematic, in ``signoff sim`` runs of commit 5328687 (the code
-step through a scratch configuration that lists its deck) except the package resonance table,
-which is from the runs before the replica bias, and the ``predriver`` figures at ss and ff, which are of commit d0e84a4
-(predriver document, section "Results"). The DC benches drive the driver gates with predriver
+All figures come from the schematic. Tables that name their run folders are from those runs,
+the package resonance table is from the runs before the replica bias, and the rest are from
+``signoff sim`` runs of commit 5328687 (the code step through a scratch configuration that
+lists its deck). The DC benches drive the driver gates with predriver
 levels (vdd and vdd - 0.35 V scaled with vdd) through 250 ohm, and load the pads with 50 ohm
 per side to a termination rail at the corner's vdd. Their gate high level is therefore 40 to
 50 mV above that of the real predriver, and their tails sit higher than in the lane.
 
-.. list-table:: Operating points (``driver_op``, pre 0, main 63, post 0)
+.. list-table:: Operating points (``driver_op``, pre 0, main 63, post 0, run folders ``/work/runs/tail/f13_driver_op_*``, commit ff7843a, schematic)
    :header-rows: 1
 
    * - figure
@@ -552,45 +558,45 @@ per side to a termination rail at the corner's vdd. Their gate high level is the
      - ss
      - ff
    * - launch swing (mVppd)
-     - 620
+     - 607
      - 534
-     - 702
+     - 685
    * - output low (V)
-     - 0.390
+     - 0.396
      - 0.395
-     - 0.384
+     - 0.392
    * - main tail voltage (V)
-     - 0.206
-     - 0.171
-     - 0.231
+     - 0.223
+     - 0.184
+     - 0.249
    * - main tail current (mA)
-     - 12.44
-     - 10.19
-     - 15.30
+     - 12.17
+     - 10.16
+     - 14.93
    * - post tail at post 22, main 41 (V)
-     - 0.275
-     - 0.230
-     - 0.316
+     - 0.289
+     - 0.249
+     - 0.328
    * - pre tail at pre 15, main 48 (V)
-     - 0.204
-     - 0.169
-     - 0.228
+     - 0.221
+     - 0.182
+     - 0.246
    * - gate swing a side (V)
      - 0.350
      - 0.332
      - 0.367
    * - share of the main tail on the on side (%)
-     - 99.8
-     - 99.0
+     - 99.9
+     - 98.9
      - 99.9
    * - output low at 66 units (V)
-     - 0.375
      - 0.381
-     - 0.368
+     - 0.381
+     - 0.376
    * - compression at 66 units (%)
+     - -0.1
+     - -0.8
      - 0.1
-     - -0.3
-     - 0.3
 
 The 66-unit case is main 63 with post 3 on a transition, so both add on one side. Compression
 is one minus the 66-unit swing over 66/63 of the 63-unit swing.
@@ -599,27 +605,31 @@ The headroom budget is judged with the real predriver gates. The ``predriver`` b
 the whole driver from a mux, predriver and fai slice, with its own tap DAC and the bias block,
 from a supply ramp. Its main case at code 63 gives the following.
 
-.. list-table:: Main tap at code 63 with the real predriver (``predriver``, case ``main_hi``)
+.. list-table:: Main tap at code 63 with the real predriver (``predriver``, case ``main_hi``, run folders ``/work/runs/tail/f13_predriver_*``, commit ff7843a, schematic)
    :header-rows: 1
 
    * - figure
      - tt
      - ss
      - ff
-   * - main tail voltage (V)
-     - 0.177
-     - 0.147
-     - 0.204
+   * - main tail between edges (V)
+     - 0.187
+     - 0.148
+     - 0.217
+   * - lowest main tail during the edges (V)
+     - 0.156
+     - 0.124
+     - 0.180
    * - main tail current (mA)
-     - 11.93
-     - 9.53
-     - 14.89
+     - 11.87
+     - 9.84
+     - 14.61
    * - share of the main tail on the on side (%)
-     - 99.96
-     - 99.62
      - 99.99
+     - 99.88
+     - 100.00
 
-.. list-table:: De-emphasis at the pad from DC levels (``deemphasis`` bench, tap slices into the driver, post 0 to 22, main 63 - post, run folders ``/work/runs/cells/f1_deemphasis_*``, schematic)
+.. list-table:: De-emphasis at the pad from DC levels (``deemphasis`` bench, tap slices into the driver, post 0 to 22, main 63 - post, run folders ``/work/runs/tail/f13_deemphasis_*``, commit ff7843a, schematic)
    :header-rows: 1
 
    * - figure
@@ -627,12 +637,12 @@ from a supply ramp. Its main case at code 63 gives the following.
      - ss
      - ff
    * - max_db
-     - 10.30
-     - 10.34
-     - 10.27
+     - 10.31
+     - 10.35
+     - 10.28
    * - largest_step_db
      - 0.81
-     - 0.79
+     - 0.80
      - 0.81
    * - smallest_step_db
      - 0.31

@@ -39,21 +39,21 @@ scales with ``size`` and every resistor with its inverse.
      - 1.43 mA
      - 300 ohm
      - 0.49 mA (0.22 mA)
-     - 756
+     - 819
    * - post
      - 3
      - 0.84 mA
      - 0.86 mA
      - 500 ohm
      - 0.30 mA (0.13 mA)
-     - 372
+     - 403
    * - pre
      - 2
      - 0.56 mA
      - 0.57 mA
      - 750 ohm
      - 0.20 mA (0.09 mA)
-     - 180
+     - 195
 
 The currents are from the ``predriver`` bench at tt (schematic, commit 88c9ab8, results
 below); the bench prints the three muxes' current as one figure (2.81 mA), and the mux column
