@@ -47,6 +47,9 @@ RAMP = 1e-9
 FIRST_KICK = 150e-9
 KICK_SPACING = 5e-9
 KICK_CURRENT = 50e-6
+# The DAC line rests on a 1024-fin diode under up to 28k fins of cell gates, so it takes four times
+# the kick to move it by the millivolt that a ring ratio needs.
+LINE_KICK_CURRENT = {"vbn_dac": 200e-6}
 KICK_WIDTH = 30e-12
 KICK_EDGE = 10e-12
 SETTLE_TOLERANCE = 0.02
@@ -288,7 +291,7 @@ def op_names():
 def kick_source(index, line):
     pieces = ["0 0"]
     for sign, start in zip((1, -1), kick_times(index)):
-        amplitude = sign * KICK_CURRENT
+        amplitude = sign * LINE_KICK_CURRENT.get(line, KICK_CURRENT)
         pieces += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {amplitude:g}",
                    f"{start + KICK_EDGE + KICK_WIDTH:.6e} {amplitude:g}",
                    f"{start + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]

@@ -105,6 +105,15 @@ def test_kick_source_pushes_both_signs_into_its_line():
     assert values.index(max(values)) < values.index(min(values))
 
 
+def test_dac_line_takes_four_times_the_kick():
+    values = {}
+    for index, name in enumerate(("vbn_pd", "vbn_dac")):
+        line = bias.kick_source(index, name)
+        values[name] = max(float(value) for value in line[line.index("(") + 1:-1].split()[1::2])
+    assert values["vbn_pd"] == pytest.approx(50e-6)
+    assert values["vbn_dac"] == pytest.approx(200e-6)
+
+
 # Whole analysis on written files
 
 def synthetic_run(folder, ring=0.0):
