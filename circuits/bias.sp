@@ -119,7 +119,7 @@ Cdtsw dtsw vss {wire_c}
 * DAC loop output and replica
 Ndsrc vbn_dac damp vdd vdd pmos_lvt l=20n nfin=16384 $ 64 mirror devices for 96 times the mirror current, the density of the mux loop, to feed Nddio
 Nddio vbn_dac vbn_dac vss vss nmos_lvt l=20n nfin=1024 $ four unit cells, 0.75 mA at tt, so the line is back within 0.3 ns of the cells' kick from a tail step
-Ndclamp vbn_dac enb vss vss nmos_lvt l=20n nfin=2 $ no DAC current when disabled
+Ndclamp vbn_dac enb vss vss nmos_lvt l=20n nfin=32 $ no DAC current when disabled, scaled with Ndsrc to hold the line under its leakage
 Cvbndac vbn_dac vss {0.1p*cap_scale} $ kept small: the line is held by Nddio, and a large capacitor stretches the return to the loop's nanoseconds
 
 * The replica is four unit cells under four units of the driver pair, whose gate sits at a copy
