@@ -94,6 +94,17 @@ pulls it to vss when the bit is low. The gate line draws no DC current, so every
 exactly ``vbn_dac`` and carries the replica's unit current, and no switch sits in series with
 the tail where the headroom is smallest.
 
+Every step of the tail couples onto the gate lines through the cells' gate-drain capacitance,
+and the cells run in subthreshold, where 1 mV of gate moves their current by about 2.5 %. The
+transmission gates are therefore scaled with the bit, 4 fins of NMOS and 4 of PMOS a cell (128
+each for bit 5), so that every on gate line sits on ``vbn_dac`` through the same small
+resistance. ``vbn_dac`` itself rests on a 1024-fin diode carrying 0.75 mA at tt, which brings it
+back within 0.3 ns of an 85 mV step of the main tail. With 4-fin transmission gates on every bit
+and a 64-fin diode, an 85 mV step of the main tail (the start of a pulse run, from the balanced
+operating point) left the main current 20 % high 1 ns later, and the lane's pulse runs did not
+settle (design note "DAC gate lines kicked by the tail"). The line keeps its 0.1 pF. A large
+capacitor lowers the kick but holds the charge until the loop removes it, nanoseconds later.
+
 The post DAC ties ``c5`` low and the pre DAC ties ``c4`` and ``c5`` low. Their unused cells stay
 off and only add drain capacitance to their tails.
 
@@ -102,7 +113,7 @@ cell groups off, the 32-cell group on), ``vbn_dac`` dipped by 30 mV with the 16-
 the new gate line charged, and the line's 8-fin diode brought it back. The tail current was
 within 1 % of its new value 2.3 ns after the register edge at tt (``driver_code_step``,
 schematic). These figures are of the 16-fin cells. The 256-fin cells load the gate lines 16
-times as much and the line now has a 64-fin diode, and ``driver_code_step`` has not been rerun.
+times as much and the line now has a 1024-fin diode, and ``driver_code_step`` has not been rerun.
 Codes are loaded by the sequencer while the driver is idle, so a step many times slower would
 still be inside the time the logic allows.
 
@@ -347,9 +358,12 @@ and the main cells copy them (design note "DAC unit cells that were not current 
      - the three tap DACs
 
 The lines carry 0.1 pF each. The diodes have 12 fins on ``vbn_mux``, 8 on ``vbn_pd`` and
-``vbn_fai`` and 64 on ``vbn_dac``, which keeps the lines' own impedance low enough that a current
+``vbn_fai`` and 1024 on ``vbn_dac``, which keeps the lines' own impedance low enough that a current
 kick from the consumers dies out within 1 ns, while the loop around the replica stays slow
-enough not to ring (design note "Bias lines ringing after a kick"). The mux, predriver and DAC
+enough not to ring (design note "Bias lines ringing after a kick"). The ``vbn_dac`` diode is
+sized for the DAC cells' gate-drain charge (design note "DAC gate lines kicked by the tail"),
+and the bench kicks that line with 200 uA instead of 50 uA, since a 50 uA kick moved it by less
+than the 1 mV that a ring ratio needs at ff. The mux, predriver and DAC
 amplifier outputs carry 10 pF and the fai amplifier's 5 pF. The loops are compensated at ff,
 0 C, 0.735 V with resistors at +15 %, where the gain from tail gate to replica drop is highest.
 
@@ -358,7 +372,7 @@ amplifier output rests at the mirror diode's voltage and the tap sits on the ref
 within the amplifier's offset. Sources of 40 fins ran at 30 to 40 times the mirror's density,
 the outputs sat 120 to 170 mV under the mirror, and the taps were 5 to 19 mV off (design note
 "Systematic error of the bias loop amplifiers"). A source at the mirror's density is large
-(768 fins for the mux and predriver lines, 384 for the fai line and 1024 for the DAC line), and
+(768 fins for the mux and predriver lines, 384 for the fai line and 16384 for the DAC line), and
 its drain adds to the line, so the mux and predriver amplifiers run at twice the tail current of
 the others (6 kohm tails) with 10 pF, which halves their sources. Every source keeps at least
 0.19 V across it at the worst crossing, well out of triode.
@@ -519,7 +533,10 @@ schematic) against 2.04 mA with two-unit mux and predriver replicas, a two-cell 
 ``/work/runs/cells/old_bias_tt``). The one-unit replicas save 0.555 mA of replica current at tt
 (0.584 mA against 1.139 mA). The four-cell DAC replica costs 0.356 mA of that back (0.755 mA
 against 0.399 mA). The rest, 0.03 mA net, is the doubled mux and predriver amplifier tails,
-the copy of the predriver's high level and the lower current of the DAC line's diode.
+the copy of the predriver's high level and the lower current of the DAC line's diode. The
+1024-fin ``vbn_dac`` diode then brought the block to 2.62 mA at tt (``bias`` bench, run folder
+``/work/runs/gates/b3_tt``, schematic). Its source has 16384 fins, so the line's clamp has 32
+fins to hold the disabled line under the source's leakage.
 
 Pad and decap
 -------------
