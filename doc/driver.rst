@@ -102,7 +102,8 @@ resistance. ``vbn_dac`` itself rests on a 1024-fin diode carrying 0.75 mA at tt,
 back within 0.3 ns of an 85 mV step of the main tail. With 4-fin transmission gates on every bit
 and a 64-fin diode, an 85 mV step of the main tail (the start of a pulse run, from the balanced
 operating point) left the main current 20 % high 1 ns later, and the lane's pulse runs did not
-settle (design note "DAC gate lines kicked by the tail"). The line keeps its 0.1 pF. A large
+settle (scratch deck at tt, run folder ``/work/runs/gates/probe``, schematic, and design note
+"DAC gate lines kicked by the tail"). The line keeps its 0.1 pF. A large
 capacitor lowers the kick but holds the charge until the loop removes it, nanoseconds later.
 
 The post DAC ties ``c5`` low and the pre DAC ties ``c4`` and ``c5`` low. Their unused cells stay
@@ -363,8 +364,8 @@ kick from the consumers dies out within 1 ns, while the loop around the replica 
 enough not to ring (design note "Bias lines ringing after a kick"). The ``vbn_dac`` diode is
 sized for the DAC cells' gate-drain charge (design note "DAC gate lines kicked by the tail"),
 and the bench kicks that line with 200 uA instead of 50 uA, since a 50 uA kick moved it by less
-than the 1 mV that a ring ratio needs at ff. The mux, predriver and DAC
-amplifier outputs carry 10 pF and the fai amplifier's 5 pF. The loops are compensated at ff,
+than the 1 mV that a ring ratio needs at ff. The mux, predriver and DAC amplifier outputs carry
+10 pF and the fai amplifier's 5 pF. The loops are compensated at ff,
 0 C, 0.735 V with resistors at +15 %, where the gain from tail gate to replica drop is highest.
 
 Each PMOS source runs at the current density of its amplifier's mirror devices, so the

@@ -1,7 +1,7 @@
 DAC gate lines kicked by the tail
 =================================
 
-The model bench stopped at tt on its lead-in check: the lead-in of the pulse run at pre 0,
+The model bench stopped at tt on its lead-in check. The lead-in of the pulse run at pre 0,
 main 42, post 21 moved from -139.46 to -137.07 mV over its first 4 UI, more than 0.5 % of the
 440 mV pulse (run folder ``/work/runs/gates/m0_tt``, 324 CPU seconds, schematic). The lead-ins
 of the other runs moved by 1.79, 2.29 and 0.47 mV.
@@ -112,12 +112,9 @@ before the change.
      - 2.20
      - 3.22
 
-At ss, 105 C, 0.665 V with passives at -15 % and at ff, 0 C, 0.735 V with resistors at +15 % and
-capacitors at -15 %
-(``b3_ssx`` and ``b3_ffx``) the DAC loop keeps 30.9 and 44.6 dB, 90.9 and 86.5 degrees, and the
-``vbn_dac`` ring ratio is 0.006 and 0.023. The model bench runs below were made before the
-clamp grew. The clamp is off while the bias runs, and its leakage is small against the diode's
-0.75 mA, so they were not repeated.
+At ss, 105 C, 0.665 V with passives at -15 % and at ff, 0 C, 0.735 V with resistors at +15 %
+and capacitors at -15 % (``b3_ssx`` and ``b3_ffx``) the DAC loop keeps 30.9 and 44.6 dB, 90.9
+and 86.5 degrees, and the ``vbn_dac`` ring ratio is 0.006 and 0.023.
 
 .. list-table:: Lead-in change over the first 4 UI of each pulse run (mV), model bench, schematic
    :header-rows: 1
@@ -143,9 +140,10 @@ clamp grew. The clamp is off while the bias runs, and its leakage is small again
      - 0.37
      - 0.31
 
-The runs are ``/work/runs/gates/m0_tt`` (before), ``/work/runs/gates/m1_tt`` and
-``/work/runs/gates/m1_ff``, read from their pulse runs with the bench's own lead-in check. After
-the fix the check pulse error reads 3.61 % at tt and 4.92 % at ff (at most 5). The tap weight
-deviation reads 15.8 and 14.5 % (at most 5). That row was already open before the DAC's cells
-became 256 fins, and it follows the main DAC's 13 % compression between code 1 and 63 at DC,
-which the fix leaves as it was.
+The runs are ``/work/runs/gates/m0_tt`` (before, 324 CPU seconds), ``/work/runs/gates/m2_tt``
+and ``/work/runs/gates/m2_ff`` (after, 363 and 516 CPU seconds), read from their pulse runs with
+the bench's own lead-in check. After the fix the check pulse error reads 3.61 % at tt and
+4.92 % at ff (at most 5). The tap weight deviation reads 15.8 and 14.5 % (at most 5). That row
+was already open before the cells became 256 fins. The DC levels per unit of the three taps
+agree within 1 %, while main delivers 13 % less a unit at code 63 than at code 1, which points
+at the main DAC's compression rather than the gate lines. That was not pursued here.
