@@ -1024,3 +1024,121 @@ and ss within 4e-5 dB and 1.4e-7 V of sigma with the chained steering lower by a
 0.0072 %, the odd phase chained from the even within 1.5e-5 dB of the directly run odd phase
 for every seed at tt, and the CPU to follow the counts of operating points.
 
+
+Current cells, bias loops, the main tail and the lane's worst patterns
+----------------------------------------------------------------------
+
+After the replica bias landed, a reading of the bias, DAC and driver netlists, a bias bench
+run at ss, 105 C, 0.665 V with resistors 15 % low (``benches/design.toml``), a loop-gain run
+of each bias loop broken at its amplifier output and a solve of the committed blocks data gave
+the six cases 79 to 84. The plan was changed for them, and its own review gave findings 85 to
+89. Figures are of the schematic, from ``signoff sim`` runs named in the design notes cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 79
+     - At ss, 105 C, 0.665 V, res -15 % the DAC and fai loops stopped regulating: DC loop
+       gain -3.8 and -10.9 dB (36 to 38 dB at tt), with ``vbn_dac`` and ``vbn_fai`` 57 and
+       32 mV under vdd and their PMOS sources in triode.
+     - high
+     - PMOS sources at their mirrors' current density, fai tails and reference at half the
+       density, DAC cells at 256 fins a unit. Lowest loop gain there 30.9 dB, lowest source
+       drop 0.190 V (design note "DAC and fai loops out of regulation at ss with resistors low").
+     - Own row ``bias_loop_gain`` (at least 20 dB) at every locked corner and in
+       ``make crossed`` (doc/corners_bias.rst).
+   * - 80
+     - The DAC unit cells were not current sources (main cell gm/gds 3.62, 1.41 and 0.24 at
+       tt, ss and the hot ss crossing), and the replica's pair had its gate at vdd while the
+       driver's on gate sits 48 to 52 mV lower, so the replica did not copy the cells.
+     - high
+     - Unit cells of 256 fins (gm/gds 4.18 at the hot ss crossing), a replica of four cells
+       under a copy of the pair whose gate is a copy of the predriver's high level, the
+       nominal replica resistor (design note "DAC unit cells that were not current sources"); the 256-fin cells'
+       gate lines took a pass device of 4 fins a cell and a 1024-fin ``vbn_dac`` diode (design
+       note "DAC gate lines kicked by the tail").
+     - Own row ``bias_dac_cell_gain`` (at least 3); the bias bench's current a unit against
+       code.
+   * - 81
+     - The 2 pF main tail capacitor holds about 66 fC an edge at ss, which breaks the taps'
+       superposition (``tap_weight_deviation`` 9.7, 8.7 and 9.3 %).
+     - high
+     - Kept: six attempts without it (a 16-fin main unit, the same with a 4/3 predriver,
+       lower predriver loads) leave the lowest tail at 0.054 to 0.084 V at the ss
+       crossings or break the bandwidth or energy budgets (design note "Main driver tail
+       under 0.1 V during the edges at code 63"). The driver document states its cost in
+       tap weight.
+     - ``tap_weight_deviation`` and ``driver_tail_crossing`` on the pending list; the model
+       bench's check pulse run.
+   * - 82
+     - The loop amplifiers held their taps 3.5 to 19.1 mV off the 0.6 vdd reference against
+       a pair offset of 2.2 mV at 1 sigma, so the mux swing read 0.366 V at tt against the
+       0.378 V that 0.54 vdd asks.
+     - medium
+     - PMOS sources at their mirrors' current density, so each amplifier output rests at its
+       mirror's voltage (largest error 1.25 mV); one-unit mux and predriver replicas
+       (design note "Systematic error of the bias loop amplifiers").
+     - Own row ``bias_loop_error`` (at most 2 mV); the mismatch bench's 3-sigma swing rows.
+   * - 83
+     - ``predriver_edge_ac_high`` read 1.29 to 1.45 against at most 1.1.
+     - medium
+     - The edge bench splits the ratio into the pair's own limiting (1.20 to 1.23 on a
+       linear 34 fF load) and the driver's gate load (1.14 to 1.18); the row stays printed
+       and unmet with an ``out_of_reach`` record. The fai's edge gain is held instead.
+     - Own row ``predriver_fai_edge_gain`` (at least 1.1); ``predriver_edge`` bench of
+       ``benches/design.toml``; design note "Predriver edge faster than its ac response".
+   * - 84
+     - The lane's eye came from a noiseless 50 % bench clock over PRBS7 alone (0.917 UI,
+       127.2 mVppd at ss against a peak-distortion eye of 101 mVppd), and the datasheet's
+       energy included the far-end termination.
+     - medium
+     - At ss the lane sends the model's two worst-case patterns after the PRBS7 bits; the
+       bench clock carries 0.2 ps rms of seeded jitter and an input duty of 42 % at ss and
+       58 % at ff with the duty code that the logic finds for it; the lane prints the IP's
+       own energy a bit.
+     - Own row ``lane_worst_pattern_model`` (at most 10 % at ss); ``lane.energy_own_pj_bit``
+       in the datasheet.
+   * - 85
+     - Without the main tail capacitor the tail dips under the cells' 0.1 V at ss even with
+       saturated cells.
+     - high
+     - The capacitor goes only once the lane's and the predriver bench's lowest tails hold
+       0.1 V without it at the locked corners and both ss crossings; they did not, so it
+       stays.
+     - ``lane_driver_tail`` at every corner; the predriver bench's lowest tail in
+       ``make crossed``.
+   * - 86
+     - An ``out_of_reach`` reason resting on Miller multiplication alone would contradict the
+       bare predriver's 1.60.
+     - high
+     - The amplitude and fixed-load runs at tt, ss and ff were made before the record was
+       taken; the fai's edge gain is printed at every corner and crossing.
+     - ``predriver_edge`` bench; ``predriver_fai_edge_gain``; ``crossed_predriver_fai_edge_gain``
+       on the pending list (1.0998 at ss, 0 C, 0.665 V, passives -15 %).
+   * - 87
+     - A worst-pattern width cannot be compared, and a pattern shorter than the pulse window
+       picks up ISI from the PRBS7 bits ahead of it.
+     - high
+     - Height only, against the model's eye on exactly the bits that the lane sends; each
+       pattern spans the cursors until those left outside add up to under 1 % of the eye
+       (136 bits each at ss).
+     - ``lane_worst_pattern_model`` at ss.
+   * - 88
+     - Two 40-bit patterns would cost 2.4 CPU minutes a corner on a CI over its aim.
+     - medium
+     - Patterns at ss only, their length set by the 1 % rule and their cost stated; the
+       channel's long tail makes them 136 bits each, 280 bits and about 350 CPU seconds more
+       at ss.
+     - The lane's CPU in doc/cpu.rst; ``ci_wall_time`` on the pending list.
+   * - 89
+     - A fourth pulse run near the solve's own codes could not fail.
+     - medium
+     - The check run is at pre 12, main 30, post 21, far from every solve point, and the bias
+       bench prints main's current a unit against code.
+     - Own row ``check_pulse_error`` (at most 5 %); the bias bench's code sweep.
