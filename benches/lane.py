@@ -31,6 +31,11 @@ SOLVER = ".options klu"
 # pulse runs at ff on the two-unit replica bias, design note "Lane operating point under KLU"),
 # so such a deck runs again on Sparse 1.3, and the failed log is kept beside it.
 OP_FAILED = ("op failed", "operating point could not")
+# A transient that stops on its time step under the relaxed XSPICE truncation runs again at
+# ngspice's own XSPICE setting: the stiff supply deck at ff on commit 3e2ec9a stopped at
+# 4.536 ns on KLU and on Sparse 1.3 alike, and ran through with trtol 1 or gear integration.
+STEP_FAILED = "timestep too small"
+XSPICE_TRTOL = ".option xtrtol=7"
 CLK2_PERIOD = 8 * UI
 CLOCK_PERIOD = 2 * UI
 CLOCK_RAMP = 20e-12
@@ -389,7 +394,7 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=
     if clock_delays is not None:
         # ngspice cuts trtol from 7 to 1 for the whole deck once it holds an XSPICE bridge,
         # which cost the lane a quarter more time points and stopped a packaged run at ff
-        lines.append(".option xtrtol=7")
+        lines.append(XSPICE_TRTOL)
     lines += [
         "",
         "* supplies",
@@ -479,16 +484,21 @@ def check_clock(t, clk2, vdd):
 
 
 def run_deck(folder, deck):
-    """Run a lane deck on KLU, and again on Sparse 1.3 where KLU's operating point fails.
+    """Run a lane deck on KLU, and again on Sparse 1.3 where KLU's operating point fails, or
+    at ngspice's own XSPICE truncation where the transient stops on its time step.
 
     Returns the CPU seconds of both runs; the log of the last run is the deck's own."""
     folder, deck = Path(folder), Path(deck)
     try:
         return spice.run(folder, deck)
     except spice.SpiceError as error:
-        if not any(text in str(error) for text in OP_FAILED):
+        message = str(error)
+        if any(text in message for text in OP_FAILED):
+            first = error
+        elif STEP_FAILED in message.lower():
+            return _run_at_xspice_trtol(folder, deck, error)
+        else:
             raise
-        first = error
     log = folder / (deck.stem + ".log")
     log.replace(folder / (deck.stem + "_klu_failed.log"))
     text = deck.read_text()
@@ -496,6 +506,17 @@ def run_deck(folder, deck):
         raise LaneError(f"{deck} does not hold the solver line once")
     deck.write_text(text.replace(SOLVER + "\n", "* Sparse 1.3: KLU's operating point failed\n"))
     print(f"lane: {deck}: {first}; run again on Sparse 1.3", file=sys.stderr)
+    return first.cpu_s + spice.run(folder, deck)
+
+
+def _run_at_xspice_trtol(folder, deck, first):
+    text = deck.read_text()
+    if text.count(XSPICE_TRTOL + "\n") != 1:
+        raise first
+    (folder / (deck.stem + ".log")).replace(folder / (deck.stem + "_step_failed.log"))
+    deck.write_text(text.replace(XSPICE_TRTOL + "\n",
+                                 "* trtol at ngspice's XSPICE setting: the time step failed\n"))
+    print(f"lane: {deck}: {first}; run again at ngspice's XSPICE trtol", file=sys.stderr)
     return first.cpu_s + spice.run(folder, deck)
 
 

@@ -13,9 +13,10 @@ TAIL_DIP_V = {"tt": 0.040, "ss": 0.030, "ff": 0.050}
 # Lowest pad of the lane over its compared PRBS7 bits, channel reflections, undershoot and
 # the channel's DC drop included. The mismatch bench moves it with its DC output low at main
 # 63, and the row lane_output_low_stated holds the lane's own lowest pad at or above it.
-# Rounded down to 5 mV from the clean-clone CI run of commit e1903f9 (0.3565, 0.3623 and
-# 0.3552 V at tt, ss and ff, schematic), on the circuits of commit 679b50b.
-LANE_OUTPUT_LOW_V = {"tt": 0.355, "ss": 0.360, "ff": 0.355}
+# Rounded down to 5 mV from the clean-clone CI run of commit 3e2ec9a (0.3516, 0.3552 and
+# 0.3535 V at tt, ss and ff, schematic), on its circuits: 256-fin DAC cells, 13-fin driver
+# pairs and the bias loops at their targets.
+LANE_OUTPUT_LOW_V = {"tt": 0.350, "ss": 0.355, "ff": 0.350}
 
 
 def beside(name, value, table, corner):

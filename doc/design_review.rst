@@ -1142,3 +1142,57 @@ the six cases 79 to 84. The plan was changed for them, and its own review gave f
      - The check run is at pre 12, main 30, post 21, far from every solve point, and the bias
        bench prints main's current a unit against code.
      - Own row ``check_pulse_error`` (at most 5 %); the bias bench's code sweep.
+
+One fresh reviewer with the specification, the plan, its review and the kit notes then worked
+cases through the changed circuits, benches and runs, with one model bench run of its own at
+ff on commit 4240274 and two device decks, and reported four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 90
+     - ``check_pulse_error`` read 5.13 % at ff (at most 5) with the 13-fin pairs, while the
+       DAC gate-line note quoted 4.92 % from a run that still had 12-fin pairs, and nothing
+       on the pending list covered it.
+     - high
+     - The note names its runs' pair size and the 5.13 % figure; the row is on the pending
+       list with its cause, the main DAC's code compression (finding 92).
+     - ``check_pulse_error`` in every CI run; pending row ``check_pulse_error``.
+   * - 91
+     - The committed blocks data predated the cell, pass-gate, diode and pair changes, so the
+       three ``blocks_committed_*`` rows had no figure and the lane and supply benches ran
+       their own block runs.
+     - high
+     - The blocks data were made again on the final circuits (commit 3e2ec9a, ``make
+       blocks-cases``).
+     - ``blocks_committed_codes``, ``_pulses`` and ``_duty`` (0 at every corner in the
+       clean-clone CI run of commit 3e2ec9a).
+   * - 92
+     - The 256-fin cells meet gm/gds 3, but in weak inversion their current a unit at code 10
+       is 11.0, 14.5 and 11.1 % above that at code 63 at tt, ss and ff (31.1 % at the hot ss
+       crossing), against the plan's aim that a unit's current not follow the code; one
+       256-fin cell at tt carries 188.4 uA at 0.175 V of drain and 209.7 uA at 0.35 V.
+     - medium
+     - Open: two stacked devices a cell halve the slope at four times the fins (device deck),
+       and a cascode has no headroom at the ss crossings. Listed with the figures.
+     - Pending row ``dac_code_compression``; the bias bench's ``main_unit_deviation_pct``;
+       ``tap_weight_deviation`` and ``check_pulse_error``.
+   * - 93
+     - The pending rows of ``tap_weight_deviation`` and the energy gave the figures and
+       causes of the earlier circuits (9.7 % blamed on the tail capacitor; a 2.04 mA bias).
+     - low
+     - Both rows rewritten from the clean-clone CI run of commit 3e2ec9a with each change's
+       cost in energy.
+     - ``signoff/pending``.
+
+The reviewer found the DAC replica's pair-gate copy within 1.5 mV of the main driver's on
+gate and its source within 2.3 mV of the main tail at tt, ss, ff and both ss crossings, the
+replica's fin counts and resistors consistent with the cells and the pair, the loop-break
+code, its sign and the phase-margin interpolation right, the idle cells' leakage under a fifth
+of a unit, and the worst-case patterns, their model eye and the jittered clock consistent.

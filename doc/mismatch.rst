@@ -211,23 +211,25 @@ nominal DC drop, since a change of the tap current scales both. The lane's row
    * - tt
      - 0.1764 / 0.1384
      - 0.0380, 0.040
-     - 0.3565, 0.355
+     - 0.3516, 0.350
      - 0.4023
    * - ss
      - 0.1460 / 0.1205
      - 0.0255, 0.030
-     - 0.3623, 0.360
+     - 0.3552, 0.355
      - 0.4119
    * - ff
      - 0.2027 / 0.1543
      - 0.0484, 0.050
-     - 0.3552, 0.355
+     - 0.3535, 0.350
      - 0.3933
 
-The dips come from ``signoff sim`` runs of the ``predriver`` bench on the working tree after
-commit 179c3d4, the lane's lowest pads from the clean-clone CI run of commit e1903f9 on the
-same circuits, and the DC output low from this bench (section "Results"). The lane's pad thus
-sits 46, 50 and 38 mV under the DC level. An isolated edge into the predriver bench's bare
+The dips and the main tail come from ``signoff sim`` runs of the ``predriver`` bench on the
+working tree after commit 179c3d4 and the DC output low from this bench on the same circuits
+(section "Results"); on those circuits the lane's pad sat 46, 50 and 38 mV under the DC level.
+The lane's lowest pads are restated from the clean-clone CI run of commit 3e2ec9a, on the
+256-fin DAC cells and 13-fin driver pairs, where the ``predriver`` bench's dips read 0.0319,
+0.0251 and 0.0375 V in the same run. An isolated edge into the predriver bench's bare
 pads and 50 ohm far end undershoots by 21, 14 and 22 mV only (``output_dip_v``, predriver
 document), and with ``pad_esd``, the channel and the far end behind it the undershoot at ss
 was 15.4 mV on a DC level 9.7 mV lower (a run outside the project's benches, from the review

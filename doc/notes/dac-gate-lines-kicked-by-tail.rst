@@ -142,8 +142,10 @@ and 86.5 degrees, and the ``vbn_dac`` ring ratio is 0.006 and 0.023.
 
 The runs are ``/work/runs/gates/m0_tt`` (before, 324 CPU seconds), ``/work/runs/gates/m2_tt``
 and ``/work/runs/gates/m2_ff`` (after, 363 and 516 CPU seconds), read from their pulse runs with
-the bench's own lead-in check. After the fix the check pulse error reads 3.61 % at tt and
-4.92 % at ff (at most 5). The tap weight deviation reads 15.8 and 14.5 % (at most 5). That row
+the bench's own lead-in check. These runs still had the driver pairs at 12 fins a unit. After
+the fix the check pulse error reads 3.61 % at tt and 4.92 % at ff (at most 5); with the pairs
+at 13 fins a unit it reads 5.13 % at ff (model bench, ``signoff sim`` on commit 4240274,
+schematic), so ``check_pulse_error`` is on the pending list. The tap weight deviation reads 15.8 and 14.5 % (at most 5). That row
 was already open before the cells became 256 fins. The DC levels per unit of the three taps
 agree within 1 %, while main delivers 13 % less a unit at code 63 than at code 1, which points
 at the main DAC's compression rather than the gate lines. That was not pursued here.
