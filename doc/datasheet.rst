@@ -260,10 +260,41 @@ current. The items add up to ``lane.energy_pj_bit`` and are in the second table 
 its DACs, bias, pads and decap, the package path, and the termination rail. The synthesised
 logic is excluded, as the specification's energy row says.
 
+The specification's row counts the far-end termination, which carries about a quarter of the
+total. Published transmitters usually give their own supply alone, so the lane also prints
+``lane.energy_own_pj_bit``, every supply item of the IP without the termination rail. Both
+figures are pre-layout (schematic with estimated wire loads) and include no PLL, since the
+8 GHz clock comes from the bench.
+
+.. list-table:: Energy a bit (``lane`` bench, clean-clone CI run of commit 3e2ec9a, schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - total, with the far-end termination (pJ/bit)
+     - 1.001
+     - 0.789
+     - 1.302
+   * - the IP's own supply, without it (pJ/bit)
+     - 0.742
+     - 0.569
+     - 0.995
+
+The total at tt rose from 0.980 pJ/bit with the changes that made the DAC cells current
+sources and brought the bias loops to their targets. Each change at tt: the one-unit mux and
+predriver replicas with a four-cell DAC replica take the bias block from 2.04 to 1.88 mA
+(-0.007 pJ/bit), the 1024-fin ``vbn_dac`` diode that holds the DAC gate lines adds 0.74 mA
+(+0.032 pJ/bit), the predriver and mux currents at their replicas' targets add 0.17 mA
+(+0.008 pJ/bit), and the main current is 0.16 mA lower (-0.005 pJ/bit in the termination and
+driver). The 13-fin driver pairs, the worst-case patterns and the jittered clock draw nothing.
+The miss against 0.980 is on the pending list (``energy_target_after_bias``).
+
 The bias block is counted with the driver. Its replicas are scaled copies of the stages that
 they bias, and they make up most of its current.
 
-.. list-table:: Bias block at tt (``bias`` bench, ``signoff sim``, run folder ``/work/runs/cells/f1_bias_tt``, schematic)
+.. list-table:: Bias block at tt (``bias`` bench, ``signoff sim``, run folder ``/work/runs/gates/b3_tt``, schematic)
    :header-rows: 1
 
    * - part
@@ -281,19 +312,22 @@ they bias, and they make up most of its current.
    * - DAC replica (``vbn_dac``)
      - four DAC unit cells under four units of the driver pair
      - 0.755 mA
-   * - diodes, amplifiers, reference divider and the copy of the predriver's high level
+   * - ``vbn_dac`` diode, other diodes, amplifiers, reference divider and the copy of the
+       predriver's high level
      -
-     - 0.442 mA
+     - 1.185 mA
    * - whole block
      -
-     - 1.88 mA, about 0.082 pJ/bit
+     - 2.62 mA, about 0.115 pJ/bit
 
-The block drew 2.04 mA at tt with two-unit mux and predriver replicas and a two-cell DAC
-replica (``bias`` bench on the circuits of commit 22e80e8, run folder
-``/work/runs/cells/old_bias_tt``, schematic). With the loop amplifiers' error gone, one-unit
-replicas with swing targets of 0.54 and 0.64 vdd hold the swings at 3 sigma of threshold
-mismatch (``mismatch`` bench, run folders ``/work/runs/cells/f1_mismatch_*``). The lane's energy
-has not been rerun on this bias (driver document, section "Bias").
+The ``vbn_dac`` diode of 1024 fins carries about as much as the DAC replica. It holds the DAC
+cells' gate lines when the main tail steps, which a 64-fin diode left to settle over
+nanoseconds (design note "DAC gate lines kicked by the tail"). The block drew 2.04 mA at tt
+with two-unit mux and predriver replicas and a two-cell DAC replica (``bias`` bench on the
+circuits of commit 22e80e8, run folder ``/work/runs/cells/old_bias_tt``, schematic). With the
+loop amplifiers' error gone, one-unit replicas with swing targets of 0.54 and 0.64 vdd hold
+the swings at 3 sigma of threshold mismatch (``mismatch`` bench, run folders
+``/work/runs/cells/f1_mismatch_*``).
 
 Eye at 1e-12
 ------------

@@ -85,6 +85,17 @@ and predriver loads 7 % lower were tried without the capacitor. None reaches 0.1
 crossed corners within the predriver's bandwidth, current and energy figures, so the main
 tail keeps its 2 pF (design note "Main driver tail under 0.1 V during the edges at code 63").
 
+On the committed circuits (256-fin cells, 13-fin pairs) the capacitor is no longer what sets
+the tap weights. In the clean-clone CI run of commit 3e2ec9a (model, built on transistor pulse
+runs) ``tap_weight_deviation`` reads 17.1, 20.0 and 15.3 % at tt, ss and ff, and main's cells
+deliver 13.0, 21.6 and 12.6 % less a unit at code 63 than at code 1 at DC
+(``dc_main_compression_pct``). A unit cell in weak inversion keeps gm/gds well above 3 but
+its current still follows its drain at about 0.6 to 0.8 per volt, and the linear solve of the
+three pulse runs puts that code dependence on pre and post. On the 96-fin scratch cells above
+the capacitor's share was 0.6 % at tt (8.27 against 7.67 %); on the 256-fin cells it was not
+run. Both rows stay listed
+(pending rows ``tap_weight_deviation`` and ``dac_code_compression``).
+
 Tap DAC
 -------
 
