@@ -601,11 +601,10 @@ midpoint short of the duty midpoint"). Such an offset, 10 % of duty, is some for
 detector's offset sigma (Duty-cycle detector and runs).
 
 Tap training from the register defaults and from pre 0, post 0 ended as follows (model eye
-heights at the far end, blocks data of the resized slices with the fai's output degeneration at
-9 kohm a unit and the retimer's sized buffers, logic bench run outside signoff on the working
-tree of commit f9414b3, 61 CPU seconds). The two starts reach the same codes at tt and ff. At
-ss the start from the defaults stops after six proposals at 0.960 of the best, because no
-single or diagonal step from there gains a 2 mV step of the partner's figure.
+heights at the far end, blocks data of the 256-fin DAC cells, 13-fin driver pairs and bias loops
+at their targets, committed with commit 3e2ec9a; logic bench run outside signoff on the working
+tree after commit fb38147, 59 CPU seconds, run folder ``/work/runs/lead/logic_plot``). Every
+start ends within 1.6 % of the exhaustive best, which lies at pre 4 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -619,62 +618,64 @@ single or diagonal step from there gains a 2 mV step of the partner's figure.
      - proposals
    * - tt
      - defaults
-     - 2, 42, 19
-     - 142.3 mV
-     - 142.7 mV (3, 41, 19)
-     - 0.997
-     - 16
+     - 0, 45, 18
+     - 138.3 mV
+     - 140.5 mV (4, 45, 14)
+     - 0.984
+     - 5
    * - tt
      - pre 0, post 0
-     - 2, 42, 19
-     - 142.3 mV
-     - 142.7 mV
-     - 0.997
-     - 70
+     - 3, 45, 15
+     - 140.4 mV
+     - 140.5 mV
+     - 1.000
+     - 58
    * - ss
      - defaults
-     - 0, 44, 19
-     - 118.4 mV
-     - 123.3 mV (4, 40, 19)
-     - 0.960
-     - 6
-   * - ss
-     - pre 0, post 0
-     - 2, 43, 18
+     - 1, 45, 17
      - 120.0 mV
-     - 123.3 mV
-     - 0.974
-     - 64
+     - 121.0 mV (4, 45, 14)
+     - 0.992
+     - 11
+   * - ss
+     - pre 0, post 0
+     - 3, 45, 15
+     - 120.9 mV
+     - 121.0 mV
+     - 0.999
+     - 58
    * - ff
      - defaults
-     - 0, 44, 19
-     - 160.5 mV
-     - 163.4 mV (3, 42, 18)
-     - 0.982
-     - 6
+     - 1, 44, 18
+     - 160.0 mV
+     - 162.2 mV (4, 44, 15)
+     - 0.986
+     - 10
    * - ff
      - pre 0, post 0
-     - 0, 44, 19
-     - 160.5 mV
-     - 163.4 mV
-     - 0.982
-     - 60
+     - 2, 45, 16
+     - 161.2 mV
+     - 162.2 mV
+     - 0.994
+     - 58
 
-With single-field proposals alone the training from pre 0, post 0 at ss stopped at pre 6,
-post 18 with 110.2 mV, 0.934 of the best, on a ridge of the eye that runs towards lower pre
+On the blocks data of commit f9414b3, with single-field proposals alone, the training from
+pre 0, post 0 at ss stopped at pre 6, post 18 with 110.2 mV, 0.934 of the best, on a ridge of the eye that runs towards lower pre
 and higher post. The two diagonal proposals follow it (design note "Training stopped on a
 diagonal ridge at ss").
 
 .. figure:: training_trace_ss.png
 
    Model eye height of each proposal and of the best codes so far, tap training at ss from
-   both starts. Logic bench on ``tests/cases/blocks_ss.json``, model.
+   both starts. Logic bench on ``tests/cases/blocks_ss.json`` of commit 3e2ec9a, model (run
+   folder ``/work/runs/lead/logic_plot``).
 
 .. figure:: dcc_trace_ss.png
 
    Duty at the mux clock after each detector decision, duty-cycle loop at ss with a 42 % input
    and comparator offsets of +8 and -8 LSB, the loaded code as a star. Logic bench on
-   ``tests/cases/blocks_ss.json``, model (``python3 benches/logic.py --plot-dcc``).
+   ``tests/cases/blocks_ss.json`` of commit 3e2ec9a, model (``python3 benches/logic.py
+   --plot-dcc``, run folder ``/work/runs/lead/logic_plot``).
 
 ``make lint`` runs Verilator's ``--lint-only -Wall`` over the RTL (one waiver, commented in
 ``arkpeak_dcc``), and ``make synth-check`` runs a generic Yosys synthesis and fails on an
