@@ -31,10 +31,6 @@ SOLVER = ".options klu"
 # pulse runs at ff on the two-unit replica bias, design note "Lane operating point under KLU"),
 # so such a deck runs again on Sparse 1.3, and the failed log is kept beside it.
 OP_FAILED = ("op failed", "operating point could not")
-# A transient that stops on its time step under the relaxed XSPICE truncation runs again at
-# ngspice's own XSPICE setting: the stiff supply deck at ff on commit 3e2ec9a stopped at
-# 4.536 ns on KLU and on Sparse 1.3 alike, and ran through with trtol 1 or gear integration.
-STEP_FAILED = "timestep too small"
 XSPICE_TRTOL = ".option xtrtol=7"
 CLK2_PERIOD = 8 * UI
 CLOCK_PERIOD = 2 * UI
@@ -350,7 +346,7 @@ def data_sources(lanes, vdd, clock_delays=None):
 
 
 def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=None,
-               clock=None):
+               clock=None, relaxed_trtol=True):
     """The lane deck sending bits, on d8 as prbs.d8_lanes maps them unless lanes are given.
 
     Without clock delays the bench flops run straight from clk2. With them, in s and d8_0
@@ -391,7 +387,7 @@ def write_deck(corner, bits, codes, stiff_supply, out, lanes=None, clock_delays=
     parts = BENCH_PARTS + ([CLOCK_LOAD] if clock_delays is not None else [])
     lines += [f".include {path}" for path in LEVELS + parts]
     lines.append(".param wire_c=0.15f")
-    if clock_delays is not None:
+    if clock_delays is not None and relaxed_trtol:
         # ngspice cuts trtol from 7 to 1 for the whole deck once it holds an XSPICE bridge,
         # which cost the lane a quarter more time points and stopped a packaged run at ff
         lines.append(XSPICE_TRTOL)
@@ -484,21 +480,16 @@ def check_clock(t, clk2, vdd):
 
 
 def run_deck(folder, deck):
-    """Run a lane deck on KLU, and again on Sparse 1.3 where KLU's operating point fails, or
-    at ngspice's own XSPICE truncation where the transient stops on its time step.
+    """Run a lane deck on KLU, and again on Sparse 1.3 where KLU's operating point fails.
 
     Returns the CPU seconds of both runs; the log of the last run is the deck's own."""
     folder, deck = Path(folder), Path(deck)
     try:
         return spice.run(folder, deck)
     except spice.SpiceError as error:
-        message = str(error)
-        if any(text in message for text in OP_FAILED):
-            first = error
-        elif STEP_FAILED in message.lower():
-            return _run_at_xspice_trtol(folder, deck, error)
-        else:
+        if not any(text in str(error) for text in OP_FAILED):
             raise
+        first = error
     log = folder / (deck.stem + ".log")
     log.replace(folder / (deck.stem + "_klu_failed.log"))
     text = deck.read_text()
@@ -506,17 +497,6 @@ def run_deck(folder, deck):
         raise LaneError(f"{deck} does not hold the solver line once")
     deck.write_text(text.replace(SOLVER + "\n", "* Sparse 1.3: KLU's operating point failed\n"))
     print(f"lane: {deck}: {first}; run again on Sparse 1.3", file=sys.stderr)
-    return first.cpu_s + spice.run(folder, deck)
-
-
-def _run_at_xspice_trtol(folder, deck, first):
-    text = deck.read_text()
-    if text.count(XSPICE_TRTOL + "\n") != 1:
-        raise first
-    (folder / (deck.stem + ".log")).replace(folder / (deck.stem + "_step_failed.log"))
-    deck.write_text(text.replace(XSPICE_TRTOL + "\n",
-                                 "* trtol at ngspice's XSPICE setting: the time step failed\n"))
-    print(f"lane: {deck}: {first}; run again at ngspice's XSPICE trtol", file=sys.stderr)
     return first.cpu_s + spice.run(folder, deck)
 
 

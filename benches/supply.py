@@ -71,7 +71,10 @@ def run_supply(job):
         bits, lanes, reference, lead_in = from_word(name, bits, lanes, reference)
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "lane.cir"
-        tstop = lane.write_deck(corner, bits, codes, SUPPLIES[name], deck, lanes, clock_delays)
+        # The stiff deck at ff stopped on its time step under the relaxed truncation that the
+        # packaged deck needs (design note "Stiff supply deck stopped on its time step at ff").
+        tstop = lane.write_deck(corner, bits, codes, SUPPLIES[name], deck, lanes, clock_delays,
+                                relaxed_trtol=not SUPPLIES[name])
         cpu = lane.run_deck(folder, deck)
         iterations, timepoints = spice.transient_counts(folder / "lane.log")
         figures = lane.measure_lane(folder, reference, corner["vdd"], tstop, lead_in,

@@ -230,3 +230,15 @@ def test_one_delay_drives_every_flop_of_equal_launch(tmp_path):
     text = deck.read_text()
     assert text.count("adc_bridge(") == 1
     assert all(f"Xflop{index} dq{index} clk2_flop0 d8_{index}" in text for index in range(8))
+
+
+def test_deck_relaxes_xspice_truncation_unless_told_not_to(tmp_path):
+    corner = {"vdd": 0.7, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    codes = {"pre": 0, "main": 44, "post": 19, "dcc": 32}
+    delays = [150e-12] * 8
+    bits = ([0] * 8 + [1] * 8) * 12
+    relaxed, strict = tmp_path / "relaxed.cir", tmp_path / "strict.cir"
+    lane.write_deck(corner, bits, codes, False, relaxed, clock_delays=delays)
+    lane.write_deck(corner, bits, codes, True, strict, clock_delays=delays, relaxed_trtol=False)
+    assert relaxed.read_text().splitlines().count(lane.XSPICE_TRTOL) == 1
+    assert lane.XSPICE_TRTOL not in strict.read_text()

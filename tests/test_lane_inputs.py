@@ -143,36 +143,3 @@ def test_run_deck_failed_op_without_solver_line_fails(tmp_path, monkeypatch):
     with pytest.raises(lane.LaneError, match="solver line"):
         lane.run_deck(tmp_path, deck)
 
-
-def test_run_deck_step_failure_runs_again_at_xspice_trtol(tmp_path, monkeypatch):
-    deck = tmp_path / "lane.cir"
-    deck.write_text("* lane\n" + lane.SOLVER + "\n" + lane.XSPICE_TRTOL + "\n.end\n")
-    calls = fake_runs(monkeypatch, [
-        spice.SpiceError("ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 4.5e-09", 2.0),
-        7.0])
-    assert lane.run_deck(tmp_path, deck) == pytest.approx(9.0)
-    assert len(calls) == 2
-    assert lane.XSPICE_TRTOL in calls[0] and lane.XSPICE_TRTOL not in calls[1]
-    assert lane.SOLVER in calls[1]
-    assert (tmp_path / "lane_step_failed.log").read_text() == "run 1\n"
-    assert (tmp_path / "lane.log").read_text() == "run 2\n"
-
-
-def test_run_deck_step_failure_without_xspice_option_is_not_retried(tmp_path, monkeypatch):
-    deck = tmp_path / "lane.cir"
-    deck.write_text("* lane\n" + lane.SOLVER + "\n.end\n")
-    calls = fake_runs(monkeypatch, [
-        spice.SpiceError("ngspice reported: doAnalyses: TRAN:  Timestep too small", 2.0)])
-    with pytest.raises(spice.SpiceError, match="Timestep too small"):
-        lane.run_deck(tmp_path, deck)
-    assert len(calls) == 1
-
-
-def test_run_deck_step_failure_on_the_second_run_fails(tmp_path, monkeypatch):
-    deck = tmp_path / "lane.cir"
-    deck.write_text("* lane\n" + lane.SOLVER + "\n" + lane.XSPICE_TRTOL + "\n.end\n")
-    fake_runs(monkeypatch, [
-        spice.SpiceError("ngspice reported: TRAN:  Timestep too small", 2.0),
-        spice.SpiceError("ngspice reported: TRAN:  Timestep too small", 3.0)])
-    with pytest.raises(spice.SpiceError, match="Timestep too small"):
-        lane.run_deck(tmp_path, deck)

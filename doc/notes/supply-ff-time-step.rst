@@ -13,6 +13,32 @@ time points (design note "Lane stopped at a clk2 edge behind the XSPICE delay").
 deck stops with it on the current bias and DAC circuits, while the package deck of the same
 bench at ff and every lane deck ran through, was not found.
 
-Fix: ``lane.run_deck`` runs a deck that stops on its time step once more without the
-``xtrtol`` line, keeping the failed log as ``lane_step_failed.log`` and adding both runs' CPU.
-A deck without the line, or a second stop, still fails the bench.
+A first fix ran any lane deck that stopped on its time step once more without the line. The
+clean-clone CI run of commit fb38147 then took the second run's figures, but signoff voided
+the bench's run at ff, since the bench printed ngspice's error from the first run, and a run
+with an ngspice error is not a result.
+
+Fix: the supply bench writes its stiff deck without ``.option xtrtol=7``, at ngspice's own
+truncation for a deck with XSPICE bridges, and keeps the relaxed setting for its packaged deck,
+which that setting was made for. The stiff decks of that CI run ran to their end without the line at
+every locked corner (table below). The lane bench's decks are unchanged.
+
+.. list-table:: Stiff decks of the clean-clone CI run of commit 3e2ec9a without ``.option xtrtol=7`` (ngspice outside signoff, schematic)
+   :header-rows: 1
+
+   * - corner
+     - result
+     - CPU (s)
+     - run folder
+   * - tt
+     - ran to its end
+     - 183
+     - ``/work/runs/lead/supply_tt``
+   * - ss
+     - ran to its end
+     - 147
+     - ``/work/runs/lead/supply_ss``
+   * - ff
+     - ran to its end
+     - 336
+     - ``/work/runs/lead/supply_ff/a``
