@@ -46,9 +46,9 @@ crossed corners in [doc/corners.rst](doc/corners.rst), the design review in
 ## Results
 
 The figures below come from the whole `signoff run signoff/arkpeak.toml` that `.ci/run` made in
-a clean clone of commit 9cde4a6 (empty HOME, 8 cores, 19 min 8 s of wall time for the whole of
-`.ci/run`): SIGNOFF OPEN, spec 85 of 87 items with the two failures on the pending list,
-faults 4 of 4 caught, 943 unit tests passed. Lane,
+a clean clone of commit bf9a007 (empty HOME, 8 cores, 17 min 42 s of wall time for the whole of
+`.ci/run`): SIGNOFF OPEN, spec 90 of 93 items with the three failures on the pending list,
+faults 4 of 4 caught, 1043 unit tests passed. Lane,
 supply, predriver and the other transistor figures come from the schematic (transistors with
 0.15 fF wire loads, no layout), model figures from the model built in the model bench on
 transistor pulse runs of that corner, flow figures from the routed logic. The lane carries 272
@@ -56,7 +56,9 @@ bits of the RTL's PRBS7 serialiser (16 lead-in, 256 compared) at 16 Gb/s through
 package path and the channel, with the tap and duty-cycle codes that the RTL found in Icarus
 on the model of the committed blocks data of the same corner (which the model bench held equal
 to its own block runs in the same run, codes and data alike) and ``d8`` launched at the routed
-logic's arrival. A short run
+logic's arrival. Its bench clock carries 0.2 ps rms of seeded jitter, at a 42 % input duty at
+ss and 58 % at ff with the duty-cycle code that the logic found for it, and at ss the lane sends
+the model's two worst-case patterns (280 bits) after the PRBS7 bits. A short run
 proves no low error rate: the error counts are over 256 bits and nothing more, and the eye at
 1e-12 is a model estimate. Every row at every corner, with its limit and margin, is in the
 datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
@@ -64,37 +66,41 @@ datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 | figure | bench | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | lane | 0 / 256 | 0 / 256 | 0 / 256 | 0 errors, at least 254 bits |
-| tap codes trained by the logic (pre, main, post) | lane | 0, 45, 18 | 1, 43, 19 | 2, 44, 17 | sum 63 |
-| far-end eye height (mVppd) | lane | 143.7 | 127.2 | 167.7 | at least 60 at ss |
-| far-end eye width (UI) | lane | 0.927 | 0.917 | 0.922 | at least 0.55 at ss |
-| model against lane, eye height (%) | lane | 1.1 | 3.9 | 0.2 | at most 20 |
-| energy, supply and far-end termination (pJ/bit) | lane | 0.980 | 0.764 | 1.279 | at most 2.0 at tt; 0.9 at tt (stretch) |
-| lowest pad voltage / main tail (V) | lane | 0.357 / 0.166 | 0.362 / 0.147 | 0.355 / 0.188 | at least 0.32 / 0.1 (own) |
-| time points / Newton iterations a sent bit | lane | 40.8 / 156 | 38.2 / 142 | 41.3 / 166 | at most 45 / 180 (own) |
-| eye height lost under the package path (%) | supply | 0.07 | 0.15 | -0.03 | at most 20 |
-| supply ripple at the lane node, packaged (mVpp) | supply | 1.74 | 1.48 | 2.23 | |
-| model eye at the trained codes (mVppd), trained over best | model | 142.1, 0.965 | 122.2, 0.982 | 168.1, 0.988 | at least 60 at ss |
-| model eye at 1e-12, height (mVppd) / width (UI), estimate | model | 120.7 / 0.816 | 104.9 / 0.789 | 145.3 / 0.822 | at least 60 / 0.55 (stretch) |
-| noise (mV rms) / random jitter (ps rms) that it assumes | model | 0.304 / 0.090 | 0.252 / 0.166 | 0.328 / 0.069 | |
-| corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.31 to 50.53 | 48.95 to 50.48 | 49.61 to 50.33 | 48 to 52 |
+| tap codes trained by the logic (pre, main, post) | lane | 0, 45, 18 | 1, 45, 17 | 1, 44, 18 | sum 63 |
+| far-end eye height (mVppd) | lane | 127.7 | 109.3 | 151.0 | at least 60 at ss |
+| far-end eye width (UI) | lane | 0.907 | 0.870 | 0.910 | at least 0.55 at ss |
+| model against lane, eye height (%) | lane | 8.2 | 9.8 | 6.0 | at most 20 |
+| worst-case patterns at ss: lane / model on the same bits (mVppd), difference (%) | lane | | 103.1 / 101.6, 1.5 | | at most 10 (own) |
+| energy, supply and far-end termination (pJ/bit) | lane | 1.001 | 0.789 | 1.302 | at most 2.0 at tt; 0.9 at tt (stretch) |
+| energy, the IP's own supply without the far-end termination (pJ/bit) | lane | 0.742 | 0.569 | 0.995 | |
+| lowest pad voltage / main tail (V) | lane | 0.352 / 0.172 | 0.355 / 0.141 | 0.354 / 0.198 | at least 0.32 / 0.1 (own) |
+| time points / Newton iterations a sent bit | lane | 40.7 / 155 | 36.2 / 134 | 41.9 / 166 | at most 45 / 180 (own) |
+| eye height lost under the package path (%) | supply | -1.32 | -0.61 | -1.64 | at most 20 |
+| supply ripple at the lane node, packaged (mVpp) | supply | 2.27 | 1.72 | 3.00 | |
+| model eye at the trained codes (mVppd), trained over best | model | 138.3, 0.984 | 120.0, 0.992 | 160.0, 0.986 | at least 60 at ss |
+| model eye at 1e-12, height (mVppd) / width (UI), estimate | model | 119.5 / 0.834 | 104.8 / 0.845 | 139.6 / 0.824 | at least 60 / 0.55 (stretch) |
+| noise (mV rms) / random jitter (ps rms) that it assumes | model | 0.275 / 0.086 | 0.264 / 0.142 | 0.282 / 0.067 | |
+| corrected duty, 42 to 58 % inputs, nominal and 4 seeds (%) | dcc | 49.30 to 50.53 | 48.95 to 50.47 | 49.61 to 50.33 | 48 to 52 |
 | logic bench failures / cases | logic | 0 / 111 | | | 0 failures |
-| predriver bandwidth with / without its fai (GHz) | predriver, predriver_bare | 14.19 / 11.09 | 14.08 / 11.55 | 14.53 / 11.12 | at least 12 / at most 12 (own) |
-| predriver peaking (dB) | predriver | 0.47 | 0.33 | 0.52 | at most 3 |
-| full-swing edge over ac bandwidth | predriver | up to 1.37 | up to 1.35 | up to 1.41 | 0.9 to 1.1 (own, listed miss) |
-| largest de-emphasis (dB) | deemphasis | 10.24 | 10.12 | 10.25 | at least 9 |
+| predriver bandwidth with / without its fai (GHz), the fai's edge gain | predriver, predriver_bare | 12.75 / 10.11, 1.162 | 12.82 / 10.51, 1.117 | 13.03 / 10.23, 1.173 | at least 12 / at most 12, at least 1.1 (own) |
+| predriver peaking (dB) | predriver | 0.46 | 0.33 | 0.46 | at most 3 |
+| full-swing edge over ac bandwidth | predriver | up to 1.41 | up to 1.35 | up to 1.47 | 0.9 to 1.1 (own, out of reach, listed) |
+| largest de-emphasis (dB) | deemphasis | 10.31 | 10.35 | 10.28 | at least 9 |
 | setup / hold slack, slow corner (ns) | flow | 0.043 / 0.044 | | | at least 0 |
 | setup / hold slack, fast corner (ns) | flow | 0.277 / 0.014 | | | at least 0 |
 | route violations, logic area (um2), cells | flow | 0, 473, 3753 | | | 0 violations |
 | committed blocks data against the model bench's runs: code change, largest data change (%) | model | 0, 0 | 0, 0 | 0, 0 | 0 codes, 0.5 and 0.05 (own) |
-| pre and post per unit against main (%), main current spread at 3 sigma (%) | model, mismatch | 9.7, 7.0 | 8.7, 5.3 | 9.3, 8.1 | within 5 (own, listed miss), at most 10 (own) |
-| mux swing a side (V), its 3 sigma; predriver swing at 3 sigma | predriver, mismatch | 0.366, 0.323; 0.351 | 0.342, 0.310; 0.337 | 0.385, 0.338; 0.363 | at least 0.3; 0.33 (own) |
-| main tail at 3 sigma less the dip at main 63 (V) | mismatch | 0.121 | 0.105 | 0.133 | at least 0.1 (own) |
-| lowest pad of the lane moved to 3 sigma of the DC output low (V) | mismatch | 0.331 | 0.344 | 0.324 | at least 0.32 (own) |
+| pre and post per unit against main (%), check pulse run (%), main current spread at 3 sigma (%) | model, mismatch | 17.1, 3.7, 6.8 | 20.0, 3.2, 5.8 | 15.3, 5.1, 7.1 | within 5 (own, listed miss), at most 5 (own, listed miss at ff), at most 10 (own) |
+| bias loops: lowest DC loop gain (dB), DAC cells' lowest gm/gds, largest loop error (mV) | bias | 41.2, 37.9, 0.34 | 33.7, 21.4, 0.61 | 42.2, 43.2, 0.21 | at least 20, at least 3, at most 2 (own) |
+| mux swing a side (V), its 3 sigma; predriver swing at 3 sigma | predriver, mismatch | 0.374, 0.324; 0.355 | 0.355, 0.319; 0.351 | 0.394, 0.336; 0.365 | at least 0.3; 0.33 (own) |
+| main tail at 3 sigma less the dip at main 63 (V) | mismatch | 0.130 | 0.104 | 0.148 | at least 0.1 (own) |
+| lowest pad of the lane moved to 3 sigma of the DC output low (V) | mismatch | 0.326 | 0.337 | 0.323 | at least 0.32 (own) |
 
 Rows marked "own" are the project's own, from the design review. The flow figures sit in the tt
-column because the flow runs once and times the kit's slow and fast corners itself. The two
-failing rows, `predriver_edge_ac_high` and `tap_weight_deviation`, and every
-crossed-corner miss stay in `signoff/pending` with their best figures and attempts. The eyes at tt, ss and ff are in
+column because the flow runs once and times the kit's slow and fast corners itself. The three
+failing rows, `predriver_edge_ac_high` (out of reach, with three recorded attempts),
+`tap_weight_deviation` and `check_pulse_error` (at ff), and every crossed-corner miss stay in
+`signoff/pending` with their best figures and attempts. The eyes at tt, ss and ff are in
 `doc/lane_eye_*.png`, the bathtub at ss in [doc/bathtub_ss.png](doc/bathtub_ss.png), the
 training and duty-cycle loop traces in `doc/training_trace_ss.png` and
 `doc/dcc_trace_ss.png`, and the channel loss in [doc/channel_loss.png](doc/channel_loss.png).
@@ -108,11 +114,14 @@ the total (same run, schematic, pJ/bit).
 |---|---|---|---|
 | clock path (clk_rx, clk_buffer, divider, dcc_det) | 0.052 | 0.041 | 0.069 |
 | CMOS serialiser and retimer | 0.008 | 0.007 | 0.010 |
-| CML muxes and predrivers with their fais | 0.285 | 0.216 | 0.375 |
-| driver, DACs, bias, pads and decap | 0.367 | 0.275 | 0.505 |
-| package path | 0.003 | 0.002 | 0.006 |
-| far-end termination rail | 0.264 | 0.223 | 0.315 |
-| total | 0.980 | 0.764 | 1.279 |
+| CML muxes and predrivers with their fais | 0.293 | 0.226 | 0.384 |
+| driver, DACs, bias, pads and decap | 0.386 | 0.293 | 0.526 |
+| package path | 0.004 | 0.002 | 0.006 |
+| far-end termination rail | 0.258 | 0.220 | 0.307 |
+| total | 1.001 | 0.789 | 1.302 |
+| the IP's own supply, total less the termination rail | 0.742 | 0.569 | 0.995 |
+
+Both totals are pre-layout and include no PLL (the 8 GHz clock comes from the bench).
 
 ### Margins and crossed corners
 
