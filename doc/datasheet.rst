@@ -399,12 +399,14 @@ Not covered
 * The error-free figures cover 256 compared bits a corner in the lane and 127 in each run of
   the supply bench. No bit error rate is measured, and the eye at 1e-12 is a model estimate.
 * Mismatch is threshold mismatch alone (25 mV/sqrt(nfin)), with no mismatch of resistors or
-  pads. The duty-cycle bench runs four fixed seeds on the clock path, and the mismatch bench
-  runs a DC sensitivity over every transistor of the bias, tap slices, tap DACs and driver
-  and eight fixed seeds of the same cells, at DC only (design document "Mismatch of the
-  driver's cells"). Main and pre are steered in both data states and every mux in both clock
-  phases, with the driver's figures in the odd phase taken to first order from the gates'
-  difference between the phases. Mismatch is not run in transient, so the main tail's dip at
+  pads. The duty-cycle bench runs four fixed seeds on the clock path. Over 16 seeds the loop
+  fails at ff on two of them and leaves the duty uncorrected (``make mismatch`` on commit
+  a5707ef, schematic; listed, ``dcc_reach_seeds``). The mismatch bench runs a DC sensitivity
+  over every transistor of the bias, tap slices, tap DACs and driver and eight fixed seeds of
+  the same cells, at DC only (design document "Mismatch of the driver's cells"). Main and pre
+  are steered in both data states and every mux in both clock phases, with the driver's
+  figures in the odd phase taken to first order from the gates' difference between the
+  phases. Mismatch is not run in transient, so the main tail's dip at
   the edges is stated from the predriver bench and the lowest pad from the lane, both at the
   nominal circuit.
 * The crossed corners (doc/corners.rst) are run outside CI, and their misses are listed in

@@ -96,10 +96,15 @@ datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 | main tail at 3 sigma less the dip at main 63 (V) | mismatch | 0.130 | 0.104 | 0.148 | at least 0.1 (own) |
 | lowest pad of the lane moved to 3 sigma of the DC output low (V) | mismatch | 0.326 | 0.337 | 0.323 | at least 0.32 (own) |
 
+Over seeds 1 to 16 the duty-cycle loop fails at ff on seeds 8 and 15 and leaves the duty
+uncorrected, so the duty row is not met with mismatch (listed, `dcc_reach_seeds`; `make mismatch`
+on commit a5707ef, schematic).
+
 Rows marked "own" are the project's own, from the design review. The flow figures sit in the tt
 column because the flow runs once and times the kit's slow and fast corners itself. The three
 failing rows, `predriver_edge_ac_high` (out of reach, with three recorded attempts),
-`tap_weight_deviation` and `check_pulse_error` (at ff), and every crossed-corner miss stay in
+`tap_weight_deviation` and `check_pulse_error` (at ff), the duty row's miss with mismatch
+(`dcc_reach_seeds`) and every crossed-corner miss stay in
 `signoff/pending` with their best figures and attempts. The eyes at tt, ss and ff are in
 `doc/lane_eye_*.png`, the bathtub at ss in [doc/bathtub_ss.png](doc/bathtub_ss.png), the
 training and duty-cycle loop traces in `doc/training_trace_ss.png` and
